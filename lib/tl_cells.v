@@ -1,0 +1,16 @@
+// trim-lag cells: behavioural models written by trimlag/verilog.py from
+// tl_typ_1p20V_27C.lib. Specify delays = Liberty cell_rise/cell_fall at input
+// transition 0.04 ns and load 0.005 pF (table points nearest 0.04 ns, 0.005 pF),
+// in ns rounded to 3 decimals. Do not edit.
+`timescale 1ns/1ps
+
+`celldefine
+module tl_inv_1 (Y, A);
+  output Y;
+  input A;
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.043, 0.044);
+  endspecify
+endmodule
+`endcelldefine

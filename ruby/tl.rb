@@ -1,0 +1,212 @@
+# trim-lag shared layout code: template, kit rules, kit layers and drawing helpers.
+# Every number comes from template/template.tsv or from the kit (rule JSON, layer
+# properties, PCells); cell sources only say where their devices and wires go.
+require "json"
+
+module TL
+  ROOT = File.expand_path("..", __dir__)
+  KIT = File.join(ENV.fetch("PDK_ROOT", ""), "ihp-sg13g2")
+  KLAYOUT_TECH = File.join(KIT, "libs.tech", "klayout", "tech")
+
+  def self.die(msg)
+    $stderr.puts("trimlag: #{msg}")
+    exit(2)
+  end
+
+  die("nokit: no ihp-sg13g2 kit under PDK_ROOT=#{ENV['PDK_ROOT'].inspect}") unless File.directory?(KLAYOUT_TECH)
+
+  # ---- the template table ---------------------------------------------------
+  def self.read_template(path = File.join(ROOT, "template", "template.tsv"))
+    t = {}
+    File.readlines(path).each do |line|
+      next if line.strip.empty? || line.start_with?("#")
+      name, value = line.chomp.split("\t")
+      t[name] = value
+    end
+    t
+  end
+
+  T = read_template
+  def self.num(name)
+    v = T[name] or die("template: field '#{name}' is missing")
+    Float(v) rescue die("template: field '#{name}' is not a number: #{v.inspect}")
+  end
+
+  SITE_W = num("site_width")
+  PITCH = num("track_pitch")
+  H = num("row_height")
+  RAIL_W = num("rail_width")
+  NWELL_Y = num("nwell_y")
+  PSD_Y = num("psd_y")
+  GATE_L = num("gate_length")
+  PIN_TRACKS = T["pin_tracks"].split.map { |s| Integer(s) }
+
+  # ---- kit rules ------------------------------------------------------------
+  R = JSON.parse(File.read(File.join(KLAYOUT_TECH, "drc", "rule_decks", "sg13g2_tech_default.json")))["drc_rules"]
+  def self.rule(name)
+    R.fetch(name) { die("kit rule #{name} not found") }.to_f
+  end
+  CNT = rule("Cnt_a")          # contact size
+  CNT_SP = rule("Cnt_b")       # contact space
+  ACT_CNT = rule("Cnt_c")      # Activ enclosure of Cont
+  POLY_CNT = rule("Cnt_d")     # GatPoly enclosure of Cont
+  M1_W = rule("M1_a")
+  M1_SP = rule("M1_b")
+  M1_END = rule("M1_c1")       # Metal1 end-of-line enclosure of Cont
+  M1_AREA = rule("M1_d")
+  ACT_SP = rule("Act_b")
+  POLY_SP = rule("Gat_b")
+  NW_ACT_P = rule("NW_c")      # NWell enclosure of P+ Activ
+  NW_ACT_N = rule("NW_d")      # NWell space to N+ Activ
+  NW_TIE = rule("NW_e")        # NWell enclosure of the NWell tie
+  NW_PTAP = rule("NW_f")       # NWell space to the substrate tie
+  PSD_ENC = rule("pSD_c")      # pSD enclosure of P+ Activ
+
+  # Derived row geometry (um).
+  RAIL_HALF = RAIL_W / 2.0
+  N_BOTTOM = RAIL_HALF + M1_SP            # lowest NMOS Activ edge (drain Metal1 clears VSS)
+  N_TOP = NWELL_Y - NW_ACT_N              # highest NMOS Activ edge
+  P_BOTTOM = NWELL_Y + NW_ACT_P           # lowest PMOS Activ edge
+  P_TOP = H - RAIL_HALF - M1_SP           # highest PMOS Activ edge
+  TIE_ACT = CNT + 2 * ACT_CNT             # a one-contact-wide tie
+
+  # ---- kit layers (names as in the kit's layer properties) -------------------
+  def self.read_layers
+    text = File.read(File.join(KLAYOUT_TECH, "sg13g2.lyp"))
+    h = {}
+    text.scan(%r{<name>([^<]*)</name>\s*<source>(\d+)/(\d+)</source>}) { |n, l, d| h[n] = [l.to_i, d.to_i] }
+    h
+  end
+  LYP = read_layers
+  def self.lay(name)
+    LYP.fetch(name) { die("kit layer #{name} not in sg13g2.lyp") }
+  end
+  # prBoundary is not in the layer properties; the kit's cell GDS carries it on 189/4.
+  PR_BOUNDARY = [189, 4]
+
+  def self.load_pcells
+    RBA::Macro.new(File.join(KLAYOUT_TECH, "pymacros", "autorun.lym")).run
+  end
+
+  def self.u(x)
+    x.to_s.encode("UTF-8")
+  end
+
+  # ---- a cell under construction -----------------------------------------------
+  class Cell
+    attr_reader :ly, :cell, :name, :width
+
+    def initialize(ly, name, sites)
+      @ly = ly
+      @name = name
+      @width = sites * SITE_W
+      @cell = ly.create_cell(name)
+      @li = {}
+    end
+
+    def layer(name)
+      @li[name] ||= begin
+        l, d = name == "prBoundary" ? PR_BOUNDARY : TL.lay(name)
+        @ly.layer(l, d)
+      end
+    end
+
+    def dbu(v)
+      (v / @ly.dbu).round
+    end
+
+    def box(layer_name, x1, y1, x2, y2)
+      @cell.shapes(layer(layer_name)).insert(RBA::Box.new(dbu(x1), dbu(y1), dbu(x2), dbu(y2)))
+    end
+
+    def m1(x1, y1, x2, y2)
+      box("Metal1.drawing", x1, y1, x2, y2)
+    end
+
+    # Contact of the kit size centred at (x, y).
+    def cont(x, y)
+      box("Cont.drawing", x - CNT / 2, y - CNT / 2, x + CNT / 2, y + CNT / 2)
+    end
+
+    # A pin: Metal1 shape, Metal1.pin shape and Metal1.text label.
+    def pin(name, x1, y1, x2, y2)
+      m1(x1, y1, x2, y2)
+      box("Metal1.pin", x1, y1, x2, y2)
+      t = RBA::Text.new(name, RBA::Trans.new(dbu((x1 + x2) / 2), dbu((y1 + y2) / 2)))
+      @cell.shapes(layer("Metal1.text")).insert(t)
+    end
+
+    # Rails, wells, implant and boundary common to every row cell.
+    def frame(psd: true, nwell: true)
+      pin("VSS", 0, -RAIL_HALF, @width, RAIL_HALF)
+      pin("VDD", 0, H - RAIL_HALF, @width, H + RAIL_HALF)
+      box("NWell.drawing", 0, NWELL_Y, @width, H) if nwell
+      box("pSD.drawing", 0, PSD_Y, @width, H) if psd
+      box("prBoundary", 0, 0, @width, H)
+    end
+
+    # Place a kit MOSFET PCell (nmos/pmos) with its Activ lower-left at (x, y).
+    # Returns a hash of useful coordinates (um): gate x ranges, S/D column centres.
+    def mos(kind, x, y, w:, ng: 1)
+      params = { "w" => TL.u("#{w}u"), "l" => TL.u("#{GATE_L}u"), "ng" => TL.u(ng) }
+      pc = @ly.create_cell(kind, "SG13_dev", params)
+      TL.die("PCell #{kind} not produced") unless pc
+      @cell.insert(RBA::CellInstArray.new(pc.cell_index, RBA::Trans.new(dbu(x), dbu(y))))
+      @ly.refresh
+      act = pc.bbox_per_layer(layer("Activ.drawing"))
+      cols = []
+      pc.shapes(layer("Metal1.drawing")).each { |s| cols << (s.box.left + s.box.right) / 2.0 * @ly.dbu + x }
+      gates = []
+      pc.shapes(layer("GatPoly.drawing")).each { |s| gates << [s.box.left * @ly.dbu + x, s.box.right * @ly.dbu + x] }
+      { x0: x, x1: x + act.width * @ly.dbu, y0: y, y1: y + act.height * @ly.dbu,
+        cols: cols.uniq.sort, gates: gates.uniq.sort }
+    end
+
+    def nmos(x, w:, ng: 1)
+      mos("nmos", x, N_BOTTOM, w: w, ng: ng)
+    end
+
+    def pmos(x, w:, ng: 1)
+      mos("pmos", x, P_TOP - w / ng.to_f, w: w, ng: ng)
+    end
+
+    # Source column of a device tied to a rail by Metal1.
+    def to_vss(dev, col)
+      m1(col - M1_W / 2, 0, col + M1_W / 2, dev[:y0] + 0.01)
+    end
+
+    def to_vdd(dev, col)
+      m1(col - M1_W / 2, dev[:y1] - 0.01, col + M1_W / 2, H)
+    end
+
+    # Poly contact at (x, y) with its GatPoly pad.
+    def poly_contact(x, y)
+      e = CNT / 2 + POLY_CNT
+      box("GatPoly.drawing", x - e, y - e, x + e, y + e)
+      cont(x, y)
+    end
+
+    def write(path)
+      @ly.write(path)
+    end
+  end
+
+  # Build a layout holding one cell; yields TL::Cell; writes GDS to $out (from -rd out=...).
+  def self.cell(name, sites:)
+    load_pcells
+    ly = RBA::Layout.new
+    ly.dbu = 0.001
+    ly.technology_name = "sg13g2"
+    c = Cell.new(ly, name, sites)
+    yield c
+    out = $out || File.join(ROOT, "build", "cells", "#{name}.gds")
+    require "fileutils"
+    FileUtils.mkdir_p(File.dirname(out))
+    tmp = out + ".tmp"
+    opts = RBA::SaveLayoutOptions.new
+    opts.format = "GDS2"
+    ly.write(tmp, opts)
+    File.rename(tmp, out)
+    c
+  end
+end

@@ -1,0 +1,585 @@
+"""Characterise a combinational cell with ngspice: one ngspice process per corner.
+
+Per corner, one deck holds one instance of the cell per timing arc (each with its own
+supply source, switching input source and load) and one instance per input state for
+leakage.  The .control section runs 'op' once and then all 7x7 (input transition x
+load) points with 'alterparam' + 'reset' + 'tran', writing 'meas' results to
+results.txt, which this module reads back into build/char/<corner>/<cell>.json.
+
+Conventions (stated again in the Liberty header):
+  delay 50% in -> 50% out; transition 20%-80% (index_1 is the input's 20-80% time,
+  the source ramps 0-100% in index_1/0.6); units ns, pF, pJ, nW.
+  Internal energy of an edge = VDD * (charge drawn from VDD + charge sunk into VSS)/2
+  over the edge window, minus the load's switching energy C_load*VDD^2/2, minus
+  leakage*window.  (Supply-only accounting, E_vdd - C*VDD^2 on output rise, gives
+  the same total per cycle but books the input's gate-to-supply charge on one edge as
+  a negative figure; averaging VDD and VSS splits it evenly.)
+  Input capacitance = charge the input source gives over the edge window / VDD.
+"""
+import argparse
+import itertools
+import json
+import math
+import re
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import BUILD, spice
+from .errors import FlowError, fail
+from .files import write_atomic
+
+INDEX_1 = (0.01, 0.02, 0.04, 0.08, 0.2, 0.5, 1.5)             # input transition, ns
+INDEX_2 = (0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1)       # output load, pF
+SLEW_LOW, SLEW_HIGH, DELAY_TH = 0.2, 0.8, 0.5
+T_START = 0.1                # ns, first input edge
+SETTLE_NS = 1.0              # settle time after the input ramp ...
+SETTLE_NS_PER_PF = 60.0      # ... plus this per pF of load (slow corner, weak cells)
+BIG = 1e30                   # sentinel for a failed measurement
+POWER_NAMES = {"VDD", "VPWR", "VCC"}
+GROUND_NAMES = {"VSS", "VGND", "GND"}
+
+
+# ---------------------------------------------------------------- logic functions
+class Function:
+    """A Liberty function string ('!A', 'A&B', '(A|B)^C', '1') parsed once.
+
+    Precedence, highest first: ! and postfix ', ^, & and *, | and +."""
+    TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]]*)|([01])|(.))")
+
+    def __init__(self, text: str):
+        self.text = text.strip()
+        self.tokens = []
+        for name, const, op in self.TOKEN.findall(self.text):
+            self.tokens.append(("name", name) if name else ("const", int(const)) if const
+                               else ("op", op))
+        self.tokens = [t for t in self.tokens if t != ("op", "")]
+        self.pos = 0
+        if not self.tokens:
+            raise FlowError(f"empty logic function {text!r}")
+        self.tree = self._or()
+        if self.pos != len(self.tokens):
+            raise FlowError(f"malformed logic function {text!r}")
+        self.inputs = sorted(set(self._names(self.tree)))
+
+    def _peek(self):
+        return self.tokens[self.pos] if self.pos < len(self.tokens) else ("end", None)
+
+    def _take(self):
+        tok = self._peek()
+        self.pos += 1
+        return tok
+
+    def _binary(self, ops, sub, kind):
+        node = sub()
+        while self._peek()[0] == "op" and self._peek()[1] in ops:
+            self._take()
+            node = (kind, node, sub())
+        return node
+
+    def _or(self):
+        return self._binary("|+", self._and, "or")
+
+    def _and(self):
+        return self._binary("&*", self._xor, "and")
+
+    def _xor(self):
+        return self._binary("^", self._not, "xor")
+
+    def _not(self):
+        if self._peek() == ("op", "!"):
+            self._take()
+            return ("not", self._not())
+        node = self._atom()
+        while self._peek() == ("op", "'"):
+            self._take()
+            node = ("not", node)
+        return node
+
+    def _atom(self):
+        kind, value = self._take()
+        if kind == "name":
+            return ("name", value)
+        if kind == "const":
+            return ("const", value)
+        if (kind, value) == ("op", "("):
+            node = self._or()
+            if self._take() != ("op", ")"):
+                raise FlowError(f"malformed logic function {self.text!r}: missing ')'")
+            return node
+        raise FlowError(f"malformed logic function {self.text!r}")
+
+    def _names(self, node):
+        if node[0] == "name":
+            yield node[1]
+        elif node[0] != "const":
+            for sub in node[1:]:
+                yield from self._names(sub)
+
+    def __call__(self, values: dict) -> int:
+        def ev(node):
+            kind = node[0]
+            if kind == "name":
+                return int(values[node[1]])
+            if kind == "const":
+                return node[1]
+            if kind == "not":
+                return 1 - ev(node[1])
+            a, b = ev(node[1]), ev(node[2])
+            return {"and": a & b, "or": a | b, "xor": a ^ b}[kind]
+        return ev(self.tree)
+
+    def verilog(self) -> str:
+        def emit(node):
+            kind = node[0]
+            if kind == "name":
+                return node[1]
+            if kind == "const":
+                return f"1'b{node[1]}"
+            if kind == "not":
+                return f"~{emit(node[1])}"
+            op = {"and": "&", "or": "|", "xor": "^"}[kind]
+            return f"({emit(node[1])} {op} {emit(node[2])})"
+        return emit(self.tree)
+
+
+# ---------------------------------------------------------------- cell description
+@dataclass
+class CellSpec:
+    name: str
+    netlist: Path
+    area: float
+    pins: dict                      # name -> input | output | power | ground
+    functions: dict = field(default_factory=dict)   # output -> Function text
+    kind: str = "logic"             # logic | fill | tap
+    settle_ns: float = SETTLE_NS
+
+    @property
+    def inputs(self):
+        return [p for p, d in self.pins.items() if d == "input"]
+
+    @property
+    def outputs(self):
+        return [p for p, d in self.pins.items() if d == "output"]
+
+    @property
+    def power(self):
+        return next((p for p, d in self.pins.items() if d == "power"), "VDD")
+
+    @property
+    def ground(self):
+        return next((p for p, d in self.pins.items() if d == "ground"), "VSS")
+
+
+def make_spec(name, netlist, area, functions=None, pins=None, kind="logic",
+              settle_ns=SETTLE_NS) -> CellSpec:
+    """Build and check a cell description; directions default to the CDL *.PININFO."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise FlowError(f"netlist not found: {netlist}")
+    try:
+        area = float(area)
+    except (TypeError, ValueError):
+        raise FlowError(f"cell {name}: area {area!r} is not a number") from None
+    if not area > 0:
+        raise FlowError(f"cell {name}: area must be positive")
+    ports, _ = spice.read_subckt(netlist, name)
+    given = dict(pins or {})
+    info = spice.pininfo(netlist, name)
+    directions = {}
+    for port in ports:
+        d = given.get(port) or info.get(port)
+        if port.upper() in POWER_NAMES and d in (None, "inout", "power"):
+            d = "power"
+        elif port.upper() in GROUND_NAMES and d in (None, "inout", "ground"):
+            d = "ground"
+        if d not in ("input", "output", "power", "ground"):
+            raise FlowError(f"cell {name}: pin {port} has no usable direction ({d})")
+        directions[port] = d
+    for pin in given:
+        if pin not in ports:
+            raise FlowError(f"cell {name}: pin {pin} is not a port of .SUBCKT {name}")
+    spec = CellSpec(name, netlist, area, directions, dict(functions or {}), kind, settle_ns)
+    if kind == "logic":
+        for out in spec.outputs:
+            if out not in spec.functions:
+                raise FlowError(f"cell {name}: output {out} has no logic function")
+        for out, text in spec.functions.items():
+            if out not in spec.outputs:
+                raise FlowError(f"cell {name}: function given for {out}, not an output")
+            for var in Function(text).inputs:
+                if var not in spec.inputs:
+                    raise FlowError(f"cell {name}: function of {out} uses {var}, not an input")
+    elif spec.inputs or spec.outputs:
+        raise FlowError(f"cell {name}: a {kind} cell must have supply ports only")
+    return spec
+
+
+def load_spec(path) -> CellSpec:
+    """Cell description JSON: {cell, netlist, area, pins{}, function{}, kind}."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as exc:
+        raise FlowError(f"cell description unreadable: {path}: {exc.strerror}") from None
+    except json.JSONDecodeError as exc:
+        raise FlowError(f"cell description {path} is not JSON: {exc}") from None
+    for key in ("cell", "netlist", "area"):
+        if key not in data:
+            raise FlowError(f"cell description {path}: '{key}' is missing")
+    netlist = Path(data["netlist"])
+    if not netlist.is_absolute():
+        from . import ROOT
+        netlist = ROOT / netlist
+    return make_spec(data["cell"], netlist, data["area"], data.get("function"),
+                     data.get("pins"), data.get("kind", "logic"),
+                     data.get("settle_ns", SETTLE_NS))
+
+
+# ---------------------------------------------------------------- arcs
+def arcs_of(spec: CellSpec) -> list:
+    """One arc per (input, output) the input can toggle: side values and sense."""
+    arcs = []
+    for out in spec.outputs:
+        fn = Function(spec.functions[out])
+        for pin in spec.inputs:
+            others = [p for p in spec.inputs if p != pin]
+            ups = downs = 0
+            side = None
+            for combo in itertools.product((0, 1), repeat=len(others)):
+                values = dict(zip(others, combo))
+                lo, hi = fn({**values, pin: 0}), fn({**values, pin: 1})
+                if lo != hi:
+                    ups += hi > lo
+                    downs += hi < lo
+                    side = side if side is not None else values
+            if side is None:
+                continue
+            sense = ("positive_unate" if not downs else "negative_unate" if not ups
+                     else "non_unate")
+            arcs.append({"pin": out, "related": pin, "side": side, "sense": sense,
+                         "when": "&".join((p if v else "!" + p) for p, v in side.items()),
+                         "out_on_rise": fn({**side, pin: 1}),
+                         "out_on_fall": fn({**side, pin: 0})})
+    return arcs
+
+
+def states_of(spec: CellSpec) -> list:
+    return [dict(zip(spec.inputs, combo))
+            for combo in itertools.product((0, 1), repeat=len(spec.inputs))]
+
+
+def when_of(state: dict, outputs: dict) -> str:
+    terms = [(p if v else "!" + p) for p, v in {**state, **outputs}.items()]
+    return "&".join(terms)
+
+
+# ---------------------------------------------------------------- deck
+def point_times(tr: float, cl: float, settle: float):
+    ramp = tr / (SLEW_HIGH - SLEW_LOW)
+    window = ramp + settle + SETTLE_NS_PER_PF * cl
+    t1 = T_START
+    t2 = t1 + window
+    return ramp, window, t1, t2, t2 + window
+
+
+def build_deck(spec: CellSpec, corner: spice.Corner, arcs: list, states: list) -> str:
+    ports, subckt = spice.read_subckt(spec.netlist, spec.name)
+    vdd = corner.vdd
+    lines = [f"* trim-lag characterisation: {spec.name} at {corner.label}",
+             spice.header(corner).rstrip(), subckt.rstrip(),
+             f".param tr={INDEX_1[0]}n cl={INDEX_2[0]}p ramp={{tr/{SLEW_HIGH - SLEW_LOW}}}"
+             f" t1={T_START}n t2=1n"]
+    saves = []
+
+    def instance(tag, nets):
+        conn = " ".join(nets[p] for p in ports)
+        return f"X{tag} {conn} {spec.name}"
+
+    for k, arc in enumerate(arcs):
+        nets = {p: f"a{k}_{p.lower()}" for p in ports}
+        nets[spec.power] = f"vdd{k}"
+        nets[spec.ground] = f"vss{k}"
+        lines.append(f"VDD{k} vdd{k} 0 {vdd}")
+        lines.append(f"VSS{k} vss{k} 0 0")
+        inp = nets[arc["related"]]
+        lines.append(f"VIN{k} {inp} 0 pwl(0 0 't1' 0 't1+ramp' {vdd} 't2' {vdd} "
+                     f"'t2+ramp' 0)")
+        for pin, value in arc["side"].items():
+            lines.append(f"VS{k}_{pin} {nets[pin]} 0 {vdd if value else 0}")
+        lines.append(instance(f"A{k}", nets))
+        lines.append(f"CL{k} {nets[arc['pin']]} 0 {{cl}}")
+        saves += [f"v({inp})", f"v({nets[arc['pin']]})", f"i(VDD{k})", f"i(VSS{k})", f"i(VIN{k})"]
+    for s, state in enumerate(states):
+        nets = {p: f"l{s}_{p.lower()}" for p in ports}
+        nets[spec.power] = f"vddl{s}"
+        nets[spec.ground] = "0"
+        lines.append(f"VDDL{s} vddl{s} 0 {vdd}")
+        for pin, value in state.items():
+            lines.append(f"VL{s}_{pin} {nets[pin]} 0 {vdd if value else 0}")
+        lines.append(instance(f"L{s}", nets))
+        saves += [f"i(VDDL{s})"] + [f"v({nets[o]})" for o in spec.outputs]
+    if saves:
+        lines.append(".save " + " ".join(saves))
+    lines += [".control", "set num_threads=1", "set noaskquit", "op"]
+    for s, state in enumerate(states):
+        lines.append(f"let leak = -i(VDDL{s})")
+        outs = []
+        for j, out in enumerate(spec.outputs):
+            lines.append(f"let o{j} = v(l{s}_{out.lower()})")
+            outs.append(f"$&o{j}")
+        lines.append(f"echo \"L {s} $&leak {' '.join(outs)}\" >> results.txt")
+    half, lo, hi = DELAY_TH * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
+    for i, tr in enumerate(INDEX_1):
+        for j, cl in enumerate(INDEX_2):
+            if not arcs:
+                break
+            ramp, window, t1, t2, tend = point_times(tr, cl, spec.settle_ns)
+            step = min(max(ramp / 100, 0.001), 0.02)
+            lines += [f"alterparam tr={tr}n", f"alterparam cl={cl}p", f"alterparam t2={t2}n",
+                      "reset", f"tran {step}n {tend}n"]
+            for k, arc in enumerate(arcs):
+                inp = f"v(a{k}_{arc['related'].lower()})"
+                out = f"v(a{k}_{arc['pin'].lower()})"
+                d1 = "rise" if arc["out_on_rise"] else "fall"
+                d2 = "rise" if arc["out_on_fall"] else "fall"
+                names = ["d1", "d2", "s1", "s2", "e1", "e2", "g1", "g2", "q1", "q2", "v1", "v2"]
+                lines += [f"let {n} = {BIG:g}" for n in names]
+                lines += [
+                    f"meas tran d1 trig {inp} val={half} rise=1 targ {out} val={half} {d1}=1",
+                    f"meas tran d2 trig {inp} val={half} fall=1 targ {out} val={half} {d2}=1",
+                    slew_meas("s1", out, d1, lo, hi, t1), slew_meas("s2", out, d2, lo, hi, t2),
+                    f"meas tran e1 integ i(VDD{k}) from={t1}n to={t2}n",
+                    f"meas tran e2 integ i(VDD{k}) from={t2}n to={tend}n",
+                    f"meas tran g1 integ i(VSS{k}) from={t1}n to={t2}n",
+                    f"meas tran g2 integ i(VSS{k}) from={t2}n to={tend}n",
+                    f"meas tran q1 integ i(VIN{k}) from={t1}n to={t2}n",
+                    f"meas tran q2 integ i(VIN{k}) from={t2}n to={tend}n",
+                    f"meas tran v1 find {out} at={t2 - 0.001}n",
+                    f"meas tran v2 find {out} at={tend - 0.001}n",
+                    f"echo \"P {k} {i} {j} " + " ".join(f"$&{n}" for n in names)
+                    + "\" >> results.txt"]
+    lines += ["echo \"DONE\" >> results.txt", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def slew_meas(name, out, direction, lo, hi, after):
+    first, second = (lo, hi) if direction == "rise" else (hi, lo)
+    return (f"meas tran {name} trig {out} val={first} {direction}=1 td={after}n "
+            f"targ {out} val={second} {direction}=1 td={after}n")
+
+
+# ---------------------------------------------------------------- results
+def sig(x: float, digits: int = 6) -> float:
+    return float(f"{x:.{digits}g}")
+
+
+def read_results(path: Path, spec, arcs, states):
+    if not path.is_file():
+        raise FlowError(f"ngspice wrote no results: {path}")
+    leak, points, done = {}, {}, False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if words[0] == "L":
+                leak[int(words[1])] = [float(w) for w in words[2:]]
+            elif words[0] == "P":
+                points[tuple(int(w) for w in words[1:4])] = [float(w) for w in words[4:]]
+            elif words[0] == "DONE":
+                done = True
+        except ValueError:
+            raise FlowError(f"{path}: unreadable result line: {line.strip()}") from None
+    if not done:
+        raise FlowError(f"ngspice stopped before the end of the run: {path}")
+    return leak, points
+
+
+def check_level(value, expected, vdd, what):
+    if abs(value - expected * vdd) > 0.1 * vdd:
+        raise FlowError(f"logic mismatch: {what}: output at {value:.3f} V, "
+                        f"function says {expected} ({expected * vdd:.2f} V)")
+
+
+def characterise(spec: CellSpec, corner_name: str, out_dir=None) -> Path:
+    """Simulate `spec` at one corner; write and return <out_dir>/<cell>.json."""
+    corner = spice.corner(corner_name)
+    out_dir = Path(out_dir) if out_dir else BUILD / "char" / corner.name
+    json_path = out_dir / f"{spec.name}.json"
+    vdd = corner.vdd
+    result = {"cell": spec.name, "corner": corner.name, "library": corner.library,
+              "section": corner.section, "vdd": vdd, "temp": corner.temp,
+              "area": spec.area, "kind": spec.kind, "netlist": str(spec.netlist),
+              "units": {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "nW"},
+              "thresholds": {"delay": DELAY_TH, "slew_low": SLEW_LOW, "slew_high": SLEW_HIGH},
+              "index_1": list(INDEX_1), "index_2": list(INDEX_2),
+              "pins": {p: {"direction": d} for p, d in spec.pins.items()},
+              "arcs": [], "leakage": [], "cell_leakage_power": 0.0}
+    start = time.monotonic()
+    if spec.kind != "logic" or not (spec.inputs or spec.outputs):
+        ports, body = spice.read_subckt(spec.netlist, spec.name)
+        if any(line.strip() and line.strip()[0].upper() in "XMRCDQ"
+               for line in body.splitlines()[1:-1]):
+            raise FlowError(f"cell {spec.name}: {spec.kind} cell has devices; "
+                            "characterise it as a logic cell")
+        result["seconds"] = 0.0
+        write_atomic(json_path, json.dumps(result, indent=1) + "\n")
+        return json_path
+    for out, text in spec.functions.items():
+        result["pins"][out]["function"] = Function(text).text
+        result["pins"][out]["max_capacitance"] = INDEX_2[-1]
+    arcs, states = arcs_of(spec), states_of(spec)
+    run_dir = out_dir / spec.name
+    if (run_dir / "results.txt").exists():
+        (run_dir / "results.txt").unlink()
+    spice.run(build_deck(spec, corner, arcs, states), run_dir, "char")
+    leak, points = read_results(run_dir / "results.txt", spec, arcs, states)
+
+    # leakage and static logic
+    fns = {o: Function(t) for o, t in spec.functions.items()}
+    total = 0.0
+    for s, state in enumerate(states):
+        if s not in leak:
+            raise FlowError(f"no leakage result for state {s} of {spec.name}")
+        current, *levels = leak[s]
+        outs = {o: fns[o](state) for o in spec.outputs}
+        for o, level in zip(spec.outputs, levels):
+            check_level(level, outs[o], vdd, f"{spec.name} state {when_of(state, {})}, pin {o}")
+        power = current * vdd * 1e9           # nW
+        total += power
+        result["leakage"].append({"when": when_of(state, outs), "value": sig(power)})
+    result["cell_leakage_power"] = sig(total / len(states))
+    leak_by_state = {tuple(sorted(st.items())): leak[s][0] * vdd for s, st in enumerate(states)}
+
+    caps = {p: {"rise": [], "fall": []} for p in spec.inputs}
+    for k, arc in enumerate(arcs):
+        tables = {t: [[0.0] * len(INDEX_2) for _ in INDEX_1] for t in
+                  ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                   "rise_power", "fall_power")}
+        for i, tr in enumerate(INDEX_1):
+            for j, cl in enumerate(INDEX_2):
+                vals = points.get((k, i, j))
+                where = (f"{spec.name} arc {arc['related']}->{arc['pin']} at "
+                         f"tr={tr} ns, load={cl} pF")
+                if vals is None or len(vals) != 12:
+                    raise FlowError(f"no result for {where}")
+                d1, d2, s1, s2, e1, e2, g1, g2, q1, q2, v1, v2 = vals
+                if max(abs(v1), abs(v2)) < BIG / 10:
+                    check_level(v1, arc["out_on_rise"], vdd,
+                                f"{where}, after {arc['related']} rises")
+                    check_level(v2, arc["out_on_fall"], vdd,
+                                f"{where}, after {arc['related']} falls")
+                failed = [n for n, v in zip(("d1", "d2", "s1", "s2", "e1", "e2", "g1", "g2",
+                                             "q1", "q2", "v1", "v2"), vals) if abs(v) >= BIG / 10]
+                if failed:
+                    raise FlowError(f"measurement {','.join(failed)} failed for {where} "
+                                    f"(see {run_dir}/char.log)")
+                _, window, _, _, _ = point_times(tr, cl, spec.settle_ns)
+                side = dict(arc["side"])
+                leak1 = leak_by_state[tuple(sorted({**side, arc["related"]: 1}.items()))]
+                leak2 = leak_by_state[tuple(sorted({**side, arc["related"]: 0}.items()))]
+                # charge in from VDD and out to VSS, averaged; minus the load's share
+                half_cv2 = 0.5 * cl * 1e-12 * vdd * vdd
+                energy1 = (-e1 + g1) / 2 * vdd - half_cv2 - leak1 * window * 1e-9   # J
+                energy2 = (-e2 + g2) / 2 * vdd - half_cv2 - leak2 * window * 1e-9
+                for rises, delay, slew, energy in ((arc["out_on_rise"], d1, s1, energy1),
+                                                   (arc["out_on_fall"], d2, s2, energy2)):
+                    edge = "rise" if rises else "fall"
+                    tables[f"cell_{edge}"][i][j] = sig(delay * 1e9)
+                    tables[f"{edge}_transition"][i][j] = sig(slew * 1e9)
+                    tables[f"{edge}_power"][i][j] = sig(energy * 1e12)
+                caps[arc["related"]]["rise"].append(-q1 / vdd * 1e12)
+                caps[arc["related"]]["fall"].append(q2 / vdd * 1e12)
+        result["arcs"].append({"pin": arc["pin"], "related_pin": arc["related"],
+                               "timing_sense": arc["sense"], "when": arc["when"], **tables})
+    for pin, c in caps.items():
+        entry = result["pins"][pin]
+        if not c["rise"]:
+            entry.update(capacitance=0.0)
+            continue
+        rise = sum(c["rise"]) / len(c["rise"])
+        fall = sum(c["fall"]) / len(c["fall"])
+        entry.update(capacitance=sig((rise + fall) / 2), rise_capacitance=sig(rise),
+                     fall_capacitance=sig(fall),
+                     rise_capacitance_range=[sig(min(c["rise"])), sig(max(c["rise"]))],
+                     fall_capacitance_range=[sig(min(c["fall"])), sig(max(c["fall"]))],
+                     max_transition=INDEX_1[-1])
+    result["seconds"] = round(time.monotonic() - start, 1)
+    write_atomic(json_path, json.dumps(result, indent=1) + "\n")
+    return json_path
+
+
+def load_result(path) -> dict:
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as exc:
+        raise FlowError(f"characterisation result unreadable: {path}: {exc.strerror}") from None
+    except json.JSONDecodeError as exc:
+        raise FlowError(f"characterisation result {path} is not JSON: {exc}") from None
+    for key in ("cell", "corner", "area", "pins", "arcs", "index_1", "index_2"):
+        if key not in data:
+            raise FlowError(f"characterisation result {path}: '{key}' is missing")
+    n1, n2 = len(data["index_1"]), len(data["index_2"])
+    for arc in data["arcs"]:
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                     "rise_power", "fall_power"):
+            table = arc.get(name)
+            if (not isinstance(table, list) or len(table) != n1
+                    or any(not isinstance(r, list) or len(r) != n2 for r in table)
+                    or any(not isinstance(v, (int, float)) or math.isnan(v)
+                           for r in table for v in r)):
+                raise FlowError(f"characterisation result {path}: malformed table {name} "
+                                f"of arc {arc.get('related_pin')}->{arc.get('pin')}")
+    return data
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m trimlag.characterise",
+                                 description="Characterise a cell with ngspice, one run per corner.")
+    ap.add_argument("netlist", nargs="?", help="CDL or SPICE file holding .SUBCKT <cell>")
+    ap.add_argument("--spec", help="cell description JSON (instead of netlist + flags)")
+    ap.add_argument("--cell", help="cell name (default: netlist file stem)")
+    ap.add_argument("--area", help="cell area, um2")
+    ap.add_argument("--function", action="append", default=[], metavar="OUT=EXPR",
+                    help="logic function, Liberty syntax, e.g. 'Y=!A' (repeat per output)")
+    ap.add_argument("--pin", action="append", default=[], metavar="NAME:DIR",
+                    help="pin direction (input/output/power/ground); default *.PININFO")
+    ap.add_argument("--kind", default="logic", choices=("logic", "fill", "tap"))
+    ap.add_argument("--corner", action="append", default=[],
+                    help=f"corner ({', '.join(spice.CORNERS)}); repeat; default typ")
+    ap.add_argument("--out", help="results go to OUT/<corner>/<cell>.json (default OUT=build/char)")
+    args = ap.parse_args(argv)
+    try:
+        if args.spec:
+            spec = load_spec(args.spec)
+        else:
+            if not args.netlist or args.area is None:
+                raise FlowError("give a netlist and --area (or --spec)")
+            functions, pins = {}, {}
+            for item in args.function:
+                out, eq, expr = item.partition("=")
+                if not eq or not out.strip():
+                    raise FlowError(f"malformed --function {item!r} (want OUT=EXPR)")
+                functions[out.strip()] = expr
+            for item in args.pin:
+                name, colon, d = item.partition(":")
+                if not colon:
+                    raise FlowError(f"malformed --pin {item!r} (want NAME:DIR)")
+                pins[name] = d
+            spec = make_spec(args.cell or Path(args.netlist).stem, args.netlist, args.area,
+                             functions, pins, args.kind)
+        for name in args.corner or ["typ"]:
+            c = spice.corner(name)
+            path = characterise(spec, name, Path(args.out) / c.name if args.out else None)
+            data = json.loads(path.read_text())
+            print(f"{path}  ({data['seconds']} s)")
+    except FlowError as exc:
+        fail(str(exc))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,67 @@
+"""Where the IHP SG13G2 kit and the tools live; 'nokit' when the kit is missing."""
+import json
+import os
+import shutil
+from functools import lru_cache
+from pathlib import Path
+
+from .errors import FlowError
+
+KIT = "ihp-sg13g2"
+TOOLS = ("klayout", "magic", "ngspice", "openroad", "sta", "netgen")
+
+
+def root() -> Path:
+    pdk_root = os.environ.get("PDK_ROOT", "")
+    path = Path(pdk_root) / KIT if pdk_root else None
+    if path is None or not (path / "libs.tech" / "klayout").is_dir():
+        raise FlowError(f"nokit: no {KIT} kit under PDK_ROOT={pdk_root!r}")
+    return path
+
+
+def klayout_path() -> Path:
+    return root() / "libs.tech" / "klayout"
+
+
+def stdcell(view: str) -> Path:
+    ref = root() / "libs.ref" / "sg13g2_stdcell"
+    return {"gds": ref / "gds" / "sg13g2_stdcell.gds",
+            "lef": ref / "lef" / "sg13g2_stdcell.lef",
+            "techlef": ref / "lef" / "sg13g2_tech.lef",
+            "cdl": ref / "cdl" / "sg13g2_stdcell.cdl",
+            "spice": ref / "spice" / "sg13g2_stdcell.spice",
+            "lib_typ": ref / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib",
+            "lib_slow": ref / "lib" / "sg13g2_stdcell_slow_1p08V_125C.lib",
+            "lib_fast": ref / "lib" / "sg13g2_stdcell_fast_1p32V_m40C.lib"}[view]
+
+
+@lru_cache
+def rules() -> dict:
+    """The kit's DRC rule values (um), as its own DRC deck reads them."""
+    path = klayout_path() / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+    return json.loads(path.read_text())["drc_rules"]
+
+
+def tool(name: str) -> str:
+    found = shutil.which(name)
+    if not found:
+        raise FlowError(f"missing tool: {name} is not on PATH")
+    return found
+
+
+def python_exe() -> str:
+    exe = os.environ.get("PYTHON_EXE", "")
+    if not exe or not Path(exe).exists():
+        raise FlowError("missing tool: PYTHON_EXE (the Python with the klayout module) is not set")
+    return exe
+
+
+def env(extra: dict | None = None) -> dict:
+    """Environment for kit tools: KLAYOUT_PATH and PDK set for SG13G2."""
+    e = dict(os.environ)
+    e["KLAYOUT_PATH"] = str(klayout_path())
+    e["PDK"] = KIT
+    e["PDK_ROOT"] = str(root().parent)
+    if extra:
+        e.update(extra)
+    return e

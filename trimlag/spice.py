@@ -1,0 +1,199 @@
+"""Run ngspice on the IHP SG13G2 kit: corners, netlist preparation, batch runs."""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit
+from .errors import FlowError, fail
+
+MODEL_LIB = "cornerMOSlv.lib"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str      # section of cornerMOSlv.lib
+    vdd: float        # V
+    temp: float       # C
+
+    @property
+    def label(self) -> str:
+        volts = f"{self.vdd:.2f}".replace(".", "p")
+        temp = f"m{-self.temp:g}" if self.temp < 0 else f"{self.temp:g}"
+        return f"{self.name}_{volts}V_{temp}C"
+
+    @property
+    def library(self) -> str:
+        return f"tl_{self.label}"
+
+
+# The one place the corners are defined.
+CORNERS = {c.name: c for c in (
+    Corner("typ", "mos_tt", 1.20, 27.0),
+    Corner("slow", "mos_ss", 1.08, 125.0),
+    Corner("fast", "mos_ff", 1.32, -40.0),
+    Corner("hot", "mos_ss", 1.08, 150.0),
+)}
+
+
+def corner(name: str) -> Corner:
+    try:
+        return CORNERS[name]
+    except KeyError:
+        raise FlowError(f"unknown corner {name!r} (known: {', '.join(CORNERS)})") from None
+
+
+def header(c: Corner) -> str:
+    """Deck lines selecting the models and the temperature for a corner."""
+    return (f".lib {MODEL_LIB} {c.section}\n"
+            f".temp {c.temp:g}\n"
+            f".options temp={c.temp:g} tnom=27\n")
+
+
+def kit_subckts() -> set:
+    """Names of the kit device models that are subcircuits (need an X instance)."""
+    names = set()
+    models = kit.root() / "libs.tech" / "ngspice" / "models"
+    for lib in models.glob("*.lib"):
+        for m in re.finditer(r"^\s*\.subckt\s+(\S+)", lib.read_text(errors="replace"),
+                             re.I | re.M):
+            names.add(m.group(1).lower())
+    return names
+
+
+def read_subckt(path, cell: str) -> tuple[list, str]:
+    """Ports and the ngspice-ready text of subckt `cell` in a CDL or SPICE file.
+
+    CDL device lines 'M...' naming a kit model subckt become 'XM...'; a lone '/'
+    (CDL instance separator) is dropped; '*.PININFO' stays a comment."""
+    path = Path(path)
+    try:
+        raw = path.read_text()
+    except OSError as exc:
+        raise FlowError(f"netlist unreadable: {path}: {exc.strerror}") from None
+    # join continuation lines
+    lines = []
+    for line in raw.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    out, ports, inside, found = [], None, False, False
+    subckts = None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside, found = True, True
+            ports = [w for w in words[2:] if "=" not in w]
+            out.append(line)
+            continue
+        if not inside:
+            continue
+        if key == ".ends":
+            out.append(line)
+            inside = False
+            break
+        if key.startswith("m") and not key.startswith("*"):
+            if subckts is None:
+                subckts = kit_subckts()
+            model = next((w for w in words[5:] if "=" not in w), "")
+            if model.lower() in subckts:
+                line = "X" + line.lstrip()
+        if key.startswith("x"):
+            line = " ".join(w for w in words if w != "/")
+        out.append(line)
+    if not found:
+        raise FlowError(f"netlist {path} has no .SUBCKT {cell}")
+    if inside:
+        raise FlowError(f"netlist {path}: .SUBCKT {cell} has no .ENDS")
+    return ports, "\n".join(out) + "\n"
+
+
+def pininfo(path, cell: str) -> dict:
+    """Pin directions from a CDL '*.PININFO A:I Y:O VDD:B' comment (empty if none)."""
+    kinds = {"I": "input", "O": "output", "B": "inout"}
+    text = Path(path).read_text()
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\b.*?\n((?:\*\.PININFO.*\n)+)",
+                  text, re.I | re.M)
+    pins = {}
+    if m:
+        for word in m.group(1).replace("*.PININFO", " ").split():
+            name, _, kind = word.partition(":")
+            pins[name] = kinds.get(kind.upper(), "inout")
+    return pins
+
+
+def run(deck: str, run_dir, name: str = "deck", timeout: int = 900) -> Path:
+    """Write `deck` to run_dir/name.sp and run 'ngspice -b' there; return the log path."""
+    ngspice = kit.tool("ngspice")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit.root() / "libs.tech" / "ngspice" / ".spiceinit", run_dir / ".spiceinit")
+    (run_dir / f"{name}.sp").write_text(deck)
+    log = run_dir / f"{name}.log"
+    env = kit.env({"OMP_NUM_THREADS": "1"})
+    env["PDK"] = kit.KIT  # the machine default (sky130A) must not leak in
+    try:
+        proc = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=run_dir, env=env,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise FlowError(f"ngspice timed out after {timeout} s: {run_dir / name}.sp") from None
+    log.write_text(proc.stdout)
+    error = first_error(proc.stdout)
+    if proc.returncode != 0 or error:
+        raise FlowError(f"ngspice failed on {run_dir / name}.sp: "
+                        f"{error or 'exit code ' + str(proc.returncode)} (log {log})")
+    return log
+
+
+ERROR_PATTERNS = (r"^\s*Error\b(?!: measure).*", r".*could not find a valid modelname.*",
+                  r".*Simulation interrupted due to error.*", r"^\s*Fatal\b.*",
+                  r".*no simulations run.*", r".*Unable to find definition.*",
+                  r".*unknown subckt.*", r".*doAnalyses: .*", r".*Timestep too small.*")
+
+
+def first_error(log: str) -> str:
+    for line in log.splitlines():
+        for pat in ERROR_PATTERNS:
+            if re.match(pat, line, re.I):
+                return line.strip()
+    return ""
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m trimlag.spice",
+                                 description="Run one ngspice deck in batch mode for SG13G2.")
+    ap.add_argument("deck", nargs="?", help="deck file (.sp)")
+    ap.add_argument("--dir", help="run folder (default: build/spice/<deck name>)")
+    ap.add_argument("--corners", action="store_true", help="list the corners and exit")
+    args = ap.parse_args(argv)
+    if args.corners:
+        for c in CORNERS.values():
+            print(f"{c.name}\t{c.section}\t{c.vdd:.2f} V\t{c.temp:g} C\t{c.library}")
+        return 0
+    if not args.deck:
+        fail("no deck given")
+    try:
+        deck = Path(args.deck)
+        if not deck.is_file():
+            raise FlowError(f"deck not found: {deck}")
+        from . import BUILD
+        run_dir = Path(args.dir) if args.dir else BUILD / "spice" / deck.stem
+        log = run(deck.read_text(), run_dir, deck.stem)
+    except FlowError as exc:
+        fail(str(exc))
+    print(log)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
