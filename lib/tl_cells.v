@@ -5,12 +5,26 @@
 `timescale 1ns/1ps
 
 `celldefine
+module tl_fill_1 ();
+  specify
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module tl_inv_1 (Y, A);
   output Y;
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.043, 0.044);
+    (A => Y) = (0.046, 0.047);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module tl_tap ();
+  specify
   endspecify
 endmodule
 `endcelldefine

@@ -28,7 +28,8 @@ no well diodes):
       every n+ tie returns VDD;
    3. Magic `getnode` on every p+ tie returns the VSS net, and the .ext's
       `substrate` node is named VSS;
-   4. no unlabelled NWell node (`w_*`, type nw) is left in the .ext, and VDD
+   4. no unlabelled NWell node (`w_...#`, type nw) is left in the .ext
+      (hierarchical GDS are flattened first), and VDD
       and VSS are distinct nodes (no short).
 sim_inverter() runs the extracted inverter in ngspice (kit models, mos_tt,
 27 C, 1.2 V): DC levels for A=0/1.2 V and tpHL/tpLH with an optional load.
@@ -93,7 +94,7 @@ def extract(gds, cell=None, out=None, run_dir=None, ports=None) -> Path:
     for old in [raw, *run_dir.glob("*.ext")]:
         old.unlink(missing_ok=True)
     log = _magic(f"gds read {{{gds}}}\nload {cell}\nextract all\n"
-                 f"ext2spice lvs\next2spice cthresh 0\next2spice -o {{{raw}}}", run_dir, "extract")
+                 f"ext2spice lvs\next2spice hierarchy off\next2spice subcircuit top on\next2spice cthresh 0\next2spice -o {{{raw}}}", run_dir, "extract")
     if "Unknown cell" in log or f"Cell {cell} couldn't be read" in log or not (run_dir / f"{cell}.ext").is_file():
         raise FlowError(f"magic could not extract cell {cell} from {gds.name}, see {run_dir / 'extract.log'}")
     if not raw.is_file():
@@ -194,7 +195,8 @@ def tap_check(gds, cell=None, run_dir=None, vdd="VDD", vss="VSS") -> dict:
             problems.append(f"layout has no {what}")
     probes = [("nwell", "nwell", vdd), ("ntie", "nsd,nsc,ntap,ntapc", vdd),
               ("ptie", "psd,psc,ptap,ptapc", vss)]
-    lines = [f"gds read {{{gds}}}", f"load {cell}", "extract all"]
+    flat = f"{cell}_tapflat"  # flatten so getnode sees the paint of sub-cells too
+    lines = [f"gds read {{{gds}}}", f"load {cell}", f"flatten {flat}", f"load {flat}", "extract all"]
     tags = []
     for key, mtype, _ in probes:
         for i, (x, y) in enumerate(pts[key]):
@@ -214,7 +216,7 @@ def tap_check(gds, cell=None, run_dir=None, vdd="VDD", vss="VSS") -> dict:
         nodes[tag] = names
         if names != [want[key]]:
             problems.append(f"{key} at ({x:.3f}, {y:.3f}) um is node {' '.join(names) or '?'}, not {want[key]}")
-    ext = run_dir / f"{cell}.ext"
+    ext = run_dir / f"{flat}.ext"
     if not ext.is_file():
         raise FlowError(f"magic wrote no {ext}")
     text = ext.read_text()
@@ -222,7 +224,9 @@ def tap_check(gds, cell=None, run_dir=None, vdd="VDD", vss="VSS") -> dict:
     nodes["substrate"] = sub.group(1) if sub else None
     if not sub or sub.group(1) != vss:
         problems.append(f"substrate node is {nodes['substrate']}, not {vss}")
-    floating = re.findall(r'^node "([^"]+)" \S+ \S+ \S+ \S+ nw\b', text, re.M)
+    # an NWell node not merged into any labelled net keeps Magic's generated name "w_...#"
+    floating = [n for n in re.findall(r'^node "([^"]+)" \S+ \S+ \S+ \S+ nw\b', text, re.M)
+                if n.endswith("#")]
     if floating:
         problems.append(f"untied NWell node(s): {', '.join(floating)}")
     named = re.findall(r'^(?:node|substrate) "([^"]+)"', text, re.M)

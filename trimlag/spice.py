@@ -2,7 +2,6 @@
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -136,7 +135,8 @@ def run(deck: str, run_dir, name: str = "deck", timeout: int = 900) -> Path:
     ngspice = kit.tool("ngspice")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.root() / "libs.tech" / "ngspice" / ".spiceinit", run_dir / ".spiceinit")
+    init = (kit.root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (run_dir / ".spiceinit").write_text(init + "\n* trim-lag: one thread\nset num_threads=1\n")
     (run_dir / f"{name}.sp").write_text(deck)
     log = run_dir / f"{name}.log"
     env = kit.env({"OMP_NUM_THREADS": "1"})
@@ -155,17 +155,22 @@ def run(deck: str, run_dir, name: str = "deck", timeout: int = 900) -> Path:
     return log
 
 
-ERROR_PATTERNS = (r"^\s*Error\b(?!: measure).*", r".*could not find a valid modelname.*",
-                  r".*Simulation interrupted due to error.*", r"^\s*Fatal\b.*",
-                  r".*no simulations run.*", r".*Unable to find definition.*",
-                  r".*unknown subckt.*", r".*doAnalyses: .*", r".*Timestep too small.*")
+ERROR_PATTERNS = (r".*could not find a valid modelname.*", r".*Unable to find definition.*",
+                  r".*unknown subckt.*", r".*Timestep too small.*", r".*doAnalyses: .*",
+                  r"^\s*Fatal\b.*", r"^\s*Error\b(?!: measure).*",
+                  r".*Simulation interrupted due to error.*", r".*no simulations run.*")
 
 
 def first_error(log: str) -> str:
-    for line in log.splitlines():
-        for pat in ERROR_PATTERNS:
+    """The most telling error line of an ngspice log ('' if none)."""
+    lines = log.splitlines()
+    for pat in ERROR_PATTERNS:
+        for n, line in enumerate(lines):
             if re.match(pat, line, re.I):
-                return line.strip()
+                text = line.strip()
+                if text.endswith(":") and n + 1 < len(lines):
+                    text += " " + lines[n + 1].strip()
+                return text
     return ""
 
 

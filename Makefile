@@ -1,0 +1,30 @@
+# trim-lag: one entry point.
+#   make            build every cell from source and sign the library off (views -> lib/)
+#   make test       the tests CI runs (rebuild into build/ci, compare with lib/)
+#   make hot        add the 150 C corner to lib/
+#   make CELL=tl_inv_1   narrow a build to some cells (comma-separated)
+PYTHON ?= python3
+VENV   := .venv
+VPY    := $(VENV)/bin/python
+CELL   ?=
+JOBS   ?=
+FLOW    = $(VPY) -m trimlag.flow $(if $(CELL),--cell $(CELL)) $(if $(JOBS),--jobs $(JOBS))
+
+.PHONY: all test hot clean
+all: $(VENV)/.ok
+	$(FLOW)
+
+test: $(VENV)/.ok
+	$(VPY) -m pytest -q
+
+hot: $(VENV)/.ok
+	$(FLOW) --no-block --corners hot
+
+$(VENV)/.ok: requirements.txt
+	$(PYTHON) -c 'import sys; assert sys.version_info[:2] >= (3, 11), "Python 3.11 or newer is needed"'
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install -q -r requirements.txt
+	touch $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,64 @@
+"""Session fixtures: every cell rebuilt from source into build/ci, once per run."""
+import os
+import shutil
+
+import pytest
+
+from trimlag import BUILD, cells, flow
+
+OUT = BUILD / "ci"
+JOBS = flow.jobs_default()
+
+
+@pytest.fixture(scope="session")
+def out():
+    if OUT.exists():
+        shutil.rmtree(OUT)
+    OUT.mkdir(parents=True)
+    return OUT
+
+
+@pytest.fixture(scope="session")
+def all_cells():
+    return cells.all_cells()
+
+
+@pytest.fixture(scope="session")
+def logic_cells(all_cells):
+    return [c for c in all_cells if c.is_logic]
+
+
+@pytest.fixture(scope="session")
+def gds(out, all_cells):
+    return flow.build_layouts(all_cells, out, JOBS)
+
+
+@pytest.fixture(scope="session")
+def row_gds(out, gds, all_cells):
+    """Each row cell between two taps, plus the abutment array."""
+    rows = {c.name: flow.between_taps(c, out) for c in all_cells if c.meta["class"] != "welltap"}
+    rows["abutment"] = flow.abutment_array(all_cells, out)
+    return rows
+
+
+@pytest.fixture(scope="session")
+def drc_counts(out, row_gds):
+    return flow.drc_all(list(row_gds.values()), out, JOBS)
+
+
+@pytest.fixture(scope="session")
+def netlists(out, gds, logic_cells):
+    return flow.extract_all(logic_cells, gds, out, JOBS)
+
+
+@pytest.fixture(scope="session")
+def results(out, gds, netlists, all_cells):
+    """Characterisation of every cell at the CI corners, from the extracted netlists."""
+    return flow.characterise_all(all_cells, gds, netlists, flow.CI_CORNERS, out, JOBS)
+
+
+@pytest.fixture(scope="session")
+def views(out, results):
+    path = out / "views"
+    flow.write_views(results, out / "cells", path)
+    return path

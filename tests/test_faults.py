@@ -1,0 +1,30 @@
+"""Planted faults: each damaged copy must make its check fail."""
+from trimlag import LIB, drc, faults, lef, liberty, lvs
+from trimlag import flow
+
+
+def test_spacing_cut_caught_by_drc(out, row_gds):
+    bad = faults.cut_spacing(row_gds["tl_inv_1"], "tl_inv_1_in_row", out / "faults" / "spacing.gds")
+    counts = drc.run(bad, out / "faults" / "drc_spacing")
+    assert counts.get("M1.b", 0) >= 1, counts
+
+
+def test_only_contact_removed_caught_by_lvs(out, row_gds):
+    cell = flow.cells.load("tl_inv_1")
+    bad = faults.remove_only_contact(row_gds["tl_inv_1"], "tl_inv_1_in_row",
+                                     out / "faults" / "tl_inv_1_in_row.gds")
+    assert not lvs.run(bad, flow.row_cdl(cell, out), top="tl_inv_1_in_row",
+                       run_dir=out / "faults" / "lvs_contact")
+
+
+def test_lef_pin_moved_off_its_shape(out, gds, tmp_path):
+    bad = faults.move_lef_pin(LIB / lef.CELLS_LEF, "tl_inv_1", "Y", tmp_path / "moved.lef")
+    problems = lef.check(bad, out / "cells")
+    assert any("tl_inv_1.Y" in p for p in problems), problems
+
+
+def test_liberty_delay_halved(tmp_path):
+    good = LIB / "tl_typ_1p20V_27C.lib"
+    bad = faults.halve_liberty_delay(good, tmp_path / "halved.lib")
+    diffs = liberty.compare(good, bad)
+    assert len(diffs) == 1 and "cell_rise" in diffs[0], diffs

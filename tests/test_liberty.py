@@ -1,0 +1,91 @@
+"""Liberty: written from committed characterisation results, parsed back, compared."""
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from trimlag import ROOT, liberty
+from trimlag.characterise import load_result
+from trimlag.errors import FlowError
+
+CASES = Path(__file__).parent / "cases"
+RESULTS = [CASES / "tl_inv_1.typ.json", CASES / "tl_fill_1.typ.json"]
+
+
+@pytest.fixture
+def lib(tmp_path):
+    return liberty.write([load_result(p) for p in RESULTS], tmp_path / "tl_typ_1p20V_27C.lib")
+
+
+def test_parses_back(lib):
+    library = liberty.parse(lib)
+    cells = {str(c.args[0]).strip('"') for c in library.get_groups("cell")}
+    assert cells == {"tl_inv_1", "tl_fill_1"}
+    text = lib.read_text()
+    assert "library (tl_typ_1p20V_27C)" in text
+    assert "slew_lower_threshold_pct_rise : 20;" in text
+    assert "pg_pin (VDD)" in text and "is_filler_cell : true;" in text
+
+
+def test_same_file_agrees(lib):
+    assert liberty.compare(lib, lib) == []
+
+
+def halve_one_delay(text: str) -> str:
+    """Halve the first figure of the first cell_rise table."""
+    start = text.index("cell_rise (")
+    m = re.compile(r'"([-\d.e]+),').search(text, start)
+    value = float(m.group(1))
+    return text[:m.start(1)] + f"{value / 2:.6g}" + text[m.end(1):]
+
+
+def test_halved_delay_is_caught(lib, tmp_path):
+    copy = tmp_path / "copy.lib"
+    copy.write_text(halve_one_delay(lib.read_text()))
+    diffs = liberty.compare(lib, copy)
+    assert len(diffs) == 1
+    assert "cell_rise" in diffs[0] and "[0]" in diffs[0]
+
+
+def test_small_change_within_tolerance(lib, tmp_path):
+    text = lib.read_text()
+    start = text.index("cell_fall (")
+    m = re.compile(r'"([-\d.e]+),').search(text, start)
+    nudged = float(m.group(1)) + 0.0004          # 0.4 ps: inside 0.5 ps
+    copy = tmp_path / "copy.lib"
+    copy.write_text(text[:m.start(1)] + f"{nudged:.6g}" + text[m.end(1):])
+    assert liberty.compare(lib, copy) == []
+
+
+def test_changed_text_is_caught(lib, tmp_path):
+    copy = tmp_path / "copy.lib"
+    copy.write_text(lib.read_text().replace('function : "!A"', 'function : "A"'))
+    assert any("function" in d for d in liberty.compare(lib, copy))
+
+
+def test_malformed_table_rejected(tmp_path):
+    data = json.loads(RESULTS[0].read_text())
+    data["arcs"][0]["cell_rise"][3] = data["arcs"][0]["cell_rise"][3][:5]
+    bad = tmp_path / "bad.json"
+    bad.write_text(json.dumps(data))
+    with pytest.raises(FlowError, match="malformed table cell_rise"):
+        load_result(bad)
+
+
+def test_cli_missing_file_one_line(tmp_path):
+    proc = subprocess.run([sys.executable, "-m", "trimlag.liberty", "compare",
+                           str(tmp_path / "no.lib"), str(tmp_path / "no.lib")],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert proc.returncode != 0
+    assert proc.stderr.strip().count("\n") == 0 and "not found" in proc.stderr
+
+
+def test_cli_compare_exit_code(lib, tmp_path):
+    copy = tmp_path / "copy.lib"
+    copy.write_text(halve_one_delay(lib.read_text()))
+    proc = subprocess.run([sys.executable, "-m", "trimlag.liberty", "compare", str(lib),
+                           str(copy)], cwd=ROOT, capture_output=True, text=True)
+    assert proc.returncode == 1 and "cell_rise" in proc.stdout

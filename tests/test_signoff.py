@@ -1,0 +1,163 @@
+"""Sign-off of every cell, rebuilt from source: template, DRC, LVS, extraction and
+simulation, Liberty, Verilog, LEF, XOR against the kit. Each is a failure on a miss."""
+import re
+import subprocess
+import sys
+
+import pytest
+
+from trimlag import LIB, ROOT, arcsim, cells, extract, lef, liberty, spice, template, verilog, xor
+from trimlag.characterise import Function
+from trimlag.errors import FlowError
+
+CORNERS = ("typ", "slow")
+
+
+# ---- 1. template --------------------------------------------------------------
+
+def test_template_table():
+    t = template.load()
+    assert t.tracks <= 8 and t.row_height < 3.78
+    assert abs(t.row_height - t.tracks * t.track_pitch) < 1e-9
+
+
+def test_site_lef_and_tracks_follow_the_table():
+    t = template.load()
+    assert (LIB / lef.SITE_LEF).read_text() == lef.site_lef(t)
+    assert (LIB / lef.TRACKS).read_text() == lef.tracks_tcl(t)
+
+
+# ---- 3. DRC --------------------------------------------------------------------
+
+def test_drc_cells_between_taps(drc_counts, all_cells):
+    row_cells = [c.name for c in all_cells if c.meta["class"] != "welltap"]
+    assert row_cells
+    for name in row_cells:
+        assert drc_counts[f"{name}_in_row"] == {}, name
+
+
+def test_drc_abutment_array(drc_counts):
+    assert drc_counts["abutment"] == {}
+
+
+# ---- 4. LVS --------------------------------------------------------------------
+
+def test_lvs_cells_between_taps(out, row_gds, logic_cells):
+    """Each logic cell, between two tap cells, against the cells' own CDL; the taps
+    tie the wells, so a broken tie shows as floating bulks."""
+    from trimlag import flow
+    verdicts = flow.lvs_rows(logic_cells, out, flow.jobs_default())
+    assert verdicts and all(verdicts.values()), verdicts
+
+
+# ---- 5. extraction and simulation ---------------------------------------------
+
+def test_tap_dc(out, gds):
+    result = extract.tap_check(gds["tl_tap"], "tl_tap", out / "ext" / "tl_tap")
+    assert result["ok"], result["problems"]
+
+
+def test_extracted_netlists_have_parasitics(netlists):
+    for name, path in netlists.items():
+        caps = extract.net_caps(path, name)
+        assert sum(caps.values()) > 0, name
+
+
+def _verilog_functions(path):
+    """{cell: {output: Function}} from the committed Verilog's assign statements."""
+    out, cell = {}, None
+    for line in path.read_text().splitlines():
+        m = re.match(r"\s*module\s+(\w+)", line)
+        if m:
+            cell = m.group(1)
+        m = re.match(r"\s*assign\s+(\w+)\s*=\s*(.+);", line)
+        if m and cell:
+            expr = m.group(2).replace("~", "!")
+            out.setdefault(cell, {})[m.group(1)] = Function(expr)
+    return out
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_simulated_logic_matches_verilog(results, corner, logic_cells):
+    """The DC states simulated on the extracted netlist give the Verilog model's outputs."""
+    models = _verilog_functions(LIB / "tl_cells.v")
+    for res in results[corner]:
+        if res["kind"] != "logic":
+            continue
+        states = [s["when"] for s in res["leakage"]]
+        assert states, res["cell"]
+        for when in states:
+            levels = {}
+            for term in when.split("&"):
+                levels[term.lstrip("!")] = 0 if term.startswith("!") else 1
+            for pin, fn in models[res["cell"]].items():
+                assert fn({k: v for k, v in levels.items() if k in fn.inputs}) == levels[pin], \
+                    (res["cell"], corner, when)
+
+
+# ---- 6. Liberty and STA -------------------------------------------------------
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_regenerated_within_1pct(views, corner):
+    name = f"{spice.corner(corner).library}.lib"
+    liberty.parse(LIB / name)
+    assert liberty.compare(LIB / name, views / name) == []
+
+
+def test_liberty_nldm_7x7_and_thresholds():
+    text = (LIB / "tl_typ_1p20V_27C.lib").read_text()
+    for key in ("slew_lower_threshold_pct_rise : 20", "slew_upper_threshold_pct_rise : 80",
+                "input_threshold_pct_rise : 50", "internal_power", "leakage_power"):
+        assert key in text, key
+    assert len(re.findall(r'index_1 \("([^"]+)"\)', text)[0].split(",")) == 7
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_one_arc_resimulated(results, netlists, corner, out):
+    """The first arc of every logic cell, re-simulated on its own bench at the table
+    point (0.04 ns, 5 fF), lies within 5 % or 2 ps of the table."""
+    for res in results[corner]:
+        if res["kind"] != "logic":
+            continue
+        arc = res["arcs"][0]
+        i, j = res["index_1"].index(0.04), res["index_2"].index(0.005)
+        table = arc["cell_fall"][i][j]
+        positive = arc["timing_sense"] == "positive_unate"
+        got = arcsim.delay(netlists[res["cell"]], res["cell"], arc["related_pin"], arc["pin"],
+                           "fall", 0.04, 0.005, corner, run_dir=out / "arcsim" / f"{res['cell']}_{corner}",
+                           output_rises_on_input_rise=positive)
+        assert abs(got - table) <= max(0.05 * table, 0.002), (res["cell"], got, table)
+
+
+# ---- 8. regeneration checks ----------------------------------------------------
+
+def test_verilog_specify_equals_liberty(views):
+    assert verilog.check(LIB / "tl_cells.v", LIB / "tl_typ_1p20V_27C.lib") == []
+    assert (views / "tl_cells.v").read_text() == (LIB / "tl_cells.v").read_text()
+
+
+def test_committed_lef_equals_regenerated(views):
+    for name in (lef.SITE_LEF, lef.CELLS_LEF, lef.TRACKS):
+        assert (views / name).read_text() == (LIB / name).read_text(), name
+
+
+def test_lef_pins_on_their_shapes(out, gds):
+    assert lef.check(LIB / lef.CELLS_LEF, out / "cells") == []
+
+
+def test_no_cell_equals_a_kit_cell(gds):
+    assert xor.equal_pairs(gds) == []
+
+
+def test_xor_finds_a_renamed_kit_cell(tmp_path):
+    """The XOR is live: a kit cell copied under another name is found."""
+    import klayout.db as db
+    from trimlag import kit
+    src = db.Layout()
+    src.read(str(kit.stdcell("gds")))
+    ly = db.Layout()
+    ly.dbu = src.dbu
+    ly.create_cell("tl_copy").copy_tree(src.cell("sg13g2_inv_1"))
+    path = tmp_path / "tl_copy.gds"
+    ly.write(str(path))
+    assert ("tl_copy", "sg13g2_inv_1") in xor.equal_pairs({"tl_copy": path})

@@ -1,0 +1,493 @@
+"""Test block: place & route a chain of library cells, then DRC, LVS and STA it.
+
+    python3 -m trimlag.block [--cells tl_inv_1,...] [--n 24] [--run-dir build/block]
+
+The block is one chain from input `a` to output `y` that passes through one
+instance of each logic cell of --cells in turn, repeated until it has --n
+instances (every input of a stage is driven by the previous stage's net, the
+first output drives the next stage).  Default cells: every logic cell that is
+in both lib/tl_cells.lef and the typ Liberty.  Steps: Verilog + SDC ->
+OpenROAD (trimlag/tcl/block.tcl: floorplan on tl_site, taps, pins, PDN,
+placement, fillers, routing) -> GDS merge (KLayout, kit map file) + CDL ->
+kit DRC (no density) -> kit LVS (deep) -> OpenSTA (typ, SPEF estimated from
+the global routes).  Exit 0 = all clean, 1 = a check failed, 2 = flow error.
+"""
+import argparse
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import BUILD, CELLS, LIB, ROOT, drc, kit, lvs, template
+from .errors import FlowError, fail
+from .files import write_atomic
+
+TCL = Path(__file__).resolve().parent / "tcl" / "block.tcl"
+TOP = "block"
+LIB_TYP = LIB / "tl_typ_1p20V_27C.lib"
+CELLS_LEF = LIB / "tl_cells.lef"
+SITE_LEF = LIB / "tl_site.lef"
+TRACKS = LIB / "tl_tracks.tcl"
+GDS_DIR = BUILD / "cells"
+TAP, FILL = "tl_tap", "tl_fill_1"
+# KLayout LVS text layers for the top-level pins, by routing layer
+LABEL = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25),
+         "Metal4": (50, 25), "Metal5": (67, 25)}
+PIN_DT = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2),
+          "Metal4": (50, 2), "Metal5": (67, 2)}
+
+
+# ---------------------------------------------------------------- inputs
+def lef_macros(path=CELLS_LEF) -> dict:
+    """{macro: {"class": str, "pins": {pin: (direction, use)}}} from a LEF file."""
+    if not Path(path).is_file():
+        raise FlowError(f"missing {path} (run: python3 -m trimlag.lef write)")
+    out, macro, pin = {}, None, None
+    for line in Path(path).read_text().splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if w[0] == "MACRO":
+            macro = {"class": "", "pins": {}}
+            out[w[1]] = macro
+        elif macro is not None and w[0] == "CLASS" and pin is None:
+            macro["class"] = " ".join(x for x in w[1:] if x != ";")
+        elif macro is not None and w[0] == "PIN":
+            pin = w[1]
+            macro["pins"][pin] = ["INOUT", "SIGNAL"]
+        elif pin is not None and w[0] == "DIRECTION":
+            macro["pins"][pin][0] = w[1]
+        elif pin is not None and w[0] == "USE":
+            macro["pins"][pin][1] = w[1]
+        elif pin is not None and w[0] == "END" and len(w) > 1 and w[1] == pin:
+            pin = None
+    return out
+
+
+def liberty_cells(path=LIB_TYP) -> set:
+    if not Path(path).is_file():
+        raise FlowError(f"missing Liberty {path}")
+    return set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", Path(path).read_text(), re.M))
+
+
+def logic_pins(macro: dict):
+    """(inputs, outputs) signal pins of a macro, in LEF order."""
+    ins = [p for p, (d, u) in macro["pins"].items() if u == "SIGNAL" and d == "INPUT"]
+    outs = [p for p, (d, u) in macro["pins"].items() if u == "SIGNAL" and d == "OUTPUT"]
+    return ins, outs
+
+
+def default_cells(macros: dict, libcells: set) -> list:
+    return sorted(m for m, v in macros.items()
+                  if v["class"] == "CORE" and m in libcells and all(logic_pins(v)))
+
+
+def chain_verilog(cells: list, n: int, macros: dict) -> str:
+    """Structural Verilog: a -> stage 0 -> ... -> stage n-1 -> y."""
+    lines = [f"// trim-lag test block: chain of {n} stages over {', '.join(cells)}",
+             "// written by trimlag/block.py; do not edit",
+             f"module {TOP} (a, y);", "  input a;", "  output y;"]
+    if n > 1:
+        lines.append("  wire " + ", ".join(f"n{i}" for i in range(1, n)) + ";")
+    for i in range(n):
+        cell = cells[i % len(cells)]
+        ins, outs = logic_pins(macros[cell])
+        src = "a" if i == 0 else f"n{i}"
+        dst = "y" if i == n - 1 else f"n{i + 1}"
+        conns = [f".{p}({src})" for p in ins] + [f".{outs[0]}({dst})"]
+        conns += [f".{p}()" for p in outs[1:]]
+        lines.append(f"  {cell} u{i} ({', '.join(conns)});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def sdc_text(period: float) -> str:
+    return ("# trim-lag test block: clock-less, a virtual clock bounds a -> y\n"
+            f"create_clock -name vclk -period {period}\n"
+            "set_input_delay 0 -clock vclk [all_inputs]\n"
+            "set_output_delay 0 -clock vclk [all_outputs]\n"
+            "set_input_transition 0.04 [all_inputs]\n"
+            "set_load 0.005 [all_outputs]\n")
+
+
+def tcl_word(path) -> str:
+    text = str(Path(path).resolve())
+    if re.search(r'[\s{}\[\]$"\\;]', text):
+        raise FlowError(f"path not usable in a Tcl script: {text}")
+    return text
+
+
+# ---------------------------------------------------------------- OpenROAD
+def place_route(run_dir: Path, threads: int, util: float, timeout: int) -> dict:
+    t = template.load()
+    tap_distance, rail, site = t.tap_distance, t.rail_width, t.site_name
+    tech = kit.stdcell("techlef")
+    params = {
+        "tech_lef": tcl_word(tech), "site_lef": tcl_word(SITE_LEF),
+        "cells_lef": tcl_word(CELLS_LEF), "lib": tcl_word(LIB_TYP),
+        "verilog": tcl_word(run_dir / "block.v"), "sdc": tcl_word(run_dir / "block.sdc"),
+        "top": TOP, "tracks": tcl_word(TRACKS), "out_dir": tcl_word(run_dir),
+        "site": site, "tap_cell": TAP, "fill_cell": FILL, "tap_distance": tap_distance,
+        "util": util, "core_margin": 4.8, "threads": threads, "rail_width": rail,
+        "ring_width": 0.6, "ring_spacing": 0.6, "ring_offset": 0.6,
+        "strap_width": 0.6, "strap_pitch": 15.36,
+    }
+    write_atomic(run_dir / "params.tcl",
+                 "".join(f"set {k} {v}\n" for k, v in params.items()))
+    for old in ("block.def", "block_routed.v", "block_routed_pwr.v", "block.spef",
+                "droute_drc.rpt"):
+        (run_dir / old).unlink(missing_ok=True)
+    log = run_dir / "openroad.log"
+    cmd = [kit.tool("openroad"), "-no_init", "-no_splash", "-exit", str(TCL)]
+    with open(log, "w") as fh:
+        try:
+            proc = subprocess.run(cmd, cwd=run_dir, stdout=fh, stderr=subprocess.STDOUT,
+                                  env=kit.env({"TL_PARAMS": str((run_dir / "params.tcl").resolve())}),
+                                  timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise FlowError(f"OpenROAD timed out after {timeout} s, see {log}") from None
+    text = log.read_text(errors="replace")
+    err = re.search(r"^\[ERROR [^\n]*|^Error:[^\n]*", text, re.M)
+    if err or proc.returncode != 0 or "TL-STEP done" not in text:
+        why = err.group(0) if err else f"exit {proc.returncode}"
+        raise FlowError(f"OpenROAD failed: {why.strip()} (see {log})")
+    steps = [(m.group(1), int(m.group(2))) for m in re.finditer(r"^TL-STEP (\w+) (\d+)", text, re.M)]
+    times = {a: (tb - ta) / 1000 for (a, ta), (_, tb) in zip(steps, steps[1:])}
+    rpt = run_dir / "droute_drc.rpt"
+    drvs = rpt.read_text().count("violation type") if rpt.is_file() else 0
+    if drvs:
+        raise FlowError(f"detailed routing left {drvs} violation(s), see {rpt}")
+    return {"times": times, "log": log}
+
+
+# ---------------------------------------------------------------- DEF
+def _section(text: str, name: str) -> str:
+    m = re.search(rf"^{name}\s+\d+\s*;(.*?)^END\s+{name}", text, re.M | re.S)
+    return m.group(1) if m else ""
+
+
+def read_def(path: Path) -> dict:
+    text = path.read_text()
+    units = float(re.search(r"UNITS\s+DISTANCE\s+MICRONS\s+(\d+)", text).group(1))
+    die = [float(v) / units for v in
+           re.search(r"DIEAREA\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*\(\s*(-?\d+)\s+(-?\d+)\s*\)",
+                     text).groups()]
+    comps = {}
+    for stmt in _section(text, "COMPONENTS").split(";"):
+        w = stmt.split()
+        if len(w) >= 3 and w[0] == "-":
+            comps[w[1]] = w[2]
+    conns = {}  # inst -> {pin: net}
+    for stmt in _section(text, "NETS").split(";"):
+        w = stmt.split()
+        if len(w) < 2 or w[0] != "-":
+            continue
+        net = w[1]
+        head = stmt.split("+")[0]
+        for inst, pin in re.findall(r"\(\s*(\S+)\s+(\S+)\s*\)", head):
+            if inst != "PIN":
+                conns.setdefault(inst, {})[pin] = net
+    pins = []
+    for stmt in _section(text, "PINS").split(";"):
+        w = stmt.split()
+        if len(w) >= 2 and w[0] == "-":
+            pins.append(w[1])
+    return {"die": die, "comps": comps, "conns": conns, "pins": pins}
+
+
+def _unescape(name: str) -> str:
+    return name.replace("\\", "")
+
+
+def cdl_subckt_pins(cell: str) -> list:
+    path = CELLS / cell / f"{cell}.cdl"
+    if not path.is_file():
+        raise FlowError(f"missing cell netlist {path}")
+    m = re.search(rf"^\.SUBCKT\s+{cell}\s+([^\n]*)", path.read_text(), re.M | re.I)
+    if not m:
+        raise FlowError(f"{path} has no .SUBCKT {cell}")
+    return m.group(1).split()
+
+
+def write_cdl(d: dict, ports: list, out: Path) -> Path:
+    """Block CDL: .INCLUDE of every used cell's CDL + the top subckt from the routed DEF."""
+    used = sorted(set(d["comps"].values()))
+    lines = ["* trim-lag test block, from the routed DEF; written by trimlag/block.py"]
+    lines += [f'.INCLUDE "{(CELLS / c / f"{c}.cdl").resolve()}"' for c in used]
+    lines += ["", f".SUBCKT {TOP} {' '.join(ports)}"]
+    pinorder = {c: cdl_subckt_pins(c) for c in used}
+    for inst, cell in sorted(d["comps"].items()):
+        conn = d["conns"].get(inst, {})
+        nets = []
+        for p in pinorder[cell]:
+            if p in ("VDD", "VSS"):
+                nets.append(conn.get(p, p))
+            elif p in conn:
+                nets.append(_unescape(conn[p]))
+            else:
+                nets.append(f"nc_{_unescape(inst)}_{p}")  # unconnected output
+        lines.append(f"X{_unescape(inst)} {' '.join(nets)} {cell}")
+    lines += [".ENDS", ""]
+    return write_atomic(out, "\n".join(lines))
+
+
+# ---------------------------------------------------------------- GDS
+def merge_gds(def_path: Path, gds_out: Path, cells: list) -> dict:
+    """DEF + cell GDS -> one GDS; adds LVS text labels (x/25) on every top pin shape."""
+    import klayout.db as db
+
+    map_file = kit.klayout_path() / "tech" / "sg13g2.map"
+    gds_files = [GDS_DIR / f"{c}.gds" for c in cells]
+    for f in [map_file, *gds_files]:
+        if not f.is_file():
+            raise FlowError(f"missing {f}" + (" (run: python3 -m trimlag.layout)"
+                                               if f.suffix == ".gds" else ""))
+    opts = db.LoadLayoutOptions()
+    cfg = opts.lefdef_config
+    cfg.map_file = str(map_file)
+    cfg.lef_files = [str(kit.stdcell("techlef")), str(SITE_LEF), str(CELLS_LEF)]
+    cfg.macro_layout_files = [str(f) for f in gds_files]
+    cfg.macro_resolution_mode = 2  # cell bodies always from the GDS
+    cfg.read_lef_with_def = False
+    ly = db.Layout()
+    ly.read(str(def_path), opts)
+    top = ly.cell(TOP)
+    if top is None:
+        raise FlowError(f"{def_path} gave no top cell {TOP}")
+    for c in cells:
+        cell = ly.cell(c)
+        if cell is not None and cell.is_empty():
+            raise FlowError(f"cell {c} came in empty: its GDS was not used")
+    stats = _label_pins(ly, top, def_path)
+    ly.write(str(gds_out))
+    return stats
+
+
+def lvs_copy(gds: Path, out: Path, flatten: list) -> Path:
+    """A copy of the block GDS with the instances of the given cells flattened into the top.
+
+    The logic cells are tapless: alone, their NWell and substrate are floating
+    nets of their own, which deep LVS turns into two extra pins of the cell
+    circuit, so the cell can never pair with its 4-pin CDL subckt.  Flattened,
+    their devices sit in the top circuit, where NWell and substrate reach
+    VDD/VSS through the tl_tap cells, and LVS compares devices (the CDL's
+    cell subckts have no layout counterpart and are flattened by `align`).
+    Their pin texts are removed first."""
+    import klayout.db as db
+
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(TOP)
+    names = set(flatten)
+    for name in names:  # their pin texts would become extra top-level pins
+        cell = ly.cell(name)
+        if cell is None:
+            continue
+        for li in ly.layer_indexes():
+            shapes = cell.shapes(li)
+            for shape in [sh for sh in shapes.each() if sh.is_text()]:
+                shapes.erase(shape)
+    for inst in list(top.each_inst()):
+        if inst.cell.name in names:
+            inst.flatten()
+    ly.cleanup()
+    ly.write(str(out))
+    return out
+
+
+def _label_pins(ly, top, def_path: Path) -> dict:
+    """Make sure every top-level DEF pin has a text on its layer's x/25 LVS label layer."""
+    import klayout.db as db
+
+    text = def_path.read_text()
+    units = float(re.search(r"UNITS\s+DISTANCE\s+MICRONS\s+(\d+)", text).group(1))
+    scale = 1.0 / units / ly.dbu
+    added, present = 0, 0
+    for stmt in _section(text, "PINS").split(";"):
+        w = stmt.split()
+        if len(w) < 2 or w[0] != "-":
+            continue
+        name = _unescape(w[1])
+        # each PORT: LAYER L ( x1 y1 ) ( x2 y2 ) ... PLACED|FIXED ( x y ) ORIENT
+        for port in re.split(r"\+\s*PORT", stmt):
+            for lm in re.finditer(r"LAYER\s+(\w+)\s+(?:MASK\s+\d+\s+)?\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*"
+                                  r"\(\s*(-?\d+)\s+(-?\d+)\s*\)", port):
+                pl = re.search(r"(?:PLACED|FIXED|COVER)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*(\w+)", port)
+                if not pl:
+                    continue
+                layer = lm.group(1)
+                if layer not in LABEL:
+                    continue
+                x1, y1, x2, y2 = (int(v) for v in lm.groups()[1:])
+                ox, oy = int(pl.group(1)), int(pl.group(2))
+                orient = pl.group(3)
+                cx, cy = (x1 + x2) / 2, (y1 + y2) / 2
+                rot = {"N": (cx, cy), "S": (-cx, -cy), "W": (-cy, cx), "E": (cy, -cx),
+                       "FN": (-cx, cy), "FS": (cx, -cy), "FW": (cy, cx), "FE": (-cy, -cx)}
+                rx, ry = rot.get(orient, (cx, cy))
+                x, y = round((ox + rx) * scale), round((oy + ry) * scale)
+                tl = ly.layer(*LABEL[layer])
+                shapes = top.shapes(tl)
+                found = any(s.is_text() and s.text_string == name
+                            and s.text.x == x and s.text.y == y for s in shapes.each())
+                if found:
+                    present += 1
+                else:
+                    shapes.insert(db.Text(name, db.Trans(x, y)))
+                    added += 1
+    return {"labels_added": added, "labels_present": present}
+
+
+# ---------------------------------------------------------------- STA
+def run_sta(run_dir: Path, timeout: int = 600) -> str:
+    sta = kit.tool("sta")
+    script = "\n".join([
+        f"read_liberty {tcl_word(LIB_TYP)}",
+        f"read_verilog {tcl_word(run_dir / 'block_routed.v')}",
+        f"link_design {TOP}",
+        f"read_sdc {tcl_word(run_dir / 'block.sdc')}",
+        f"read_spef {tcl_word(run_dir / 'block.spef')}",
+        'puts "TL-REPORT-BEGIN"',
+        "report_checks -path_delay max -fields {slew cap input_pins} -digits 4",
+        'puts "TL-REPORT-END"',
+        "report_parasitic_annotation",
+    ]) + "\n"
+    tcl = write_atomic(run_dir / "sta.tcl", script)
+    try:
+        proc = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(tcl.resolve())],
+                              cwd=run_dir, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise FlowError(f"OpenSTA timed out after {timeout} s") from None
+    out = proc.stdout + proc.stderr
+    write_atomic(run_dir / "sta.log", out)
+    bad = [l for l in out.splitlines() if re.match(r"\s*(Error|\[ERROR)", l)
+           or re.search(r"Warning:.*(not found|unknown|unlinked|unannotated)", l, re.I)]
+    if proc.returncode != 0 or bad:
+        raise FlowError(f"OpenSTA failed: {(bad or [f'exit {proc.returncode}'])[0].strip()} "
+                        f"(see {run_dir / 'sta.log'})")
+    m = re.search(r"TL-REPORT-BEGIN\n(.*)TL-REPORT-END", out, re.S)
+    if not m or "data arrival time" not in m.group(1):
+        raise FlowError(f"OpenSTA reported no path (see {run_dir / 'sta.log'})")
+    return m.group(1)
+
+
+def summarise_path(report: str) -> str:
+    arr = re.search(r"^\s*([-\d.]+)\s+data arrival time", report, re.M)
+    slack = re.search(r"^\s*([-\d.]+)\s+slack \((\w+)\)", report, re.M)
+    sp = re.search(r"^Startpoint:\s*(\S+)", report, re.M)
+    ep = re.search(r"^Endpoint:\s*(\S+)", report, re.M)
+    return (f"{sp.group(1) if sp else '?'} -> {ep.group(1) if ep else '?'}: "
+            f"arrival {arr.group(1) if arr else '?'} ns, "
+            f"slack {slack.group(1) + ' ns (' + slack.group(2) + ')' if slack else '?'}")
+
+
+# ---------------------------------------------------------------- main
+def run(cells=None, n=24, run_dir=None, threads=4, util=40, period=10.0, mp=1) -> dict:
+    run_dir = Path(run_dir or BUILD / "block").resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    times, res = {}, {}
+    t0 = time.time()
+    macros = lef_macros()
+    libcells = liberty_cells()
+    cells = cells or default_cells(macros, libcells)
+    if not cells:
+        raise FlowError("no logic cells in both the LEF and the Liberty")
+    for c in cells:
+        if c not in macros:
+            raise FlowError(f"cell {c} is not in {CELLS_LEF}")
+        if c not in libcells:
+            raise FlowError(f"cell {c} is not in {LIB_TYP}")
+        if not all(logic_pins(macros[c])):
+            raise FlowError(f"cell {c} has no signal input or output")
+    for c in (TAP, FILL):
+        if c not in macros:
+            raise FlowError(f"cell {c} is not in {CELLS_LEF}")
+    if n < len(cells):
+        raise FlowError(f"--n {n} is smaller than the {len(cells)} cells to use")
+    write_atomic(run_dir / "block.v", chain_verilog(cells, n, macros))
+    write_atomic(run_dir / "block.sdc", sdc_text(period))
+    times["netlist"] = time.time() - t0
+
+    t = time.time()
+    pr = place_route(run_dir, threads, util, timeout=3000)
+    times["openroad"] = time.time() - t
+    res["openroad_steps"] = pr["times"]
+
+    t = time.time()
+    d = read_def(run_dir / "block.def")
+    used = sorted(set(d["comps"].values()))
+    gds = run_dir / f"{TOP}.gds"
+    res["labels"] = merge_gds(run_dir / "block.def", gds, used)
+    ports = [_unescape(p) for p in d["pins"] if p not in ("VDD", "VSS")] + ["VDD", "VSS"]
+    cdl = write_cdl(d, ports, run_dir / f"{TOP}.cdl")
+    times["merge"] = time.time() - t
+    x0, y0, x1, y1 = d["die"]
+    res["size"] = (x1 - x0, y1 - y0)
+    counts = {}
+    for c in d["comps"].values():
+        counts[c] = counts.get(c, 0) + 1
+    res["counts"] = counts
+
+    t = time.time()
+    res["drc"] = drc.run(gds, run_dir / "drc", top=TOP, mp=mp)
+    times["drc"] = time.time() - t
+
+    t = time.time()
+    lgds = lvs_copy(gds, run_dir / "lvs" / f"{TOP}.gds", cells)
+    res["lvs"] = lvs.run(lgds, cdl, top=TOP, run_dir=run_dir / "lvs", deep=True)
+    res["lvs_why"] = [] if res["lvs"] else lvs.diagnose(run_dir / "lvs", TOP)
+    times["lvs"] = time.time() - t
+
+    t = time.time()
+    res["sta"] = run_sta(run_dir)
+    times["sta"] = time.time() - t
+    times["total"] = time.time() - t0
+    res["times"] = times
+    res["run_dir"] = run_dir
+    res["cells"] = cells
+    return res
+
+
+def report(res: dict) -> str:
+    w, h = res["size"]
+    counts = res["counts"]
+    total = sum(counts.values())
+    ndrc = sum(res["drc"].values())
+    lines = [f"block: {w:.2f} x {h:.2f} um, {total} instances ("
+             + ", ".join(f"{c} {k}" for c, k in sorted(counts.items())) + ")",
+             f"cells in chain: {', '.join(res['cells'])}",
+             f"labels: {res['labels']}",
+             f"DRC: {'CLEAN' if not ndrc else f'{ndrc} violation(s)'}"
+             + "".join(f"\n  {r}: {k}" for r, k in sorted(res["drc"].items())),
+             f"LVS (deep): {'MATCH' if res['lvs'] else 'MISMATCH'}"
+             + "".join(f"\n  {r}" for r in res["lvs_why"][:20]),
+             f"STA worst path (typ, est. parasitics): {summarise_path(res['sta'])}",
+             "times (s): " + ", ".join(f"{k} {v:.1f}" for k, v in res["times"].items()),
+             "  openroad: " + ", ".join(f"{k} {v:.1f}" for k, v in res["openroad_steps"].items()),
+             f"outputs in {res['run_dir']}"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m trimlag.block",
+                                 description=__doc__.splitlines()[0])
+    ap.add_argument("--cells", help="comma-separated logic cells (default: all in LEF and Liberty)")
+    ap.add_argument("--n", type=int, default=24, help="number of chain stages (default 24)")
+    ap.add_argument("--run-dir", help="run folder (default build/block)")
+    ap.add_argument("--threads", type=int, default=4, help="OpenROAD threads (default 4)")
+    ap.add_argument("--util", type=float, default=40, help="core utilisation in %% (default 40)")
+    ap.add_argument("--period", type=float, default=10.0, help="virtual clock period, ns")
+    ap.add_argument("--mp", type=int, default=1, help="DRC parallel parts")
+    args = ap.parse_args(argv)
+    cells = [c for c in (args.cells or "").split(",") if c] or None
+    try:
+        res = run(cells, args.n, args.run_dir, args.threads, args.util, args.period, args.mp)
+    except FlowError as exc:
+        fail(str(exc))
+    print(report(res), end="")
+    return 0 if res["lvs"] and not res["drc"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,84 @@
+"""The cell registry: one folder per cell under cells/, with <name>.cdl, <name>.rb, <name>.toml."""
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import CELLS
+from .errors import FlowError
+
+CLASSES = {"core": "CORE", "welltap": "CORE WELLTAP", "spacer": "CORE SPACER", "tie": "CORE TIEHIGH"}
+POWER = ("VDD", "VSS")
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    folder: Path
+    meta: dict
+    ports: tuple          # subckt port order, from the CDL
+    directions: dict      # port -> I / O / B, from *.PININFO
+
+    @property
+    def cdl(self) -> Path:
+        return self.folder / f"{self.name}.cdl"
+
+    @property
+    def rb(self) -> Path:
+        return self.folder / f"{self.name}.rb"
+
+    @property
+    def lef_class(self) -> str:
+        return CLASSES[self.meta["class"]]
+
+    @property
+    def is_logic(self) -> bool:
+        return self.meta["class"] == "core"
+
+    @property
+    def inputs(self):
+        return [p for p in self.ports if self.directions.get(p) == "I"]
+
+    @property
+    def outputs(self):
+        return [p for p in self.ports if self.directions.get(p) == "O"]
+
+
+def read_cdl_header(path: Path, name: str):
+    text = path.read_text()
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise FlowError(f"{path}: no .SUBCKT {name}")
+    ports = tuple(m.group(1).split())
+    dirs = {}
+    for pm in re.finditer(r"^\*\.PININFO\s+(.*)$", text, re.M | re.I):
+        for item in pm.group(1).split():
+            pin, _, d = item.partition(":")
+            dirs[pin] = d.upper()
+    return ports, dirs
+
+
+def load(name: str) -> Cell:
+    folder = CELLS / name
+    toml = folder / f"{name}.toml"
+    if not toml.exists():
+        raise FlowError(f"unknown cell {name}: no {toml.relative_to(CELLS.parent)}")
+    try:
+        meta = tomllib.loads(toml.read_text())
+    except tomllib.TOMLDecodeError as exc:
+        raise FlowError(f"{toml}: malformed: {exc}") from None
+    if meta.get("class") not in CLASSES:
+        raise FlowError(f"{toml}: field 'class' must be one of {', '.join(CLASSES)}")
+    ports, dirs = read_cdl_header(folder / f"{name}.cdl", name)
+    return Cell(name, folder, meta, ports, dirs)
+
+
+def all_cells(only: str | None = None):
+    names = sorted(p.name for p in CELLS.iterdir() if (p / f"{p.name}.toml").exists())
+    if only:
+        wanted = only.split(",")
+        missing = [w for w in wanted if w not in names]
+        if missing:
+            raise FlowError(f"unknown cell {missing[0]}")
+        names = wanted
+    return [load(n) for n in names]

@@ -1,0 +1,224 @@
+"""The main job: build every cell from source and sign the library off.
+
+    python3 -m trimlag.flow [--cell NAME[,NAME]] [--corners typ,slow,fast] [--out build]
+                            [--views lib] [--jobs N] [--no-block]
+
+Steps: layout (klayout -b on each cell's Ruby) -> each row cell between two
+tap cells and an abutment array -> kit DRC (one GDS per batch) -> kit LVS of
+each cell between taps against its hand-written CDL -> Magic extraction ->
+tap DC check -> ngspice characterisation on the extracted netlists (one
+session per corner) -> Liberty, Verilog, LEF -> XOR against the kit cells ->
+the placed and routed block. Views are written to --views (lib/ by default);
+everything else stays under --out.
+"""
+import argparse
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import BUILD, LIB, ROOT, cells, kit, template
+from .errors import FlowError, fail
+
+CI_CORNERS = ("typ", "slow")
+MAIN_CORNERS = ("typ", "slow", "fast")
+
+
+def jobs_default() -> int:
+    return max(1, (os.cpu_count() or 2) // 2)
+
+
+def pmap(fn, items, jobs):
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(fn, items))
+
+
+# ---- layouts --------------------------------------------------------------
+
+def build_layouts(cell_list, out: Path, jobs: int) -> dict:
+    from . import layout
+    gds_dir = out / "cells"
+    for c in cell_list:  # one at a time: parallel runs of the kit PCell library collide
+        layout.build_cell(c, gds_dir)
+    return {c.name: gds_dir / f"{c.name}.gds" for c in cell_list}
+
+
+def between_taps(cell: cells.Cell, out: Path) -> Path:
+    """The cell between two tap cells, as it sits in a row (for DRC, LVS, extraction)."""
+    from . import layout
+    return layout.place(f"{cell.name}_in_row", [["tl_tap", cell.name, "tl_tap"]],
+                        out / "rows" / f"{cell.name}_in_row.gds", out / "cells")
+
+
+def row_cdl(cell: cells.Cell, out: Path) -> Path:
+    """CDL of the between-taps layout: the cells' own hand-written CDL, instanced."""
+    tap = cells.load("tl_tap")
+    ports = " ".join(cell.ports)
+    text = (f'.INCLUDE "{tap.cdl}"\n' + (f'.INCLUDE "{cell.cdl}"\n' if cell.name != tap.name else "")
+            + f".SUBCKT {cell.name}_in_row {ports}\n"
+            f"XT0 {' '.join(tap.ports)} {tap.name}\n"
+            f"XC0 {ports} {cell.name}\n"
+            f"XT1 {' '.join(tap.ports)} {tap.name}\n.ENDS\n")
+    path = out / "rows" / f"{cell.name}_in_row.cdl"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def abutment_array(cell_list, out: Path) -> Path:
+    from . import layout
+    names = [c.name for c in cell_list]
+    return layout.place("abutment", layout.abutment_rows(names), out / "rows" / "abutment.gds",
+                        out / "cells")
+
+
+# ---- checks ----------------------------------------------------------------
+
+def drc_all(gds_files: list, out: Path, jobs: int) -> dict:
+    from . import drc
+    def one(g):
+        return g.stem, drc.run(g, out / "drc" / g.stem)
+    return dict(pmap(one, gds_files, jobs))
+
+
+def lvs_rows(cell_list, out: Path, jobs: int) -> dict:
+    from . import lvs
+    def one(c):
+        gds = out / "rows" / f"{c.name}_in_row.gds"
+        return c.name, lvs.run(gds, row_cdl(c, out), top=f"{c.name}_in_row",
+                               run_dir=out / "lvs" / c.name)
+    return dict(pmap(one, cell_list, jobs))
+
+
+def tie_wells(spice_path: Path) -> Path:
+    """A tapless cell's wells are tied by the row's tap cells: name the NMOS bulk
+    (substrate) node VSS and the PMOS bulk (NWell) node VDD in its extracted netlist."""
+    text = spice_path.read_text()
+    rename = {}
+    for m in re.finditer(r"^X\S*\s+\S+\s+\S+\s+\S+\s+(\S+)\s+(sg13_lv_nmos|sg13_lv_pmos)\b",
+                         text, re.M | re.I):
+        bulk, model = m.group(1), m.group(2).lower()
+        rename[bulk] = "VSS" if model.endswith("nmos") else "VDD"
+    for node, rail in rename.items():
+        if node.upper() in ("VDD", "VSS"):
+            continue
+        text = re.sub(rf"(?<=\s){re.escape(node)}(?=\s)", rail, text)
+    spice_path.write_text(text)
+    return spice_path
+
+
+def extract_all(cell_list, gds: dict, out: Path, jobs: int) -> dict:
+    from . import extract
+    def one(c):
+        path = extract.extract(gds[c.name], c.name, out / "ext" / f"{c.name}.spice",
+                               out / "ext" / c.name, ports=list(c.ports))
+        return c.name, tie_wells(path)
+    return dict(pmap(one, cell_list, jobs))
+
+
+def cell_area(gds: Path, name: str) -> float:
+    from . import lef
+    ly, c = lef.read_cell(gds, name)
+    b = c.bbox_per_layer(ly.layer(*lef.BOUNDARY))
+    return round(b.width() * ly.dbu * b.height() * ly.dbu, 6)
+
+
+def characterise_all(cell_list, gds: dict, netlists: dict, corners, out: Path, jobs: int) -> dict:
+    """{corner: [result dict, ...]}; logic cells from their extracted netlists,
+    tap and fill cells as area-only entries."""
+    from . import characterise
+    def one(args):
+        corner, c = args
+        kind = "logic" if c.is_logic else ("tap" if c.meta["class"] == "welltap" else "fill")
+        functions = {c.meta["output"]: c.meta["function"]} if c.is_logic else None
+        netlist = netlists.get(c.name) or c.cdl
+        pins = {p: {"I": "input", "O": "output"}[d] for p, d in c.directions.items() if d in "IO"}
+        spec = characterise.make_spec(c.name, netlist, cell_area(gds[c.name], c.name),
+                                      functions, pins=pins, kind=kind)
+        path = characterise.characterise(spec, corner, out / "char" / corner)
+        return corner, characterise.load_result(path)
+    results = pmap(one, [(k, c) for k in corners for c in cell_list], jobs)
+    by_corner = {k: [] for k in corners}
+    for k, r in results:
+        by_corner[k].append(r)
+    return by_corner
+
+
+def write_views(by_corner: dict, gds_dir: Path, views: Path) -> list:
+    from . import lef, liberty, spice, verilog
+    views.mkdir(parents=True, exist_ok=True)
+    written = [liberty.write(res, views / f"{spice.corner(k).library}.lib") for k, res in by_corner.items()]
+    typ = views / f"{spice.corner('typ').library}.lib"
+    if typ.exists():
+        written.append(verilog.write(typ, views / "tl_cells.v"))
+    written += lef.write(views, gds_dir)
+    return written
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--cell", help="narrow the run to these cells (comma-separated)")
+    ap.add_argument("--corners", default=",".join(MAIN_CORNERS))
+    ap.add_argument("--out", default=str(BUILD))
+    ap.add_argument("--views", default=str(LIB))
+    ap.add_argument("--jobs", type=int, default=jobs_default())
+    ap.add_argument("--no-block", action="store_true")
+    args = ap.parse_args(argv)
+    t0 = time.time()
+    out, views = Path(args.out).resolve(), Path(args.views).resolve()
+
+    def step(msg):
+        print(f"[{time.time() - t0:6.1f}s] {msg}", flush=True)
+
+    try:
+        kit.root()
+        template.load()
+        for tool in ("klayout", "magic", "ngspice"):
+            kit.tool(tool)
+        cell_list = cells.all_cells(args.cell)
+        every = cells.all_cells()
+        needed = {c.name: c for c in every if c.name in ("tl_tap", "tl_fill_1")}
+        build = {c.name: c for c in cell_list} | needed
+        step(f"layout of {len(build)} cells")
+        gds = build_layouts(list(build.values()), out, args.jobs)
+        row_cells = [c for c in cell_list if c.meta["class"] != "welltap"]
+        batches = [between_taps(c, out) for c in row_cells]
+        batches.append(abutment_array(list(build.values()), out))
+        step(f"DRC of {len(batches)} GDS")
+        bad = {k: v for k, v in drc_all(batches, out, args.jobs).items() if v}
+        if bad:
+            raise FlowError(f"DRC errors: {bad}")
+        step("LVS between taps")
+        lvs = lvs_rows([c for c in row_cells if c.is_logic], out, args.jobs)
+        if not all(lvs.values()):
+            raise FlowError(f"LVS mismatch: {[k for k, v in lvs.items() if not v]}")
+        from . import extract
+        tap = extract.tap_check(gds["tl_tap"], "tl_tap", out / "ext" / "tl_tap")
+        if not tap["ok"]:
+            raise FlowError(f"tap DC check failed: {tap['problems']}")
+        logic = [c for c in cell_list if c.is_logic]
+        step("extraction")
+        netlists = extract_all(logic, gds, out, args.jobs)
+        step(f"characterisation at {args.corners}")
+        corners = args.corners.split(",")
+        by_corner = characterise_all(list(build.values()), gds, netlists, corners, out, args.jobs)
+        step("views")
+        for p in write_views(by_corner, out / "cells", views):
+            print(f"  {p}")
+        from . import xor
+        hits = xor.equal_pairs(gds)
+        if hits:
+            raise FlowError(f"cells equal to kit cells: {hits}")
+        if not args.no_block:
+            from . import block
+            step("block")
+            block.main(["--run-dir", str(out / "block")])
+        step("done")
+    except FlowError as exc:
+        fail(str(exc))
+
+
+if __name__ == "__main__":
+    main()

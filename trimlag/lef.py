@@ -1,0 +1,227 @@
+"""LEF views from the template table and the cell GDS, and the LEF check.
+
+    python3 -m trimlag.lef write [--gds-dir build/cells] [--out lib]
+    python3 -m trimlag.lef check LEF [--gds-dir build/cells]
+
+lib/tl_site.lef holds the library's SITE, lib/tl_tracks.tcl its routing tracks
+(both from template/template.tsv); lib/tl_cells.lef holds one MACRO a cell:
+pins are the whole Metal1 shapes that carry a pin label, everything else on
+Metal1 is OBS. The check proves every LEF pin rectangle lies on Metal1 of the
+net that carries that pin's label in the GDS.
+"""
+import argparse
+import re
+from pathlib import Path
+
+import klayout.db as db
+
+from . import BUILD, LIB, cells, kit, template
+from .errors import FlowError, fail
+from .files import write_atomic
+
+GDS_DIR = BUILD / "cells"
+M1, M1_PIN, M1_TEXT, BOUNDARY = (8, 0), (8, 2), (8, 25), (189, 4)
+SITE_LEF = "tl_site.lef"
+CELLS_LEF = "tl_cells.lef"
+TRACKS = "tl_tracks.tcl"
+
+
+def um(v: int, dbu: float) -> str:
+    return f"{v * dbu:.3f}".rstrip("0").rstrip(".") if v else "0"
+
+
+def site_lef(t: template.Template) -> str:
+    return (f"# {t.site_name}: the trim-lag row site, from template/template.tsv\n"
+            "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
+            f"SITE {t.site_name}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
+            f"  SIZE {t.site_width:.3f} BY {t.row_height:.3f} ;\nEND {t.site_name}\n\n"
+            "END LIBRARY\n")
+
+
+def tracks_tcl(t: template.Template) -> str:
+    """Metal1 horizontal tracks on the template pitch, so pin tracks and rails are on grid;
+    the vertical layers on the site pitch; upper layers as the kit's platform has them."""
+    return ("# trim-lag routing tracks, from template/template.tsv (used after initialize_floorplan)\n"
+            f"make_tracks Metal1 -x_offset 0 -x_pitch {t.site_width} -y_offset 0 -y_pitch {t.track_pitch}\n"
+            f"make_tracks Metal2 -x_offset {t.site_width / 2} -x_pitch {t.site_width} "
+            f"-y_offset 0 -y_pitch {t.track_pitch}\n"
+            f"make_tracks Metal3 -x_offset 0 -x_pitch {t.site_width} -y_offset {t.track_pitch / 2} "
+            f"-y_pitch {t.track_pitch}\n"
+            f"make_tracks Metal4 -x_offset {t.site_width / 2} -x_pitch {t.site_width} "
+            f"-y_offset 0 -y_pitch {t.track_pitch}\n"
+            f"make_tracks Metal5 -x_offset 0 -x_pitch {t.site_width} -y_offset {t.track_pitch / 2} "
+            f"-y_pitch {t.track_pitch}\n")
+
+
+def read_cell(gds: Path, name: str):
+    if not gds.exists():
+        raise FlowError(f"missing GDS {gds} (run the layout step first)")
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(name)
+    if cell is None:
+        raise FlowError(f"{gds} has no cell {name}")
+    return ly, cell
+
+
+def _region(ly, cell, lay):
+    return db.Region(cell.begin_shapes_rec(ly.layer(*lay))).merged()
+
+
+def _labels(ly, cell):
+    out = []
+    it = cell.begin_shapes_rec(ly.layer(*M1_TEXT))
+    while not it.at_end():
+        s = it.shape()
+        if s.is_text():
+            out.append((s.text_string, it.trans() * db.Point(s.text.x, s.text.y)))
+        it.next()
+    return out
+
+
+def pin_regions(ly, cell) -> dict:
+    """{pin: Region}: the merged Metal1 polygons that touch a Metal1.pin shape carrying a label."""
+    m1 = _region(ly, cell, M1)
+    pins = _region(ly, cell, M1_PIN)
+    out = {}
+    for name, pt in _labels(ly, cell):
+        probe = db.Region(db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))
+        if pins.interacting(probe).is_empty():
+            raise FlowError(f"{cell.name}: label {name} is not on a Metal1 pin shape")
+        out.setdefault(name, db.Region())
+        out[name] += m1.interacting(probe)
+    return {k: v.merged() for k, v in out.items()}
+
+
+def _rects(region: db.Region):
+    boxes = []
+    for poly in region.each():
+        for tr in poly.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            b = tr.bbox()
+            if tr.num_points() != 4 or db.Polygon(b) != tr:
+                raise FlowError("non-rectangular Metal1 piece")
+            boxes.append(b)
+    return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
+
+
+def macro(cell: cells.Cell, gds: Path, t: template.Template) -> str:
+    ly, c = read_cell(gds, cell.name)
+    dbu = ly.dbu
+    bnd = c.bbox_per_layer(ly.layer(*BOUNDARY))
+    if bnd.empty() or bnd.left != 0 or bnd.bottom != 0:
+        raise FlowError(f"{cell.name}: no prBoundary at the origin")
+    if abs(bnd.height() * dbu - t.row_height) > 1e-6:
+        raise FlowError(f"{cell.name}: height {bnd.height() * dbu} is not the row height")
+    pins = pin_regions(ly, c)
+    want = set(cell.ports)
+    if set(pins) != want:
+        raise FlowError(f"{cell.name}: GDS pin labels {sorted(pins)} differ from CDL ports {sorted(want)}")
+    L = [f"MACRO {cell.name}", f"  CLASS {cell.lef_class} ;", "  ORIGIN 0 0 ;",
+         f"  FOREIGN {cell.name} 0 0 ;",
+         f"  SIZE {um(bnd.width(), dbu)} BY {um(bnd.height(), dbu)} ;",
+         "  SYMMETRY X Y ;", f"  SITE {t.site_name} ;"]
+    for p in cell.ports:
+        if p == "VDD":
+            head = ["    DIRECTION INOUT ;", "    USE POWER ;", "    SHAPE ABUTMENT ;"]
+        elif p == "VSS":
+            head = ["    DIRECTION INOUT ;", "    USE GROUND ;", "    SHAPE ABUTMENT ;"]
+        else:
+            d = {"I": "INPUT", "O": "OUTPUT"}.get(cell.directions.get(p), "INOUT")
+            head = [f"    DIRECTION {d} ;", "    USE SIGNAL ;"]
+        L += [f"  PIN {p}"] + head + ["    PORT", "      LAYER Metal1 ;"]
+        L += [f"        RECT {um(b.left, dbu)} {um(b.bottom, dbu)} {um(b.right, dbu)} {um(b.top, dbu)} ;"
+              for b in _rects(pins[p])]
+        L += ["    END", f"  END {p}"]
+    rest = _region(ly, c, M1)
+    for r in pins.values():
+        rest -= r
+    if not rest.is_empty():
+        L += ["  OBS", "    LAYER Metal1 ;"]
+        L += [f"      RECT {um(b.left, dbu)} {um(b.bottom, dbu)} {um(b.right, dbu)} {um(b.top, dbu)} ;"
+              for b in _rects(rest)]
+        L += ["  END"]
+    L += [f"END {cell.name}", ""]
+    return "\n".join(L)
+
+
+def cells_lef(cell_list, gds_dir: Path, t: template.Template) -> str:
+    head = ("# trim-lag cell LEF, written by trimlag.lef from the cell GDS; do not edit\n"
+            "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n")
+    return head + "\n".join(macro(c, Path(gds_dir) / f"{c.name}.gds", t) for c in cell_list) + "\nEND LIBRARY\n"
+
+
+def write(out_dir: Path = LIB, gds_dir: Path = GDS_DIR):
+    t = template.load()
+    text = cells_lef(cells.all_cells(), gds_dir, t)
+    return [write_atomic(Path(out_dir) / SITE_LEF, site_lef(t)),
+            write_atomic(Path(out_dir) / TRACKS, tracks_tcl(t)),
+            write_atomic(Path(out_dir) / CELLS_LEF, text)]
+
+
+# ---- the check -------------------------------------------------------------
+
+def parse_pins(text: str) -> dict:
+    """{macro: {pin: [(x1, y1, x2, y2), ...]}} for Metal1 pin rectangles of a LEF text."""
+    out = {}
+    macro_name = pin = None
+    for line in text.splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if w[0] == "MACRO":
+            macro_name = w[1]
+            out[macro_name] = {}
+        elif w[0] == "PIN" and macro_name:
+            pin = w[1]
+            out[macro_name][pin] = []
+        elif w[0] == "END" and len(w) > 1 and w[1] == pin:
+            pin = None
+        elif w[0] == "RECT" and pin:
+            out[macro_name][pin].append(tuple(float(v) for v in w[1:5]))
+    return out
+
+
+def check(lef: Path, gds_dir: Path = GDS_DIR) -> list:
+    """Problems: LEF pin rectangles not covered by the labelled Metal1 net in the GDS."""
+    problems = []
+    for name, pins in parse_pins(Path(lef).read_text()).items():
+        ly, c = read_cell(Path(gds_dir) / f"{name}.gds", name)
+        regions = pin_regions(ly, c)
+        for pin, rects in pins.items():
+            if pin not in regions:
+                problems.append(f"{name}.{pin}: no such pin label in the GDS")
+                continue
+            for r in rects:
+                box = db.Region(db.Box(*(round(v / ly.dbu) for v in r)))
+                if not (box - regions[pin]).is_empty():
+                    problems.append(f"{name}.{pin}: RECT {' '.join(map(str, r))} is off its Metal1 shape")
+    return problems
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="trim-lag LEF views")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    w = sub.add_parser("write")
+    w.add_argument("--gds-dir", default=str(GDS_DIR))
+    w.add_argument("--out", default=str(LIB))
+    c = sub.add_parser("check")
+    c.add_argument("lef")
+    c.add_argument("--gds-dir", default=str(GDS_DIR))
+    args = ap.parse_args(argv)
+    try:
+        if args.cmd == "write":
+            for p in write(Path(args.out), Path(args.gds_dir)):
+                print(p)
+        else:
+            problems = check(Path(args.lef), Path(args.gds_dir))
+            for p in problems:
+                print(p)
+            if problems:
+                raise SystemExit(1)
+            print("LEF pins on their shapes")
+    except FlowError as exc:
+        fail(str(exc))
+
+
+if __name__ == "__main__":
+    main()

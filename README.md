@@ -1,0 +1,57 @@
+# trim-lag
+
+Delay, hold-fix and programmable-delay cells for the IHP SG13G2 130 nm open kit,
+on a dense row template of 8 tracks (3.36 um), characterised from -40 to 125 C.
+
+## Two commands
+
+On a fresh machine with the kit (`$PDK_ROOT/ihp-sg13g2`) and the tools on PATH
+(klayout, magic, ngspice, openroad, sta), with Python 3.11:
+
+    make          # build every cell from source and sign the library off; views -> lib/
+    make test     # the tests CI runs (.ci/run calls this, then prints UNMET.md)
+
+Both create `.venv` and install what the project imports (`requirements.txt`:
+jinja2, liberty-parser, pytest, and the `klayout` module from PyPI). `make CELL=tl_inv_1`
+narrows a build; `make hot` adds the 150 C corner.
+
+`make` leaves every cell GDS (`build/cells/`), each cell between two tap cells and the
+abutment array (`build/rows/`), the extracted netlists (`build/ext/`) and the routed
+block GDS with its netlist (`build/block/`). Nothing under `build/` is committed.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `template/template.tsv` | the row template: height, site, rails, pin tracks, NWell and pSD edges, tap distance |
+| `cells/<name>/` | `<name>.cdl` (hand-written schematic), `<name>.rb` (KLayout Ruby layout), `<name>.toml` (class, function) |
+| `ruby/tl.rb`, `ruby/place.rb` | shared layout code (template, kit rules and layers, drawing helpers), row placement |
+| `trimlag/` | Python drivers: layout, drc, lvs, extract, characterise, liberty, lef, verilog, xor, block, faults, flow |
+| `lib/` | committed views: `tl_cells.lef`, `tl_site.lef`, `tl_tracks.tcl`, Liberty per corner, `tl_cells.v` |
+| `tests/` | pytest; `tests/cases/` inputs the project writes, `tests/fixtures/` files taken from elsewhere |
+| `UNMET.md` | figures not yet met; CI prints it |
+
+## Template
+
+Row height 3.36 um (8 tracks of 0.42 um), site `tl_site` 0.48 um wide, rails 0.28 um
+on Metal1. Cells are tapless: `tl_tap` ties NWell to VDD and the substrate to VSS and
+is placed by OpenROAD's `tapcell` every 15 um (kit rule LU.a asks for 20 um).
+
+## Sign-off, as CI runs it
+
+- Layout rebuilt from the Ruby sources (`klayout -b`, kit PCells `SG13_dev` nmos/pmos).
+- Kit DRC (`run_drc.py --no_density`) on each row cell between two tap cells and on an
+  abutment array (three rows, every cell beside every cell and its mirror, rows flipped).
+- Kit LVS on each logic cell between two taps against the cells' own CDL. A tapless cell
+  alone has floating bulks, so it is checked as it sits in a row.
+- Magic extraction with parasitic C; ngspice at typical (mos_tt, 1.20 V, 27 C) and slow
+  (mos_ss, 1.08 V, 125 C), one session per corner and one thread; the simulated logic
+  must match the Verilog model; the tap cell gets a connectivity (DC) check of its ties.
+- Liberty regenerated and compared figure by figure with `lib/` (1 % or 0.5 ps); one arc
+  re-simulated on its own bench (5 % or 2 ps); Verilog specify delays equal the Liberty;
+  committed LEF equals the regenerated one and every LEF pin lies on its Metal1 shape.
+- KLayout XOR of Activ, GatPoly and Metal1 against every sg13g2_stdcell cell.
+- A block placed and routed by OpenROAD with tap cells in every row; kit DRC and deep
+  LVS on its merged GDS; OpenSTA reads the Liberty and reports a path.
+- Planted faults that must be caught: a Metal1 space cut below the rule (DRC), the only
+  contact of a gate removed (LVS), a LEF pin moved off its shape, a Liberty delay halved.
