@@ -1,5 +1,4 @@
 """Session fixtures: every cell rebuilt from source into build/ci, once per run."""
-import os
 import shutil
 
 import pytest

@@ -1,6 +1,4 @@
 """Characterisation pieces that need no simulator; the ngspice run is opt-in (slow)."""
-import os
-import shutil
 from pathlib import Path
 
 import pytest

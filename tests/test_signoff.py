@@ -1,14 +1,11 @@
 """Sign-off of every cell, rebuilt from source: template, DRC, LVS, extraction and
 simulation, Liberty, Verilog, LEF, XOR against the kit. Each is a failure on a miss."""
 import re
-import subprocess
-import sys
 
 import pytest
 
-from trimlag import LIB, ROOT, arcsim, cells, extract, lef, liberty, spice, template, verilog, xor
+from trimlag import LIB, arcsim, extract, lef, liberty, spice, template, verilog, xor
 from trimlag.characterise import Function
-from trimlag.errors import FlowError
 
 CORNERS = ("typ", "slow")
 

@@ -1,8 +1,6 @@
 """OpenSTA on a hand chain of four tl_inv_1."""
-import shutil
 from pathlib import Path
 
-import pytest
 
 from trimlag import liberty, sta
 from trimlag.characterise import load_result

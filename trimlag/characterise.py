@@ -28,7 +28,7 @@ from pathlib import Path
 
 from . import BUILD, spice
 from .errors import FlowError, fail
-from .files import write_atomic
+from .files import read_json, write_atomic
 
 INDEX_1 = (0.01, 0.02, 0.04, 0.08, 0.2, 0.5, 1.5)             # input transition, ns
 INDEX_2 = (0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1)       # output load, pF
@@ -219,12 +219,7 @@ def make_spec(name, netlist, area, functions=None, pins=None, kind="logic",
 def load_spec(path) -> CellSpec:
     """Cell description JSON: {cell, netlist, area, pins{}, function{}, kind}."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except OSError as exc:
-        raise FlowError(f"cell description unreadable: {path}: {exc.strerror}") from None
-    except json.JSONDecodeError as exc:
-        raise FlowError(f"cell description {path} is not JSON: {exc}") from None
+    data = read_json(path, "cell description")
     for key in ("cell", "netlist", "area"):
         if key not in data:
             raise FlowError(f"cell description {path}: '{key}' is missing")
@@ -513,12 +508,7 @@ def characterise(spec: CellSpec, corner_name: str, out_dir=None) -> Path:
 
 def load_result(path) -> dict:
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except OSError as exc:
-        raise FlowError(f"characterisation result unreadable: {path}: {exc.strerror}") from None
-    except json.JSONDecodeError as exc:
-        raise FlowError(f"characterisation result {path} is not JSON: {exc}") from None
+    data = read_json(path, "characterisation result")
     for key in ("cell", "corner", "area", "pins", "arcs", "index_1", "index_2"):
         if key not in data:
             raise FlowError(f"characterisation result {path}: '{key}' is missing")

@@ -8,7 +8,6 @@ The exit code of run_drc.py is not trusted alone.  Exit 0 = clean,
 1 = violations, 2 = bad input / failed run.
 """
 import argparse
-import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ET
@@ -33,7 +32,7 @@ def read_lyrdb(paths) -> dict:
     return counts
 
 
-def run(gds, run_dir=None, top=None, mp=1, density=False, timeout=3600) -> dict:
+def run(gds, run_dir=None, top=None, mp=1, density=False) -> dict:
     """Run the kit DRC on one GDS; return {rule: count} (empty = clean)."""
     gds = Path(gds).resolve()
     if not gds.is_file():
@@ -52,12 +51,7 @@ def run(gds, run_dir=None, top=None, mp=1, density=False, timeout=3600) -> dict:
     if top:
         cmd.append(f"--topcell={top}")
     log = run_dir / "trimlag_drc.log"
-    with open(log, "w") as fh:
-        try:
-            proc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT,
-                                  env=kit.env(), timeout=timeout)
-        except subprocess.TimeoutExpired as exc:
-            raise FlowError(f"DRC timed out after {timeout} s, see {log}") from exc
+    proc = kit.run_logged(cmd, log)
     reports = sorted(run_dir.glob("*.lyrdb"))
     if not reports:
         raise FlowError(f"DRC wrote no .lyrdb (exit {proc.returncode}), see {log}")

@@ -50,7 +50,7 @@ VDD_V = 1.2
 _SI = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
-def _magic(script: str, run_dir: Path, name: str, timeout=600) -> str:
+def _magic(script: str, run_dir: Path, name: str, timeout=None) -> str:
     rc = kit.root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
     tcl = run_dir / f"{name}.tcl"
     tcl.write_text(script + "\nquit -noprompt\n")
@@ -237,7 +237,7 @@ def tap_check(gds, cell=None, run_dir=None, vdd="VDD", vss="VSS") -> dict:
 
 
 # ---------------------------------------------------------------- ngspice
-def ngspice(deck_text: str, run_dir, name="sim", timeout=600) -> str:
+def ngspice(deck_text: str, run_dir, name="sim", timeout=None) -> str:
     """Run a deck in ngspice batch mode with the kit's .spiceinit; return stdout."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)

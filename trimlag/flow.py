@@ -14,12 +14,11 @@ everything else stays under --out.
 import argparse
 import os
 import re
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import BUILD, LIB, ROOT, cells, kit, template
+from . import BUILD, LIB, cells, kit, template
 from .errors import FlowError, fail
 
 CI_CORNERS = ("typ", "slow")

@@ -2,6 +2,7 @@
 import json
 import os
 import shutil
+import subprocess
 from functools import lru_cache
 from pathlib import Path
 
@@ -65,3 +66,10 @@ def env(extra: dict | None = None) -> dict:
     if extra:
         e.update(extra)
     return e
+
+
+def run_logged(cmd: list, log: Path, cwd=None) -> subprocess.CompletedProcess:
+    """Run a kit tool with the kit environment, its output going to `log`."""
+    log = Path(log)
+    with open(log, "w") as fh:
+        return subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=env(), cwd=cwd)

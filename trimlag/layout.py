@@ -3,7 +3,6 @@
     python3 -m trimlag.layout [--cell NAME[,NAME]] [--out build/cells]
 """
 import argparse
-import os
 import subprocess
 from pathlib import Path
 

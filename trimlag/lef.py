@@ -10,12 +10,11 @@ Metal1 is OBS. The check proves every LEF pin rectangle lies on Metal1 of the
 net that carries that pin's label in the GDS.
 """
 import argparse
-import re
 from pathlib import Path
 
 import klayout.db as db
 
-from . import BUILD, LIB, cells, kit, template
+from . import BUILD, LIB, cells, template
 from .errors import FlowError, fail
 from .files import write_atomic
 

@@ -10,7 +10,7 @@ import jinja2
 from . import BUILD, LIB, spice
 from .characterise import load_result
 from .errors import FlowError, fail
-from .files import write_atomic
+from .files import report, require, write_atomic
 
 TEMPLATE_DIR = Path(__file__).resolve().parent / "templates"
 TIME_TABLES = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
@@ -193,16 +193,8 @@ def main(argv=None):
             library = parse(args.lib)
             print(f"{args.lib}: {len(library.get_groups('cell'))} cells, parses")
         else:
-            for p in (args.reference, args.candidate):
-                if not Path(p).is_file():
-                    raise FlowError(f"Liberty file not found: {p}")
-            diffs = compare(args.reference, args.candidate)
-            for line in diffs:
-                print(line)
-            if diffs:
-                print(f"trimlag: {len(diffs)} figures differ", file=sys.stderr)
-                return 1
-            print("all figures agree")
+            require(args.reference, args.candidate)
+            return report(compare(args.reference, args.candidate), "figures", "all figures agree")
     except FlowError as exc:
         fail(str(exc))
     return 0

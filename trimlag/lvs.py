@@ -89,7 +89,7 @@ def verdict(run_dir, top) -> bool:
     return not diagnose(run_dir, top)
 
 
-def run(gds, cdl, top=None, run_dir=None, deep=False, extra=(), timeout=3600) -> bool:
+def run(gds, cdl, top=None, run_dir=None, deep=False, extra=()) -> bool:
     """Run LVS; True = match.  top defaults to the GDS file stem."""
     gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
     for path in (gds, cdl):
@@ -107,12 +107,7 @@ def run(gds, cdl, top=None, run_dir=None, deep=False, extra=(), timeout=3600) ->
            f"--topcell={top}", f"--run_dir={run_dir}",
            f"--run_mode={'deep' if deep else 'flat'}", *extra]
     log = run_dir / "trimlag_lvs.log"
-    with open(log, "w") as fh:
-        try:
-            proc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT,
-                                  env=kit.env(), timeout=timeout)
-        except subprocess.TimeoutExpired as exc:
-            raise FlowError(f"LVS timed out after {timeout} s, see {log}") from exc
+    proc = kit.run_logged(cmd, log)
     if not (run_dir / f"{top}.lvsdb").is_file():
         raise FlowError(f"LVS failed (exit {proc.returncode}), no {top}.lvsdb; see {log}")
     return verdict(run_dir, top)

@@ -1,6 +1,5 @@
 """Run ngspice on the IHP SG13G2 kit: corners, netlist preparation, batch runs."""
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -130,7 +129,7 @@ def pininfo(path, cell: str) -> dict:
     return pins
 
 
-def run(deck: str, run_dir, name: str = "deck", timeout: int = 900) -> Path:
+def run(deck: str, run_dir, name: str = "deck", timeout=None) -> Path:
     """Write `deck` to run_dir/name.sp and run 'ngspice -b' there; return the log path."""
     ngspice = kit.tool("ngspice")
     run_dir = Path(run_dir)

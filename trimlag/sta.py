@@ -17,7 +17,7 @@ def _tcl_path(path) -> str:
     return text
 
 
-def worst_path(libs, verilog, top: str, sdc, run_dir=None, timeout: int = 600) -> str:
+def worst_path(libs, verilog, top: str, sdc, run_dir=None, timeout=None) -> str:
     """Run OpenSTA and return its report of the worst (max-delay) path."""
     sta = kit.tool("sta")
     for path in [*libs, verilog, sdc]:

@@ -14,7 +14,7 @@ from pathlib import Path
 from . import LIB
 from .characterise import Function
 from .errors import FlowError, fail
-from .files import write_atomic
+from .files import report, require, write_atomic
 from .liberty import parse
 
 LOAD_PF = 0.005      # 5 fF
@@ -176,16 +176,9 @@ def main(argv=None):
         if args.cmd == "write":
             print(write(args.lib, args.out))
         else:
-            for p in (args.verilog, args.lib):
-                if not Path(p).is_file():
-                    raise FlowError(f"file not found: {p}")
-            diffs = check(args.verilog, args.lib)
-            for line in diffs:
-                print(line)
-            if diffs:
-                print(f"trimlag: {len(diffs)} specify delays differ", file=sys.stderr)
-                return 1
-            print("specify delays equal the Liberty figures")
+            require(args.verilog, args.lib)
+            return report(check(args.verilog, args.lib), "specify delays",
+                          "specify delays equal the Liberty figures")
     except FlowError as exc:
         fail(str(exc))
     return 0
