@@ -19,7 +19,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import BUILD, CELLS, LIB, ROOT, drc, kit, lvs, template
+from . import BUILD, CELLS, LIB, drc, kit, lvs, template
 from .errors import FlowError, fail
 from .files import write_atomic
 
@@ -119,7 +119,7 @@ def tcl_word(path) -> str:
 
 
 # ---------------------------------------------------------------- OpenROAD
-def place_route(run_dir: Path, threads: int, util: float, timeout: int) -> dict:
+def place_route(run_dir: Path, threads: int, util: float) -> dict:
     t = template.load()
     tap_distance, rail, site = t.tap_distance, t.rail_width, t.site_name
     tech = kit.stdcell("techlef")
@@ -141,12 +141,8 @@ def place_route(run_dir: Path, threads: int, util: float, timeout: int) -> dict:
     log = run_dir / "openroad.log"
     cmd = [kit.tool("openroad"), "-no_init", "-no_splash", "-exit", str(TCL)]
     with open(log, "w") as fh:
-        try:
-            proc = subprocess.run(cmd, cwd=run_dir, stdout=fh, stderr=subprocess.STDOUT,
-                                  env=kit.env({"TL_PARAMS": str((run_dir / "params.tcl").resolve())}),
-                                  timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise FlowError(f"OpenROAD timed out after {timeout} s, see {log}") from None
+        proc = subprocess.run(cmd, cwd=run_dir, stdout=fh, stderr=subprocess.STDOUT,
+                              env=kit.env({"TL_PARAMS": str((run_dir / "params.tcl").resolve())}))
     text = log.read_text(errors="replace")
     err = re.search(r"^\[ERROR [^\n]*|^Error:[^\n]*", text, re.M)
     if err or proc.returncode != 0 or "TL-STEP done" not in text:
@@ -173,11 +169,14 @@ def read_def(path: Path) -> dict:
     die = [float(v) / units for v in
            re.search(r"DIEAREA\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*\(\s*(-?\d+)\s+(-?\d+)\s*\)",
                      text).groups()]
-    comps = {}
+    comps, placements = {}, []
     for stmt in _section(text, "COMPONENTS").split(";"):
         w = stmt.split()
         if len(w) >= 3 and w[0] == "-":
             comps[w[1]] = w[2]
+            m = re.search(r"\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)", stmt)
+            if m:
+                placements.append((w[2], int(m.group(2)) / units))
     conns = {}  # inst -> {pin: net}
     for stmt in _section(text, "NETS").split(";"):
         w = stmt.split()
@@ -193,7 +192,7 @@ def read_def(path: Path) -> dict:
         w = stmt.split()
         if len(w) >= 2 and w[0] == "-":
             pins.append(w[1])
-    return {"die": die, "comps": comps, "conns": conns, "pins": pins}
+    return {"die": die, "comps": comps, "conns": conns, "pins": pins, "placements": placements}
 
 
 def _unescape(name: str) -> str:
@@ -233,12 +232,12 @@ def write_cdl(d: dict, ports: list, out: Path) -> Path:
 
 
 # ---------------------------------------------------------------- GDS
-def merge_gds(def_path: Path, gds_out: Path, cells: list) -> dict:
+def merge_gds(def_path: Path, gds_out: Path, cells: list, gds_dir: Path = GDS_DIR) -> dict:
     """DEF + cell GDS -> one GDS; adds LVS text labels (x/25) on every top pin shape."""
     import klayout.db as db
 
     map_file = kit.klayout_path() / "tech" / "sg13g2.map"
-    gds_files = [GDS_DIR / f"{c}.gds" for c in cells]
+    gds_files = [Path(gds_dir) / f"{c}.gds" for c in cells]
     for f in [map_file, *gds_files]:
         if not f.is_file():
             raise FlowError(f"missing {f}" + (" (run: python3 -m trimlag.layout)"
@@ -292,6 +291,7 @@ def lvs_copy(gds: Path, out: Path, flatten: list) -> Path:
         if inst.cell.name in names:
             inst.flatten()
     ly.cleanup()
+    out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
     return out
 
@@ -340,7 +340,7 @@ def _label_pins(ly, top, def_path: Path) -> dict:
 
 
 # ---------------------------------------------------------------- STA
-def run_sta(run_dir: Path, timeout: int = 600) -> str:
+def run_sta(run_dir: Path) -> str:
     sta = kit.tool("sta")
     script = "\n".join([
         f"read_liberty {tcl_word(LIB_TYP)}",
@@ -354,11 +354,8 @@ def run_sta(run_dir: Path, timeout: int = 600) -> str:
         "report_parasitic_annotation",
     ]) + "\n"
     tcl = write_atomic(run_dir / "sta.tcl", script)
-    try:
-        proc = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(tcl.resolve())],
-                              cwd=run_dir, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"OpenSTA timed out after {timeout} s") from None
+    proc = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(tcl.resolve())],
+                          cwd=run_dir, capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     write_atomic(run_dir / "sta.log", out)
     bad = [l for l in out.splitlines() if re.match(r"\s*(Error|\[ERROR)", l)
@@ -383,7 +380,8 @@ def summarise_path(report: str) -> str:
 
 
 # ---------------------------------------------------------------- main
-def run(cells=None, n=24, run_dir=None, threads=4, util=40, period=10.0, mp=1) -> dict:
+def run(cells=None, n=24, run_dir=None, threads=4, util=40, period=10.0, mp=1,
+        gds_dir=GDS_DIR) -> dict:
     run_dir = Path(run_dir or BUILD / "block").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     times, res = {}, {}
@@ -410,7 +408,7 @@ def run(cells=None, n=24, run_dir=None, threads=4, util=40, period=10.0, mp=1) -
     times["netlist"] = time.time() - t0
 
     t = time.time()
-    pr = place_route(run_dir, threads, util, timeout=3000)
+    pr = place_route(run_dir, threads, util)
     times["openroad"] = time.time() - t
     res["openroad_steps"] = pr["times"]
 
@@ -418,7 +416,7 @@ def run(cells=None, n=24, run_dir=None, threads=4, util=40, period=10.0, mp=1) -
     d = read_def(run_dir / "block.def")
     used = sorted(set(d["comps"].values()))
     gds = run_dir / f"{TOP}.gds"
-    res["labels"] = merge_gds(run_dir / "block.def", gds, used)
+    res["labels"] = merge_gds(run_dir / "block.def", gds, used, gds_dir)
     ports = [_unescape(p) for p in d["pins"] if p not in ("VDD", "VSS")] + ["VDD", "VSS"]
     cdl = write_cdl(d, ports, run_dir / f"{TOP}.cdl")
     times["merge"] = time.time() - t
@@ -479,12 +477,16 @@ def main(argv=None) -> int:
     ap.add_argument("--util", type=float, default=40, help="core utilisation in %% (default 40)")
     ap.add_argument("--period", type=float, default=10.0, help="virtual clock period, ns")
     ap.add_argument("--mp", type=int, default=1, help="DRC parallel parts")
+    ap.add_argument("--gds-dir", default=str(GDS_DIR), help="cell GDS folder")
     args = ap.parse_args(argv)
     cells = [c for c in (args.cells or "").split(",") if c] or None
     try:
-        res = run(cells, args.n, args.run_dir, args.threads, args.util, args.period, args.mp)
+        res = run(cells, args.n, args.run_dir, args.threads, args.util, args.period, args.mp,
+                  Path(args.gds_dir))
     except FlowError as exc:
         fail(str(exc))
+    except (RuntimeError, OSError) as exc:  # KLayout / file errors: still one line
+        fail(f"{type(exc).__name__}: {str(exc).splitlines()[0] if str(exc) else exc}")
     print(report(res), end="")
     return 0 if res["lvs"] and not res["drc"] else 1
 

@@ -32,7 +32,7 @@ def read_lyrdb(paths) -> dict:
     return counts
 
 
-def run(gds, run_dir=None, top=None, mp=1, density=False) -> dict:
+def run(gds, run_dir=None, top=None, mp=1, density=False, threads=1) -> dict:
     """Run the kit DRC on one GDS; return {rule: count} (empty = clean)."""
     gds = Path(gds).resolve()
     if not gds.is_file():
@@ -45,7 +45,7 @@ def run(gds, run_dir=None, top=None, mp=1, density=False) -> dict:
     for old in run_dir.glob("*.lyrdb"):  # never read a stale verdict
         old.unlink()
     cmd = [kit.python_exe(), str(deck), f"--path={gds}", f"--run_dir={run_dir}",
-           f"--mp={int(mp)}"]
+           f"--mp={int(mp)}", f"--density_thr={int(threads)}"]
     if not density:
         cmd.append("--no_density")
     if top:

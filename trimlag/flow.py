@@ -213,7 +213,11 @@ def main(argv=None):
         if not args.no_block:
             from . import block
             step("block")
-            block.main(["--run-dir", str(out / "block")])
+            res = block.run(run_dir=out / "block", gds_dir=out / "cells",
+                            threads=max(1, args.jobs))
+            print(block.report(res), end="")
+            if res["drc"] or not res["lvs"]:
+                raise FlowError("the routed block fails DRC or LVS")
         step("done")
     except FlowError as exc:
         fail(str(exc))

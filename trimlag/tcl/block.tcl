@@ -56,7 +56,7 @@ filler_placement $fill_cell
 check_placement -verbose
 
 step groute
-global_route -allow_congestion
+global_route
 step droute
 detailed_route -output_drc $out_dir/droute_drc.rpt -verbose 0
 

@@ -1,0 +1,37 @@
+"""The placed and routed block: at least 20 tl_inv_1 with tap cells in every row and
+fillers; its merged GDS passes the kit DRC and deep LVS; OpenSTA reports a path."""
+import pytest
+
+from trimlag import block
+
+
+@pytest.fixture(scope="session")
+def routed(out, gds, views):
+    return block.run(run_dir=out / "block", gds_dir=out / "cells", threads=4)
+
+
+def test_block_uses_every_logic_cell_and_taps(routed, logic_cells):
+    counts = routed["counts"]
+    assert counts.get("tl_inv_1", 0) >= 20
+    for c in logic_cells:
+        assert counts.get(c.name, 0) >= 1, c.name
+    assert counts.get("tl_fill_1", 0) >= 1
+
+
+def test_tap_cell_in_every_row(routed):
+    d = block.read_def(routed["run_dir"] / "block.def")
+    rows_with_cells = {y for (cell, y) in d["placements"]}
+    rows_with_taps = {y for (cell, y) in d["placements"] if cell == "tl_tap"}
+    assert rows_with_cells and rows_with_cells == rows_with_taps
+
+
+def test_block_drc_clean(routed):
+    assert routed["drc"] == {}
+
+
+def test_block_lvs_deep_match(routed):
+    assert routed["lvs"], routed["lvs_why"]
+
+
+def test_sta_reports_a_path(routed):
+    assert "data arrival time" in routed["sta"]
