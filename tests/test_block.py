@@ -33,5 +33,6 @@ def test_block_lvs_deep_match(routed):
     assert routed["lvs"], routed["lvs_why"]
 
 
-def test_sta_reports_a_path(routed):
-    assert "data arrival time" in routed["sta"]
+def test_sta_reports_a_path_at_both_corners(routed):
+    """OpenSTA reads the typical and the slow Liberty and reports a path through the block."""
+    assert "data arrival time" in routed["sta"] and "data arrival time" in routed["sta_slow"]

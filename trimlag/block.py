@@ -26,6 +26,7 @@ from .files import write_atomic
 TCL = Path(__file__).resolve().parent / "tcl" / "block.tcl"
 TOP = "block"
 LIB_TYP = LIB / "tl_typ_1p20V_27C.lib"
+LIB_SLOW = LIB / "tl_slow_1p08V_125C.lib"
 CELLS_LEF = LIB / "tl_cells.lef"
 SITE_LEF = LIB / "tl_site.lef"
 TRACKS = LIB / "tl_tracks.tcl"
@@ -340,10 +341,10 @@ def _label_pins(ly, top, def_path: Path) -> dict:
 
 
 # ---------------------------------------------------------------- STA
-def run_sta(run_dir: Path) -> str:
+def run_sta(run_dir: Path, lib: Path = LIB_TYP, tag: str = "sta") -> str:
     sta = kit.tool("sta")
     script = "\n".join([
-        f"read_liberty {tcl_word(LIB_TYP)}",
+        f"read_liberty {tcl_word(lib)}",
         f"read_verilog {tcl_word(run_dir / 'block_routed.v')}",
         f"link_design {TOP}",
         f"read_sdc {tcl_word(run_dir / 'block.sdc')}",
@@ -353,19 +354,19 @@ def run_sta(run_dir: Path) -> str:
         'puts "TL-REPORT-END"',
         "report_parasitic_annotation",
     ]) + "\n"
-    tcl = write_atomic(run_dir / "sta.tcl", script)
+    tcl = write_atomic(run_dir / f"{tag}.tcl", script)
     proc = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(tcl.resolve())],
                           cwd=run_dir, capture_output=True, text=True)
     out = proc.stdout + proc.stderr
-    write_atomic(run_dir / "sta.log", out)
+    write_atomic(run_dir / f"{tag}.log", out)
     bad = [l for l in out.splitlines() if re.match(r"\s*(Error|\[ERROR)", l)
            or re.search(r"Warning:.*(not found|unknown|unlinked|unannotated)", l, re.I)]
     if proc.returncode != 0 or bad:
         raise FlowError(f"OpenSTA failed: {(bad or [f'exit {proc.returncode}'])[0].strip()} "
-                        f"(see {run_dir / 'sta.log'})")
+                        f"(see {run_dir / f'{tag}.log'})")
     m = re.search(r"TL-REPORT-BEGIN\n(.*)TL-REPORT-END", out, re.S)
     if not m or "data arrival time" not in m.group(1):
-        raise FlowError(f"OpenSTA reported no path (see {run_dir / 'sta.log'})")
+        raise FlowError(f"OpenSTA reported no path (see {run_dir / f'{tag}.log'})")
     return m.group(1)
 
 
@@ -439,6 +440,7 @@ def run(cells=None, n=24, run_dir=None, threads=4, util=40, period=10.0, mp=1,
 
     t = time.time()
     res["sta"] = run_sta(run_dir)
+    res["sta_slow"] = run_sta(run_dir, LIB_SLOW, "sta_slow")
     times["sta"] = time.time() - t
     times["total"] = time.time() - t0
     res["times"] = times
@@ -461,6 +463,7 @@ def report(res: dict) -> str:
              f"LVS (deep): {'MATCH' if res['lvs'] else 'MISMATCH'}"
              + "".join(f"\n  {r}" for r in res["lvs_why"][:20]),
              f"STA worst path (typ, est. parasitics): {summarise_path(res['sta'])}",
+             f"STA worst path (slow, est. parasitics): {summarise_path(res['sta_slow'])}",
              "times (s): " + ", ".join(f"{k} {v:.1f}" for k, v in res["times"].items()),
              "  openroad: " + ", ".join(f"{k} {v:.1f}" for k, v in res["openroad_steps"].items()),
              f"outputs in {res['run_dir']}"]

@@ -51,7 +51,13 @@ is placed by OpenROAD's `tapcell` every 15 um (kit rule LU.a asks for 20 um).
   re-simulated on its own bench (5 % or 2 ps); Verilog specify delays equal the Liberty;
   committed LEF equals the regenerated one and every LEF pin lies on its Metal1 shape.
 - KLayout XOR of Activ, GatPoly and Metal1 against every sg13g2_stdcell cell.
-- A block placed and routed by OpenROAD with tap cells in every row; kit DRC and deep
-  LVS on its merged GDS; OpenSTA reads the Liberty and reports a path.
+- A block placed and routed by OpenROAD (`trimlag/tcl/block.tcl`: `tapcell` with
+  `tl_tap` in every row, fillers, a Metal2/Metal3 ring with Metal2 straps) through every
+  logic cell; KLayout merges the routed DEF with the cell GDS using the kit's `sg13g2.map`.
+  Kit DRC on the merged GDS; kit LVS in deep mode against a CDL built from the routed DEF
+  and the cells' own CDL. For LVS the logic cells are flattened into the top of a copy
+  (tapless cells have no well or substrate pins of their own, so they cannot pair as
+  subcircuits); taps and fillers stay hierarchical. OpenSTA reads the typical and slow
+  Liberty and reports the worst path.
 - Planted faults that must be caught: a Metal1 space cut below the rule (DRC), the only
   contact of a gate removed (LVS), a LEF pin moved off its shape, a Liberty delay halved.
