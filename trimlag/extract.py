@@ -1,7 +1,7 @@
 """Magic parasitic extraction of one cell, and checks on the extracted netlist.
 
     python3 -m trimlag.extract X.gds [--cell C] [-o C.spice] [--run-dir D]
-                               [--ports A,Y,VDD,VSS] [--tap-check] [--sim-inv]
+                               [--ports A,Y,VDD,VSS] [--tap-check]
 
 Extraction (Magic, kit tech ihp-sg13g2, extract style ngspice()):
     gds read X.gds; load C; extract all;
@@ -31,13 +31,9 @@ no well diodes):
    4. no unlabelled NWell node (`w_...#`, type nw) is left in the .ext
       (hierarchical GDS are flattened first), and VDD
       and VSS are distinct nodes (no short).
-sim_inverter() runs the extracted inverter in ngspice (kit models, mos_tt,
-27 C, 1.2 V): DC levels for A=0/1.2 V and tpHL/tpLH with an optional load.
 """
 import argparse
-import json
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -46,7 +42,6 @@ from pathlib import Path
 from . import BUILD, kit
 from .errors import FlowError, fail
 
-VDD_V = 1.2
 _SI = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -142,40 +137,33 @@ def net_caps(spice, cell=None) -> dict:
 
 
 # ---------------------------------------------------------------- tap check
-_TIES = r"""
-import json, sys
-import klayout.db as db
-ly = db.Layout(); ly.read(sys.argv[1])
-cell = ly.cell(sys.argv[2])
-if cell is None:
-    print(json.dumps({"error": "no cell " + sys.argv[2]})); sys.exit(0)
-def reg(l, d):
-    li = ly.find_layer(l, d)
-    return db.Region() if li is None else db.Region(cell.begin_shapes_rec(li)).merged()
-nw, act, psd, poly = reg(31, 0), reg(1, 0), reg(14, 0), reg(5, 0)
-def points(r):
-    pts = []
-    for poly_ in r.merged().each():
-        traps = poly_.decompose_trapezoids()
-        best = max(traps, key=lambda t: t.area())
-        c = best.bbox().center()
-        pts.append([c.x * ly.dbu, c.y * ly.dbu])
-    return pts
-print(json.dumps({"nwell": points(nw),
-                  "ntie": points((act - psd - poly) & nw),
-                  "ptie": points((act & psd) - nw - poly)}))
-"""
-
-
 def _tie_points(gds: Path, cell: str) -> dict:
-    proc = subprocess.run([kit.python_exe(), "-c", _TIES, str(gds), cell],
-                          capture_output=True, text=True)
-    if proc.returncode != 0:
-        raise FlowError(f"klayout could not read {gds.name}: {(proc.stderr.strip().splitlines() or ['?'])[-1]}")
-    data = json.loads(proc.stdout)
-    if "error" in data:
-        raise FlowError(f"{gds.name}: {data['error']}")
-    return data
+    """Centres (um) of each NWell, each N+ tie in NWell and each P+ tie outside it."""
+    import klayout.db as db
+    ly = db.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as exc:
+        raise FlowError(f"klayout could not read {gds.name}: {str(exc).splitlines()[0]}") from None
+    top = ly.cell(cell)
+    if top is None:
+        raise FlowError(f"{gds.name}: no cell {cell}")
+
+    def reg(l, d):
+        li = ly.find_layer(l, d)
+        return db.Region() if li is None else db.Region(top.begin_shapes_rec(li)).merged()
+
+    def points(r):
+        pts = []
+        for poly in r.merged().each():
+            best = max(poly.decompose_trapezoids(), key=lambda t: t.area())
+            c = best.bbox().center()
+            pts.append([c.x * ly.dbu, c.y * ly.dbu])
+        return pts
+
+    nw, act, psd, poly = reg(31, 0), reg(1, 0), reg(14, 0), reg(5, 0)
+    return {"nwell": points(nw), "ntie": points((act - psd - poly) & nw),
+            "ptie": points((act & psd) - nw - poly)}
 
 
 def tap_check(gds, cell=None, run_dir=None, vdd="VDD", vss="VSS") -> dict:
@@ -236,67 +224,20 @@ def tap_check(gds, cell=None, run_dir=None, vdd="VDD", vss="VSS") -> dict:
     return {"ok": not problems, "problems": problems, "nodes": nodes}
 
 
-# ---------------------------------------------------------------- ngspice
-def ngspice(deck_text: str, run_dir, name="sim", timeout=None) -> str:
-    """Run a deck in ngspice batch mode with the kit's .spiceinit; return stdout."""
-    run_dir = Path(run_dir).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    init = kit.root() / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        raise FlowError(f"nokit: missing {init}")
-    shutil.copy(init, run_dir / ".spiceinit")
-    deck = run_dir / f"{name}.cir"
-    deck.write_text(deck_text)
-    try:
-        proc = subprocess.run([kit.tool("ngspice"), "-b", deck.name], cwd=run_dir,
-                              capture_output=True, text=True, env=kit.env(), timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise FlowError(f"ngspice timed out on {deck}") from exc
-    out = proc.stdout + proc.stderr
-    (run_dir / f"{name}.log").write_text(out)
-    if proc.returncode != 0 or re.search(r"^\s*(Error|error):", out, re.M) \
-            or "Could not find" in out or "unknown subckt" in out.lower():
-        raise FlowError(f"ngspice failed on {deck} (exit {proc.returncode}), see {run_dir / (name + '.log')}")
-    return out
-
-
-def sim_inverter(spice, cell, run_dir=None, cload_ff=0.0, a="A", y="Y", vdd="VDD", vss="VSS") -> dict:
-    """Simulate an extracted inverter; return {y_at_a0, y_at_a1 (V), tphl, tplh (ps)}."""
-    spice = Path(spice).resolve()
-    m = _subckt_line(spice.read_text(), cell)
-    if not m:
-        raise FlowError(f"no .subckt {cell} in {spice}")
-    ports = m.group(1).split()
-    if sorted(p.upper() for p in ports) != sorted(x.upper() for x in (a, y, vdd, vss)):
-        raise FlowError(f"{cell} ports {ports} are not {a} {y} {vdd} {vss}")
-    run_dir = Path(run_dir or spice.parent / "sim").resolve()
-    deck = f"""* trimlag extracted-inverter check: {cell}
-.lib cornerMOSlv.lib mos_tt
-.include "{spice}"
-.temp 27
-Vdd {vdd} 0 {VDD_V}
-Vss {vss} 0 0
-Va {a} 0 pulse(0 {VDD_V} 200p 20p 20p 1n 2n)
-Xdut {' '.join(ports)} {cell}
-Cload {y} 0 {cload_ff}f
-.tran 1p 2.6n
-.meas tran y_at_a0 find v({y}) at=150p
-.meas tran y_at_a1 find v({y}) at=1.1n
-.meas tran tphl trig v({a}) val={VDD_V / 2} rise=1 targ v({y}) val={VDD_V / 2} fall=1
-.meas tran tplh trig v({a}) val={VDD_V / 2} fall=1 targ v({y}) val={VDD_V / 2} rise=1
-.end
-"""
-    out = ngspice(deck, run_dir, f"{cell}_inv")
-    res = {}
-    for key in ("y_at_a0", "y_at_a1", "tphl", "tplh"):
-        mm = re.search(rf"^{key}\s*=\s*([-+0-9.eE]+)", out, re.M)
-        if not mm:
-            raise FlowError(f"ngspice gave no {key}, see {run_dir}")
-        res[key] = float(mm.group(1))
-    res["tphl"] *= 1e12
-    res["tplh"] *= 1e12
-    res["ok"] = res["y_at_a0"] > 0.9 * VDD_V and res["y_at_a1"] < 0.1 * VDD_V
-    return res
+def tie_wells(spice_path: Path) -> Path:
+    """A tapless cell's wells are tied by the row's tap cells: name the NMOS bulk
+    (substrate) node VSS and the PMOS bulk (NWell) node VDD in its extracted netlist."""
+    spice_path = Path(spice_path)
+    text = spice_path.read_text()
+    rename = {}
+    for m in re.finditer(r"^X\S*\s+\S+\s+\S+\s+\S+\s+(\S+)\s+(sg13_lv_nmos|sg13_lv_pmos)\b",
+                         text, re.M | re.I):
+        rename[m.group(1)] = "VSS" if m.group(2).lower().endswith("nmos") else "VDD"
+    for node, rail in rename.items():
+        if node.upper() not in ("VDD", "VSS"):
+            text = re.sub(rf"(?<=\s){re.escape(node)}(?=\s)", rail, text)
+    spice_path.write_text(text)
+    return spice_path
 
 
 def main(argv=None) -> int:
@@ -307,8 +248,6 @@ def main(argv=None) -> int:
     ap.add_argument("--run-dir", help="run folder (default build/ext_<cell>)")
     ap.add_argument("--ports", help="port order, e.g. A,Y,VDD,VSS")
     ap.add_argument("--tap-check", action="store_true", help="assert NWell==VDD, substrate==VSS")
-    ap.add_argument("--sim-inv", action="store_true", help="simulate as an inverter (A->Y) in ngspice")
-    ap.add_argument("--cload", type=float, default=0.0, help="load C in fF for --sim-inv")
     args = ap.parse_args(argv)
     cell = args.cell or Path(args.gds).stem
     status = 0
@@ -325,13 +264,6 @@ def main(argv=None) -> int:
             for p in res["problems"]:
                 print(f"  tap: {p}")
             print(f"TAP {'OK' if res['ok'] else 'FAIL'}: {cell} nodes {res['nodes']} ({time.time() - t0:.1f} s)")
-            status |= not res["ok"]
-        if args.sim_inv:
-            t0 = time.time()
-            res = sim_inverter(out, cell, Path(out).parent / "sim", args.cload)
-            print(f"SIM {'OK' if res['ok'] else 'FAIL'}: Y(A=0)={res['y_at_a0']:.3f} V "
-                  f"Y(A=1.2)={res['y_at_a1']:.3f} V tpHL={res['tphl']:.1f} ps "
-                  f"tpLH={res['tplh']:.1f} ps (Cload {args.cload} fF, {time.time() - t0:.1f} s)")
             status |= not res["ok"]
     except FlowError as exc:
         fail(str(exc))

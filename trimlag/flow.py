@@ -13,7 +13,6 @@ everything else stays under --out.
 """
 import argparse
 import os
-import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -91,29 +90,12 @@ def lvs_rows(cell_list, out: Path, jobs: int) -> dict:
     return dict(pmap(one, cell_list, jobs))
 
 
-def tie_wells(spice_path: Path) -> Path:
-    """A tapless cell's wells are tied by the row's tap cells: name the NMOS bulk
-    (substrate) node VSS and the PMOS bulk (NWell) node VDD in its extracted netlist."""
-    text = spice_path.read_text()
-    rename = {}
-    for m in re.finditer(r"^X\S*\s+\S+\s+\S+\s+\S+\s+(\S+)\s+(sg13_lv_nmos|sg13_lv_pmos)\b",
-                         text, re.M | re.I):
-        bulk, model = m.group(1), m.group(2).lower()
-        rename[bulk] = "VSS" if model.endswith("nmos") else "VDD"
-    for node, rail in rename.items():
-        if node.upper() in ("VDD", "VSS"):
-            continue
-        text = re.sub(rf"(?<=\s){re.escape(node)}(?=\s)", rail, text)
-    spice_path.write_text(text)
-    return spice_path
-
-
 def extract_all(cell_list, gds: dict, out: Path, jobs: int) -> dict:
     from . import extract
     def one(c):
         path = extract.extract(gds[c.name], c.name, out / "ext" / f"{c.name}.spice",
                                out / "ext" / c.name, ports=list(c.ports))
-        return c.name, tie_wells(path)
+        return c.name, extract.tie_wells(path)
     return dict(pmap(one, cell_list, jobs))
 
 

@@ -12,9 +12,7 @@ its results, twice, and both must agree:
 Exit 0 = match, 1 = mismatch, 2 = bad input / failed run.
 """
 import argparse
-import json
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -22,40 +20,32 @@ from pathlib import Path
 from . import BUILD, kit
 from .errors import FlowError, fail
 
-_XREF = r"""
-import json, sys
-import klayout.db as db
-lvs = db.LayoutVsSchematic()
-lvs.read(sys.argv[1])
-xref = lvs.xref()
-ok = ("Match", "MatchWithWarning", "MatchWithWarnings")
-out = []
-for cp in xref.each_circuit_pair():
-    a, b = cp.first(), cp.second()
-    bad = []
-    for kind, it in (("pin", xref.each_pin_pair(cp)), ("net", xref.each_net_pair(cp)),
-                     ("device", xref.each_device_pair(cp))):
-        for p in it:
-            fa, fb = p.first(), p.second()
-            if fa is None or fb is None or str(p.status()) not in ok:
-                na, nb = (None if f is None else f.expanded_name() for f in (fa, fb))
-                bad.append(f"{kind} {na} vs {nb}: {p.status()}")
-    out.append({"layout": a.name if a else None, "schematic": b.name if b else None,
-                "status": str(cp.status()), "bad": bad})
-print(json.dumps(out))
-"""
-
 OK_STATUS = {"Match", "MatchWithWarning", "MatchWithWarnings"}
 
 
 def read_lvsdb(lvsdb) -> list:
     """Circuit pairs of a .lvsdb: [{layout, schematic, status, bad: [unpaired/mismatched items]}]."""
-    proc = subprocess.run([kit.python_exe(), "-c", _XREF, str(lvsdb)],
-                          capture_output=True, text=True)
-    if proc.returncode != 0:
-        last = (proc.stderr.strip().splitlines() or ["?"])[-1]
-        raise FlowError(f"cannot read {lvsdb}: {last}")
-    return json.loads(proc.stdout)
+    import klayout.db as db
+    lvs = db.LayoutVsSchematic()
+    try:
+        lvs.read(str(lvsdb))
+    except RuntimeError as exc:
+        raise FlowError(f"cannot read {lvsdb}: {str(exc).splitlines()[0]}") from None
+    xref = lvs.xref()
+    out = []
+    for cp in xref.each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        bad = []
+        for kind, it in (("pin", xref.each_pin_pair(cp)), ("net", xref.each_net_pair(cp)),
+                         ("device", xref.each_device_pair(cp))):
+            for p in it:
+                fa, fb = p.first(), p.second()
+                if fa is None or fb is None or str(p.status()) not in OK_STATUS:
+                    na, nb = (None if f is None else f.expanded_name() for f in (fa, fb))
+                    bad.append(f"{kind} {na} vs {nb}: {p.status()}")
+        out.append({"layout": a.name if a else None, "schematic": b.name if b else None,
+                    "status": str(cp.status()), "bad": bad})
+    return out
 
 
 def diagnose(run_dir, top) -> list:
