@@ -286,9 +286,109 @@ module TL
       cont(x, y)
     end
 
+    # ---- a chain of inverter stages (the delay and hold-fix cells) ----------------
+    # Every gate contact of a chain sits on pin track 3, in the mid-band between the
+    # NMOS and the PMOS; drains go up in columns and reach the next gate there.
+
+    # Poly contact on pin track 3 with its Metal1, the end enclosure taken up and down
+    # (clear of the columns).
+    def tall_contact(cx)
+      y = TL.track_y(3)
+      hc = CNT / 2
+      poly_contact(cx, y)
+      m1(cx - hc, y - hc - M1_END, cx + hc, y + hc + M1_END)
+    end
+
+    # Stage 1's gate contact on its source side and pin A from it over the Via1 landing at
+    # (Metal2 0, track 3), short of the stage 1 drain column.
+    def input_pin(n1, name = "A")
+      s1, d1 = n1[:cols]
+      y = TL.track_y(3)
+      e = PAD / 2
+      poly_contact(s1, y)
+      poly(s1 - e, y - e, n1[:gates][0][1], y + e)
+      land = landing(0, 3)
+      pin(name, land[0], land[1], d1 - M1_W / 2 - M1_SP, land[3])
+    end
+
+    # A drain column, and Metal1 along track 3 across the next stage's source to a contact
+    # on the next (long) gate, just inside its left end.
+    def link_over(n, p, d, nn, np)
+      y = TL.track_y(3)
+      column(n, p, d)
+      g = [nn[:gates][0][0], np[:gates][0][0]].max + PAD / 2
+      tall_contact(g)
+      m1(d - M1_W / 2, y - CNT / 2, g, y + CNT / 2)
+    end
+
+    # A drain column; a contact just right of it and poly along the mid-band under the
+    # next stage's source column to its gate.
+    def link_under(n, p, d, nn)
+      y = TL.track_y(3)
+      e = PAD / 2
+      column(n, p, d)
+      tall_contact(d + e)
+      m1(d, y - CNT / 2, d + e, y + CNT / 2)
+      poly(d, y - e, nn[:gates][0][1], y + e)
+    end
+
+    # Output pin: the last drain column, and a Via1 landing on the nearest Metal2 track
+    # right of it, on pin track 5 over the PMOS drain (track 3 holds gate contacts).
+    def output_pin(n, p, d, name = "X")
+      k = ((d - SITE_W / 2) / SITE_W).ceil
+      land = landing(k, 5)
+      pin(name, d - M1_W / 2, n[:y0], d + M1_W / 2, p[:y1])
+      pin(name, d - M1_W / 2, land[1], land[2], land[3], label: false)
+    end
+
+    # A chain of single-finger inverter stages, left to right, each {wn:, wp:, l:, lp:}
+    # (lp, the PMOS length, defaults to l): stage 1 takes pin A, stage 2 is reached over
+    # its source (link_over), the others under theirs (link_under), the last drives pin X.
+    # Each PMOS is right-aligned on its NMOS, so a narrow (dogbone) NMOS and a wider PMOS
+    # share the drain column. Returns the [nmos, pmos] pairs.
+    def chain(stages)
+      spans = stages.map { |s| span("nmos", w: s[:wn], l: s[:l]) }
+      total = spans.sum + (stages.size - 1) * ACT_SP
+      TL.die("#{@name}: the chain (#{total.round(3)} um) does not fit") if total + ACT_SP > @width + 1e-6
+      x = centre(total)
+      devs = stages.map do |s|
+        lp = s[:lp] || s[:l]
+        n = nmos(x, w: s[:wn], l: s[:l])
+        p = pmos(n[:x1] - span("pmos", w: s[:wp], l: lp), w: s[:wp], l: lp)
+        x = n[:x1] + ACT_SP
+        TL.die("#{@name}: drains of a stage do not line up") unless (p[:cols][1] - n[:cols][1]).abs < 1e-6
+        [n, p]
+      end
+      frame
+      devs.each do |n, p|
+        to_vss(n, n[:cols][0])
+        to_vdd(p, p[:cols][0])
+        join_gate(n, p)
+      end
+      input_pin(devs[0][0])
+      devs.each_cons(2).with_index do |((n, p), (nn, np)), i|
+        i.zero? ? link_over(n, p, n[:cols][1], nn, np) : link_under(n, p, n[:cols][1], nn)
+      end
+      n, p = devs[-1]
+      output_pin(n, p, n[:cols][1])
+      devs
+    end
+
     def write(path)
       @ly.write(path)
     end
+  end
+
+  # The four stages of a hold-fix cell (TL::Cell#chain): a minimum inverter (small input
+  # capacitance); a narrow inverter of length l (NMOS a dogbone, PMOS w2p wide, so its
+  # rise is about as slow as the NMOS's fall) that slowly drives the long, wide gate of
+  # the third, of length l too; a wide short output inverter. Widths: the narrowest Activ
+  # (0.15 um) and the row's NMOS and PMOS heights (0.63, 1.47 um), as the cells' CDL says.
+  def self.hold_stages(l:, w2p:)
+    w_min = rule("Act_a")
+    w_n, w_p = (N_TOP - N_BOTTOM).round(3), (P_TOP - P_BOTTOM).round(3)
+    [{ wn: w_min, wp: w_min, l: GATE_L }, { wn: w_min, wp: w2p, l: l },
+     { wn: w_n, wp: w_p, l: l }, { wn: w_n, wp: w_p, l: GATE_L }]
   end
 
   # Build a layout holding one cell; yields TL::Cell; writes GDS to $out (from -rd out=...).

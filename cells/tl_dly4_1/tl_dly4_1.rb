@@ -30,39 +30,17 @@ TL.cell("tl_dly4_1", sites: 11) do |c|
   c.to_vdd(p2, p2[:cols][0])
   y = TL.track_y(3)
   e = TL::PAD / 2
-  hc = TL::CNT / 2
-  # contact with its Metal1, the end enclosure taken up and down (clear of the columns)
-  tall = lambda do |cx|
-    c.poly_contact(cx, y)
-    c.m1(cx - hc, y - hc - TL::M1_END, cx + hc, y + hc + TL::M1_END)
-  end
   [[n1, p1, 0], [n2, p2, 0], [n3, p3, 0], [n3, p3, 1]].each { |n, p, i| c.join_gate(n, p, i) }
-  # stage 1: contact on the source side; pin A over the Via1 landing at (Metal2 0, track 3)
-  c.poly_contact(s1, y)
-  c.poly(s1 - e, y - e, n1[:gates][0][1], y + e)
-  land = c.landing(0, 3)
-  c.pin("A", land[0], land[1], d1 - TL::M1_W / 2 - TL::M1_SP, land[3])
-  # n1: stage 1 drain column, across the stage 2 source to a contact on the long gate
-  c.column(n1, p1, d1)
-  g2 = [n2[:gates][0][0], p2[:gates][0][0]].max + e
-  tall.call(g2)
-  c.m1(d1 - TL::M1_W / 2, y - hc, g2, y + hc)
-  # n2: stage 2 drain column; a contact just right of it, poly under the n3 column to gate 3
-  c.column(n2, p2, d2)
-  k2 = d2 + e
-  tall.call(k2)
-  c.m1(d2, y - hc, k2, y + hc)
-  c.poly(d2, y - e, n3[:gates][0][1], y + e)
+  c.input_pin(n1)
+  # n1: stage 1 drain column, across the stage 2 source to a contact on the long gate;
+  # n2: stage 2 drain column, a contact just right of it, poly under the n3 column to gate 3
+  c.link_over(n1, p1, d1, n2, p2)
+  c.link_under(n2, p2, d2, n3)
   # n3: stage 3 drain column, across gate 3 and the shared source to a contact on gate 4
   c.column(n3, p3, d3)
   g4 = n3[:gates][0][1] + TL::POLY_SP + e
-  tall.call(g4)
+  c.tall_contact(g4)
   c.poly(g4 - e, y - e, n3[:gates][1][1], y + e)
-  c.m1(d3, y - hc, g4, y + hc)
-  # output pin X: stage 4 drain column and a Via1 landing on the nearest Metal2 track right
-  # of it, on pin track 5 over the PMOS drain (track 3 holds the gate 4 contact)
-  k = ((d4 - TL::SITE_W / 2) / TL::SITE_W).ceil
-  land = c.landing(k, 5)
-  c.pin("X", d4 - TL::M1_W / 2, n3[:y0], d4 + TL::M1_W / 2, p3[:y1])
-  c.pin("X", d4 - TL::M1_W / 2, land[1], land[2], land[3], label: false)
+  c.m1(d3, y - TL::CNT / 2, g4, y + TL::CNT / 2)
+  c.output_pin(n3, p3, d4)
 end

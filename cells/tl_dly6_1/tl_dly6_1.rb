@@ -41,42 +41,18 @@ TL.cell("tl_dly6_1", sites: 16) do |c|
   c.to_vdd(p2, p2[:cols][0])
   y = TL.track_y(3)
   e = TL::PAD / 2
-  hc = TL::CNT / 2
-  # contact with its Metal1, the end enclosure taken up and down (clear of the columns)
-  tall = lambda do |cx|
-    c.poly_contact(cx, y)
-    c.m1(cx - hc, y - hc - TL::M1_END, cx + hc, y + hc + TL::M1_END)
-  end
   [[n1, p1, 0], [n2, p2, 0], [n3, p3, 0], [n4, p4, 0], [n5, p5, 0], [n5, p5, 1]].each { |n, p, i| c.join_gate(n, p, i) }
-  # stage 1: contact on the source side; pin A over the Via1 landing at (Metal2 0, track 3)
-  c.poly_contact(s1, y)
-  c.poly(s1 - e, y - e, n1[:gates][0][1], y + e)
-  land = c.landing(0, 3)
-  c.pin("A", land[0], land[1], d1 - TL::M1_W / 2 - TL::M1_SP, land[3])
-  # n1: stage 1 drain column, across the stage 2 source to a contact on the long gate
-  c.column(n1, p1, d1)
-  g2 = [n2[:gates][0][0], p2[:gates][0][0]].max + e
-  tall.call(g2)
-  c.m1(d1 - TL::M1_W / 2, y - hc, g2, y + hc)
-  # n2, n3, n4: a drain column; a contact just right of it, poly along the mid-band to the
-  # next gate (under that stage's source column, or its drain column for stage 5)
-  [[n2, p2, d2, n3], [n3, p3, d3, n4], [n4, p4, d4, n5]].each do |n, p, d, nxt|
-    c.column(n, p, d)
-    k = d + e
-    tall.call(k)
-    c.m1(d, y - hc, k, y + hc)
-    c.poly(d, y - e, nxt[:gates][0][1], y + e)
-  end
+  c.input_pin(n1)
+  # n1: stage 1 drain column, across the stage 2 source to a contact on the long gate;
+  # n2, n3, n4: a drain column, a contact just right of it and poly along the mid-band to
+  # the next gate (under that stage's source column, or its drain column for stage 5)
+  c.link_over(n1, p1, d1, n2, p2)
+  [[n2, p2, d2, n3], [n3, p3, d3, n4], [n4, p4, d4, n5]].each { |n, p, d, nxt| c.link_under(n, p, d, nxt) }
   # n5: stage 5 drain column, across gate 5 and the shared source to a contact on gate 6
   c.column(n5, p5, d5)
   g6 = n5[:gates][0][1] + TL::POLY_SP + e
-  tall.call(g6)
+  c.tall_contact(g6)
   c.poly(g6 - e, y - e, n5[:gates][1][1], y + e)
-  c.m1(d5, y - hc, g6, y + hc)
-  # output pin X: stage 6 drain column and a Via1 landing on the nearest Metal2 track right
-  # of it, on pin track 5 over the PMOS drain (track 3 holds the gate 6 contact)
-  k = ((d6 - TL::SITE_W / 2) / TL::SITE_W).ceil
-  land = c.landing(k, 5)
-  c.pin("X", d6 - TL::M1_W / 2, n5[:y0], d6 + TL::M1_W / 2, p5[:y1])
-  c.pin("X", d6 - TL::M1_W / 2, land[1], land[2], land[3], label: false)
+  c.m1(d5, y - TL::CNT / 2, g6, y + TL::CNT / 2)
+  c.output_pin(n5, p5, d6)
 end
