@@ -299,16 +299,27 @@ def test_every_fast_figure_of_our_cells_agrees_with_the_bench(bench):
     assert hold.bench_diffs(figs, bench) == []
 
 
-def test_bench_tells_rise_from_fall_at_each_minimum(bench):
-    """The swap below can only fail where the edges differ by more than the limit."""
+def at_minimum(figs: dict, name: str, bench: dict, edge: str | None = None) -> float:
+    """The bench's delay (ps) at the point of a cell's reported minimum, on its edge or
+    on `edge`."""
+    section = hold.HOLD if (hold.HOLD, name, "min ps") in figs else hold.DELAY
+    f = {c: figs[(section, name, c)] for c in ("min tr ps", "min load fF", "edge")}
+    return hold.at_point(bench[name]["arcs"][0]["figures"], f["min tr ps"], f["min load fF"],
+                         edge or f["edge"])
+
+
+def distinct_edges(figs: dict, bench: dict) -> list:
+    """Our cells whose rise and fall on the bench, at the point of their minimum, differ by
+    more than the bench gate: a swap of the two tables can only be caught on these."""
+    return [n for n in ours(figs) if not verify.within(
+        *(at_minimum(figs, n, bench, e) for e in hold.EDGES), verify.TIME_REL,
+        verify.TIME_ABS * 1e3)]
+
+
+def test_delay_gates_tell_rise_from_fall_at_their_minimum(bench):
+    """tl_dly2_1, tl_dly4_1, tl_dly6_1: 14, 12 and 8 % apart at 10 ps, 0.5 fF."""
     figs = hold.parse(REPORT)
-    for name in ours(figs):
-        section = hold.HOLD if (hold.HOLD, name, "min ps") in figs else hold.DELAY
-        tr, cl = (figs[(section, name, c)] / 1e3 for c in ("min tr ps", "min load fF"))
-        got = bench[name]["arcs"][0]["figures"]
-        rise, fall = (got[next(k for k in got if k[2] == e and abs(k[0] - tr) < 1e-9
-                               and abs(k[1] - cl) < 1e-9)] for e in hold.EDGES)
-        assert not verify.within(rise, fall, verify.TIME_REL, verify.TIME_ABS), (name, rise, fall)
+    assert set(distinct_edges(figs, bench)) >= {"tl_dly2_1", "tl_dly4_1", "tl_dly6_1"}
 
 
 def damaged_report(tmp_path, edit_lib, choose=min):
@@ -346,8 +357,9 @@ def misses_by_cell(misses, names) -> dict:
 
 
 def test_liberty_with_rise_and_fall_swapped_fails_the_bench(bench, tmp_path):
+    """Each cell whose edges differ by more than the gate (the delay gates at least)."""
     figs = damaged_report(tmp_path, swap)
-    by_cell = misses_by_cell(hold.bench_diffs(figs, bench), ours(figs))
+    by_cell = misses_by_cell(hold.bench_diffs(figs, bench), distinct_edges(hold.parse(REPORT), bench))
     assert all(any(m.startswith(f"{n} min:") for m in ms) for n, ms in by_cell.items()), by_cell
 
 
@@ -368,16 +380,15 @@ def test_minimum_taken_as_the_maximum_fails_the_bench(bench, tmp_path):
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
 def test_bench_gate_just_inside_passes_just_past_fails(bench, tmp_path, sign):
-    """Each cell's minimum set 0.99 x 5 % off the bench passes, 1.01 x fails (above: also
-    more than the limit above the bench's least delay)."""
+    """Each cell's minimum set 0.99 x 5 % off the bench at its point passes, 1.01 x fails
+    (above: also more than the limit above the bench's least delay)."""
     text, figs = REPORT.read_text(), hold.parse(REPORT)
     for name in ours(figs):
-        least = min(v for (_, _, e), v in bench[name]["arcs"][0]["figures"].items()
-                    if e in hold.EDGES) * 1e3
-        limit = max(verify.TIME_REL * least, verify.TIME_ABS * 1e3)
+        sim = at_minimum(figs, name, bench)
+        limit = max(verify.TIME_REL * sim, verify.TIME_ABS * 1e3)
         for k, ok in ((0.99, True), (1.01, False)):
             moved = hold.parse(saved(tmp_path, edit(text, name, "min ps",
-                                                    lambda v: least + sign * k * limit)))
+                                                    lambda v: sim + sign * k * limit)))
             misses = hold.bench_diffs(moved, bench)
             assert (misses == []) if ok else (misses and all(m.startswith(f"{name} min")
                                                              for m in misses)), (name, k, misses)

@@ -435,7 +435,9 @@ def bench(figs: dict, netlists: dict, run_dir, jobs: int = 1) -> dict:
     return dict(flow.pmap(one, sorted(points), jobs))
 
 
-def _at(figures: dict, tr_ps: float, cl_ff: float, edge: str):
+def at_point(figures: dict, tr_ps: float, cl_ff: float, edge: str):
+    """The bench's delay (ps) of `edge` at (tr ps, load fF) in verify.measure's figures,
+    None where it did not simulate."""
     return next((v * 1e3 for (tr, cl, e), v in figures.items() if e == edge
                  and math.isclose(tr * 1e3, tr_ps) and math.isclose(cl * 1e3, cl_ff)), None)
 
@@ -458,7 +460,7 @@ def bench_diffs(figs: dict, measured: dict) -> list:
             checks += [(f"{w} {e[5:]}", f[f"{w} {e[5:]} ps"], e, *points[k:k + 2])
                        for w, k in (("light", 0), ("heavy", 2)) for e in EDGES]
             for what, value, edge, tr, cl in checks:
-                sim = _at(got, tr, cl, edge) if edge in EDGES else None
+                sim = at_point(got, tr, cl, edge) if edge in EDGES else None
                 if sim is None or not isinstance(value, float):
                     misses.append(f"{name} {what}: {value} ps, {edge} at {tr} ps, {cl} fF: "
                                   "not simulated")
