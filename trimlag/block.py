@@ -165,26 +165,38 @@ def floor_util(verilog: Path, macros: dict, util: float) -> float:
 
 
 def place_route(run_dir: Path, threads: int, util: float, spec, fills: list) -> dict:
+    return openroad(run_dir, pr_params(run_dir, threads, util, spec, fills))
+
+
+def pr_params(run_dir: Path, threads: int, util: float, spec, fills: list, top: str = TOP) -> dict:
+    """block.tcl's variables: views, scenes and RC, the run's block.v and block.sdc, floorplan,
+    taps and PDN as the template says."""
     t = template.load()
     tap_distance, rail, site = t.tap_distance, t.rail_width, t.site_name
     tech = kit.stdcell("techlef")
     rc = write_atomic(run_dir / "rc.tcl", blockspec.rc_tcl(spec))
     libs = " ".join(f"{s.name} {tcl_word(s.lib)}" for s in spec.scenes.values())
-    params = {
+    return {
         "tech_lef": tcl_word(tech), "site_lef": tcl_word(SITE_LEF),
         "cells_lef": tcl_word(CELLS_LEF), "libs": "{" + libs + "}", "rc": tcl_word(rc),
         "verilog": tcl_word(run_dir / "block.v"), "sdc": tcl_word(run_dir / "block.sdc"),
-        "top": TOP, "tracks": tcl_word(TRACKS), "out_dir": tcl_word(run_dir),
+        "top": top, "tracks": tcl_word(TRACKS), "out_dir": tcl_word(run_dir),
         "site": site, "tap_cell": TAP, "fill_cells": "{" + " ".join(fills) + "}",
         "tap_distance": tap_distance,
         "util": util, "core_margin": 4.8, "threads": threads, "rail_width": rail,
         "ring_width": 0.6, "ring_spacing": 0.6, "ring_offset": 0.6,
         "strap_width": 0.6, "strap_pitch": 15.36, "strap_spacing": 0.6,
     }
+
+
+def openroad(run_dir: Path, params: dict, stale=()) -> dict:
+    """block.tcl with `params` (params.tcl) in run_dir: {"times": {step: s}, "log": path}, or one
+    FlowError line (an OpenROAD error, no "TL-STEP done", detailed-route violations).  The
+    outputs of an earlier run (and the `stale` file names) are removed first."""
     write_atomic(run_dir / "params.tcl",
                  "".join(f"set {k} {v}\n" for k, v in params.items()))
     for old in ("block.def", "block_routed.v", "block_routed_pwr.v", "droute_drc.rpt",
-                "openroad_applied.sdc", *[p.name for p in run_dir.glob("block*.spef")]):
+                "openroad_applied.sdc", *stale, *[p.name for p in run_dir.glob("block*.spef")]):
         (run_dir / old).unlink(missing_ok=True)
     log = run_dir / "openroad.log"
     cmd = [kit.tool("openroad"), "-no_init", "-no_splash", "-exit", str(TCL)]
@@ -264,12 +276,12 @@ def cdl_subckt_pins(cell: str) -> list:
     return m.group(1).split()
 
 
-def write_cdl(d: dict, ports: list, out: Path) -> Path:
+def write_cdl(d: dict, ports: list, out: Path, top: str = TOP) -> Path:
     """Block CDL: .INCLUDE of every used cell's CDL + the top subckt from the routed DEF."""
     used = sorted(set(d["comps"].values()))
     lines = ["* trim-lag test block, from the routed DEF; written by trimlag/block.py"]
     lines += [f'.INCLUDE "{(CELLS / c / f"{c}.cdl").resolve()}"' for c in used]
-    lines += ["", f".SUBCKT {TOP} {' '.join(ports)}"]
+    lines += ["", f".SUBCKT {top} {' '.join(ports)}"]
     pinorder = {c: cdl_subckt_pins(c) for c in used}
     for inst, cell in sorted(d["comps"].items()):
         conn = d["conns"].get(inst, {})
@@ -287,7 +299,8 @@ def write_cdl(d: dict, ports: list, out: Path) -> Path:
 
 
 # ---------------------------------------------------------------- GDS
-def merge_gds(def_path: Path, gds_out: Path, cells: list, gds_dir: Path = GDS_DIR) -> dict:
+def merge_gds(def_path: Path, gds_out: Path, cells: list, gds_dir: Path = GDS_DIR,
+              top: str = TOP) -> dict:
     """DEF + cell GDS -> one GDS; adds LVS text labels (x/25) on every top pin shape."""
     import klayout.db as db
 
@@ -306,9 +319,9 @@ def merge_gds(def_path: Path, gds_out: Path, cells: list, gds_dir: Path = GDS_DI
     cfg.read_lef_with_def = False
     ly = db.Layout()
     ly.read(str(def_path), opts)
-    top = ly.cell(TOP)
+    name, top = top, ly.cell(top)
     if top is None:
-        raise FlowError(f"{def_path} gave no top cell {TOP}")
+        raise FlowError(f"{def_path} gave no top cell {name}")
     for c in cells:
         cell = ly.cell(c)
         if cell is not None and cell.is_empty():
@@ -318,7 +331,7 @@ def merge_gds(def_path: Path, gds_out: Path, cells: list, gds_dir: Path = GDS_DI
     return stats
 
 
-def lvs_copy(gds: Path, out: Path, flatten: list) -> Path:
+def lvs_copy(gds: Path, out: Path, flatten: list, top: str = TOP) -> Path:
     """A copy of the block GDS with the instances of the given cells flattened into the top.
 
     The logic cells are tapless: alone, their NWell and substrate are floating
@@ -332,7 +345,7 @@ def lvs_copy(gds: Path, out: Path, flatten: list) -> Path:
 
     ly = db.Layout()
     ly.read(str(gds))
-    top = ly.cell(TOP)
+    top = ly.cell(top)
     names = set(flatten)
     for name in names:  # their pin texts would become extra top-level pins
         cell = ly.cell(name)
@@ -418,26 +431,38 @@ def spef_of(run_dir: Path, scene: str, scenes) -> Path:
     return path
 
 
+def sta_read(run_dir: Path, spec, top: str = TOP) -> list:
+    """OpenSTA commands: every scene of the spec with its Liberty, the routed netlist, the
+    run's SDC and each scene's SPEF; what it applied written back (sta_applied.sdc)."""
+    lines = [f"define_corners {' '.join(spec.scenes)}"]
+    lines += [f"read_liberty -corner {s.name} {tcl_word(s.lib)}" for s in spec.scenes.values()]
+    lines += [f"read_verilog {tcl_word(run_dir / 'block_routed.v')}", f"link_design {top}",
+              f"read_sdc {tcl_word(run_dir / 'block.sdc')}"]
+    lines += [f"read_spef -corner {s} {tcl_word(spef_of(run_dir, s, spec.scenes))}"
+              for s in spec.scenes]
+    return lines + ["write_sdc -digits 9 -no_timestamp sta_applied.sdc"]
+
+
+def sta_probe(scene: str, probe: tuple) -> list:
+    """OpenSTA commands printing, between TL-SCENE markers, the operating point of the Liberty
+    a scene times `probe` = (instance, from pin, to pin, net) with, and the net's wire C."""
+    inst, pin_a, pin_y, net = probe
+    return [f'puts "TL-SCENE-BEGIN {scene}"',
+            f"report_dcalc -scene {scene} -from {inst}/{pin_a} -to {inst}/{pin_y} -digits 6",
+            f"report_net -scene {scene} -digits 9 {net}", 'puts "TL-SCENE-END"']
+
+
 def run_sta(run_dir: Path, spec, probe: tuple) -> dict:
     """Every scene of the spec in one OpenSTA session: {scene: worst-path report}.
 
     Also writes back what OpenSTA applied (sta_applied.sdc, and per scene in sta.log the
     operating point of the Liberty it times `probe` = (instance, from pin, to pin, net)
     with and the wire capacitance of the probe net)."""
-    inst, pin_a, pin_y, net = probe
-    lines = [f"define_corners {' '.join(spec.scenes)}"]
-    lines += [f"read_liberty -corner {s.name} {tcl_word(s.lib)}" for s in spec.scenes.values()]
-    lines += [f"read_verilog {tcl_word(run_dir / 'block_routed.v')}", f"link_design {TOP}",
-              f"read_sdc {tcl_word(run_dir / 'block.sdc')}"]
-    lines += [f"read_spef -corner {s} {tcl_word(spef_of(run_dir, s, spec.scenes))}"
-              for s in spec.scenes]
-    lines += ["write_sdc -digits 9 -no_timestamp sta_applied.sdc", "report_clock_properties"]
+    lines = sta_read(run_dir, spec) + ["report_clock_properties"]
     for s in spec.scenes:
         lines += [f'puts "TL-REPORT-BEGIN {s}"',
                   f"report_checks -path_delay max -scenes {s} -fields {{slew cap input_pins}} -digits 4",
-                  'puts "TL-REPORT-END"', f'puts "TL-SCENE-BEGIN {s}"',
-                  f"report_dcalc -scene {s} -from {inst}/{pin_a} -to {inst}/{pin_y} -digits 6",
-                  f"report_net -scene {s} -digits 9 {net}", 'puts "TL-SCENE-END"']
+                  'puts "TL-REPORT-END"', *sta_probe(s, probe)]
     lines += ["report_check_types -max_slew -max_capacitance -max_fanout -verbose",
               "report_parasitic_annotation"]
     out = _sta(run_dir, "sta", lines)
@@ -719,6 +744,17 @@ def render(res: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
+def one_line_errors(fn, *args, **kw):
+    """fn(*args, **kw); a flow error, or a KLayout or file error, ends the program with one
+    `trimlag:` line (errors.fail)."""
+    try:
+        return fn(*args, **kw)
+    except FlowError as exc:
+        fail(str(exc))
+    except (RuntimeError, OSError) as exc:  # KLayout / file errors: still one line
+        fail(f"{type(exc).__name__}: {str(exc).splitlines()[0] if str(exc) else exc}")
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m trimlag.block",
                                  description=__doc__.splitlines()[0])
@@ -735,15 +771,10 @@ def main(argv=None) -> int:
     ap.add_argument("--gds-dir", default=str(GDS_DIR), help="cell GDS folder")
     args = ap.parse_args(argv)
     cells = [c for c in (args.cells or "").split(",") if c] or None
-    try:
-        res = run(cells, args.n, args.run_dir, args.threads, args.util, args.spec, args.mp,
-                  Path(args.gds_dir))
-        if args.report:
-            write_atomic(args.report, render(res))
-    except FlowError as exc:
-        fail(str(exc))
-    except (RuntimeError, OSError) as exc:  # KLayout / file errors: still one line
-        fail(f"{type(exc).__name__}: {str(exc).splitlines()[0] if str(exc) else exc}")
+    res = one_line_errors(run, cells, args.n, args.run_dir, args.threads, args.util, args.spec,
+                          args.mp, Path(args.gds_dir))
+    if args.report:
+        one_line_errors(write_atomic, args.report, render(res))
     print(report(res), end="")
     return 0 if ok(res) else 1
 

@@ -5,10 +5,17 @@
 #   verilog sdc top tracks out_dir site tap_cell fill_cells (a list) tap_distance util core_margin
 #   threads rail_width ring_width ring_spacing ring_offset strap_width strap_pitch
 #   strap_spacing
+# and, optional (the hold block, trimlag/holdblock.py): hooks (a Tcl file sourced first),
+#   after_place (a command run after detailed placement, before the fillers) and
+#   parasitics (a command that writes the SPEF files instead of the global-route estimate,
+#   after the DEF and Verilog)
 # Each scene (OpenROAD corner) reads its Liberty and gets its layer, via and wire RC
 # from template/block.tsv (trimlag/blockspec.py writes the rc file); what OpenROAD
 # applied is printed between TL-RC-BEGIN/END and written back by write_sdc.
 source $::env(TL_PARAMS)
+if {[info exists hooks]} {
+    source $hooks
+}
 
 proc step {name} {
     puts "TL-STEP $name [clock milliseconds]"
@@ -94,6 +101,9 @@ place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 2 -min_distance_i
 global_placement -density [expr {$util / 100.0 + 0.1}]
 detailed_placement
 optimize_mirroring
+if {[info exists after_place]} {
+    {*}$after_place
+}
 filler_placement $fill_cells
 check_placement -verbose
 
@@ -103,11 +113,16 @@ step droute
 detailed_route -output_drc $out_dir/droute_drc.rpt -verbose 0
 
 step write
-# each scene's layer and via RC on the global-route topology: one SPEF a scene
-estimate_parasitics -global_routing -spef_file $out_dir/block.spef
+# the DEF first: OpenRCX rewrites each routed wire and drops the router's min-area patches
 write_def $out_dir/block.def
 write_verilog -remove_cells [list $tap_cell {*}$fill_cells] $out_dir/block_routed.v
 write_verilog -include_pwr_gnd $out_dir/block_routed_pwr.v
+if {[info exists parasitics]} {
+    {*}$parasitics
+} else {
+    # each scene's layer and via RC on the global-route topology: one SPEF a scene
+    estimate_parasitics -global_routing -spef_file $out_dir/block.spef
+}
 set core [ord::get_core_area]
 set die [ord::get_die_area]
 puts "TL-DIE $die"
