@@ -90,6 +90,12 @@ def test_setrc_value_changed_fails_the_source_check(spec):
     ("layer_Metal3", "1.5e-3", "layer_Metal3"),
     ("corner_slow", "slower rc_max", "corner_slow"),
     ("corner_slow", "slow rc_worst", "corner_slow"),
+    ("hold_clock_period", "0", "hold_clock_period"),
+    ("hold_input_delay_min", "-0.05", "hold_input_delay_min"),
+    ("hold_output_delay_min", "early", "hold_output_delay_min"),
+    ("hold_output_delay_max", "0.5 ns", "hold_output_delay_max"),
+    ("hold_input_transition", "0", "hold_input_transition"),
+    ("hold_output_load", "5 fF", "hold_output_load"),
 ])
 def test_malformed_block_table_names_field(field, bad, needle):
     with pytest.raises(FlowError, match=needle):
@@ -100,6 +106,55 @@ def test_missing_block_table_field():
     text = "\n".join(l for l in TEXT.splitlines() if not l.startswith("derate_late"))
     with pytest.raises(FlowError, match="'derate_late' is missing"):
         blockspec.parse(text)
+
+
+@pytest.mark.parametrize("field", blockspec.HOLD)
+def test_missing_hold_row_names_it(field):
+    text = "\n".join(l for l in TEXT.splitlines() if not l.startswith(field + "\t"))
+    with pytest.raises(FlowError, match=f"'{field}' is missing"):
+        blockspec.parse(text)
+
+
+def test_table_states_the_hold_block_sdc(spec):
+    """The hold_ rows: min <= max for both delays, a negative output min delay (the
+    downstream hold requirement); the hold SDC sets each once, with the shared derates and
+    limits, and does not take the test block's delays."""
+    v = spec.values
+    assert v["hold_input_delay_min"] <= v["hold_input_delay_max"]
+    assert v["hold_output_delay_min"] < 0 <= v["hold_output_delay_max"]
+    sdc = blockspec.hold_sdc_text(spec)
+    for kind in ("input", "output"):
+        for m in ("min", "max"):
+            want = f"set_{kind}_delay -{m} {v[f'hold_{kind}_delay_{m}']:g} -clock vclk"
+            assert sdc.count(want) == 1, want
+    assert sdc.count(f"-period {v['hold_clock_period']:g}") == 1
+    for word in ("set_input_transition", "set_load", "set_timing_derate -early",
+                 "set_timing_derate -late", "set_max_transition", "set_max_capacitance",
+                 "set_max_fanout"):
+        assert sdc.count(word) == 1, word
+    assert blockspec.sdc_text(spec).splitlines()[-5:] == sdc.splitlines()[-5:]
+
+
+@pytest.mark.parametrize("kind", ["input", "output"])
+def test_hold_min_and_max_swapped_fail_the_table_check(kind):
+    lo, hi = f"hold_{kind}_delay_min", f"hold_{kind}_delay_max"
+    with pytest.raises(FlowError, match=f"'{lo}'.*'{hi}'.*swapped"):
+        blockspec.parse(swapped(lo, hi))
+
+
+@pytest.mark.parametrize("kind", ["input", "output"])
+def test_hold_min_equal_to_max_passes_just_above_fails(kind):
+    """min <= max: min set to max passes, min 1 % above max fails."""
+    lo, hi = f"hold_{kind}_delay_min", f"hold_{kind}_delay_max"
+    top = float(read_rows(TEXT, "t")[hi])
+    assert blockspec.parse(edited(lo, lambda _: f"{top:g}")).values[lo] == top
+    with pytest.raises(FlowError, match="swapped"):
+        blockspec.parse(edited(lo, lambda _: f"{top * 1.01:g}"))
+
+
+def test_hold_period_without_room_fails_the_table_check():
+    with pytest.raises(FlowError, match="hold_clock_period"):
+        blockspec.parse(edited("hold_clock_period", lambda _: "1"))
 
 
 def test_early_and_late_swapped_fail_the_table_check():

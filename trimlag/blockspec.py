@@ -7,6 +7,8 @@ read: the table, checked (one FlowError line per malformed or missing field; der
 sdc_text, rc_tcl: the block's SDC and OpenROAD's RC commands, written from the table.
 source_diffs: the table's RC against its sources (setRC.tcl; the kit's OpenRCX rules).
 applied: what OpenROAD and OpenSTA report they applied, from their own outputs.
+hold_sdc_text, hold_applied, hold_expected, hold_diff: the same for the hold block (hold_
+  rows; each scene's OpenRCX rules and the SPEF extracted with them).
 diff: every applied value that is not the table's (REL_TOL).
 """
 import os
@@ -23,6 +25,15 @@ TABLE = ROOT / "template" / "block.tsv"
 SDC = ("clock_period", "input_delay", "output_delay", "input_transition", "output_load")
 DERATES = ("derate_early", "derate_late")
 LIMITS = ("max_transition", "max_capacitance", "max_fanout")
+# The hold block (trimlag/holdblock.py): its own clock, min/max delays, transition and load;
+# derates, limits and scenes are the rows above.  A negative output min delay is a
+# downstream hold requirement of that much.
+HOLD = ("hold_clock_period", "hold_input_delay_min", "hold_input_delay_max",
+        "hold_output_delay_min", "hold_output_delay_max", "hold_input_transition",
+        "hold_output_load")
+ZERO_OK = ("input_delay", "output_delay", "hold_input_delay_min", "hold_input_delay_max")
+SIGNED = ("hold_output_delay_min", "hold_output_delay_max")
+RCX_RULES = {"rc_typ": "nom", "rc_min": "min", "rc_max": "max"}   # RC set -> kit OpenRCX rules
 LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 VIAS = ("Via1", "Via2", "Via3", "Via4")
 # The tools hold these values as 32-bit floats (6e-8 relative) and we read them back with
@@ -80,8 +91,8 @@ def _numbers(fields, name, source, count):
         raise FlowError(f"{source}: field '{name}' is not {count} number(s): {fields[name]!r}") from None
     if len(nums) != count:
         raise FlowError(f"{source}: field '{name}' is not {count} number(s): {fields[name]!r}")
-    zero_ok = name in ("input_delay", "output_delay")
-    if any(x < 0 or (x == 0 and not zero_ok) for x in nums):
+    zero_ok = name in ZERO_OK
+    if name not in SIGNED and any(x < 0 or (x == 0 and not zero_ok) for x in nums):
         raise FlowError(f"{source}: field '{name}' must be {'>= 0' if zero_ok else 'positive'}")
     return nums if count > 1 else nums[0]
 
@@ -94,7 +105,7 @@ def _speed(corner_name: str):
 
 def parse(text: str, source: str = "block table") -> Spec:
     fields = read_rows(text, source)
-    values = {k: _numbers(fields, k, source, 1) for k in (*SDC, *DERATES, *LIMITS)}
+    values = {k: _numbers(fields, k, source, 1) for k in (*SDC, *DERATES, *LIMITS, *HOLD)}
     if values["max_fanout"] != int(values["max_fanout"]):
         raise FlowError(f"{source}: field 'max_fanout' must be a whole number")
     values["max_fanout"] = int(values["max_fanout"])
@@ -103,6 +114,14 @@ def parse(text: str, source: str = "block table") -> Spec:
                         f"{values['derate_late']:g} must hold early <= 1 <= late (swapped?)")
     if values["input_delay"] + values["output_delay"] >= values["clock_period"]:
         raise FlowError(f"{source}: field 'clock_period' leaves no time between input and output delay")
+    for kind in ("input", "output"):
+        lo, hi = f"hold_{kind}_delay_min", f"hold_{kind}_delay_max"
+        if not values[lo] <= values[hi]:
+            raise FlowError(f"{source}: fields '{lo}' {values[lo]:g} and '{hi}' {values[hi]:g} must "
+                            "hold min <= max (swapped?)")
+    if values["hold_input_delay_max"] + values["hold_output_delay_max"] >= values["hold_clock_period"]:
+        raise FlowError(f"{source}: field 'hold_clock_period' leaves no time between input and "
+                        "output delay")
     layers = {k: tuple(_numbers(fields, f"layer_{k}", source, 2)) for k in LAYERS}
     vias = {k: _numbers(fields, f"via_{k}", source, 1) for k in VIAS}
     wire = tuple(_numbers(fields, "wire_signal", source, 2))
@@ -151,12 +170,31 @@ def sdc_text(spec: Spec) -> str:
             f"set_input_delay {v['input_delay']:g} -clock vclk [all_inputs]\n"
             f"set_output_delay {v['output_delay']:g} -clock vclk [all_outputs]\n"
             f"set_input_transition {v['input_transition']:g} [all_inputs]\n"
-            f"set_load {v['output_load']:g} [all_outputs]\n"
-            f"set_timing_derate -early {v['derate_early']:g}\n"
+            f"set_load {v['output_load']:g} [all_outputs]\n" + _sdc_tail(v))
+
+
+def _sdc_tail(v: dict) -> str:
+    """Derates and limits: the same for both blocks."""
+    return (f"set_timing_derate -early {v['derate_early']:g}\n"
             f"set_timing_derate -late {v['derate_late']:g}\n"
             f"set_max_transition {v['max_transition']:g} [current_design]\n"
             f"set_max_capacitance {v['max_capacitance']:g} [current_design]\n"
             f"set_max_fanout {v['max_fanout']} [current_design]\n")
+
+
+def hold_sdc_text(spec: Spec) -> str:
+    """The hold block's SDC: its clock, min and max delays, transition and load (hold_ rows),
+    the derates and limits of the rows every block shares."""
+    v = spec.values
+    lines = ["# trim-lag hold block, written from template/block.tsv (hold_ rows): a virtual",
+             "# clock bounds every a<i> -> y<i>; a negative output min delay is a hold requirement",
+             f"create_clock -name vclk -period {v['hold_clock_period']:g}"]
+    for kind, ports in (("input", "[all_inputs]"), ("output", "[all_outputs]")):
+        lines += [f"set_{kind}_delay -{m} {v[f'hold_{kind}_delay_{m}']:g} -clock vclk {ports}"
+                  for m in ("min", "max")]
+    lines += [f"set_input_transition {v['hold_input_transition']:g} [all_inputs]",
+              f"set_load {v['hold_output_load']:g} [all_outputs]"]
+    return "\n".join(lines) + "\n" + _sdc_tail(v)
 
 
 def rc_tcl(spec: Spec, corner_flag: bool = True) -> str:
@@ -196,11 +234,17 @@ def setrc_values(path=None) -> dict:
     return out
 
 
-def _rcx(corner: str) -> dict:
-    """{(metal, pattern): [(coupling + fringe C, R) per row]} of the kit's OpenRCX rules."""
+def rcx_path(corner: str) -> Path:
+    """The kit's OpenRCX rules of a corner (nom, min, max; RCX_RULES names each RC set's)."""
     path = kit.root() / OPENRCX / f"ihp-sg13g2.{corner}.magic.rules"
     if not path.is_file():
         raise FlowError(f"kit OpenRCX rules not found: {path}")
+    return path
+
+
+def _rcx(corner: str) -> dict:
+    """{(metal, pattern): [(coupling + fringe C, R) per row]} of the kit's OpenRCX rules."""
+    path = rcx_path(corner)
     out, section = {}, None
     for line in path.read_text().splitlines():
         w = line.split()
@@ -242,9 +286,8 @@ def source_diffs(spec: Spec, setrc=None) -> list:
 
 
 # ---------------------------------------------------------------- what the tools applied
-def _sdc_values(sdc: str, where: str) -> dict:
-    """SDC, derate and limit values from a write_sdc output."""
-    pats = {"clock_period": r"^create_clock\b.*-period\s+(\S+)",
+# each value as write_sdc writes it back (OpenROAD's and OpenSTA's)
+SDC_PATS = {"clock_period": r"^create_clock\b.*-period\s+(\S+)",
             "input_delay": r"^set_input_delay\s+(\S+)",
             "output_delay": r"^set_output_delay\s+(\S+)",
             "input_transition": r"^set_input_transition\s+(\S+)",
@@ -254,12 +297,39 @@ def _sdc_values(sdc: str, where: str) -> dict:
             "max_transition": r"^set_max_transition\s+(\S+)",
             "max_capacitance": r"^set_max_capacitance\s+(\S+)",
             "max_fanout": r"^set_max_fanout\s+(\S+)"}
+# the hold block's: a -min delay is a line without -max, a -max one a line without -min
+# (write_sdc gives a delay whose min and max agree one line with neither)
+HOLD_PATS = {"hold_clock_period": SDC_PATS["clock_period"],
+             **{f"hold_{kind}_delay_{m}": rf"^set_{kind}_delay\s+(\S+)(?!.*\s-{o}\b)"
+                for kind in ("input", "output") for m, o in (("min", "max"), ("max", "min"))},
+             "hold_input_transition": SDC_PATS["input_transition"],
+             "hold_output_load": SDC_PATS["output_load"],
+             **{k: SDC_PATS[k] for k in (*DERATES, *LIMITS)}}
+
+
+def _sdc_values(sdc: str, where: str, pats: dict = SDC_PATS) -> dict:
+    """SDC, derate and limit values from a write_sdc output."""
     out = {}
     for key, pat in pats.items():
         found = {float(x) for x in re.findall(pat, sdc, re.M)}
         if len(found) != 1:
             raise FlowError(f"{where}: {len(found)} value(s) of {key} in the written SDC")
         out[key] = found.pop()
+    return out
+
+
+def _scene_values(text: str) -> dict:
+    """{(scene, "voltage"|"temperature"|"wire_cap"): value} from the TL-SCENE blocks of an
+    OpenSTA log: report_dcalc's operating point, report_net's wire capacitance."""
+    out = {}
+    for scene, body in re.findall(r"^TL-SCENE-BEGIN (\S+)\n(.*?)^TL-SCENE-END", text, re.M | re.S):
+        op = re.search(r"\bV = ([-\d.eE+]+)\s+T = ([-\d.eE+]+)", body)
+        cap = re.search(r"^\s*Wire capacitance:\s*([-\d.eE+]+)", body, re.M)
+        if op:
+            out[(scene, "voltage")] = float(op.group(1))
+            out[(scene, "temperature")] = float(op.group(2))
+        if cap:
+            out[(scene, "wire_cap")] = float(re.split(r"(?<=\d)-", cap.group(1))[0])
     return out
 
 
@@ -288,15 +358,7 @@ def applied(run_dir) -> dict:
                 if wire:
                     out[(tool, scene, "wire")] = (float(wire.group(1)), float(wire.group(2)))
         else:
-            for scene, body in re.findall(r"^TL-SCENE-BEGIN (\S+)\n(.*?)^TL-SCENE-END", text,
-                                          re.M | re.S):
-                op = re.search(r"\bV = ([-\d.eE+]+)\s+T = ([-\d.eE+]+)", body)
-                cap = re.search(r"^\s*Wire capacitance:\s*([-\d.eE+]+)", body, re.M)
-                if op:
-                    out[(tool, scene, "voltage")] = float(op.group(1))
-                    out[(tool, scene, "temperature")] = float(op.group(2))
-                if cap:
-                    out[(tool, scene, "wire_cap")] = float(re.split(r"(?<=\d)-", cap.group(1))[0])
+            out.update({(tool, *k): v for k, v in _scene_values(text).items()})
     return out
 
 
@@ -315,7 +377,80 @@ def expected(spec: Spec) -> dict:
     return want
 
 
+def _rcx_runs(log: str) -> dict:
+    """{scene: (kit rules file, SPEF)} of the hold block's OpenRCX runs in OpenROAD's log: each
+    TL-RCX block names the scene and the SPEF it writes, and OpenRCX reports in it the model
+    file it read (RCX-0435)."""
+    out = {}
+    for scene, spef, body in re.findall(r"^TL-RCX (\S+) \S+ (\S+)\n(.*?)(?=^TL-RCX |^TL-DIE|\Z)",
+                                        log, re.M | re.S):
+        read = re.findall(r"Reading extraction model file (\S+)", body)
+        out[scene] = (read[-1] if len(read) == 1 else None, spef)
+    return out
+
+
+def spef_net_cap(spef, net: str):
+    """The total capacitance (pF; *C_UNIT 1 PF) of a net's *D_NET in a SPEF, or None."""
+    text = Path(spef).read_text()
+    ids = dict(re.findall(r"^(\*\d+)\s+(\S+)$", text.split("*PORTS")[0], re.M))
+    names = {v: k for k, v in ids.items()}
+    m = re.search(rf"^\*D_NET\s+{re.escape(names.get(net, net))}\s+(\S+)", text, re.M)
+    return float(m.group(1)) if m else None
+
+
+def hold_applied(run_dir) -> dict:
+    """{(tool, scene or "sdc", item): value} from the hold block's run folder: write_sdc of
+    OpenROAD and of OpenSTA (hold_ rows, derates, limits); per scene the kit rules file
+    OpenRCX read for that scene's SPEF (openroad.log); per OpenSTA scene the operating point
+    of the Liberty it times a cell with and the wire capacitance of a net (sta.log)."""
+    run_dir = Path(run_dir)
+    text = {}
+    for name in ("openroad_applied.sdc", "sta_applied.sdc", "openroad.log", "sta.log"):
+        if not (run_dir / name).is_file():
+            raise FlowError(f"missing {run_dir / name} (run the hold block first)")
+        text[name] = (run_dir / name).read_text(errors="replace")
+    out = {}
+    for tool in ("openroad", "sta"):
+        name = f"{tool}_applied.sdc"
+        out.update({(tool, "sdc", k): v for k, v in _sdc_values(text[name], name, HOLD_PATS).items()})
+    for scene, (rules, _) in _rcx_runs(text["openroad.log"]).items():
+        out[("openroad", scene, "rcx_rules")] = Path(rules).name if rules else None
+    out.update({("sta", *k): v for k, v in _scene_values(text["sta.log"]).items()})
+    return out
+
+
+def hold_expected(spec: Spec, run_dir) -> dict:
+    """What the tools must report for the hold block: the table's hold_ rows, derates and
+    limits; per scene the kit rules of its RC set (RCX_RULES), its Liberty's operating
+    point, and as the wire capacitance of the probe net the one in the SPEF that OpenRCX
+    extracted with those rules (OpenROAD's log names it)."""
+    run_dir = Path(run_dir)
+    want = {(tool, "sdc", k): spec.values[k] for tool in ("openroad", "sta") for k in HOLD_PATS}
+    log, sta = (run_dir / "openroad.log", run_dir / "sta.log")
+    runs = _rcx_runs(log.read_text(errors="replace")) if log.is_file() else {}
+    spefs = {Path(rules).name: spef for rules, spef in runs.values() if rules}
+    net = re.search(r"^TL-SCENE-BEGIN.*?^Net (\S+)", sta.read_text(), re.M | re.S) \
+        if sta.is_file() else None
+    for name, s in spec.scenes.items():
+        rules = rcx_path(RCX_RULES[s.rc]).name
+        c = spice.corner(s.liberty)
+        want[("openroad", name, "rcx_rules")] = rules
+        want[("sta", name, "voltage")] = c.vdd
+        want[("sta", name, "temperature")] = c.temp
+        spef = spefs.get(rules)
+        want[("sta", name, "wire_cap")] = spef_net_cap(spef, net.group(1)) \
+            if spef and net and Path(spef).is_file() else None
+    return want
+
+
+def hold_diff(spec: Spec, got: dict, run_dir, tol: float = REL_TOL) -> list:
+    """Every value the hold block's tools applied that is not the table's."""
+    return diff(spec, got, tol, hold_expected(spec, run_dir))
+
+
 def _close(have, want, tol) -> bool:
+    if isinstance(want, str) or isinstance(have, str):
+        return have == want
     if isinstance(want, tuple):
         return isinstance(have, tuple) and len(have) == len(want) and \
             all(_close(h, w, tol) for h, w in zip(have, want))
@@ -324,15 +459,16 @@ def _close(have, want, tol) -> bool:
     return abs(have - want) <= tol * abs(want) if want else abs(have) <= tol
 
 
-def diff(spec: Spec, got: dict, tol: float = REL_TOL) -> list:
+def diff(spec: Spec, got: dict, tol: float = REL_TOL, want: dict | None = None) -> list:
     """Every value the tools applied that is not the table's (relative tol; the wire
-    capacitance of a scene is compared as its ratio to typ's, the RC set's C scale ratio)."""
+    capacitance of a scene is compared as its ratio to typ's, the RC set's C scale ratio).
+    `want`: what to compare with (default expected(spec), the test block's)."""
     got = dict(got)
     for (tool, scene, item), v in list(got.items()):
         if item == "wire_cap" and ("sta", "typ", "wire_cap") in got:
             got[(tool, scene, "wire_cap/typ")] = v / got[("sta", "typ", "wire_cap")]
     bad = []
-    for key, want in expected(spec).items():
+    for key, want in (expected(spec) if want is None else want).items():
         if key not in got:
             bad.append(f"{' '.join(key)}: not reported (table {want})")
         elif not _close(got[key], want, tol):
