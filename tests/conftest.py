@@ -115,3 +115,30 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
         terminalreporter.section("trim-lag figures")
         for line in lines:
             terminalreporter.write_line(line)
+
+
+# ---------------------------------------------------------------- the hold block
+@pytest.fixture(scope="session")
+def hold_buf(out):
+    """The hold block repaired with tl_buf_1 the one buffer allowed (build/ci/hold_buf): P&R,
+    OpenRCX and OpenSTA, no DRC or LVS."""
+    from trimlag import holdblock
+    return holdblock.run(out / "hold_buf", "buffer", False, gds_dir=out / "cells")
+
+
+@pytest.fixture(scope="session")
+def hold(out, gds, views, hold_buf):
+    """The hold block repaired with every trim-lag cell available, routed, extracted, timed,
+    DRC and LVS checked (build/ci/hold), the buffer-only run under "buffer_only"."""
+    from trimlag import holdblock
+    res = holdblock.run(out / "hold", "all", True, gds_dir=out / "cells")
+    res["buffer_only"] = hold_buf
+    return res
+
+
+@pytest.fixture(scope="session")
+def hold_norepair(out):
+    """The hold block with its repair step left out (build/ci/hold_norepair), routed,
+    extracted and timed like the main run."""
+    from trimlag import holdblock
+    return holdblock.run(out / "hold_norepair", "none", False, gds_dir=out / "cells")
