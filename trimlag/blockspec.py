@@ -33,7 +33,10 @@ HOLD = ("hold_clock_period", "hold_input_delay_min", "hold_input_delay_max",
         "hold_output_load")
 ZERO_OK = ("input_delay", "output_delay", "hold_input_delay_min", "hold_input_delay_max")
 SIGNED = ("hold_output_delay_min", "hold_output_delay_max")
-RCX_RULES = {"rc_typ": "nom", "rc_min": "min", "rc_max": "max"}   # RC set -> kit OpenRCX rules
+# RC set -> the kit's OpenRCX rules (libs.tech/librelane/openrcx/ihp-sg13g2.<name>.magic.rules).
+# Not the platform's rcx_patterns.rules: a link to the kit's IHP_rcx_patterns.rules, whose
+# C is 0.38 to 0.49 of nom's on Metal1-Metal5 (no diagonal coupling) and R 0.99 of it.
+RCX_RULES = {"rc_typ": "nom", "rc_min": "min", "rc_max": "max"}
 LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 VIAS = ("Via1", "Via2", "Via3", "Via4")
 # The tools hold these values as 32-bit floats (6e-8 relative) and we read them back with
