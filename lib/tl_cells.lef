@@ -444,6 +444,134 @@ MACRO tl_fill_4
   END VSS
 END tl_fill_4
 
+MACRO tl_hold1_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tl_hold1_1 0 0 ;
+  SIZE 5.76 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.095 1.155 0.575 1.365 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.415 0.32 5.575 1.995 ;
+        RECT 5.375 1.995 5.665 2.205 ;
+        RECT 5.415 2.205 5.575 3.04 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.115 1.57 3.275 3.22 ;
+        RECT 4.905 1.57 5.065 3.22 ;
+        RECT 1.325 2.59 1.485 3.22 ;
+        RECT 0.185 2.76 0.345 3.22 ;
+        RECT 0 3.22 5.76 3.5 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.14 5.76 0.14 ;
+        RECT 0.185 0.14 0.345 0.6 ;
+        RECT 1.265 0.14 1.425 0.6 ;
+        RECT 3.115 0.14 3.275 0.95 ;
+        RECT 4.905 0.14 5.065 0.95 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.755 0.32 0.915 1.18 ;
+      RECT 2.605 0.32 2.765 3.04 ;
+      RECT 4.395 0.32 4.555 3.04 ;
+      RECT 1.665 1.13 1.825 1.39 ;
+      RECT 2.765 1.13 2.915 1.39 ;
+      RECT 4.555 1.13 4.705 1.39 ;
+      RECT 0.755 1.18 1.665 1.34 ;
+      RECT 0.755 1.34 0.915 3.04 ;
+  END
+END tl_hold1_1
+
+MACRO tl_hold2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tl_hold2_1 0 0 ;
+  SIZE 6.72 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.095 1.155 0.575 1.365 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.375 0.32 6.535 1.995 ;
+        RECT 6.335 1.995 6.625 2.205 ;
+        RECT 6.375 2.205 6.535 3.04 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.595 1.57 3.755 3.22 ;
+        RECT 5.865 1.57 6.025 3.22 ;
+        RECT 1.325 2.59 1.485 3.22 ;
+        RECT 0.185 2.76 0.345 3.22 ;
+        RECT 0 3.22 6.72 3.5 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.14 6.72 0.14 ;
+        RECT 0.185 0.14 0.345 0.6 ;
+        RECT 1.265 0.14 1.425 0.6 ;
+        RECT 3.595 0.14 3.755 0.95 ;
+        RECT 5.865 0.14 6.025 0.95 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.755 0.32 0.915 1.18 ;
+      RECT 3.085 0.32 3.245 3.04 ;
+      RECT 5.355 0.32 5.515 3.04 ;
+      RECT 1.665 1.13 1.825 1.39 ;
+      RECT 3.245 1.13 3.395 1.39 ;
+      RECT 5.515 1.13 5.665 1.39 ;
+      RECT 0.755 1.18 1.665 1.34 ;
+      RECT 0.755 1.34 0.915 3.04 ;
+  END
+END tl_hold2_1
+
 MACRO tl_inv_1
   CLASS CORE ;
   ORIGIN 0 0 ;

@@ -92,6 +92,28 @@ endmodule
 `endcelldefine
 
 `celldefine
+module tl_hold1_1 (X, A);
+  output X;
+  input A;
+  assign X = A;
+  specify
+    (A => X) = (1.399, 1.313);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module tl_hold2_1 (X, A);
+  output X;
+  input A;
+  assign X = A;
+  specify
+    (A => X) = (2.801, 2.482);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module tl_inv_1 (Y, A);
   output Y;
   input A;

@@ -44,7 +44,7 @@ def got(routed):
 
 # ---------------------------------------------------------------- the table itself
 def test_table_states_sdc_derates_limits_and_three_corner_pairs(spec):
-    assert spec.clock_period == 10 and spec.derate_early < 1 < spec.derate_late
+    assert spec.clock_period == 20 and spec.derate_early < 1 < spec.derate_late
     assert {n: (s.liberty, s.rc) for n, s in spec.scenes.items()} == {
         "typ": ("typ", "rc_typ"), "slow": ("slow", "rc_max"), "fast": ("fast", "rc_min")}
     for s in spec.scenes.values():

@@ -62,6 +62,13 @@ def saved(tmp_path, text: str, name: str = "candidate.md"):
     return path
 
 
+def own_text() -> str:
+    """The committed report without the hold block's sections (make writes them), so that a
+    made-up block section can stand in their place."""
+    text = REPORT.read_text()
+    return text[:len(text) - len(hold.block_text(REPORT))].rstrip("\n") + "\n"
+
+
 def fake_row(name, minimum, area=8.064, at=(40.0, 5.0), group=hold.HOLD) -> hold.Row:
     """A report row made up for a gate: min at `at`, light and heavy figures above it."""
     light, heavy = (10.0, 0.5), (1500.0, 100.0)
@@ -164,7 +171,7 @@ GATES = [("tl_dly4_1", "min ps", 0.5), ("tl_dly2_1", "min tr ps", 0.5),
 def test_figure_moved_just_inside_its_limit_passes_just_past_fails(tmp_path, row, col, floor,
                                                                    sign):
     """Moved by 0.99 x max(1 %, floor) a figure passes; by 1.01 x it is the one difference."""
-    text = REPORT.read_text() + "\n" + BLOCK
+    text = own_text() + "\n" + BLOCK
     reference = saved(tmp_path, text, "reference.md")
     (key,) = [k for k in hold.parse(reference) if k[1:] == (row, col)]
     x = hold.parse(reference)[key]
@@ -176,7 +183,7 @@ def test_figure_moved_just_inside_its_limit_passes_just_past_fails(tmp_path, row
 
 
 def test_count_moved_by_one_and_text_changed_are_caught(tmp_path):
-    text = REPORT.read_text() + "\n" + BLOCK
+    text = own_text() + "\n" + BLOCK
     reference = saved(tmp_path, text, "reference.md")
     for row, col, fn in (("inserted tl_hold1_1", "value", lambda v: v + 1),
                          ("hold-fix buffer chosen", "value", lambda v: "tl_buf_1"),

@@ -151,6 +151,29 @@ def test_report_section_holds_both_areas_as_reports_hold_md_reads_them(hold, tmp
     assert figs[(main, "hold slack at fast before repair (placement estimate) ns", "value")] < 0
 
 
+def test_committed_hold_block_sections_regenerated_within_tolerance(hold, tmp_path):
+    """reports/hold.md's hold block sections, written by `make`, against the same sections
+    rendered from the CI's hold block (trimlag.hold.compare: times 1 % or 0.5 ps, counts and
+    names exactly); a section the report lacks, or one more in it, is a difference too."""
+    from trimlag import hold as report
+    path = tmp_path / "hold.md"
+    path.write_text(holdblock.render(hold))
+    ours = [s for s in report.headings(report.REPORT) if s not in report.OWN]
+    assert sorted(ours) == sorted(report.headings(path)), (ours, report.headings(path))
+    assert report.compare(report.REPORT, path, sections=ours) == []
+
+
+def test_hold_cli_keeps_the_hold_block_sections(tmp_path):
+    """`python3 -m trimlag.hold` rewrites its own sections and keeps the hold block's that
+    `make` wrote: the committed report comes out of it unchanged."""
+    from trimlag import hold as report
+    path = tmp_path / "hold.md"
+    path.write_text(report.REPORT.read_text())
+    assert report.main(["--out", str(path)]) == 0
+    assert report.compare(report.REPORT, path) == []
+    assert report.block_text(path) == report.block_text(report.REPORT) != ""
+
+
 # ---------------------------------------------------------------- no repair
 def test_copy_without_repair_fails_the_hold_slack_check(hold_norepair):
     """The same block with the repair step left out, routed and extracted alike: hold slack

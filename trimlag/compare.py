@@ -209,6 +209,21 @@ def _n(x: float) -> str:
     return f"{x:.6g}"
 
 
+def edge_source(tag: str, node: str, vdd: float, t1: float, t2: float, ramp: float) -> list:
+    """The input of one instance: up at t1, down at t2, each a linear ramp (ns), from a
+    behavioural source through a 0 V source V<tag>i that measures the input's current.
+    A PWL source would do the same, but its corners are breakpoints, and ngspice 45 stops
+    at some of them ("timestep too small" at the corner: at t2 = 12.4625 ns in this deck
+    once the hold-fix cells' 12 ns window came in, whatever the solver options) - the B
+    source sets none. A step is never longer than the deck's 1 ps, so each corner is
+    resolved to 1 ps: against the PWL bench every delay and edge moved by under 0.5 %, the
+    input charge of the 62.5 ps ramp (point A) by 0.5 to 0.9 %, the same way on both
+    sides of a pair."""
+    def up(t):
+        return f"min(max((time-{t * 1e-9:.9g})/{ramp * 1e-9:.9g},0),1)"
+    return [f"B{tag}r {tag}_r 0 V = {vdd}*({up(t1)}-{up(t2)})", f"V{tag}i {node} {tag}_r 0"]
+
+
 def build_deck(pairs: list, corner: spice.Corner) -> str:
     vdd = corner.vdd
     lines = [f"* trim-lag: cells against their kit peers at {corner.label}",
@@ -259,8 +274,7 @@ def build_deck(pairs: list, corner: spice.Corner) -> str:
                 tend = max(tend, t3)
                 instance(tag, arc["side"])
                 inp, node = f"{tag}_{arc['related'].lower()}", f"{tag}_{arc['pin'].lower()}"
-                lines.append(f"V{tag}i {inp} 0 pwl(0 0 {_n(t1)}n 0 {_n(t1 + ramp)}n {vdd} "
-                             f"{_n(t2)}n {vdd} {_n(t2 + ramp)}n 0)")
+                lines += edge_source(tag, inp, vdd, t1, t2, ramp)
                 lines.append(f"C{tag} {node} 0 {POINTS[p][1]:g}f")
                 inp, node = f"v({inp})", f"v({node})"
                 d1 = "rise" if arc["out_on_rise"] else "fall"

@@ -12,10 +12,12 @@ tap DC check -> tie DC test (trimlag/tiedc.py) -> comparison with the kit peers 
 ngspice characterisation on the extracted netlists (one session per corner) ->
 Liberty, Verilog, LEF -> the delay gates in order of their stages (trimlag/order.py, in
 the comparison and in each Liberty) -> the Verilog in Icarus Verilog -> XOR against the kit cells ->
-the placed and routed block.
+the placed and routed block -> the hold block (trimlag/holdblock.py: repair_timing -hold,
+routed, extracted, timed, DRC and LVS) and reports/hold.md (trimlag/hold.py).
 Views are written to --views (lib/ by default), the kit comparison to
-reports/kit_compare.md and the block report to reports/block.md (a --cell run writes
-<out>/kit_compare.md and <out>/block.md unless --report is given); everything else
+reports/kit_compare.md, the block report to reports/block.md and the hold report to
+reports/hold.md (a --cell run writes <out>/kit_compare.md, <out>/block.md and <out>/hold.md
+unless --report is given); everything else
 stays under --out. --liberty-only (make hot: --corners hot) signs the cells off as
 above but writes nothing but the Liberty of each corner it simulates: no kit comparison,
 no Verilog or LEF, no block, so lib/ typ/slow/fast and reports/ are left as they are.
@@ -26,7 +28,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import BUILD, LIB, cells, kit, template
+from . import BUILD, LIB, cells, kit, spice, template
 from .errors import FlowError, fail
 from .files import write_atomic
 
@@ -257,7 +259,7 @@ def main(argv=None):
             if bad:
                 raise FlowError(f"delay gates out of order in {p}: {bad[0]}")
         if (views / "tl_cells.v").exists() and not args.liberty_only:
-            from . import spice, vsim
+            from . import vsim
             step("Verilog in Icarus Verilog")
             typ = views / f"{spice.corner('typ').library}.lib"
             problems = vsim.run(views / "tl_cells.v", typ, out / "vsim")
@@ -278,6 +280,17 @@ def main(argv=None):
             if not block.ok(res):
                 raise FlowError("the routed block fails DRC, LVS, its constraint table or "
                                 "the STA-against-SPICE check")
+            from . import hold, holdblock
+            step("hold block")
+            res = holdblock.run_all(run_dir=out / "hold", gds_dir=out / "cells")
+            print(holdblock.summary(res), end="")
+            path = Path(args.report).with_name("hold.md") if args.report else \
+                out / "hold.md" if args.cell else hold.REPORT
+            fast = views / f"{spice.corner(hold.CORNER).library}.lib"
+            print(f"  {hold.write(path, fast, block_section=holdblock.render(res))}")
+            bad = holdblock.check(res)
+            if bad:
+                raise FlowError(f"the hold block fails: {bad[0]}")
         step("done")
     except FlowError as exc:
         fail(str(exc))

@@ -2,6 +2,9 @@
 
     python3 -m trimlag.hold [--lib lib/tl_fast_1p32V_m40C.lib] [--out reports/hold.md]
 
+(the hold block's sections of an existing report are kept: `make` writes them, from
+trimlag/holdblock.py)
+
 A hold fix is weakest where a cell is fastest, so the figure it is sized by is the
 smallest delay of the fast Liberty (mos_ff, 1.32 V, -40 C). For every hold-fix cell
 (`hold_fix = true` in its .toml) and every delay gate (name starting `tl_dly`) the
@@ -268,6 +271,19 @@ def write(path=REPORT, lib=LIB_FAST, kit_lib=None, block_section: str = "",
     return write_atomic(path, render(collect(lib, kit_lib, cell_list), block_section))
 
 
+def block_text(path=REPORT) -> str:
+    """The sections of a report that render() does not write itself (the hold block's),
+    from the first such `## ` heading to the end; "" when there is none or no report."""
+    path = Path(path)
+    if not path.is_file():
+        return ""
+    lines = path.read_text().splitlines(keepends=True)
+    for k, line in enumerate(lines):
+        if line.startswith("## ") and line[3:].split(":")[0].strip() not in OWN:
+            return "".join(lines[k:])
+    return ""
+
+
 # ---------------------------------------------------------------- reading and comparing
 def _value(word: str):
     if word in NONE:
@@ -482,8 +498,8 @@ def main(argv=None):
     ap.add_argument("--lib", default=str(LIB_FAST), help="our fast Liberty")
     ap.add_argument("--out", default=str(REPORT), help="the report to write")
     args = ap.parse_args(argv)
-    try:
-        print(write(Path(args.out), Path(args.lib)))
+    try:  # the hold block's sections (make writes them) are kept as they stand
+        print(write(Path(args.out), Path(args.lib), block_section=block_text(args.out)))
     except FlowError as exc:
         fail(str(exc))
     return 0

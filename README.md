@@ -2,7 +2,8 @@
 
 Delay, hold-fix and programmable-delay cells for the IHP SG13G2 130 nm open kit,
 on a dense row template of 8 tracks (3.36 um), characterised from -40 to 125 C, with a
-150 C corner and a one-page datasheet per cell.
+150 C corner and a one-page datasheet per cell. Two hold-fix cells that OpenROAD's
+`repair_timing -hold` picks on its own close hold in a routed block (`reports/hold.md`).
 
 ## Two commands
 
@@ -27,21 +28,23 @@ Verilog or LEF, no block, so the typ/slow/fast views and `reports/` stay as they
 
 `make` leaves every cell GDS (`build/cells/`), each cell between two tap cells and the
 abutment array (`build/rows/`), the extracted netlists (`build/ext/`) and the routed
-block GDS with its netlist (`build/block/`). Nothing under `build/` is committed.
+block GDS with its netlist (`build/block/`) and the hold block's (`build/hold/`, the
+buffer-only repair in `build/hold_buf/`). Nothing under `build/` is committed.
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
 | `template/template.tsv` | the row template: height, site, rails, pin tracks, NWell and pSD edges (the tap's too), tap distance |
-| `template/block.tsv` | the test block's stated spec: SDC, derates, limits, corner pairs (Liberty corner with RC set), RC sets |
+| `template/block.tsv` | the test blocks' stated spec: SDC, derates, limits, corner pairs (Liberty corner with RC set), RC sets; the hold block's clock and min/max delays (`hold_` rows) |
 | `cells/<name>/` | `<name>.cdl` (hand-written schematic), `<name>.rb` (KLayout Ruby layout), `<name>.toml` (class, function) |
 | `ruby/tl.rb`, `ruby/place.rb` | shared layout code (template, kit rules and layers, drawing helpers), row placement |
-| `trimlag/` | Python drivers: layout, drc, lvs, extract, characterise, verify, liberty, lef, verilog, vsim, xor, compare, order, block, blockspec, faults, datasheet, flow |
+| `trimlag/` | Python drivers: layout, drc, lvs, extract, characterise, verify, liberty, lef, verilog, vsim, xor, compare, order, block, blockspec, hold, holdblock, faults, datasheet, flow |
 | `lib/` | committed views: `tl_cells.lef`, `tl_site.lef`, `tl_tracks.tcl`, Liberty per corner (typ, slow, fast from `make`; hot from `make hot`), `tl_cells.v` |
 | `lib/datasheets/<cell>.md` | each cell's datasheet as tables (`make datasheets`); the one-page PDF is `build/datasheets/<cell>.pdf`, not committed |
 | `reports/kit_compare.md` | each cell beside its kit peer (`kit_peer` in its `.toml`) after extraction, typ/slow/fast |
 | `reports/block.md` | the routed block: size, cell counts, DRC/LVS, STA against SPICE after extraction, worst path a scene |
+| `reports/hold.md` | minimum delay at fast -40 C of the hold-fix cells and delay gates beside the kit's delay gates; the hold block: what `repair_timing -hold` inserted, slacks, against the buffer-only repair |
 | `tests/` | pytest; `tests/cases/` inputs the project writes, `tests/fixtures/` files taken from elsewhere |
 | `UNMET.md` | figures not yet met; CI prints it |
 
@@ -74,6 +77,8 @@ notch of its own width in the row's pSD. The spine's tap was three sites every 1
 | `tl_dly2_1` | 2-stage delay gate, about 140 ps at typical (see below) | 5 | 8.06 | sg13g2_dlygate4sd3_1 (16.33) |
 | `tl_dly4_1` | 4-stage delay gate, about 1 ns at typical (see below) | 11 | 17.74 | sg13g2_dlygate4sd3_1 (16.33) |
 | `tl_dly6_1` | 6-stage delay gate, about 1.8 ns at typical (see below) | 16 | 25.80 | sg13g2_dlygate4sd3_1 (16.33) |
+| `tl_hold1_1` | hold-fix cell, the shorter step: 0.86 ns minimum at fast -40 C (see below) | 12 | 19.35 | sg13g2_dlygate4sd3_1 (16.33) |
+| `tl_hold2_1` | hold-fix cell, the longer step: 1.65 ns minimum at fast -40 C (see below) | 14 | 22.58 | sg13g2_dlygate4sd3_1 (16.33) |
 | `tl_tiehi` | tie-high (H = 1): diode-connected NMOS 0.30/0.13 holds n1 at VSS, PMOS 0.70/0.13 drives H | 3 | 4.84 | sg13g2_tiehi (7.26) |
 | `tl_tielo` | tie-low (L = 0): diode-connected PMOS 0.30/0.13 holds n1 at VDD, NMOS 0.30/0.13 drives L | 3 | 4.84 | sg13g2_tielo (7.26) |
 | `tl_tap` | well/substrate tap | 2 | 3.23 | |
@@ -127,6 +132,80 @@ whose edge and input capacitance the cell keeps, `sg13g2_dlygate4sd3_1`.
 No gate of a tie cell touches a rail. Each output width is the narrowest (0.05 um
 steps, ngspice sweep at slow) whose drop at 1 uA stays at 4 mV or less, 2.5 times inside
 the 10 mV limit; the site count, not the widths, sets the area.
+
+## Hold-fix cells
+
+`tl_hold1_1` and `tl_hold2_1` (`hold_fix = true` in their `.toml`) are buffers to the
+tools (X = A, Liberty function "A"). Four stages (`TL.hold_stages`, drawn by
+`TL::Cell#chain`, which `tl_dly4_1` and `tl_dly6_1` use too): a minimum inverter
+(0.15/0.15, so the input is about 1.05 fF), a narrow long-channel inverter (NMOS 0.15/L, a
+dogbone; PMOS 0.45/L) that slowly drives the long, wide gate of the third (0.63/L,
+1.47/L), and a wide short output inverter (0.63/1.47). A long stage loading a long gate
+gives a delay that grows with L x L while the width grows with 2 L, so the delay per area
+grows with the cell: L = 0.9 um in 12 sites and 1.38 um in 14, each as long as its sites
+allow. The stage 2 PMOS (0.45) makes its rise about as slow as the NMOS's fall, which
+raises the smaller of the two, the one a hold fix can count on.
+
+The figure that sizes a hold fix is its minimum delay at fast -40 C (mos_ff, 1.32 V): the
+smallest cell_rise or cell_fall of the fast Liberty over the whole table, per area. The
+goal is 36 ps/um2 (`reports/hold.md`, `trimlag/hold.py`):
+
+| cell | min delay at fast ps | area um2 | ps/um2 |
+|---|---|---|---|
+| `tl_hold1_1` | 857 (cell_fall, 10 ps, 0.5 fF) | 19.35 | 44.3 |
+| `tl_hold2_1` | 1649 (cell_fall, 10 ps, 0.5 fF) | 22.58 | 73.0 |
+| `tl_dly2_1`, `tl_dly4_1`, `tl_dly6_1` | 68, 632, 1184 | 8.06, 17.74, 25.80 | 8.4, 35.6, 45.9 |
+| `sg13g2_dlygate4sd1_1`, `sd2_1`, `sd3_1` (kit Liberty) | 79, 116, 240 | 14.52, 14.52, 16.33 | 5.4, 8.0, 14.7 |
+
+The issue's examples, about 60 and 150 ps, cannot meet that goal on this row: 60 ps at
+36 ps/um2 is 1.67 um2, about one site, where a buffer takes at least three and the
+two-stage `tl_dly2_1` reaches 8.4 ps/um2. 36 ps/um2 takes a long stage loading a long gate,
+about 0.8 ns at fast, so the two steps are 0.86 and 1.65 ns (2.1 and 4.1 ns at slow). The
+output edge stays one a flip-flop input takes: at slow, 40 ps in and 5 fF, 122/146 ps
+(`tl_hold1_1`) and 187/216 ps (`tl_hold2_1`), well inside the blocks' 0.5 ns
+max_transition. Their settle windows are 6 and 12 ns: at slow the tails of stages 2 and 3
+move the next fall delay of `tl_hold2_1` by 1.7 % with 8 ns and 0.13 % with 11 ns.
+
+OpenROAD's `repair_timing -hold` inserts one master for the whole repair: the buffer with
+the most delay per area (its delay the smaller of rise and fall, driving its own input
+capacitance, the least over the scenes, i.e. at fast), or a smaller one within 5 % of it;
+`report_buffers` prints the choice. With the delay gates alone it chose `tl_dly6_1`
+(45.9 ps/um2 by the Liberty); now it chooses `tl_hold2_1`, and `tl_hold1_1` is not within
+5 % of it. Nothing steers it: no `dont_use`, no footprint.
+
+## The hold block
+
+`trimlag/holdblock.py` (`make` runs it after the test block; CI in `tests/test_holdblock.py`):
+eight inputs `a0..a7`, each through one to three library cells (buffers, inverter pairs)
+to `y0..y7`, one tie of each kind on ports of its own. Its constraints are the `hold_` rows
+of `template/block.tsv`: a virtual clock of 10 ns, input delay 0.05 ns min and 0.5 max,
+output delay -0.35 ns min (the output must hold 0.35 ns past the clock edge) and 0.5 max,
+with the table's derates, limits and scenes. Every path misses hold at fast, by 0.19 to
+0.26 ns. OpenROAD (one thread) places it on `tl_site` rows with `tl_tap` in every row, runs
+`repair_timing -hold` with every trim-lag cell available (no `dont_use`), places again,
+fills and routes; OpenRCX extracts it once a scene with the kit's rules of its RC set
+(`libs.tech/librelane/openrcx`: typ nom, slow max, fast min; the platform's
+`rcx_patterns.rules` has 0.38 to 0.49 of their capacitance, so it is not used); the DEF and
+Verilog are written before the extraction, which drops the router's Metal2 min-area patches.
+OpenSTA reads the three Liberty files and those SPEF files.
+
+| | every cell available | `tl_buf_1` alone | no repair |
+|---|---|---|---|
+| buffer OpenROAD chose (`report_buffers`) | `tl_hold2_1` | `tl_buf_1` | |
+| inserted | 8 `tl_hold2_1` | 51 `tl_buf_1` | none |
+| inserted area um2 | 180.6 | 329.0 | 0 |
+| worst hold slack at fast, before repair / after routing ns | -0.262 / +1.363 | -0.262 / +0.014 | -0.262 |
+| worst setup slack at slow after routing ns | 4.03 | 7.85 | 8.68 |
+
+So the hold-fix cell closes hold with one insertion a path and 0.55 times the area that
+`tl_buf_1` (the library's best plain buffer at it) needs. The kit's delay gates cannot share
+a block with our cells (3.78 against 3.36 um rows); by their Liberty minimum at fast
+(`sg13g2_dlygate4sd3_1`, 240 ps in 16.33 um2) two a path, 261 um2, would do it. With the
+delay gates alone OpenROAD had chosen `tl_dly6_1`: 8 of them, 206.4 um2. The main run is
+kit DRC clean, matches in deep LVS, has a tap in all 11 rows, and its constraints and
+each scene's Liberty and RCX rules read back as the table states them. The copy without the
+repair step fails the hold check. The test block's clock is now 20 ns: one of each cell
+takes about 15 ns at slow, 6.5 of it in the two hold-fix cells.
 
 ## What the Liberty figures mean
 
@@ -293,6 +372,11 @@ the sweep is checked too: `tl_dly4_1`'s 150 C row equals a deck whose header is 
   at ten times the tolerance.
 - Each cell beside its kit peer, both Magic-extracted, on our own bench at typ/slow/fast:
   `reports/kit_compare.md` regenerated and compared figure by figure (1 % or 0.5 ps).
+  One deck a corner, every pair on one time axis with one settle window (the longest,
+  `tl_hold2_1`'s 12 ns); its input edges come from a behavioural source through a 0 V
+  ammeter, not a PWL source, whose corners are breakpoints at which ngspice 45 stopped with
+  "timestep too small" once the window grew (`compare.edge_source`; against the PWL bench
+  the delays and edges moved by under 0.5 % and the input charge by 0.5 to 0.9 %).
   Each delay gate keeps its peer's output edge and input capacitance: at point A (50 ps,
   5 fF) its rise, fall and Cin are no larger than the peer's at every corner.
 - The delay gates in order of their stages (`trimlag/order.py`, in the flow and in
@@ -342,6 +426,14 @@ the sweep is checked too: `tl_dly4_1`'s 150 C row equals a deck whose header is 
   (9.9 % passes, 10.1 % fails; a Liberty with its delays scaled by 1.15 or 0.85 fails).
   `reports/block.md` holds the figures; CI regenerates it and compares (1 % or 0.5 ps).
 - The 150 C Liberty and the datasheets, as the two sections above describe.
+- The hold-fix report and the hold block, as the section "The hold block" below describes:
+  `reports/hold.md` regenerated from the committed fast Liberty (our cells, the kit's delay
+  gates from its own) and compared (1 % or 0.5 ps), every figure of our cells re-simulated
+  at fast on the independent bench (5 % or 2 ps; a Liberty with rise and fall swapped, its
+  delays halved, or a minimum that is really a maximum fails), UNMET.md holding a row for
+  the 36 ps/um2 goal exactly when a hold-fix cell misses it; the hold block placed,
+  repaired, routed, extracted (OpenRCX) and timed, with its report sections regenerated
+  and compared.
 - Planted faults that must be caught: a Metal1 space one grid step below the rule (DRC), the only
   contact of a gate removed (LVS), a LEF pin moved off its shape, a Liberty delay halved,
   the tie DC limit set 1 % below the measured drop, a tie output device with a 10x
@@ -373,4 +465,9 @@ check fails), past it not.
 | 150 C delays within 25 C of 125 C (`liberty.hotter_diffs`) | every cell_rise/cell_fall figure 0.8 to 1.1 x the slow Liberty's | passes: the first and last figure of each table of `tl_dly4_1` set to 1.0999 x and 0.8001 x the slow figure | fails: 1.1001 x and 0.7999 x: the one difference; a cell removed | `test_hot.py::test_hot_figure_just_inside_the_band_passes_just_past_fails` |
 | Delay gates in order (`order.liberty`, `order.report`) | each gate strictly below the next in stages, per corner, edge and point | passes: a `tl_dly4_1` table point 1e-6 ns short of its `tl_dly6_1` neighbour's (up) or past its `tl_dly2_1` neighbour's (down), cell_rise and cell_fall | fails: the same point moved onto the neighbour's figure: that point is the one miss; two gates swapped (each pair, each corner) fail at every point; in the report too | `test_order.py` |
 | Delay gate keeps the kit edge and Cin (`test_compare.not_kept`) | our A rise, A fall, A Cin no larger than the peer's | passes: `tl_dly2_1`'s figure set to its peer's (each corner and figure) | fails: 0.1 % past it, the one miss | `test_compare.py` |
+| Hold report regenerated vs committed (`hold.compare`) | times 1 % or 0.5 ps (ps or ns, the unit in the label), others 1 %, text exact | passes: a delay over and one on the 0.5 ps floor, a kit figure, an area, a slack in ns and one in ps, a count and an area of the hold block, each moved up and down by 0.99 x its limit | fails: 1.01 x: the one difference; a count moved by one, text changed, a row missing or extra | `test_hold.py::test_figure_moved_just_inside_its_limit_passes_just_past_fails` |
+| Hold report vs the independent bench at fast (`hold.bench_diffs`) | 5 % or 2 ps, the larger; no minimum above a delay the bench finds | passes: each cell's minimum set 0.99 x the limit above and below the bench; a made-up cell on the 2 ps floor | fails: 1.01 x; rise and fall swapped, delays halved, the maximum given as the minimum | `test_hold.py::test_bench_gate_just_inside_passes_just_past_fails` |
+| Hold-fix goal (`hold.unmet`) | 36 ps/um2 at fast, one-sided | met: 36.00 and 36.01 | not met: 35.99, and then UNMET.md must hold the row | `test_hold.py::test_goal_at_36_is_met_just_below_is_not` |
+| Hold block (`holdblock.check`) | hold slack at fast >= 0, setup slack at slow >= 0 (after routing, OpenRCX), a hold-fix cell inserted, DRC 0, LVS match, a tap in every row, constraints as stated, buffer-only closes hold with more area | passes: each slack exactly 0, one hold-fix cell among the inserted, buffer-only area 0.001 um2 more | fails: each slack -0.001 ns, only `tl_buf_1` inserted or nothing, one DRC error, a mismatch, a row without a tap, one constraint off, buffer-only area equal; a figure missing; the copy without repair (hold); the routed DEF with the hold cells renamed | `test_holdblock.py::test_each_gate_just_inside_passes_just_past_fails` |
+| Hold block constraints read back (`blockspec.hold_diff`) | 1e-4 of the table; each scene's SPEF from its RC set's kit rules | passes: every value at 0.9 x the limit up and down | fails: 1.1 x; a min delay 1 % off, min and max swapped, two scenes' RC swapped | `test_holdblock.py::test_each_hold_readback_just_inside_and_just_past` |
 | XOR against the kit (`xor.copies`) | XOR pieces up to 20 nm wide ignored | a copy, caught: every kit cell with its largest Activ, GatPoly or Metal1 shape moved 1 or 4 grid steps left or right; a renamed kit cell; a near copy mirrored and renamed in a GDS | not a copy: the same shape moved 5 grid steps; a kit cell with one transistor's Activ and gate removed (each kit cell with a transistor); none of our cells | `test_xor.py` |

@@ -26,7 +26,7 @@ otherwise, so a cell count below 100 or a DRC/LVS figure may not move at all).
 |---|---|
 | width um | 50.4 |
 | height um | 50.4 |
-| instances | 265 |
+| instances | 258 |
 | tl_buf_1 | 1 |
 | tl_buf_2 | 1 |
 | tl_buf_4 | 1 |
@@ -34,8 +34,10 @@ otherwise, so a cell count below 100 or a DRC/LVS figure may not move at all).
 | tl_dly4_1 | 1 |
 | tl_dly6_1 | 1 |
 | tl_fill_1 | 20 |
-| tl_fill_2 | 22 |
-| tl_fill_4 | 180 |
+| tl_fill_2 | 17 |
+| tl_fill_4 | 176 |
+| tl_hold1_1 | 1 |
+| tl_hold2_1 | 1 |
 | tl_inv_1 | 20 |
 | tl_inv_2 | 1 |
 | tl_inv_4 | 1 |
@@ -49,15 +51,15 @@ otherwise, so a cell count below 100 or a DRC/LVS figure may not move at all).
 
 | edge at a | STA arrival ps | SPICE arrival ps | STA delay ps | SPICE delay ps |
 |---|---|---|---|---|
-| rise | 4399 | 4401 | 3899 | 3901 |
-| fall | 4748 | 4747 | 4248 | 4247 |
+| rise | 8693 | 8670 | 8193 | 8169 |
+| fall | 8643 | 8613 | 8143 | 8113 |
 
-STA - SPICE, of the delay: rise -0.05 %, fall +0.02 % (limit 10 %; follows from the figures above, so not compared).
+STA - SPICE, of the delay: rise +0.28 %, fall +0.37 % (limit 10 %; follows from the figures above, so not compared).
 
 ## scenes: worst path, derated
 
 | scene | arrival ps | slack ps |
 |---|---|---|
-| typ | 4960 | 4540 |
-| slow | 7971 | 1529 |
-| fast | 3503 | 5997 |
+| typ | 9102 | 1.040e+04 |
+| slow | 1.495e+04 | 4550 |
+| fast | 6387 | 1.311e+04 |

@@ -32,15 +32,16 @@ the minimum's point and at the lightest and heaviest points: each within
 
 | group | Liberty | light tr ps | light load fF | heavy tr ps | heavy load fF |
 |---|---|---|---|---|---|
+| hold-fix | tl_fast_1p32V_m40C | 10.00 | 0.5000 | 1500 | 100.0 |
 | delay gates | tl_fast_1p32V_m40C | 10.00 | 0.5000 | 1500 | 100.0 |
 | kit gates | sg13g2_stdcell_fast_1p32V_m40C | 18.60 | 1.000 | 2507 | 300.0 |
 
-## hold-fix: trim-lag hold-fix cells, no cell yet
+## hold-fix: trim-lag hold-fix cells, tl_fast_1p32V_m40C
 
 | cell | area um2 | min ps | edge | min tr ps | min load fF | light rise ps | light fall ps | heavy rise ps | heavy fall ps | min ps/um2 | x goal |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-
-No cell of cells/ has `hold_fix = true` yet.
+| tl_hold1_1 | 19.35 | 857.4 | cell_fall | 10.00 | 0.5000 | 933.3 | 857.4 | 1307 | 1422 | 44.30 | 1.231 |
+| tl_hold2_1 | 22.58 | 1649 | cell_fall | 10.00 | 0.5000 | 1907 | 1649 | 2350 | 2302 | 73.03 | 2.029 |
 
 ## delay gates: trim-lag delay gates, tl_fast_1p32V_m40C
 
@@ -57,3 +58,56 @@ No cell of cells/ has `hold_fix = true` yet.
 | sg13g2_dlygate4sd1_1 | 14.52 | 78.55 | cell_rise | 18.60 | 1.000 | 78.55 | 90.71 | 737.3 | 807.6 | 5.412 | 0.1503 |
 | sg13g2_dlygate4sd2_1 | 14.52 | 116.1 | cell_rise | 18.60 | 1.000 | 116.1 | 129.3 | 821.1 | 893.9 | 7.996 | 0.2221 |
 | sg13g2_dlygate4sd3_1 | 16.33 | 240.4 | cell_rise | 18.60 | 1.000 | 240.4 | 243.9 | 1044 | 1113 | 14.72 | 0.4089 |
+
+## hold block: short paths repaired by OpenROAD with every trim-lag cell available
+
+Inputs a0..a7, each through one to three library cells to y0..y7
+(trimlag/holdblock.py), constrained by the hold_ rows of template/block.tsv (a virtual
+clock; input and output delays with min and max values, the output min delay negative),
+its derates, limits and scenes. OpenROAD, one thread: `repair_timing -hold` after detailed
+placement on the placement estimate, every trim-lag cell available (no dont_use), then
+detailed placement, fillers, global and detailed routing; OpenRCX once a scene with the
+kit rules of its RC set (libs.tech/librelane/openrcx: typ nom, slow max, fast min);
+OpenSTA with the three Liberty files and those SPEF files, derated: hold at fast,
+setup at slow. Inserted: the routed DEF's instances that were not in the netlist
+before the repair, taps and fillers left out; their area from the LEF SIZE. DRC: the kit
+deck (no density) on the merged GDS; LVS: the kit deck, deep mode. The buffer-only run
+repairs the same block with every buffer but tl_buf_1 dont_use.
+
+| figure | value |
+|---|---|
+| hold-fix buffer chosen | tl_hold2_1 |
+| inserted tl_hold2_1 | 8 |
+| inserted cell area um2 | 180.6 |
+| hold slack at fast after routing ns | 1.363 |
+| setup slack at slow after routing ns | 4.028 |
+| hold slack at fast before repair (placement estimate) ns | -0.2619 |
+| hold slack at fast after repair (placement estimate) ns | 1.362 |
+| instances | 249 |
+| rows | 11 |
+| rows with a tap | 11 |
+| DRC violations | 0 |
+| LVS mismatch | 0 |
+
+## hold block, buffer-only: tl_buf_1 the one buffer allowed
+
+| figure | value |
+|---|---|
+| hold-fix buffer chosen | tl_buf_1 |
+| inserted tl_buf_1 | 51 |
+| inserted cell area um2 | 329.0 |
+| hold slack at fast after routing ns | 0.01400 |
+| setup slack at slow after routing ns | 7.854 |
+
+## hold block endpoints: hold slack at fast, ns
+
+| endpoint | before repair | after routing | buffer-only after routing |
+|---|---|---|---|
+| y0 | -0.2449 | 1.363 | 0.05360 |
+| y1 | -0.2374 | 1.367 | 0.04950 |
+| y2 | -0.2461 | 1.369 | 0.06030 |
+| y3 | -0.2506 | 1.387 | 0.08370 |
+| y4 | -0.2073 | 1.408 | 0.05910 |
+| y5 | -0.2197 | 1.397 | 0.07890 |
+| y6 | -0.2619 | 1.390 | 0.02370 |
+| y7 | -0.1942 | 1.421 | 0.01400 |

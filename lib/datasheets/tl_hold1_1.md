@@ -1,0 +1,66 @@
+# tl_hold1_1: hold-fix cell, the shorter step: about 0.8 ns at fast -40 C
+
+Written by `make datasheets` (trimlag/datasheet.py); the one-page PDF with the layout picture and the plot is `build/datasheets/tl_hold1_1.pdf`. Liberty figures are the files in `lib/` at their own table points; the temperature sweep is ngspice on the extracted netlist. CI builds it again and compares.
+
+- function: X = A
+- pins: A (input), X (output), VDD (power), VSS (ground)
+- LEF class: CORE
+- kit peer: sg13g2_dlygate4sd3_1
+- corners: typ mos_tt 1.20 V 27 C; slow mos_ss 1.08 V 125 C; fast mos_ff 1.32 V -40 C; hot mos_ss 1.08 V 150 C
+
+## area: ours from lib/tl_cells.lef, the kit peer's from the kit's LEF
+
+| cell | width um | height um | area um2 |
+|---|---|---|---|
+| tl_hold1_1 | 5.760 | 3.360 | 19.35 |
+| sg13g2_dlygate4sd3_1 | 4.320 | 3.780 | 16.33 |
+| tl_hold1_1/sg13g2_dlygate4sd3_1 | 1.333 | 0.8889 | 1.185 |
+
+## pins: input capacitance (Liberty capacitance)
+
+| pin | typ fF | slow fF | fast fF | hot fF |
+|---|---|---|---|---|
+| A | 1.003 | 0.9453 | 1.058 | 0.9467 |
+
+## leakage: cell_leakage_power (cell) and each input state (Liberty)
+
+| state | typ pW | slow pW | fast pW | hot pW |
+|---|---|---|---|---|
+| cell | 552.8 | 1902 | 1419 | 4942 |
+| !A&!X | 576.0 | 2944 | 1098 | 7435 |
+| A&X | 529.7 | 859.9 | 1739 | 2450 |
+
+## timing A -> X: positive_unate, input transition 40 ps (20-80 %), Liberty tables
+
+| corner, load | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps |
+|---|---|---|---|---|
+| typ 5 fF | 1399 | 1313 | 75.53 | 87.32 |
+| typ 20 fF | 1457 | 1388 | 117.2 | 146.8 |
+| typ 50 fF | 1537 | 1496 | 201.1 | 252.6 |
+| slow 5 fF | 2180 | 2216 | 121.9 | 146.1 |
+| slow 20 fF | 2275 | 2341 | 189.8 | 242.8 |
+| slow 50 fF | 2405 | 2520 | 320.9 | 417.1 |
+| fast 5 fF | 962.0 | 889.6 | 51.00 | 59.01 |
+| fast 20 fF | 999.2 | 939.6 | 77.39 | 100.5 |
+| fast 50 fF | 1051 | 1013 | 130.6 | 173.3 |
+| hot 5 fF | 2246 | 2326 | 128.1 | 153.4 |
+| hot 20 fF | 2344 | 2455 | 197.5 | 253.5 |
+| hot 50 fF | 2478 | 2640 | 328.4 | 432.2 |
+
+## temperature A -> X: mos_tt, 1.20 V; input 40 ps (20-80 %), load 5 fF; ngspice on the extracted netlist, one session
+
+| temperature | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps |
+|---|---|---|---|---|
+| -40 C | 1201 | 1119 | 62.60 | 76.07 |
+| 0 C | 1319 | 1229 | 70.31 | 82.47 |
+| 27 C | 1399 | 1313 | 75.53 | 87.32 |
+| 85 C | 1565 | 1514 | 86.60 | 99.23 |
+| 125 C | 1673 | 1669 | 94.53 | 109.0 |
+| 150 C | 1738 | 1771 | 99.83 | 116.1 |
+
+## spread A -> X: delay from -40 to 125 C at mos_tt, 1.20 V (the table above; % of the 27 C figure)
+
+| delay | min ps | max ps | max - min ps | spread % |
+|---|---|---|---|---|
+| cell_rise | 1201 | 1673 | 472.0 | 33.74 |
+| cell_fall | 1119 | 1669 | 550.0 | 41.89 |
