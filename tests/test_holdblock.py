@@ -174,6 +174,37 @@ def test_hold_cli_keeps_the_hold_block_sections(tmp_path):
     assert report.block_text(path) == report.block_text(report.REPORT) != ""
 
 
+def test_every_path_at_fast_sta_within_10pct_of_spice_after_extraction(hold, figures):
+    """Each a<i> -> y<i> after the repair (a hold-fix cell in each), OpenSTA's min path at
+    fast (fast Liberty, OpenRCX SPEF at rc_min, no derate) against ngspice on Magic's flat
+    extraction of the merged GDS (mos_ff, 1.32 V, -40 C): within 10 %, both edges."""
+    sims = hold["sta_vs_spice"]
+    assert sorted(sims) == [(f"a{i}", f"y{i}") for i in range(len(holdblock.PATHS))]
+    for path, edges in sims.items():
+        for edge, (d_sta, d_sim, rel, ok) in edges.items():
+            assert ok and abs(rel) <= holdblock.STA_SPICE_TOL, (path, edge, d_sta, d_sim)
+            assert d_sim > 1.0, (path, edge, d_sim)    # the hold-fix cell's delay is in it
+    worst = max(abs(r) for e in sims.values() for _, _, r, _ in e.values())
+    figures.append(f"hold block at fast: 8 paths, STA vs SPICE within {worst * 100:.2f} %")
+
+
+@pytest.mark.parametrize("factor", [1.15, 0.85])
+def test_fast_liberty_with_scaled_delays_fails_sta_against_spice(hold, tmp_path, factor):
+    """The same STA with every cell_rise/cell_fall of the fast Liberty scaled by 1.15 (0.85)
+    lands past 10 % of ngspice on every path and edge."""
+    from trimlag import block, faults
+    spec = blockspec.read()
+    lib = faults.scale_liberty_delays(spec.scenes["fast"].lib, tmp_path / "scaled.lib", factor)
+    run_dir = hold["run_dir"]
+    paths = sorted(hold["spice_paths"])
+    sta = block.sta_paths(run_dir, lib, block.spef_of(run_dir, "fast", spec.scenes), paths,
+                          f"sta_paths_x{factor:g}", holdblock.TOP, "min")
+    delay = spec.values["hold_input_delay_min"]
+    for p in paths:
+        res = block.sta_vs_spice(sta[p], hold["spice_paths"][p], delay)
+        assert not any(v[3] for v in res.values()), (p, res)
+
+
 # ---------------------------------------------------------------- no repair
 def test_copy_without_repair_fails_the_hold_slack_check(hold_norepair):
     """The same block with the repair step left out, routed and extracted alike: hold slack
@@ -265,7 +296,9 @@ def test_each_hold_readback_just_inside_and_just_past(hold):
 FIX = {"tl_hold1_1"}
 GOOD = {"hold_slack": 0.0, "setup_slack": 0.0, "inserted": {"tl_hold1_1": 8}, "inserted_area": 100.0,
         "drc": {}, "lvs": True, "rows": [6.72, 10.08, 13.44], "rows_with_taps": [6.72, 10.08, 13.44],
-        "spec_diffs": [], "buffer_only": {"hold_slack": 0.0, "inserted_area": 100.001}}
+        "spec_diffs": [], "buffer_only": {"hold_slack": 0.0, "inserted_area": 100.001},
+        "sta_vs_spice": {("a0", "y0"): {"rise": (1.1, 1.0, 0.1, True), "fall": (0.9, 1.0, -0.1, True)}}}
+LIM = holdblock.STA_SPICE_TOL
 
 
 def test_check_passes_a_result_at_every_limit():
@@ -285,6 +318,10 @@ def test_check_passes_a_result_at_every_limit():
      {"buffer_only": {"hold_slack": -0.001, "inserted_area": 101.0}}),
     ("buffer-only area", {"buffer_only": {"hold_slack": 0.0, "inserted_area": 100.001}},
      {"buffer_only": {"hold_slack": 0.0, "inserted_area": 100.0}}),
+    ("STA against SPICE", {"sta_vs_spice": {("a0", "y0"): {"rise": (1, 1, 0.999 * LIM, True)}}},
+     {"sta_vs_spice": {("a0", "y0"): {"rise": (1, 1, 1.001 * LIM, True)}}}),
+    ("STA against SPICE", {"sta_vs_spice": {("a0", "y0"): {"fall": (1, 1, -0.999 * LIM, True)}}},
+     {"sta_vs_spice": {("a0", "y0"): {"fall": (1, 1, -1.001 * LIM, True)}}}),
 ])
 def test_each_gate_just_inside_passes_just_past_fails(gate, inside, past):
     assert holdblock.check({**GOOD, **inside}, FIX) == []
@@ -293,7 +330,7 @@ def test_each_gate_just_inside_passes_just_past_fails(gate, inside, past):
 
 
 @pytest.mark.parametrize("key", ["hold_slack", "setup_slack", "drc", "lvs", "rows", "spec_diffs",
-                                 "buffer_only"])
+                                 "buffer_only", "sta_vs_spice"])
 def test_a_figure_missing_fails_its_gate(key):
     res = {k: v for k, v in GOOD.items() if k != key}
     assert holdblock.check(res, FIX), key

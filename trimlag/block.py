@@ -476,22 +476,34 @@ def run_sta(run_dir: Path, spec, probe: tuple) -> dict:
 def path_arrivals(run_dir: Path, lib: Path, spef: Path, tag: str = "sta_path") -> dict:
     """{"rise"|"fall": arrival (ns) at y of the edge launched at a}: OpenSTA with one
     Liberty and one SPEF, the block's SDC without its derates (SPICE has none)."""
+    return sta_paths(run_dir, lib, spef, [("a", "y")], tag)[("a", "y")]
+
+
+def sta_paths(run_dir: Path, lib: Path, spef: Path, paths: list, tag: str = "sta_path",
+              top: str = TOP, path_delay: str = "max") -> dict:
+    """{(in, out): {"rise"|"fall": arrival (ns) at out of the edge launched at in}}: OpenSTA
+    on the routed netlist of run_dir with one Liberty and one SPEF, the SDC without its
+    derates (SPICE has none), the max or min path."""
     lines = [f"read_liberty {tcl_word(lib)}",
-             f"read_verilog {tcl_word(run_dir / 'block_routed.v')}", f"link_design {TOP}",
+             f"read_verilog {tcl_word(run_dir / 'block_routed.v')}", f"link_design {top}",
              f"read_sdc {tcl_word(run_dir / 'block.sdc')}", "unset_timing_derate",
              f"read_spef {tcl_word(spef)}"]
-    for edge in ("rise", "fall"):
-        lines += [f'puts "TL-PATH-BEGIN {edge}"',
-                  f"report_checks -{edge}_from [get_ports a] -to [get_ports y] -path_delay max "
-                  "-fields {slew cap} -digits 6", 'puts "TL-PATH-END"']
-    out = _sta(run_dir, tag, lines)
+    for inp, out in paths:
+        for edge in ("rise", "fall"):
+            lines += [f'puts "TL-PATH-BEGIN {inp} {out} {edge}"',
+                      f"report_checks -{edge}_from [get_ports {inp}] -to [get_ports {out}] "
+                      f"-path_delay {path_delay} -fields {{slew cap}} -digits 6", 'puts "TL-PATH-END"']
+    text = _sta(run_dir, tag, lines)
     got = {}
-    for edge, body in re.findall(r"^TL-PATH-BEGIN (\w+)\n(.*?)^TL-PATH-END", out, re.M | re.S):
+    for inp, out, edge, body in re.findall(r"^TL-PATH-BEGIN (\S+) (\S+) (\w+)\n(.*?)^TL-PATH-END",
+                                           text, re.M | re.S):
         m = re.search(r"^\s*([-\d.]+)\s+data arrival time", body, re.M)
         if m:
-            got[edge] = float(m.group(1))
-    if set(got) != {"rise", "fall"}:
-        raise FlowError(f"OpenSTA reported no a -> y path for each edge (see {run_dir / f'{tag}.log'})")
+            got.setdefault((inp, out), {})[edge] = float(m.group(1))
+    for inp, out in paths:
+        if set(got.get((inp, out), {})) != {"rise", "fall"}:
+            raise FlowError(f"OpenSTA reported no {inp} -> {out} path for each edge "
+                            f"(see {run_dir / f'{tag}.log'})")
     return got
 
 
@@ -506,11 +518,11 @@ def summarise_path(report: str) -> str:
 
 
 # ---------------------------------------------------------------- after extraction
-def extract_block(gds: Path, ports: list, run_dir: Path) -> Path:
+def extract_block(gds: Path, ports: list, run_dir: Path, top: str = TOP) -> Path:
     """Magic extraction of the merged block GDS (flat, parasitic C); the tl_tap cells tie
     the wells, so every MOS bulk must come out as VDD or VSS (checked)."""
-    netlist = extract.extract(gds, TOP, run_dir / f"{TOP}.spice", run_dir, ports=ports)
-    compare.check_bulks(netlist, TOP)
+    netlist = extract.extract(gds, top, run_dir / f"{top}.spice", run_dir, ports=ports)
+    compare.check_bulks(netlist, top)
     return netlist
 
 
@@ -518,35 +530,54 @@ def spice_arrivals(netlist: Path, spec, run_dir: Path, corner: str = "typ") -> d
     """{"rise"|"fall": arrival (ns) at y}: ngspice of the extracted block, a driven as the
     SDC says (its 50 % point input_delay after a vclk edge, 20-80 % in input_transition),
     output_load on every output; a rises at one vclk edge and falls at the next."""
+    timing = (spec.input_transition, spec.clock_period, spec.input_delay, spec.output_load)
+    return spice_paths(netlist, run_dir, [("a", "y")], timing, corner)[("a", "y")]
+
+
+def spice_paths(netlist: Path, run_dir: Path, paths: list, timing: tuple, corner: str = "typ",
+                top: str = TOP) -> dict:
+    """{(in, out): {"rise"|"fall": arrival (ns) at out}}: ngspice of the extracted block, every
+    input of `paths` driven as an SDC would (timing = input transition 20-80 %, clock period,
+    input delay: the 50 % point that long after a vclk edge; output load), rising at one
+    vclk edge and falling at the next, the block's other inputs held low; the load on every
+    output."""
+    transition, period, delay, load = timing
     c = spice.corner(corner)
-    ports, subckt = spice.read_subckt(netlist, TOP)
-    ramp = spec.input_transition / (SLEW_HIGH - SLEW_LOW)
-    t0, period, vdd = 1.0, spec.clock_period, c.vdd          # ns; first vclk edge at t0
+    ports, subckt = spice.read_subckt(netlist, top)
+    ramp = transition / (SLEW_HIGH - SLEW_LOW)
+    t0, vdd = 1.0, c.vdd          # ns; first vclk edge at t0
     edges = {"rise": t0, "fall": t0 + period}
     pwl = ["0 0"]
     for edge, clk in edges.items():
-        mid = clk + spec.input_delay
+        mid = clk + delay
         v0, v1 = (0, vdd) if edge == "rise" else (vdd, 0)
         pwl += [f"{mid - ramp / 2:.6f}n {v0}", f"{mid + ramp / 2:.6f}n {v1}"]
     nets = {p: p.lower() for p in ports} | {"VDD": "vdd", "VSS": "0"}
-    lines = [f"* {TOP}: a -> y after extraction, {corner}", spice.header(c).rstrip(), subckt.rstrip(),
-             f"VDD vdd 0 {vdd}", f"VA a 0 pwl({' '.join(pwl)})",
-             f"X1 {' '.join(nets[p] for p in ports)} {TOP}"]
-    lines += [f"CL_{p} {nets[p]} 0 {spec.output_load}p" for p in ports
-              if p not in ("a", "VDD", "VSS")]
+    driven = {inp for inp, _ in paths}
+    lines = [f"* {top}: {', '.join(f'{i} -> {o}' for i, o in paths)} after extraction, {corner}",
+             spice.header(c).rstrip(), subckt.rstrip(), f"VDD vdd 0 {vdd}",
+             *[f"V_{p} {nets[p]} 0 pwl({' '.join(pwl)})" for p in sorted(driven)],
+             f"X1 {' '.join(nets[p] for p in ports)} {top}"]
+    inputs = [p for p in ports if p not in ("VDD", "VSS") and re.fullmatch(r"a\d*", p)]
+    lines += [f"V_{p} {nets[p]} 0 0" for p in inputs if p not in driven]
+    lines += [f"CL_{p} {nets[p]} 0 {load}p" for p in ports
+              if p not in ("VDD", "VSS") and p not in inputs]
     lines += [".control", "set num_threads=1", f"tran {SPICE_STEP_PS}p {t0 + 2 * period:.3f}n"]
-    for edge, clk in edges.items():
-        lines.append(f"meas tran y_{edge} when v(y)={vdd / 2} cross=1 td={clk}n")
-    lines += ['echo "RISE $&y_rise" > arrivals.txt', 'echo "FALL $&y_fall" >> arrivals.txt',
-              ".endc", ".end", ""]
+    for k, (inp, out) in enumerate(paths):
+        for edge, clk in edges.items():
+            lines.append(f"meas tran p{k}_{edge} when v({nets[out]})={vdd / 2} cross=1 td={clk}n")
+            lines.append(f'echo "{inp} {out} {edge} $&p{k}_{edge}" >> arrivals.txt')
+    lines += [".endc", ".end", ""]
+    (Path(run_dir) / "arrivals.txt").unlink(missing_ok=True)
     spice.run("\n".join(lines), run_dir, "path")
-    text = (run_dir / "arrivals.txt").read_text()
+    text = (Path(run_dir) / "arrivals.txt").read_text()
     got = {}
-    for edge, clk in edges.items():
-        m = re.search(rf"^{edge.upper()}\s+([-+\d.eE]+)\s*$", text, re.M)
-        if not m:
-            raise FlowError(f"ngspice found no {edge} edge at y (see {run_dir / 'path.log'})")
-        got[edge] = float(m.group(1)) * 1e9 - clk
+    for inp, out in paths:
+        for edge, clk in edges.items():
+            m = re.search(rf"^{inp} {out} {edge}\s+([-+\d.eE]+)\s*$", text, re.M)
+            if not m:
+                raise FlowError(f"ngspice found no {edge} edge at {out} (see {run_dir}/path.log)")
+            got.setdefault((inp, out), {})[edge] = float(m.group(1)) * 1e9 - clk
     return got
 
 

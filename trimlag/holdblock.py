@@ -26,9 +26,11 @@ import time
 from pathlib import Path
 
 from . import BUILD, ROOT, blockspec, cells, compare, drc, lvs
-from .block import (TAP, GDS_DIR, _sta, fill_cells, floor_util, lef_macros, liberty_cells,
-                    logic_pins, lvs_copy, merge_gds, one_line_errors, openroad, pr_params,
-                    read_def, sta_probe, sta_read, tcl_word, tie_cells, write_cdl)
+from .block import (STA_SPICE_TOL, TAP, GDS_DIR, _sta, extract_block, fill_cells, floor_util,
+                    lef_macros, liberty_cells, logic_pins, lvs_copy, merge_gds, one_line_errors,
+                    openroad, pr_params, read_def, spef_of, spice_paths, sta_paths, sta_probe,
+                    sta_read, tcl_word, tie_cells, write_cdl)
+from .block import sta_vs_spice as block_sta_vs_spice
 from .errors import FlowError
 from .files import write_atomic
 
@@ -251,10 +253,33 @@ def run(run_dir=None, repair: str = "all", signoff: bool = True, spec_path=block
         res["lvs"] = lvs.run(lgds, cdl, top=TOP, run_dir=run_dir / "lvs", deep=True)
         res["lvs_why"] = [] if res["lvs"] else lvs.diagnose(run_dir / "lvs", TOP)
         times["lvs"] = time.time() - t
+        t = time.time()
+        res.update(sta_vs_spice(gds, ports, run_dir, spec))
+        times["spice"] = time.time() - t
     times["total"] = time.time() - t0
     res["times"] = times
     res["spec"] = spec
     return res
+
+
+def sta_vs_spice(gds: Path, ports: list, run_dir: Path, spec) -> dict:
+    """Every path's delay at the hold scene, OpenSTA against ngspice: the merged GDS
+    extracted flat by Magic (parasitic C), every input driven as the SDC's min delay says
+    (rising at one vclk edge, falling at the next), the output load on every output; OpenSTA's
+    min path with the hold scene's Liberty and SPEF (OpenRCX), no derate. {"sta_paths",
+    "spice_paths", "sta_vs_spice": {(in, out): {edge: (STA ns, SPICE ns, rel, within)}}}."""
+    v = spec.values
+    scene = spec.scenes[HOLD_SCENE]
+    paths = [(f"a{i}", f"y{i}") for i in range(len(PATHS))]
+    netlist = extract_block(gds, ports, run_dir / "ext", TOP)
+    timing = (v["hold_input_transition"], v["hold_clock_period"], v["hold_input_delay_min"],
+              v["hold_output_load"])
+    sim = spice_paths(netlist, run_dir / "spice", paths, timing, scene.liberty, TOP)
+    sta = sta_paths(run_dir, scene.lib, spef_of(run_dir, HOLD_SCENE, spec.scenes), paths,
+                    "sta_paths", TOP, "min")
+    return {"spice_paths": sim, "sta_paths": sta,
+            "sta_vs_spice": {p: block_sta_vs_spice(sta[p], sim[p], v["hold_input_delay_min"])
+                             for p in paths}}
 
 
 def run_all(run_dir=None, buffer_run_dir=None, signoff: bool = True, **kw) -> dict:
@@ -273,7 +298,9 @@ def check(res: dict, hold_fix=None) -> list:
     at fast and setup slack >= 0 at slow after routing (OpenRCX, OpenSTA), at least one
     inserted cell a hold-fix cell (`hold_fix` set, default the cells' toml), kit DRC clean,
     deep LVS match, a tap in every row, the constraints applied as the table states them,
-    and the buffer-only repair closing hold with more inserted area."""
+    every path's min delay at fast by OpenSTA within STA_SPICE_TOL of ngspice's on the
+    extracted block, each edge, and the buffer-only repair closing hold with more inserted
+    area."""
     hold_fix = hold_fix_cells() if hold_fix is None else set(hold_fix)
     bad = []
     if not (res.get("hold_slack") is not None and res["hold_slack"] >= 0):
@@ -293,6 +320,16 @@ def check(res: dict, hold_fix=None) -> list:
         bad.append(f"taps: rows without a tap at y = {[y for y in rows if y not in tapped] or 'no rows'}")
     if res.get("spec_diffs", ["not read back"]):
         bad.append("constraints: " + "; ".join(res.get("spec_diffs", ["not read back"])))
+    paths = res.get("sta_vs_spice")
+    if not paths:
+        bad.append("STA against SPICE: not run")
+    else:
+        for (inp, out), edges in sorted(paths.items()):
+            for edge, (d_sta, d_sim, rel, _) in sorted(edges.items()):
+                if not abs(rel) <= STA_SPICE_TOL:
+                    bad.append(f"STA against SPICE: {inp} {edge} -> {out} at {HOLD_SCENE}: STA "
+                               f"{d_sta * 1e3:.1f} ps, SPICE {d_sim * 1e3:.1f} ps, {rel * 100:+.2f} % "
+                               f"(limit {STA_SPICE_TOL * 100:g} %)")
     buf = res.get("buffer_only") or {}
     if not (buf.get("hold_slack") is not None and buf["hold_slack"] >= 0):
         bad.append(f"buffer-only: hold slack at {HOLD_SCENE} {buf.get('hold_slack')} ns < 0")
@@ -315,8 +352,12 @@ kit rules of its RC set (libs.tech/librelane/openrcx: typ nom, slow max, fast mi
 OpenSTA with the three Liberty files and those SPEF files, derated: hold at {HOLD_SCENE},
 setup at {SETUP_SCENE}. Inserted: the routed DEF's instances that were not in the netlist
 before the repair, taps and fillers left out; their area from the LEF SIZE. DRC: the kit
-deck (no density) on the merged GDS; LVS: the kit deck, deep mode. The buffer-only run
-repairs the same block with every buffer but {ONLY_BUFFER} dont_use."""
+deck (no density) on the merged GDS; LVS: the kit deck, deep mode. Paths: each a<i> -> y<i>
+at {HOLD_SCENE} after the repair, OpenSTA's min path (that scene's Liberty and SPEF, no
+derate) against ngspice on Magic's flat extraction of the merged GDS (parasitic C), the
+inputs driven as the SDC's min input delay says; delay = arrival - input delay, within
+{STA_SPICE_TOL * 100:g} % each edge. The buffer-only run repairs the same block with every
+buffer but {ONLY_BUFFER} dont_use."""
 
 
 def _fmt(x) -> str:
@@ -352,6 +393,15 @@ def render(res: dict) -> str:
     lines += ["", f"## {SECTION}, buffer-only: {ONLY_BUFFER} the one buffer allowed", "",
               "| figure | value |", "|---|---|"]
     lines += [f"| {k} | {_fmt(v)} |" for k, v in _figures(buf)]
+    sims = res.get("sta_vs_spice", {})
+    if sims:
+        lines += ["", f"## {SECTION} paths: min delay at {HOLD_SCENE}, OpenSTA against ngspice after "
+                  "extraction", "",
+                  "| path | STA rise ps | SPICE rise ps | STA fall ps | SPICE fall ps |",
+                  "|---|---|---|---|---|"]
+        lines += [f"| {i} -> {o} | " + " | ".join(
+            _fmt(sims[(i, o)][e][k] * 1e3) for e in ("rise", "fall") for k in (0, 1)) + " |"
+            for i, o in sorted(sims, key=lambda p: (len(p[0]), p))]
     ends = sorted(res.get("placed_hold", {}), key=lambda e: (len(e), e))
     lines += ["", f"## {SECTION} endpoints: hold slack at {HOLD_SCENE}, ns", "",
               "| endpoint | before repair | after routing | buffer-only after routing |",

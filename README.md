@@ -203,8 +203,13 @@ a block with our cells (3.78 against 3.36 um rows); by their Liberty minimum at 
 (`sg13g2_dlygate4sd3_1`, 240 ps in 16.33 um2) two a path, 261 um2, would do it. With the
 delay gates alone OpenROAD had chosen `tl_dly6_1`: 8 of them, 206.4 um2. The main run is
 kit DRC clean, matches in deep LVS, has a tap in all 11 rows, and its constraints and
-each scene's Liberty and RCX rules read back as the table states them. The copy without the
-repair step fails the hold check. The test block's clock is now 20 ns: one of each cell
+each scene's Liberty and RCX rules read back as the table states them. Each path's delay at
+fast after the repair, OpenSTA's min path (fast Liberty, the OpenRCX SPEF at `rc_min`, no
+derate) against ngspice on Magic's flat extraction of the merged GDS (mos_ff, 1.32 V, -40 C,
+the inputs driven as the SDC's min input delay says), agrees within 1.2 % on every path and
+edge (1.75 to 2.09 ns, the hold-fix cell in each; gate 10 %, and a fast Liberty with its
+delays scaled by 1.15 or 0.85 fails it). The copy without the repair step fails the hold
+check. The test block's clock is now 20 ns: one of each cell
 takes about 15 ns at slow, 6.5 of it in the two hold-fix cells.
 
 ## What the Liberty figures mean
@@ -468,6 +473,6 @@ check fails), past it not.
 | Hold report regenerated vs committed (`hold.compare`) | times 1 % or 0.5 ps (ps or ns, the unit in the label), others 1 %, text exact | passes: a delay over and one on the 0.5 ps floor, a kit figure, an area, a slack in ns and one in ps, a count and an area of the hold block, each moved up and down by 0.99 x its limit | fails: 1.01 x: the one difference; a count moved by one, text changed, a row missing or extra | `test_hold.py::test_figure_moved_just_inside_its_limit_passes_just_past_fails` |
 | Hold report vs the independent bench at fast (`hold.bench_diffs`) | 5 % or 2 ps, the larger; no minimum above a delay the bench finds | passes: each cell's minimum set 0.99 x the limit above and below the bench; a made-up cell on the 2 ps floor | fails: 1.01 x; rise and fall swapped, delays halved, the maximum given as the minimum | `test_hold.py::test_bench_gate_just_inside_passes_just_past_fails` |
 | Hold-fix goal (`hold.unmet`) | 36 ps/um2 at fast, one-sided | met: 36.00 and 36.01 | not met: 35.99, and then UNMET.md must hold the row | `test_hold.py::test_goal_at_36_is_met_just_below_is_not` |
-| Hold block (`holdblock.check`) | hold slack at fast >= 0, setup slack at slow >= 0 (after routing, OpenRCX), a hold-fix cell inserted, DRC 0, LVS match, a tap in every row, constraints as stated, buffer-only closes hold with more area | passes: each slack exactly 0, one hold-fix cell among the inserted, buffer-only area 0.001 um2 more | fails: each slack -0.001 ns, only `tl_buf_1` inserted or nothing, one DRC error, a mismatch, a row without a tap, one constraint off, buffer-only area equal; a figure missing; the copy without repair (hold); the routed DEF with the hold cells renamed | `test_holdblock.py::test_each_gate_just_inside_passes_just_past_fails` |
+| Hold block (`holdblock.check`) | hold slack at fast >= 0, setup slack at slow >= 0 (after routing, OpenRCX), a hold-fix cell inserted, DRC 0, LVS match, a tap in every row, constraints as stated, each path's STA within 10 % of SPICE at fast, buffer-only closes hold with more area | passes: each slack exactly 0, one hold-fix cell among the inserted, STA 9.99 % above or below SPICE, buffer-only area 0.001 um2 more | fails: each slack -0.001 ns, only `tl_buf_1` inserted or nothing, one DRC error, a mismatch, a row without a tap, one constraint off, STA 10.01 % off, buffer-only area equal; a figure missing; the copy without repair (hold); the routed DEF with the hold cells renamed; a fast Liberty scaled by 1.15 or 0.85 (STA against SPICE) | `test_holdblock.py::test_each_gate_just_inside_passes_just_past_fails` |
 | Hold block constraints read back (`blockspec.hold_diff`) | 1e-4 of the table; each scene's SPEF from its RC set's kit rules | passes: every value at 0.9 x the limit up and down | fails: 1.1 x; a min delay 1 % off, min and max swapped, two scenes' RC swapped | `test_holdblock.py::test_each_hold_readback_just_inside_and_just_past` |
 | XOR against the kit (`xor.copies`) | XOR pieces up to 20 nm wide ignored | a copy, caught: every kit cell with its largest Activ, GatPoly or Metal1 shape moved 1 or 4 grid steps left or right; a renamed kit cell; a near copy mirrored and renamed in a GDS | not a copy: the same shape moved 5 grid steps; a kit cell with one transistor's Activ and gate removed (each kit cell with a transistor); none of our cells | `test_xor.py` |

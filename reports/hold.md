@@ -71,8 +71,12 @@ kit rules of its RC set (libs.tech/librelane/openrcx: typ nom, slow max, fast mi
 OpenSTA with the three Liberty files and those SPEF files, derated: hold at fast,
 setup at slow. Inserted: the routed DEF's instances that were not in the netlist
 before the repair, taps and fillers left out; their area from the LEF SIZE. DRC: the kit
-deck (no density) on the merged GDS; LVS: the kit deck, deep mode. The buffer-only run
-repairs the same block with every buffer but tl_buf_1 dont_use.
+deck (no density) on the merged GDS; LVS: the kit deck, deep mode. Paths: each a<i> -> y<i>
+at fast after the repair, OpenSTA's min path (that scene's Liberty and SPEF, no
+derate) against ngspice on Magic's flat extraction of the merged GDS (parasitic C), the
+inputs driven as the SDC's min input delay says; delay = arrival - input delay, within
+10 % each edge. The buffer-only run repairs the same block with every
+buffer but tl_buf_1 dont_use.
 
 | figure | value |
 |---|---|
@@ -98,6 +102,19 @@ repairs the same block with every buffer but tl_buf_1 dont_use.
 | inserted cell area um2 | 329.0 |
 | hold slack at fast after routing ns | 0.01400 |
 | setup slack at slow after routing ns | 7.854 |
+
+## hold block paths: min delay at fast, OpenSTA against ngspice after extraction
+
+| path | STA rise ps | SPICE rise ps | STA fall ps | SPICE fall ps |
+|---|---|---|---|---|
+| a0 -> y0 | 2005 | 2014 | 1750 | 1762 |
+| a1 -> y1 | 2011 | 2015 | 1755 | 1762 |
+| a2 -> y2 | 2011 | 2021 | 1757 | 1771 |
+| a3 -> y3 | 2030 | 2045 | 1776 | 1796 |
+| a4 -> y4 | 2051 | 2068 | 1798 | 1816 |
+| a5 -> y5 | 2040 | 2058 | 1786 | 1807 |
+| a6 -> y6 | 2028 | 2042 | 1779 | 1799 |
+| a7 -> y7 | 2075 | 2090 | 1812 | 1829 |
 
 ## hold block endpoints: hold slack at fast, ns
 
