@@ -70,8 +70,8 @@ Written by `make` (trimlag/compare.py); CI regenerates it and compares every fig
 - leak: power from every source at DC, VDD x (supply current + current into the inputs
   held high: gate tunnelling), mean over input states.
 - area: ours from the GDS boundary, the kit's from its LEF SIZE.
-- {DPA} (delay cells: names starting `{DELAY_PREFIX}`, and their peers): mean of tplh and
-  tphl at point A / area.
+- {DPA} (delay gates: names starting `{DELAY_PREFIX}`; hold-fix cells: `hold_fix` in their
+  .toml; and their peers): mean of tplh and tphl at point A / area.
 - Tie cells (no inputs): area, leak and Vout, the output voltage with {TIE_LOAD_UA:g} uA drawn
   away from its rail. Cells without a kit_peer (tap, fill) are left out.
 - Ratio rows (ours/kit): trim-lag / kit.
@@ -142,9 +142,11 @@ def kit_side(peer: str, out) -> Side:
     return Side(peer, netlist, kit_area(peer))
 
 
-def pair(name, netlist, area, functions, pins, peer: Side, settle_ns=SETTLE_NS) -> Pair:
+def pair(name, netlist, area, functions, pins, peer: Side, settle_ns=SETTLE_NS,
+         delay_cell=None) -> Pair:
     """Our cell (checked by characterise.make_spec) beside its kit peer; pins mapped by
-    direction from the kit CDL's *.PININFO; both simulated with settle time settle_ns."""
+    direction from the kit CDL's *.PININFO; both simulated with settle time settle_ns.
+    delay_cell (a delay gate or hold-fix cell: ps/um2 is given) defaults to the name."""
     spec = make_spec(name, netlist, area, functions, pins, settle_ns=settle_ns)
     kit_ports, _ = spice.read_subckt(peer.netlist, peer.name)
     info = spice.pininfo(kit.stdcell("cdl"), peer.name)
@@ -164,7 +166,8 @@ def pair(name, netlist, area, functions, pins, peer: Side, settle_ns=SETTLE_NS) 
     if left or None in pinmap.values():
         raise FlowError(f"kit peer {peer.name}: ports {sorted(left) or 'VDD/VSS'} do not "
                         f"match the pins of {name}")
-    return Pair(spec, peer, pinmap, name.startswith(DELAY_PREFIX))
+    return Pair(spec, peer, pinmap,
+                name.startswith(DELAY_PREFIX) if delay_cell is None else delay_cell)
 
 
 def peer_cells(cell_list) -> list:
@@ -192,7 +195,7 @@ def pairs_for(cell_list, gds: dict, netlists: dict, out, jobs: int = 1) -> list:
         pins = {p: {"I": "input", "O": "output"}[d] for p, d in c.directions.items() if d in ("I", "O")}
         result.append(pair(c.name, netlists[c.name], flow.cell_area(gds[c.name], c.name),
                            {output: c.meta["function"]}, pins, peers[c.meta["kit_peer"]],
-                           settle))
+                           settle, c.name.startswith(DELAY_PREFIX) or c.meta.get("hold_fix", False)))
     return result
 
 
