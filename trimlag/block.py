@@ -539,8 +539,8 @@ def spice_paths(netlist: Path, run_dir: Path, paths: list, timing: tuple, corner
     """{(in, out): {"rise"|"fall": arrival (ns) at out}}: ngspice of the extracted block, every
     input of `paths` driven as an SDC would (timing = input transition 20-80 %, clock period,
     input delay: the 50 % point that long after a vclk edge; output load), rising at one
-    vclk edge and falling at the next, the block's other inputs held low; the load on every
-    output."""
+    vclk edge and falling at the next; the load on every other port but the rails (so
+    `paths` must name every input of the block)."""
     transition, period, delay, load = timing
     c = spice.corner(corner)
     ports, subckt = spice.read_subckt(netlist, top)
@@ -558,10 +558,8 @@ def spice_paths(netlist: Path, run_dir: Path, paths: list, timing: tuple, corner
              spice.header(c).rstrip(), subckt.rstrip(), f"VDD vdd 0 {vdd}",
              *[f"V_{p} {nets[p]} 0 pwl({' '.join(pwl)})" for p in sorted(driven)],
              f"X1 {' '.join(nets[p] for p in ports)} {top}"]
-    inputs = [p for p in ports if p not in ("VDD", "VSS") and re.fullmatch(r"a\d*", p)]
-    lines += [f"V_{p} {nets[p]} 0 0" for p in inputs if p not in driven]
     lines += [f"CL_{p} {nets[p]} 0 {load}p" for p in ports
-              if p not in ("VDD", "VSS") and p not in inputs]
+              if p not in ("VDD", "VSS") and p not in driven]
     lines += [".control", "set num_threads=1", f"tran {SPICE_STEP_PS}p {t0 + 2 * period:.3f}n"]
     for k, (inp, out) in enumerate(paths):
         for edge, clk in edges.items():
