@@ -10,6 +10,13 @@ VPY    := $(VENV)/bin/python
 CELL   ?=
 JOBS   ?=
 FLOW    = $(VPY) -m trimlag.flow $(if $(CELL),--cell $(CELL)) $(if $(JOBS),--jobs $(JOBS))
+# every cache and setting a tool would write under HOME goes under build/ instead
+CACHE  := $(CURDIR)/build/cache
+export MPLCONFIGDIR    := $(CACHE)/matplotlib
+export XDG_CACHE_HOME  := $(CACHE)
+export XDG_CONFIG_HOME := $(CACHE)/config
+export PIP_CACHE_DIR   := $(CACHE)/pip
+export KLAYOUT_HOME    := $(CACHE)/klayout
 
 .PHONY: all test hot datasheets clean
 all: $(VENV)/.ok

@@ -1,12 +1,124 @@
-"""Session fixtures: every cell rebuilt from source into build/ci, once per run."""
+"""Session fixtures: every cell rebuilt from source into build/ci, once per run.
+
+The long fixtures are independent of each other once the layouts and the extracted
+netlists exist: characterisation (one ngspice session a corner), the kit comparison,
+the independent bench, the datasheets, DRC and LVS of the rows, the routed blocks. The
+first fixture a test asks for builds the layouts and then starts, side by side on
+threads, every long fixture the collected tests use (most work first); each fixture
+then waits for its own. Tool processes are bounded by the tool slots (trimlag/jobs.py:
+one a core), so the cores stay busy without running more tools than there are cores."""
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from trimlag import BUILD, cells, flow
+from trimlag import BUILD, cells, jobs, signoff
 
 OUT = BUILD / "ci"
-JOBS = flow.jobs_default()
+JOBS = jobs.default()
+NEEDED = pytest.StashKey[set]()
+STARTED = pytest.StashKey[dict]()
+
+
+def pytest_collection_modifyitems(session, config, items):
+    """The fixtures the collected tests use, so that only those are started."""
+    config.stash[NEEDED] = set().union(*(item.fixturenames for item in items)) if items else set()
+
+
+def _steps(out, gds, all_cells):
+    """{fixture name: (names of the steps it waits for, function of their results)}, in
+    the order they are started: the longest chains first."""
+    logic = [c for c in all_cells if c.is_logic]
+
+    def characterised(netlists):
+        return signoff.characterise_all(all_cells, gds, netlists, signoff.CI_CORNERS, out, JOBS)
+
+    def kit_report(netlists):
+        from trimlag import compare
+        return compare.run(all_cells, gds, netlists, out, out / "kit_compare.md", JOBS)
+
+    def verified(netlists):
+        from trimlag import verify
+
+        def one(args):
+            corner, c = args
+            return corner, verify.measure(verify.spec_for(c, netlists[c.name]), corner,
+                                          out / "verify" / corner / c.name)
+        got = jobs.pmap(one, [(k, c) for k in signoff.CI_CORNERS for c in logic], JOBS)
+        return {k: [m for corner, m in got if corner == k] for k in signoff.CI_CORNERS}
+
+    def datasheets(netlists):
+        from trimlag import datasheet
+        return datasheet.build(build_dir=out, md_dir=out / "datasheets" / "md",
+                               pdf_dir=out / "datasheets", jobs=JOBS, netlists=netlists)
+
+    def hold_bench(netlists):
+        from trimlag import hold
+        return hold.bench(hold.parse(hold.REPORT), netlists, out / "hold_bench", JOBS)
+
+    def routed():
+        from trimlag import block
+        return block.run(run_dir=out / "block", gds_dir=out / "cells")
+
+    def hold_run(tag, mode, checks):
+        def run():
+            from trimlag import holdblock
+            return holdblock.run(out / tag, mode, checks, gds_dir=out / "cells")
+        return run
+
+    def row_gds():
+        rows = {c.name: signoff.between_taps(c, out) for c in all_cells
+                if c.meta["class"] != "welltap"}
+        rows["abutment"] = signoff.abutment_array(all_cells, out)
+        return rows
+
+    return {
+        "netlists": ((), lambda: signoff.extract_all(logic, gds, out, JOBS)),
+        "row_gds": ((), row_gds),
+        "results": (("netlists",), characterised),
+        "hold_main": ((), hold_run("hold", "all", True)),
+        "routed": ((), routed),
+        "kit_report": (("netlists",), kit_report),
+        "hold_buf": ((), hold_run("hold_buf", "buffer", False)),
+        "hold_norepair": ((), hold_run("hold_norepair", "none", False)),
+        "verified": (("netlists",), verified),
+        "datasheets": (("netlists",), datasheets),
+        "hold_bench": (("netlists",), hold_bench),
+        "drc_counts": (("row_gds",), lambda rows: signoff.drc_all(list(rows.values()), out, JOBS)),
+        "lvs_rows": (("row_gds",), lambda rows: signoff.lvs_rows(logic, out, JOBS)),
+    }
+
+
+# what each step is asked for by: a test's fixture name -> the steps it waits on
+USERS = {"hold": ("hold_main", "hold_buf")}
+
+
+@pytest.fixture(scope="session")
+def side_by_side(request, out, gds, all_cells):
+    """Start every long step the collected tests use; {step: Future}."""
+    config = request.config
+    if STARTED in config.stash:
+        return config.stash[STARTED]
+    steps = _steps(out, gds, all_cells)
+    needed = config.stash.get(NEEDED, set(steps))
+    wanted = {s for s in steps if s in needed}
+    for name, deps in USERS.items():
+        if name in needed:
+            wanted |= set(deps)
+    changed = True
+    while changed:                              # and the steps they wait for
+        more = {d for s in wanted for d in steps[s][0]} - wanted
+        wanted |= more
+        changed = bool(more)
+    pool = ThreadPoolExecutor(max_workers=len(steps), thread_name_prefix="ci")
+    futures = {}
+    for name, (deps, fn) in steps.items():
+        if name in wanted:
+            before = [futures[d] for d in deps]
+            futures[name] = pool.submit(lambda fn=fn, before=before: fn(*[f.result() for f in before]))
+    request.addfinalizer(lambda: pool.shutdown(wait=True, cancel_futures=True))
+    config.stash[STARTED] = futures
+    return futures
 
 
 @pytest.fixture(scope="session")
@@ -29,88 +141,89 @@ def logic_cells(all_cells):
 
 @pytest.fixture(scope="session")
 def gds(out, all_cells):
-    return flow.build_layouts(all_cells, out, JOBS)
+    return signoff.build_layouts(all_cells, out, JOBS)
 
 
 @pytest.fixture(scope="session")
-def row_gds(out, gds, all_cells):
+def row_gds(side_by_side):
     """Each row cell between two taps, plus the abutment array."""
-    rows = {c.name: flow.between_taps(c, out) for c in all_cells if c.meta["class"] != "welltap"}
-    rows["abutment"] = flow.abutment_array(all_cells, out)
-    return rows
+    return side_by_side["row_gds"].result()
 
 
 @pytest.fixture(scope="session")
-def drc_counts(out, row_gds):
-    return flow.drc_all(list(row_gds.values()), out, JOBS)
+def drc_counts(side_by_side):
+    return side_by_side["drc_counts"].result()
 
 
 @pytest.fixture(scope="session")
-def netlists(out, gds, logic_cells):
-    return flow.extract_all(logic_cells, gds, out, JOBS)
+def lvs_rows(side_by_side):
+    """Each logic cell between two taps against the cells' own CDL: {cell: matched}."""
+    return side_by_side["lvs_rows"].result()
 
 
 @pytest.fixture(scope="session")
-def results(out, gds, netlists, all_cells):
+def netlists(side_by_side):
+    return side_by_side["netlists"].result()
+
+
+@pytest.fixture(scope="session")
+def results(side_by_side, netlists):
     """Characterisation of every cell at the CI corners, from the extracted netlists."""
-    return flow.characterise_all(all_cells, gds, netlists, flow.CI_CORNERS, out, JOBS)
+    return side_by_side["results"].result()
 
 
 @pytest.fixture(scope="session")
 def views(out, results):
     path = out / "views"
-    flow.write_views(results, out / "cells", path)
+    signoff.write_views(results, out / "cells", path)
     return path
 
 
 @pytest.fixture(scope="session")
-def routed(out, gds, views):
+def routed(side_by_side):
     """The block placed, routed, checked, timed and simulated after extraction (build/ci/block)."""
-    from trimlag import block
-    return block.run(run_dir=out / "block", gds_dir=out / "cells")
+    return side_by_side["routed"].result()
 
 
 @pytest.fixture(scope="session")
-def kit_report(out, gds, netlists, all_cells):
+def kit_report(side_by_side):
     """reports/kit_compare.md regenerated into build/ci from the CI's extracted netlists."""
-    from trimlag import compare
-    return compare.run(all_cells, gds, netlists, out, out / "kit_compare.md", JOBS)
+    return side_by_side["kit_report"].result()
 
 
 @pytest.fixture(scope="session")
-def verified(out, netlists, logic_cells):
+def verified(side_by_side):
     """Every logic cell re-measured on the independent bench (trimlag/verify.py) at the CI
     corners from the CI's extracted netlists: {corner: [figures per cell]}."""
-    from trimlag import verify
-
-    def one(args):
-        corner, c = args
-        return corner, verify.measure(verify.spec_for(c, netlists[c.name]), corner,
-                                      out / "verify" / corner / c.name)
-    got = flow.pmap(one, [(k, c) for k in flow.CI_CORNERS for c in logic_cells], JOBS)
-    return {k: [m for corner, m in got if corner == k] for k in flow.CI_CORNERS}
+    return side_by_side["verified"].result()
 
 
 @pytest.fixture(scope="session")
-def datasheets(out, gds, netlists):
+def datasheets(side_by_side):
     """Every datasheet built again into build/ci/datasheets (Markdown in md/) from the
     committed lib/, the CI's GDS and its extracted netlists (the temperature sweep re-run)."""
-    from trimlag import datasheet
-    return datasheet.build(build_dir=out, md_dir=out / "datasheets" / "md",
-                           pdf_dir=out / "datasheets", jobs=JOBS, netlists=netlists)
-
-
-FIGURES = pytest.StashKey[list]()
+    return side_by_side["datasheets"].result()
 
 
 @pytest.fixture(scope="session")
-def figures(request):
+def hold_bench(side_by_side):
+    """Each hold-fix cell and delay gate of reports/hold.md on the verify bench at fast
+    (mos_ff, 1.32 V, -40 C, one ngspice thread) at its minimum's point and the lightest
+    and heaviest, from the CI's extracted netlists."""
+    return side_by_side["hold_bench"].result()
+
+
+SHOWN = pytest.StashKey[list]()
+
+
+@pytest.fixture(scope="session")
+def shown(request):
     """Lines a test wants shown at the end of the run (figures such as STA against SPICE)."""
-    return request.config.stash.setdefault(FIGURES, [])
+    return request.config.stash.setdefault(SHOWN, [])
 
 
 def pytest_terminal_summary(terminalreporter, exitstatus, config):
-    lines = config.stash.get(FIGURES, [])
+    lines = config.stash.get(SHOWN, [])
     if lines:
         terminalreporter.section("trim-lag figures")
         for line in lines:
@@ -119,26 +232,23 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
 
 # ---------------------------------------------------------------- the hold block
 @pytest.fixture(scope="session")
-def hold_buf(out):
+def hold_buf(side_by_side):
     """The hold block repaired with tl_buf_1 the one buffer allowed (build/ci/hold_buf): P&R,
     OpenRCX and OpenSTA, no DRC or LVS."""
-    from trimlag import holdblock
-    return holdblock.run(out / "hold_buf", "buffer", False, gds_dir=out / "cells")
+    return side_by_side["hold_buf"].result()
 
 
 @pytest.fixture(scope="session")
-def hold(out, gds, views, hold_buf):
+def hold(side_by_side, hold_buf):
     """The hold block repaired with every trim-lag cell available, routed, extracted, timed,
     DRC and LVS checked (build/ci/hold), the buffer-only run under "buffer_only"."""
-    from trimlag import holdblock
-    res = holdblock.run(out / "hold", "all", True, gds_dir=out / "cells")
+    res = side_by_side["hold_main"].result()
     res["buffer_only"] = hold_buf
     return res
 
 
 @pytest.fixture(scope="session")
-def hold_norepair(out):
+def hold_norepair(side_by_side):
     """The hold block with its repair step left out (build/ci/hold_norepair), routed,
     extracted and timed like the main run."""
-    from trimlag import holdblock
-    return holdblock.run(out / "hold_norepair", "none", False, gds_dir=out / "cells")
+    return side_by_side["hold_norepair"].result()

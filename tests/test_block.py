@@ -8,7 +8,7 @@ import re
 
 import pytest
 
-from trimlag import block, cells, compare, faults, template
+from trimlag import block, cells, extract, faults, figures, template
 from trimlag.errors import FlowError
 
 
@@ -104,7 +104,7 @@ def test_extracted_block_bulks_are_the_rails(routed):
     """Magic's flat extraction of the merged GDS: every MOS bulk is VDD (PMOS) or VSS (NMOS),
     the wells tied by the tl_tap cells; a copy with one bulk left floating is caught."""
     netlist = routed["run_dir"] / "ext" / "block.spice"
-    compare.check_bulks(netlist, "block")
+    extract.check_bulks(netlist, "block")
     text = netlist.read_text()
     mos = re.findall(r"^X\S*\s+\S+\s+\S+\s+\S+\s+(\S+)\s+sg13_lv_([np])mos", text, re.M)
     assert len(mos) >= 2 * 24 and {(b, k) for b, k in mos} == {("VDD", "p"), ("VSS", "n")}
@@ -112,10 +112,10 @@ def test_extracted_block_bulks_are_the_rails(routed):
     bad.write_text(re.sub(r"^(X\S*\s+\S+\s+\S+\s+\S+\s+)VDD(\s+sg13_lv_pmos)", r"\1w_floating\2",
                           text, count=1, flags=re.M))
     with pytest.raises(FlowError, match="bulk"):
-        compare.check_bulks(bad, "block")
+        extract.check_bulks(bad, "block")
 
 
-def test_sta_within_10_percent_of_spice_after_extraction(routed, figures):
+def test_sta_within_10_percent_of_spice_after_extraction(routed, shown):
     """a -> y at typical: OpenSTA (typ Liberty, SPEF at rc_typ, no derate) against ngspice on
     the extracted block, rising and falling input, within 10 %."""
     lines = []
@@ -123,7 +123,7 @@ def test_sta_within_10_percent_of_spice_after_extraction(routed, figures):
         lines.append(f"block a {edge} -> y at typ: STA {d_sta * 1e3:.1f} ps, SPICE {d_sim * 1e3:.1f} ps"
                      f" after extraction ({rel * 100:+.2f} %; arrivals {routed['sta_arrival'][edge]:.4f}"
                      f" / {routed['spice_arrival'][edge]:.4f} ns)")
-    figures.extend(lines)
+    shown.extend(lines)
     assert all(v[3] for v in routed["sta_vs_spice"].values()), lines
 
 
@@ -170,7 +170,7 @@ def test_liberty_with_scaled_delays_fails_sta_against_spice(routed, tmp_path, fa
 def test_block_report_regenerated_within_tolerance(routed, out):
     path = out / "block.md"
     path.write_text(block.render(routed))
-    assert compare.compare(block.REPORT, path) == []
+    assert figures.compare(block.REPORT, path) == []
 
 
 @pytest.mark.parametrize("row,col,factor", [("rise", "SPICE delay ps", 1.02),
@@ -185,10 +185,10 @@ def test_damaged_block_report_is_caught(tmp_path, row, col, factor):
             head = words                                  # a table's first row
         elif line.startswith("|") and words[0] == row and col in head:
             j = head.index(col)
-            words[j] = compare.fmt(float(words[j]) * factor)
+            words[j] = figures.fmt(float(words[j]) * factor)
             line = "| " + " | ".join(words) + " |"
         lines.append(line)
     damaged = tmp_path / "block.md"
     damaged.write_text("\n".join(lines) + "\n")
-    diffs = compare.compare(block.REPORT, damaged)
+    diffs = figures.compare(block.REPORT, damaged)
     assert len(diffs) == 1 and row in diffs[0] and col in diffs[0], diffs

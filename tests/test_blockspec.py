@@ -170,9 +170,9 @@ def test_rc_sets_swapped_between_corner_pairs_fail_the_table_check():
 
 
 # ---------------------------------------------------------------- what the tools applied
-def test_openroad_and_opensta_applied_the_table(spec, got, figures):
+def test_openroad_and_opensta_applied_the_table(spec, got, shown):
     assert blockspec.diff(spec, got) == []
-    figures.append(f"block constraints: {len(blockspec.expected(spec))} values read back from "
+    shown.append(f"block constraints: {len(blockspec.expected(spec))} values read back from "
                    "OpenROAD and OpenSTA, all as template/block.tsv states them")
 
 

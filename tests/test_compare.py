@@ -8,7 +8,7 @@ from dataclasses import replace
 
 import pytest
 
-from trimlag import ROOT, cells, compare, spice
+from trimlag import ROOT, cells, compare, extract, figures, spice
 from trimlag.errors import FlowError
 
 REPORT = compare.REPORT
@@ -27,11 +27,11 @@ def edit(text, corner, row, col, fn):
             elif words[1] != "---":
                 rows[words[0]] = (i, words)
     j = head.index(col)
-    rows[row][1][j] = compare.fmt(fn(float(rows[row][1][j])))
+    rows[row][1][j] = figures.fmt(fn(float(rows[row][1][j])))
     for name, (i, words) in rows.items():
         if "/" in name and row in name.split("/"):
             ours, theirs = (float(rows[n][1][j]) for n in name.split("/"))
-            words[j] = compare.fmt(ours / theirs)
+            words[j] = figures.fmt(ours / theirs)
     for i, words in rows.values():
         lines[i] = "| " + " | ".join(words) + " |"
     return "\n".join(lines) + "\n"
@@ -48,7 +48,7 @@ def test_kit_compare_regenerated_within_tolerance(kit_report):
 
 
 def test_report_holds_every_cell_with_a_peer_and_no_other(all_cells):
-    rows = {(corner, row) for corner, row, _ in compare.parse(REPORT)}
+    rows = {(corner, row) for corner, row, _ in figures.parse(REPORT)}
     assert {corner for corner, _ in rows} == set(compare.CORNERS)
     for c in all_cells:
         peer = c.meta.get("kit_peer")
@@ -61,8 +61,8 @@ def test_report_holds_every_cell_with_a_peer_and_no_other(all_cells):
 def test_doubled_delay_is_caught(tmp_path):
     bad = damaged(tmp_path, "typ", "tl_inv_1", "A tplh ps", lambda x: 2 * x)
     assert compare.compare(REPORT, bad) == [
-        f"typ tl_inv_1 A tplh ps: {compare.parse(REPORT)[('typ', 'tl_inv_1', 'A tplh ps')]:#.4g} "
-        f"!= {compare.parse(bad)[('typ', 'tl_inv_1', 'A tplh ps')]:#.4g}"]
+        f"typ tl_inv_1 A tplh ps: {figures.parse(REPORT)[('typ', 'tl_inv_1', 'A tplh ps')]:#.4g} "
+        f"!= {figures.parse(bad)[('typ', 'tl_inv_1', 'A tplh ps')]:#.4g}"]
 
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["up", "down"])
@@ -71,7 +71,7 @@ def test_doubled_delay_is_caught(tmp_path):
                                      ("tl_inv_1", "A E fJ"), ("tl_inv_1", "leak nW")])
 def test_figure_moved_past_tolerance_is_caught_and_inside_passes(tmp_path, row, col, sign):
     """Moved up or down by 1.1 x its limit a figure is the one difference; by 0.9 x, none."""
-    x = compare.parse(REPORT)[("slow", row, col)]
+    x = figures.parse(REPORT)[("slow", row, col)]
     limit = max(0.01 * x, 0.5 if col.endswith(" ps") else 0)
     past = damaged(tmp_path, "slow", row, col, lambda v: v + sign * 1.1 * limit)
     assert [d.split(":")[0] for d in compare.compare(REPORT, past)] == [f"slow {row} {col}"]
@@ -96,18 +96,18 @@ def test_kit_peers_tie_their_own_wells(kit_report, out, netlists):
     """The peers' MOS bulks extract as VDD/VSS (kit cells carry their own ties); a
     floating bulk in a damaged copy fails the check."""
     peer = out / "kit" / "sg13g2_inv_1.spice"
-    compare.check_bulks(peer, "sg13g2_inv_1")
-    compare.check_bulks(netlists["tl_inv_1"], "tl_inv_1")
+    extract.check_bulks(peer, "sg13g2_inv_1")
+    extract.check_bulks(netlists["tl_inv_1"], "tl_inv_1")
     bad = out / "kit" / "floating_bulk.spice"
     bad.write_text(peer.read_text().replace(" VSS VSS sg13_lv_nmos", " VSS w_1# sg13_lv_nmos", 1))
     with pytest.raises(FlowError, match="extracts as w_1#, not VSS"):
-        compare.check_bulks(bad, "sg13g2_inv_1")
+        extract.check_bulks(bad, "sg13g2_inv_1")
 
 
 def test_bench_reproduces_the_kit_delay_gate_reference(kit_report):
     """sg13g2_dlygate4sd3_1 on our bench: about 430 ps at typical, 50 ps, 5 fF (issue 5),
     i.e. about 26.5 ps/um2."""
-    figs = compare.parse(kit_report)
+    figs = figures.parse(kit_report)
     peer = ("typ", "sg13g2_dlygate4sd3_1")
     delay = (figs[peer + ("A tplh ps",)] + figs[peer + ("A tphl ps",)]) / 2
     assert abs(delay - 430) <= 0.05 * 430, delay
@@ -117,7 +117,7 @@ def test_bench_reproduces_the_kit_delay_gate_reference(kit_report):
 def test_tie_cells_get_area_leakage_and_output_at_1ua(kit_report):
     """The no-input branch: tie cells and their peers get area, leakage and the output
     voltage with 1 uA drawn, and no timing."""
-    figs = compare.parse(kit_report)
+    figs = figures.parse(kit_report)
     for corner in compare.CORNERS:
         vdd = spice.corner(corner).vdd
         for name, level in (("tl_tiehi", 1), ("sg13g2_tiehi", 1), ("tl_tielo", 0), ("sg13g2_tielo", 0)):
@@ -161,10 +161,10 @@ KEPT = ("A rise ps", "A fall ps", "A Cin fF")   # at point A: 50 ps input, 5 fF
 def not_kept(path) -> list:
     """Delay gates whose output edge at point A is slower, or whose input capacitance is
     larger, than their kit peer's, at any corner (the peer's figure itself passes)."""
-    figs = compare.parse(path)
+    figs = figures.parse(path)
     bad = []
     for corner, row, col in sorted(figs):
-        if "/" in row and row.startswith(compare.DELAY_PREFIX) and col in KEPT:
+        if "/" in row and row.startswith(cells.DELAY_PREFIX) and col in KEPT:
             ours, peer = row.split("/")
             a, b = figs[(corner, ours, col)], figs[(corner, peer, col)]
             if not a <= b:
@@ -173,8 +173,8 @@ def not_kept(path) -> list:
 
 
 def test_delay_gates_keep_the_kit_edge_and_input_capacitance(all_cells):
-    gates = {c.name for c in all_cells if c.name.startswith(compare.DELAY_PREFIX)}
-    rows = {row for _, row, _ in compare.parse(REPORT)}
+    gates = {c.name for c in all_cells if c.name.startswith(cells.DELAY_PREFIX)}
+    rows = {row for _, row, _ in figures.parse(REPORT)}
     assert gates >= {"tl_dly2_1", "tl_dly4_1", "tl_dly6_1"} and gates <= rows
     assert not_kept(REPORT) == []
 
@@ -184,7 +184,7 @@ def test_delay_gates_keep_the_kit_edge_and_input_capacitance(all_cells):
 def test_delay_gate_at_the_kit_figure_passes_past_it_fails(tmp_path, corner, col):
     """tl_dly2_1 (the gate nearest the limits) moved onto its peer's figure passes; 0.1 %
     past it, that figure is the one miss."""
-    figs = compare.parse(REPORT)
+    figs = figures.parse(REPORT)
     peer = figs[(corner, "sg13g2_dlygate4sd3_1", col)]
     assert not_kept(damaged(tmp_path, corner, "tl_dly2_1", col, lambda x: peer)) == []
     past = not_kept(damaged(tmp_path, corner, "tl_dly2_1", col, lambda x: 1.001 * peer))

@@ -11,7 +11,7 @@ import sys
 
 import pytest
 
-from trimlag import LIB, ROOT, characterise, compare, datasheet, spice
+from trimlag import LIB, ROOT, characterise, datasheet, figures, spice
 from trimlag.characterise import INDEX_1, INDEX_2
 
 MD = datasheet.MD_DIR
@@ -75,7 +75,7 @@ def test_datasheet_figures_equal_the_liberty(name, libs):
 def test_cells_without_timing_state_what_applies():
     """Tap, fillers and ties: area, function or constant, leakage; no timing or sweep."""
     for name in ("tl_tap", "tl_fill_1", "tl_fill_2", "tl_fill_4", "tl_tiehi", "tl_tielo"):
-        sections = {k[0] for k in compare.parse(MD / f"{name}.md")}
+        sections = {k[0] for k in figures.parse(MD / f"{name}.md")}
         assert sections == {"area", "leakage"}, name
     assert "- function: H = 1" in (MD / "tl_tiehi.md").read_text()
     assert "- function: L = 0" in (MD / "tl_tielo.md").read_text()
@@ -150,19 +150,19 @@ def test_spread_that_does_not_follow_from_the_table_is_caught(tmp_path, section,
 
 
 # ---------------------------------------------------------------- built again in CI
-def test_datasheets_built_again_equal_the_committed(datasheets, figures):
+def test_datasheets_built_again_equal_the_committed(datasheets, shown):
     """Markdown from the committed lib/ and CI's own sweep on CI's extracted netlists: every
     figure within 1 % or 0.5 ps of the committed datasheet, the text the same."""
     assert sorted(datasheets) == NAMES
     for name, (md, _) in datasheets.items():
         assert datasheet.regenerated_diffs(MD / f"{name}.md", md) == [], name
     for name in ("tl_inv_1", "tl_dly4_1"):
-        figs = compare.parse(datasheets[name][0])
+        figs = figures.parse(datasheets[name][0])
         arc = next(k[0] for k in figs if k[0].startswith("spread ")).removeprefix("spread ")
         temps = {t: (figs[(f"temperature {arc}", datasheet._temp(t), "cell_rise ps")],
                      figs[(f"temperature {arc}", datasheet._temp(t), "cell_fall ps")])
                  for t in datasheet.TEMPS}
-        figures.append(f"{name} {arc}, mos_tt 1.20 V, 40 ps, 5 fF: rise/fall ps by temperature: "
+        shown.append(f"{name} {arc}, mos_tt 1.20 V, 40 ps, 5 fF: rise/fall ps by temperature: "
                        + ", ".join(f"{t:g} C {r:g}/{f:g}" for t, (r, f) in temps.items())
                        + "; spread -40..125 C: " + ", ".join(
                            f"{t} {figs[(f'spread {arc}', t, 'max - min ps')]:g} ps "
@@ -205,7 +205,7 @@ def test_sweep_point_equals_a_deck_at_that_temperature(out, netlists, datasheets
     spice.run(characterise.build_deck(spec, corner, arcs, [], points=[datasheet.POINT]), run, "at150")
     _, points = characterise.read_results(run / "results.txt", spec, arcs, [])
     single = characterise.edges(arcs[0], *points[(0, *datasheet.POINT)][:4])
-    figs = compare.parse(datasheets["tl_dly4_1"][0])
+    figs = figures.parse(datasheets["tl_dly4_1"][0])
     for table, value in single.items():
         swept = figs[("temperature A -> X", "150 C", f"{table} ps")]
         assert abs(swept - value * 1e12) <= 0.005 * swept, (table, swept, value)

@@ -2,8 +2,8 @@
 limit passes."""
 import pytest
 
-from trimlag import LIB, characterise, drc, extract, faults, flow, kit, lef, liberty, lvs, tiedc
-from trimlag import verilog, xor
+from trimlag import LIB, cells, characterise, drc, extract, faults, kit, lef, liberty, lvs
+from trimlag import signoff, tiedc, verilog, xor
 
 
 def test_metal1_space_at_the_rule_passes_drc_one_grid_step_below_fails(out, row_gds):
@@ -24,10 +24,10 @@ def test_metal1_space_at_the_rule_passes_drc_one_grid_step_below_fails(out, row_
 
 
 def test_only_contact_removed_caught_by_lvs(out, row_gds):
-    cell = flow.cells.load("tl_inv_1")
+    cell = cells.load("tl_inv_1")
     bad = faults.remove_only_contact(row_gds["tl_inv_1"], "tl_inv_1_in_row",
                                      out / "faults" / "tl_inv_1_in_row.gds")
-    assert not lvs.run(bad, flow.row_cdl(cell, out), top="tl_inv_1_in_row",
+    assert not lvs.run(bad, signoff.row_cdl(cell, out), top="tl_inv_1_in_row",
                        run_dir=out / "faults" / "lvs_contact")
 
 
@@ -82,11 +82,11 @@ def test_dly4_node_between_stages_2_and_3_cut(out, row_gds):
     stages cut (the contact that joins n2 to the third stage's gate removed). LVS fails on
     the damaged copy, and the copy, extracted and simulated at DC, no longer matches the
     Verilog model; the good cell, run through the same DC check, matches."""
-    cell = flow.cells.load("tl_dly4_1")
+    cell = cells.load("tl_dly4_1")
     top = "tl_dly4_1_in_row"
     run = out / "faults" / "dly4_cut"
     bad = faults.cut_between_stages(row_gds["tl_dly4_1"], top, run / f"{top}.gds", after=2)
-    assert not lvs.run(bad, flow.row_cdl(cell, out), top=top, run_dir=run / "lvs")
+    assert not lvs.run(bad, signoff.row_cdl(cell, out), top=top, run_dir=run / "lvs")
     why = lvs.diagnose(run / "lvs", top)
     # the schematic's n2 (instance C0 of the row) and the third stage's devices MN2/MP2
     assert any(w.lower().startswith(f"{top}: net ") and w.lower().endswith(" c0.n2: mismatch")

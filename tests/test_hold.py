@@ -12,7 +12,7 @@ from dataclasses import replace
 
 import pytest
 
-from trimlag import LIB, ROOT, cells, compare, flow, hold, liberty, verify
+from trimlag import LIB, ROOT, cells, compare, figures, hold, lef, liberty, verify
 from trimlag.errors import FlowError
 from liberty.types import EscapedString
 
@@ -48,7 +48,7 @@ def edit(text: str, row: str, col: str, fn, follow: bool = True) -> str:
         top -= 1
     head, words = words_of(lines[top]), words_of(lines[i])
     at = {c: k for k, c in enumerate(head)}
-    words[at[col]] = str(fn(hold._value(words[at[col]])))
+    words[at[col]] = str(fn(figures._value(words[at[col]])))
     if follow and hold.DPA in at and col not in hold.DERIVED:
         dpa = float(words[at["min ps"]]) / float(words[at["area um2"]])
         words[at[hold.DPA]], words[at[hold.RATIO]] = str(dpa), str(dpa / hold.GOAL)
@@ -117,7 +117,7 @@ def test_report_areas_are_the_lef_sizes():
     figs = hold.parse(REPORT)
     for (section, row, col), area in figs.items():
         if col == "area um2":
-            w, h = (compare.lef_size(LIB / "tl_cells.lef", row) if section != hold.KIT
+            w, h = (lef.lef_size(LIB / "tl_cells.lef", row) if section != hold.KIT
                     else (compare.kit_area(row), 1.0))
             assert abs(area - w * h) <= 1e-3 * w * h, (row, area, w * h)
 
@@ -212,14 +212,14 @@ def test_missing_and_extra_rows_and_changed_prose_are_caught(tmp_path):
 @pytest.mark.parametrize("sign", [1, -1], ids=["up", "down"])
 def test_derived_figure_just_inside_follows_just_past_does_not(tmp_path, col, sign):
     """min ps/um2 against min / area and x goal against min ps/um2 / 36: 0.2 % of its own
-    figures (compare.DERIVED_TOL) at 0.99 x passes, at 1.01 x is the one difference."""
+    figures (figures.DERIVED_TOL) at 0.99 x passes, at 1.01 x is the one difference."""
     text = REPORT.read_text()
     figs = hold.parse(REPORT)
     key = (hold.DELAY, "tl_dly4_1")
     want = (figs[key + ("min ps",)] / figs[key + ("area um2",)] if col == hold.DPA
             else figs[key + (hold.DPA,)] / hold.GOAL)
     for k, ok in ((0.99, True), (1.01, False)):
-        value = want * (1 + sign * k * compare.DERIVED_TOL)
+        value = want * (1 + sign * k * figures.DERIVED_TOL)
         moved = edit(text, "tl_dly4_1", col, lambda v: value, follow=False)
         if col == hold.DPA:     # x goal follows the moved figure
             moved = edit(moved, "tl_dly4_1", hold.RATIO, lambda v: value / hold.GOAL, follow=False)
@@ -292,11 +292,9 @@ def test_cli_writes_the_report(tmp_path):
 # ---- the bench: every fast figure of our cells re-simulated ----------------------------
 
 @pytest.fixture(scope="module")
-def bench(out, netlists):
-    """Each hold-fix cell and delay gate of reports/hold.md on the verify bench at fast
-    (mos_ff, 1.32 V, -40 C, one ngspice thread) at its minimum's point and the lightest
-    and heaviest, from the CI's extracted netlists."""
-    return hold.bench(hold.parse(REPORT), netlists, out / "hold_bench", flow.jobs_default())
+def bench(hold_bench):
+    """conftest's hold_bench: our cells of reports/hold.md on the verify bench at fast."""
+    return hold_bench
 
 
 def test_every_fast_figure_of_our_cells_agrees_with_the_bench(bench):

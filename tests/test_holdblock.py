@@ -38,14 +38,14 @@ def gates(bad: list) -> set:
 
 
 # ---------------------------------------------------------------- the repair
-def test_every_path_misses_hold_at_fast_before_repair_each_by_its_own_amount(hold, figures):
+def test_every_path_misses_hold_at_fast_before_repair_each_by_its_own_amount(hold, shown):
     """Before the repair (placement estimate) every a<i> -> y<i> misses hold at fast, by
     different amounts (the paths are one to three cells)."""
     ends = hold["placed_hold"]
     assert sorted(ends) == [f"y{i}" for i in range(len(holdblock.PATHS))], ends
     assert all(v < 0 for v in ends.values()), ends
     assert len({round(v, 4) for v in ends.values()}) >= len(ends) - 1, ends
-    figures.append(f"hold block: hold slack at fast before repair {min(ends.values()):.4f} .. "
+    shown.append(f"hold block: hold slack at fast before repair {min(ends.values()):.4f} .. "
                    f"{max(ends.values()):.4f} ns; after routing {hold['hold_slack']:.4f} ns "
                    f"({hold['inserted']}, {hold['inserted_area']:.2f} um2; buffer-only "
                    f"{hold['buffer_only']['inserted']}, {hold['buffer_only']['inserted_area']:.2f} um2)")
@@ -174,7 +174,7 @@ def test_hold_cli_keeps_the_hold_block_sections(tmp_path):
     assert report.block_text(path) == report.block_text(report.REPORT) != ""
 
 
-def test_every_path_at_fast_sta_within_10pct_of_spice_after_extraction(hold, figures):
+def test_every_path_at_fast_sta_within_10pct_of_spice_after_extraction(hold, shown):
     """Each a<i> -> y<i> after the repair (a hold-fix cell in each), OpenSTA's min path at
     fast (fast Liberty, OpenRCX SPEF at rc_min, no derate) against ngspice on Magic's flat
     extraction of the merged GDS (mos_ff, 1.32 V, -40 C): within 10 %, both edges."""
@@ -185,7 +185,7 @@ def test_every_path_at_fast_sta_within_10pct_of_spice_after_extraction(hold, fig
             assert ok and abs(rel) <= holdblock.STA_SPICE_TOL, (path, edge, d_sta, d_sim)
             assert d_sim > 1.0, (path, edge, d_sim)    # the hold-fix cell's delay is in it
     worst = max(abs(r) for e in sims.values() for _, _, r, _ in e.values())
-    figures.append(f"hold block at fast: 8 paths, STA vs SPICE within {worst * 100:.2f} %")
+    shown.append(f"hold block at fast: 8 paths, STA vs SPICE within {worst * 100:.2f} %")
 
 
 @pytest.mark.parametrize("factor", [1.15, 0.85])
@@ -216,7 +216,7 @@ def test_copy_without_repair_fails_the_hold_slack_check(hold_norepair):
 
 
 # ---------------------------------------------------------------- what the tools applied
-def test_openroad_and_opensta_applied_the_hold_table(hold, figures):
+def test_openroad_and_opensta_applied_the_hold_table(hold, shown):
     """write_sdc of both tools gives the hold_ rows, derates and limits; each scene's SPEF
     came from the kit OpenRCX rules of its RC set (typ nom, slow max, fast min) and OpenSTA
     timed it with the scene's Liberty and that SPEF."""
@@ -226,7 +226,7 @@ def test_openroad_and_opensta_applied_the_hold_table(hold, figures):
     assert {s: got[("openroad", s, "rcx_rules")] for s in spec.scenes} == {
         "typ": "ihp-sg13g2.nom.magic.rules", "slow": "ihp-sg13g2.max.magic.rules",
         "fast": "ihp-sg13g2.min.magic.rules"}
-    figures.append(f"hold block constraints: {len(blockspec.hold_expected(spec, hold['run_dir']))}"
+    shown.append(f"hold block constraints: {len(blockspec.hold_expected(spec, hold['run_dir']))}"
                    " values read back from OpenROAD and OpenSTA, all as template/block.tsv states them")
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from trimlag import LIB, ROOT, compare, faults, flow, liberty, spice, sta
+from trimlag import LIB, ROOT, cells, faults, liberty, signoff, spice, sta
 from trimlag.block import liberty_cells
 from trimlag.characterise import load_result
 
@@ -16,7 +16,7 @@ HOT, SLOW, TYP = (LIB / f"{spice.corner(k).library}.lib" for k in ("hot", "slow"
 
 
 def delay_gates(path=TYP):
-    return sorted(c for c in liberty_cells(path) if c.startswith(compare.DELAY_PREFIX))
+    return sorted(c for c in liberty_cells(path) if c.startswith(cells.DELAY_PREFIX))
 
 
 def test_hot_liberty_parses_and_states_its_corner():
@@ -39,7 +39,7 @@ def test_every_typ_cell_is_in_the_hot_liberty():
     assert liberty_cells(HOT) == liberty_cells(TYP) == liberty_cells(SLOW)
 
 
-def test_hot_has_the_slow_structure_and_delays_within_the_band(figures):
+def test_hot_has_the_slow_structure_and_delays_within_the_band(shown):
     """Every attribute and group of the slow Liberty is in the hot one and back; every
     cell_rise and cell_fall figure lies within liberty.HOTTER_BAND of the slow one."""
     assert liberty.hotter_diffs(HOT, SLOW) == []
@@ -51,7 +51,7 @@ def test_hot_has_the_slow_structure_and_delays_within_the_band(figures):
             timing = cell.get_groups("pin")[-1].get_groups("timing")[0]
             rows.append([float(timing.get_groups(t)[0].get_array("values")[2][2]) * 1e3
                          for t in ("cell_rise", "cell_fall")])
-        figures.append(f"{name} at 40 ps, 5 fF: slow 125 C rise/fall {rows[0][0]:.1f}/{rows[0][1]:.1f} ps, "
+        shown.append(f"{name} at 40 ps, 5 fF: slow 125 C rise/fall {rows[0][0]:.1f}/{rows[0][1]:.1f} ps, "
                        f"hot 150 C {rows[1][0]:.1f}/{rows[1][1]:.1f} ps")
 
 
@@ -102,7 +102,7 @@ def test_liberty_only_views_write_only_the_liberty(tmp_path):
     result = load_result(CASES / "tl_inv_1.typ.json")
     result["corner"] = "hot"
     views = tmp_path / "views"
-    written = flow.write_views({"hot": [result]}, tmp_path / "no_gds", views, liberty_only=True)
+    written = signoff.write_views({"hot": [result]}, tmp_path / "no_gds", views, liberty_only=True)
     assert written == [views / HOT.name]
     assert sorted(p.name for p in views.iterdir()) == [HOT.name]
 

@@ -9,7 +9,7 @@ import sys
 import pytest
 from liberty.types import EscapedString
 
-from trimlag import LIB, ROOT, compare, liberty, order, spice
+from trimlag import LIB, ROOT, compare, figures, liberty, order, spice
 from trimlag.errors import FlowError
 
 GATES = ["tl_dly2_1", "tl_dly4_1", "tl_dly6_1"]
@@ -33,7 +33,7 @@ def test_delay_gates_in_order_at_every_table_point(corner):
 
 
 def test_delay_gates_in_order_in_the_kit_report():
-    figs = compare.parse(compare.REPORT)
+    figs = figures.parse(compare.REPORT)
     for corner in compare.CORNERS:
         assert order.in_order({row for c, row, _ in figs if c == corner}) == GATES, corner
     assert order.report(compare.REPORT) == []

@@ -39,12 +39,11 @@ def test_drc_abutment_array(drc_counts):
 
 # ---- 4. LVS --------------------------------------------------------------------
 
-def test_lvs_cells_between_taps(out, row_gds, logic_cells):
+def test_lvs_cells_between_taps(lvs_rows, logic_cells):
     """Each logic cell, between two tap cells, against the cells' own CDL; the taps
     tie the wells, so a broken tie shows as floating bulks."""
-    from trimlag import flow
-    verdicts = flow.lvs_rows(logic_cells, out, flow.jobs_default())
-    assert verdicts and all(verdicts.values()), verdicts
+    assert set(lvs_rows) == {c.name for c in logic_cells}
+    assert all(lvs_rows.values()), lvs_rows
 
 
 # ---- 5. extraction and simulation ---------------------------------------------

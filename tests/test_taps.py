@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from trimlag import block, drc, flow, layout, template
+from trimlag import block, drc, layout, signoff, template
 
 FILL = "tl_fill_1"
 
@@ -42,7 +42,7 @@ def test_lu_a_at_tap_distance_passes_one_site_further_fails(out, gds, edge_cell,
     site further (LU.a fails: that P+ Activ is more than 20 um from the n-tie)."""
     t = template.load()
     sites = round(t.tap_distance / t.site_width) + extra
-    width = round(flow.cell_width(gds[edge_cell], edge_cell) / t.site_width)
+    width = round(signoff.cell_width(gds[edge_cell], edge_cell) / t.site_width)
     row = [edge_cell] + [FILL] * (sites - width) + ["tl_tap"]
     g = layout.place("lu_row", [row], out / "lu" / f"row_{sites}" / "lu_row.gds", out / "cells")
     counts = drc.run(g, out / "lu" / f"row_{sites}" / "drc")

@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from trimlag import ROOT, cells, faults, flow, kit, template, tplcheck
+from trimlag import ROOT, cells, faults, jobs, kit, template, tplcheck
 from trimlag.errors import FlowError
 
 INV = "tl_inv_1"
@@ -78,11 +78,11 @@ def verdicts(out, gds):
 
     def one(name):
         return name, tplcheck.run(copies[name], INV, folder / name, metal2=CASES[name][2])
-    return dict(flow.pmap(one, list(CASES), flow.jobs_default()))
+    return dict(jobs.pmap(one, list(CASES), jobs.default()))
 
 
 def test_every_cell_meets_the_template(out, gds, all_cells):
-    by_cell = tplcheck.check_cells(all_cells, out / "cells", out / "tplcheck", flow.jobs_default())
+    by_cell = tplcheck.check_cells(all_cells, out / "cells", out / "tplcheck", jobs.default())
     assert set(by_cell) == {c.name for c in all_cells}
     assert all(not v for v in by_cell.values()), tplcheck.summary(by_cell)
 

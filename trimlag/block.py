@@ -24,10 +24,10 @@ import sys
 import time
 from pathlib import Path
 
-from . import BUILD, CELLS, LIB, ROOT, blockspec, compare, drc, extract, kit, lvs, \
-    spice, template
+from . import BUILD, CELLS, LIB, ROOT, blockspec, drc, extract, jobs, kit, lvs, spice, template
 from .characterise import SLEW_HIGH, SLEW_LOW
 from .errors import FlowError, fail
+from .figures import fmt
 from .files import write_atomic
 
 TCL = Path(__file__).resolve().parent / "tcl" / "block.tcl"
@@ -35,6 +35,8 @@ TOP = "block"
 LIB_TYP = LIB / "tl_typ_1p20V_27C.lib"
 REPORT = ROOT / "reports" / "block.md"
 STA_SPICE_TOL = 0.10     # STA a -> y delay against SPICE, relative
+ROUTE_SEED = 1           # detailed_route -or_seed: the one seed OpenROAD's steps take here
+                         # (placement, global route and repair are deterministic)
 SPICE_STEP_PS = 5        # largest ngspice step: 1 ps moves the a -> y arrivals by ~1 ps, at 4x the time
 CELLS_LEF = LIB / "tl_cells.lef"
 SITE_LEF = LIB / "tl_site.lef"
@@ -186,6 +188,7 @@ def pr_params(run_dir: Path, threads: int, util: float, spec, fills: list, top: 
         "util": util, "core_margin": 4.8, "threads": threads, "rail_width": rail,
         "ring_width": 0.6, "ring_spacing": 0.6, "ring_offset": 0.6,
         "strap_width": 0.6, "strap_pitch": 15.36, "strap_spacing": 0.6,
+        "route_seed": ROUTE_SEED,
     }
 
 
@@ -201,7 +204,7 @@ def openroad(run_dir: Path, params: dict, stale=()) -> dict:
     log = run_dir / "openroad.log"
     cmd = [kit.tool("openroad"), "-no_init", "-no_splash", "-exit", str(TCL)]
     with open(log, "w") as fh:
-        proc = subprocess.run(cmd, cwd=run_dir, stdout=fh, stderr=subprocess.STDOUT,
+        proc = jobs.run(cmd, cwd=run_dir, stdout=fh, stderr=subprocess.STDOUT,
                               env=kit.env({"TL_PARAMS": str((run_dir / "params.tcl").resolve())}))
     text = log.read_text(errors="replace")
     err = re.search(r"^\[ERROR [^\n]*|^Error:[^\n]*", text, re.M)
@@ -411,7 +414,7 @@ def _label_pins(ly, top, def_path: Path) -> dict:
 def _sta(run_dir: Path, tag: str, lines: list) -> str:
     """Run an OpenSTA script in run_dir; its output (also in <tag>.log), or one FlowError line."""
     tcl = write_atomic(run_dir / f"{tag}.tcl", "\n".join(lines) + "\n")
-    proc = subprocess.run([kit.tool("sta"), "-no_init", "-no_splash", "-exit", str(tcl.resolve())],
+    proc = jobs.run([kit.tool("sta"), "-no_init", "-no_splash", "-exit", str(tcl.resolve())],
                           cwd=run_dir, capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     write_atomic(run_dir / f"{tag}.log", out)
@@ -522,7 +525,7 @@ def extract_block(gds: Path, ports: list, run_dir: Path, top: str = TOP) -> Path
     """Magic extraction of the merged block GDS (flat, parasitic C); the tl_tap cells tie
     the wells, so every MOS bulk must come out as VDD or VSS (checked)."""
     netlist = extract.extract(gds, top, run_dir / f"{top}.spice", run_dir, ports=ports)
-    compare.check_bulks(netlist, top)
+    extract.check_bulks(netlist, top)
     return netlist
 
 
@@ -720,8 +723,9 @@ def ok(res: dict) -> bool:
 REPORT_HEAD = f"""# trim-lag test block: routed, checked, extracted, timed
 
 Written by `make` (trimlag/block.py) from `template/block.tsv`; CI regenerates it and
-compares every figure with this file (compare.compare: 1 % or 0.5 ps for times, 1 %
-otherwise, so a cell count below 100 or a DRC/LVS figure may not move at all).
+compares it with this file (trimlag/figures.py): a time within 1 % or 0.5 ps, any other
+figure within 1 %, a count (instances, cells of a master, DRC and LVS figures) and the
+text exactly.
 
 - Block: a -> one of each logic cell -> `tl_inv_1` ... -> y, each tie cell on a port of
   its own; OpenROAD (one thread, so every machine routes the same block) on `tl_site`
@@ -759,7 +763,7 @@ def render(res: dict) -> str:
     for edge, (d_sta, d_sim, rel, _) in res["sta_vs_spice"].items():
         figs = (res["sta_arrival"][edge] * 1e3, res["spice_arrival"][edge] * 1e3,
                 d_sta * 1e3, d_sim * 1e3)
-        lines.append(f"| {edge} | " + " | ".join(compare.fmt(x) for x in figs) + " |")
+        lines.append(f"| {edge} | " + " | ".join(fmt(x) for x in figs) + " |")
     lines += ["", "STA - SPICE, of the delay: " + ", ".join(
         f"{edge} {v[2] * 100:+.2f} %" for edge, v in res["sta_vs_spice"].items())
         + f" (limit {STA_SPICE_TOL * 100:g} %; follows from the figures above, so not compared)."]
@@ -768,8 +772,8 @@ def render(res: dict) -> str:
     for s, report_text in res["sta_scenes"].items():
         arr = re.search(r"^\s*([-\d.]+)\s+data arrival time", report_text, re.M)
         slack = re.search(r"^\s*([-\d.]+)\s+slack", report_text, re.M)
-        lines.append(f"| {s} | {compare.fmt(float(arr.group(1)) * 1e3)} | "
-                     f"{compare.fmt(float(slack.group(1)) * 1e3)} |")
+        lines.append(f"| {s} | {fmt(float(arr.group(1)) * 1e3)} | "
+                     f"{fmt(float(slack.group(1)) * 1e3)} |")
     return "\n".join(lines) + "\n"
 
 

@@ -12,6 +12,7 @@ CLASSES = {"core": "CORE", "welltap": "CORE WELLTAP", "spacer": "CORE SPACER",
 LOGIC = ("core", "tiehigh", "tielow")   # signed off with LVS, extraction, characterisation
 TIE_LEVEL = {"tiehigh": 1, "tielow": 0}
 POWER = ("VDD", "VSS")
+DELAY_PREFIX = "tl_dly"                # the delay gates' names start with it
 
 
 @dataclass(frozen=True)

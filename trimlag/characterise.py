@@ -1,10 +1,12 @@
-"""Characterise a combinational cell with ngspice: one ngspice process per corner.
+"""Characterise combinational cells with ngspice: one ngspice session per corner.
 
-Per corner, one deck holds one instance of the cell per timing arc (each with its own
-supply source, switching input source and load) and one instance per input state for
-leakage.  The .control section runs 'op' once and then all 7x7 (input transition x
-load) points with 'alterparam' + 'reset' + 'tran', writing 'meas' results to
-results.txt, which this module reads back into build/char/<corner>/<cell>.json.
+A corner's session (spice.session, one thread) runs two decks a cell in turn, in the
+cell's own folder: a DC deck with one instance per input state ('op': leakage and the
+logic levels, to leak.txt), and an arcs deck with one instance of the cell per timing
+arc (each with its own supply source, switching input source and load) that runs all
+7x7 (input transition x load) points with 'alterparam' + 'reset' + 'tran', writing
+'meas' results to results.txt. This module reads them back into
+build/char/<corner>/<cell>.json.
 
 Conventions (stated again in the Liberty header and the README; trimlag/verify.py
 re-measures each of them on a bench of its own):
@@ -292,11 +294,14 @@ def point_times(tr: float, cl: float, settle: float):
 
 
 def build_deck(spec: CellSpec, corner: spice.Corner, arcs: list, states: list,
-               points=None, temps=None) -> str:
-    """The deck: every arc at every (index_1, index_2) point of `points` (index pairs; all
-    7x7 by default), results to results.txt. With `temps`, the points are run at each of
-    those temperatures in turn (`option temp` after each reset; the corner's header sets
-    the deck's own), the results of temperature n to results_t<n>.txt."""
+               points=None, temps=None, results: str = "results.txt") -> str:
+    """The deck: one instance an input state (DC: leakage and logic levels) and one an arc,
+    every arc at every (index_1, index_2) point of `points` (index pairs; all 7x7 by
+    default), results to `results`. With `temps`, the points are run at each of those
+    temperatures in turn (`option temp` after each reset; the corner's header sets the
+    deck's own), the results of temperature n to results_t<n>.txt. characterise() gives
+    the states and the arcs decks of their own: an instance in a circuit is solved at
+    every time step of every transient, so the DC instances would only slow the arcs."""
     ports, subckt = spice.read_subckt(spec.netlist, spec.name)
     vdd = corner.vdd
     lines = [f"* trim-lag characterisation: {spec.name} at {corner.label}",
@@ -347,13 +352,13 @@ def build_deck(spec: CellSpec, corner: spice.Corner, arcs: list, states: list,
         for j, out in enumerate(spec.outputs):
             lines.append(f"let o{j} = v(l{s}_{out.lower()})")
             outs.append(f"$&o{j}")
-        lines.append(f"echo \"L {s} $&leak $&stat {' '.join(outs)}\" >> results.txt")
+        lines.append(f"echo \"L {s} $&leak $&stat {' '.join(outs)}\" >> {results}")
     half, lo, hi = DELAY_TH * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
     if points is None:
         points = [(i, j) for i in range(len(INDEX_1)) for j in range(len(INDEX_2))]
-    runs = [(None, "results.txt")] if temps is None else \
+    runs = [(None, results)] if temps is None else \
         [(t, f"results_t{n}.txt") for n, t in enumerate(temps)]
-    for temp, results in runs:
+    for temp, target in runs:
         for i, j in points if arcs else ():
             tr, cl = INDEX_1[i], INDEX_2[j]
             ramp, window, t1, t2, tend = point_times(tr, cl, spec.settle_ns)
@@ -381,10 +386,11 @@ def build_deck(spec: CellSpec, corner: spice.Corner, arcs: list, states: list,
                     f"meas tran v1 find {out} at={t2 - 0.001}n",
                     f"meas tran v2 find {out} at={tend - 0.001}n",
                     f"echo \"P {k} {i} {j} " + " ".join(f"$&{n}" for n in names)
-                    + f"\" >> {results}"]
+                    + f"\" >> {target}"]
+            lines.append("destroy all")     # this point's waveforms: measured, not kept
         if temp is not None:
-            lines.append(f"echo \"DONE\" >> {results}")
-    lines += ["echo \"DONE\" >> results.txt", ".endc", ".end", ""]
+            lines.append(f"echo \"DONE\" >> {target}")
+    lines += [f"echo \"DONE\" >> {results}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -438,39 +444,77 @@ def check_level(value, expected, vdd, what):
                         f"function says {expected} ({expected * vdd:.2f} V)")
 
 
-def characterise(spec: CellSpec, corner_name: str, out_dir=None) -> Path:
-    """Simulate `spec` at one corner; write and return <out_dir>/<cell>.json."""
+def _result(spec: CellSpec, corner: spice.Corner) -> dict:
+    return {"cell": spec.name, "corner": corner.name, "library": corner.library,
+            "section": corner.section, "vdd": corner.vdd, "temp": corner.temp,
+            "area": spec.area, "kind": spec.kind, "netlist": str(spec.netlist),
+            "units": {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "nW"},
+            "thresholds": {"delay": DELAY_TH, "slew_low": SLEW_LOW, "slew_high": SLEW_HIGH},
+            "index_1": list(INDEX_1), "index_2": list(INDEX_2),
+            "pins": {p: {"direction": d} for p, d in spec.pins.items()},
+            "arcs": [], "leakage": [], "cell_leakage_power": 0.0}
+
+
+def _simulated(spec: CellSpec) -> bool:
+    """A logic cell with pins is simulated; a fill or tap cell must hold no device."""
+    if spec.kind == "logic" and (spec.inputs or spec.outputs):
+        return True
+    ports, body = spice.read_subckt(spec.netlist, spec.name)
+    if any(line.strip() and line.strip()[0].upper() in "XMRCDQ"
+           for line in body.splitlines()[1:-1]):
+        raise FlowError(f"cell {spec.name}: {spec.kind} cell has devices; "
+                        "characterise it as a logic cell")
+    return False
+
+
+def characterise_many(specs: list, corner_name: str, out_dir=None) -> dict:
+    """Simulate every cell of `specs` at one corner in one ngspice session (one thread):
+    per cell a DC deck of its input states and a deck of its arcs at every table point,
+    run in <out_dir>/<cell>; write <out_dir>/<cell>.json and return {cell: its path}."""
     corner = spice.corner(corner_name)
     out_dir = Path(out_dir) if out_dir else BUILD / "char" / corner.name
-    json_path = out_dir / f"{spec.name}.json"
+    decks, done = [], {}
+    for spec in specs:
+        if not _simulated(spec):
+            result = _result(spec, corner)
+            result["seconds"] = 0.0
+            done[spec.name] = write_atomic(out_dir / f"{spec.name}.json",
+                                           json.dumps(result, indent=1) + "\n")
+            continue
+        run_dir = out_dir / spec.name
+        for old in ("leak.txt", "results.txt"):
+            (run_dir / old).unlink(missing_ok=True)
+        arcs, states = arcs_of(spec), states_of(spec)
+        decks += [(run_dir, "leak.sp", build_deck(spec, corner, [], states, results="leak.txt")),
+                  (run_dir, "char.sp", build_deck(spec, corner, arcs, []))]
+    if decks:
+        start = time.monotonic()
+        spice.session(decks, out_dir, "session")
+        seconds = round(time.monotonic() - start, 1)
+        for spec in specs:
+            if spec.name not in done:
+                done[spec.name] = _finish(spec, corner, out_dir, seconds)
+    return {spec.name: done[spec.name] for spec in specs}
+
+
+def characterise(spec: CellSpec, corner_name: str, out_dir=None) -> Path:
+    """Simulate `spec` at one corner; write and return <out_dir>/<cell>.json."""
+    return characterise_many([spec], corner_name, out_dir)[spec.name]
+
+
+def _finish(spec: CellSpec, corner: spice.Corner, out_dir: Path, seconds: float) -> Path:
+    """Read one cell's results of a session into <out_dir>/<cell>.json (seconds: the
+    session's)."""
     vdd = corner.vdd
-    result = {"cell": spec.name, "corner": corner.name, "library": corner.library,
-              "section": corner.section, "vdd": vdd, "temp": corner.temp,
-              "area": spec.area, "kind": spec.kind, "netlist": str(spec.netlist),
-              "units": {"time": "ns", "capacitance": "pF", "energy": "pJ", "power": "nW"},
-              "thresholds": {"delay": DELAY_TH, "slew_low": SLEW_LOW, "slew_high": SLEW_HIGH},
-              "index_1": list(INDEX_1), "index_2": list(INDEX_2),
-              "pins": {p: {"direction": d} for p, d in spec.pins.items()},
-              "arcs": [], "leakage": [], "cell_leakage_power": 0.0}
-    start = time.monotonic()
-    if spec.kind != "logic" or not (spec.inputs or spec.outputs):
-        ports, body = spice.read_subckt(spec.netlist, spec.name)
-        if any(line.strip() and line.strip()[0].upper() in "XMRCDQ"
-               for line in body.splitlines()[1:-1]):
-            raise FlowError(f"cell {spec.name}: {spec.kind} cell has devices; "
-                            "characterise it as a logic cell")
-        result["seconds"] = 0.0
-        write_atomic(json_path, json.dumps(result, indent=1) + "\n")
-        return json_path
+    json_path = out_dir / f"{spec.name}.json"
+    result = _result(spec, corner)
     for out, text in spec.functions.items():
         result["pins"][out]["function"] = Function(text).text
         result["pins"][out]["max_capacitance"] = INDEX_2[-1]
     arcs, states = arcs_of(spec), states_of(spec)
     run_dir = out_dir / spec.name
-    if (run_dir / "results.txt").exists():
-        (run_dir / "results.txt").unlink()
-    spice.run(build_deck(spec, corner, arcs, states), run_dir, "char")
-    leak, points = read_results(run_dir / "results.txt", spec, arcs, states)
+    leak, _ = read_results(run_dir / "leak.txt", spec, [], states)
+    _, points = read_results(run_dir / "results.txt", spec, arcs, [])
 
     # leakage and static logic
     fns = {o: Function(t) for o, t in spec.functions.items()}
@@ -513,7 +557,7 @@ def characterise(spec: CellSpec, corner_name: str, out_dir=None) -> Path:
                                              "q1", "q2", "v1", "v2"), vals) if abs(v) >= BIG / 10]
                 if failed:
                     raise FlowError(f"measurement {','.join(failed)} failed for {where} "
-                                    f"(see {run_dir}/char.log)")
+                                    f"(see {out_dir}/session.log)")
                 _, window, _, _, _ = point_times(tr, cl, spec.settle_ns)
                 side = dict(arc["side"])
                 leak1 = static[tuple(sorted({**side, arc["related"]: 1}.items()))]
@@ -542,7 +586,7 @@ def characterise(spec: CellSpec, corner_name: str, out_dir=None) -> Path:
                      rise_capacitance_range=[sig(min(c["rise"])), sig(max(c["rise"]))],
                      fall_capacitance_range=[sig(min(c["fall"])), sig(max(c["fall"]))],
                      max_transition=INDEX_1[-1])
-    result["seconds"] = round(time.monotonic() - start, 1)
+    result["seconds"] = seconds
     write_atomic(json_path, json.dumps(result, indent=1) + "\n")
     return json_path
 
@@ -625,7 +669,7 @@ def main(argv=None):
             c = spice.corner(name)
             path = characterise(spec, name, Path(args.out) / c.name if args.out else None)
             data = json.loads(path.read_text())
-            print(f"{path}  ({data['seconds']} s)")
+            print(f"{path}  (session {data['seconds']} s)")
     except FlowError as exc:
         fail(str(exc))
     return 0

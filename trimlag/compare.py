@@ -6,18 +6,19 @@
 A cell takes part when its .toml names `kit_peer`. The peer is extracted from the
 kit GDS by extract.extract with the same Magic settings as our cells (run folders
 <out>/kit/<peer>); the kit cells carry their own well ties, and check_bulks()
-asserts their MOS bulks come out as VDD/VSS. Our cells use the netlists the flow
+(extract.check_bulks) asserts their MOS bulks come out as VDD/VSS. Our cells use the netlists the flow
 extracts (wells tied by extract.tie_wells). Kit pins are mapped to ours by
 direction (CDL *.PININFO): same name first, else in port order.
 
 One ngspice session per corner (typ, slow, fast; one thread) holds every cell and
-every peer: per cell and point one instance with its own supply, input ramp and
-load; per input state one instance for leakage (DC); tie cells get one instance
-with 1 uA drawn from the output. Figures and methods are listed in HEADER.
+every peer, in two decks run in turn: the transient one with per cell and point one
+instance with its own supply, input ramp and load; the DC one with per input state one
+instance for leakage, and for tie cells one instance with 1 uA drawn from the output.
+Figures and methods are listed in HEADER.
 
-compare() parses two reports and lists every figure that differs by more than
-1 % or 0.5 ps (time figures), as liberty.compare does; ratio rows and ps/um2 are
-derived, so they are checked against the figures of their own report instead.
+compare() holds a report to another as trimlag/figures.py does (1 % or 0.5 ps for
+times, counts and text exactly); ratio rows and ps/um2 are derived, so they are checked
+against the figures of their own report instead.
 """
 import argparse
 import re
@@ -25,12 +26,16 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import BUILD, ROOT, cells, extract, flow, kit, spice
+from . import BUILD, ROOT, cells, extract, figures, kit, spice
+from .cells import DELAY_PREFIX
 from .characterise import BIG, CellSpec, Function, arcs_of, check_level, make_spec, \
     slew_meas, states_of
 from .errors import FlowError, fail
+from .figures import DERIVED_TOL, fmt, parse
 from .files import report, require, write_atomic
-from .liberty import ABS_FLOOR, REL_TOL, TIME_ABS_TOL
+from .jobs import default as default_jobs, pmap
+from .lef import lef_size
+from .signoff import cell_area, extract_all
 
 REPORT = ROOT / "reports" / "kit_compare.md"
 CORNERS = ("typ", "slow", "fast")
@@ -39,9 +44,6 @@ LOW, HIGH, MID = 0.1, 0.9, 0.5
 T_START = 0.1                 # ns, first input edge
 SETTLE_NS, SETTLE_NS_PER_PF = 3.0, 60.0
 TIE_LOAD_UA = 1.0
-TIME_TOL_PS = TIME_ABS_TOL * 1e3
-DERIVED_TOL = 0.002           # a ratio or ps/um2 against its 4-digit figures
-DELAY_PREFIX = "tl_dly"
 DPA = "ps/um2"
 MEASURES = ("d1", "d2", "s1", "s2", "e1", "e2", "q1", "q2", "v1", "v2")
 FIGURES = (("tplh", "tplh ps"), ("tphl", "tphl ps"), ("rise", "rise ps"),
@@ -105,30 +107,9 @@ def _kit_subckt(peer: str, what: str) -> Path:
     return cdl
 
 
-def lef_size(lef, macro: str) -> tuple:
-    """(width, height) in um of a MACRO's SIZE in a LEF file."""
-    lef = Path(lef)
-    m = re.search(rf"^MACRO {re.escape(macro)}\s*$.*?^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;",
-                  lef.read_text(), re.M | re.S)
-    if not m:
-        raise FlowError(f"{macro}: no SIZE in {lef.name}")
-    return float(m.group(1)), float(m.group(2))
-
-
 def kit_area(peer: str) -> float:
     w, h = lef_size(kit.stdcell("lef"), peer)
     return round(w * h, 6)
-
-
-def check_bulks(netlist, cell: str) -> None:
-    """Every NMOS bulk is VSS and every PMOS bulk VDD (the cell ties its own wells)."""
-    _, text = spice.read_subckt(netlist, cell)
-    for m in re.finditer(r"^(X\S*)\s+\S+\s+\S+\s+\S+\s+(\S+)\s+sg13_lv_([np])mos\b", text,
-                         re.M | re.I):
-        rail = "VSS" if m.group(3).lower() == "n" else "VDD"
-        if m.group(2).upper() != rail:
-            raise FlowError(f"{cell}: bulk of {m.group(1)} extracts as {m.group(2)}, not {rail} "
-                            "(no well tie in the cell?)")
 
 
 def kit_side(peer: str, out) -> Side:
@@ -138,7 +119,7 @@ def kit_side(peer: str, out) -> Side:
     out = Path(out)
     netlist = extract.extract(kit.stdcell("gds"), peer, out / "kit" / f"{peer}.spice",
                               out / "kit" / peer, ports=ports)
-    check_bulks(netlist, peer)
+    extract.check_bulks(netlist, peer)
     return Side(peer, netlist, kit_area(peer))
 
 
@@ -176,7 +157,7 @@ def peer_cells(cell_list) -> list:
 
 def pairs_for(cell_list, gds: dict, netlists: dict, out, jobs: int = 1) -> list:
     """A Pair for every cell of cell_list with a kit_peer; our netlists from `netlists`
-    (extracted here by flow.extract_all if missing), the peers extracted into <out>/kit."""
+    (extracted here by signoff.extract_all if missing), the peers extracted into <out>/kit."""
     chosen = peer_cells(cell_list)
     for c in chosen:
         _kit_subckt(c.meta["kit_peer"], c.name)
@@ -184,8 +165,8 @@ def pairs_for(cell_list, gds: dict, netlists: dict, out, jobs: int = 1) -> list:
             raise FlowError(f"{c.name}.toml names a kit_peer but the cell has no output "
                             "with a 'function'")
     missing = [c for c in chosen if c.name not in netlists]
-    netlists = {**netlists, **(flow.extract_all(missing, gds, Path(out), jobs) if missing else {})}
-    peers = dict(flow.pmap(lambda p: (p, kit_side(p, out)),
+    netlists = {**netlists, **(extract_all(missing, gds, Path(out), jobs) if missing else {})}
+    peers = dict(pmap(lambda p: (p, kit_side(p, out)),
                            sorted({c.meta["kit_peer"] for c in chosen}), jobs))
     # one settle time for every pair, so that a peer shared by several cells reads the same
     settle = max([SETTLE_NS] + [c.meta.get("settle_ns", SETTLE_NS) for c in chosen])
@@ -193,7 +174,7 @@ def pairs_for(cell_list, gds: dict, netlists: dict, out, jobs: int = 1) -> list:
     for c in chosen:
         output = c.meta.get("output") or c.outputs[0]
         pins = {p: {"I": "input", "O": "output"}[d] for p, d in c.directions.items() if d in ("I", "O")}
-        result.append(pair(c.name, netlists[c.name], flow.cell_area(gds[c.name], c.name),
+        result.append(pair(c.name, netlists[c.name], cell_area(gds[c.name], c.name),
                            {output: c.meta["function"]}, pins, peers[c.meta["kit_peer"]],
                            settle, c.name.startswith(DELAY_PREFIX) or c.meta.get("hold_fix", False)))
     return result
@@ -227,16 +208,19 @@ def edge_source(tag: str, node: str, vdd: float, t1: float, t2: float, ramp: flo
     return [f"B{tag}r {tag}_r 0 V = {vdd}*({up(t1)}-{up(t2)})", f"V{tag}i {node} {tag}_r 0"]
 
 
-def build_deck(pairs: list, corner: spice.Corner) -> str:
+def build_decks(pairs: list, corner: spice.Corner) -> tuple:
+    """(DC deck, transient deck): the DC one holds the leakage instances (one per input
+    state) and the tie cells' loaded outputs, solved once ('op', to dc.txt); the transient
+    one the instances of the two points, run once to the end of the longest window (to
+    results.txt). Apart, the DC instances are not solved again at every time step."""
     vdd = corner.vdd
-    lines = [f"* trim-lag: cells against their kit peers at {corner.label}",
-             spice.header(corner).rstrip()]
-    seen = set()
+    head, seen = [spice.header(corner).rstrip()], set()
     for pr in pairs:
         for side in (pr.ours, pr.kit):
             if side.name not in seen:
                 seen.add(side.name)
-                lines.append(spice.read_subckt(side.netlist, side.name)[1].rstrip())
+                head.append(spice.read_subckt(side.netlist, side.name)[1].rstrip())
+    dc_lines, tran_lines = [], []
     dc, tran, tend = [], [], 0.0
     for k, pr in enumerate(pairs):
         spec = pr.spec
@@ -246,7 +230,7 @@ def build_deck(pairs: list, corner: spice.Corner) -> str:
             back = {v: p for p, v in names.items()}
             ports, _ = spice.read_subckt(side.netlist, side.name)
 
-            def instance(tag, levels):
+            def instance(lines, tag, levels):
                 """Instance X<tag> with its own supply V<tag>d; ports named <tag>_<our pin>."""
                 net = {p: f"{tag}_{back[p].lower()}" for p in ports}
                 net[names[spec.ground]] = "0"
@@ -257,28 +241,28 @@ def build_deck(pairs: list, corner: spice.Corner) -> str:
 
             for n, state in enumerate(states):
                 tag = f"c{k}{'ok'[s]}l{n}"
-                instance(tag, state)
+                instance(dc_lines, tag, state)
                 high = "".join(f" - i(V{tag}s_{pin})" for pin, v in state.items() if v)
-                dc += [f"let lk = -i(V{tag}d){high}", f'echo "L {k} {s} $&lk" >> results.txt']
+                dc += [f"let lk = -i(V{tag}d){high}", f'echo "L {k} {s} $&lk" >> dc.txt']
             out = spec.outputs[0]
             if not arcs:
                 tag = f"c{k}{'ok'[s]}v"
-                instance(tag, {})
+                instance(dc_lines, tag, {})
                 level = Function(spec.functions[out])({})
                 node = f"{tag}_{out.lower()}"
-                lines.append(f"I{tag} {node} 0 {TIE_LOAD_UA}u" if level else
-                             f"I{tag} 0 {node} {TIE_LOAD_UA}u")
-                dc += [f"let vo = v({node})", f'echo "V {k} {s} $&vo" >> results.txt']
+                dc_lines.append(f"I{tag} {node} 0 {TIE_LOAD_UA}u" if level else
+                                f"I{tag} 0 {node} {TIE_LOAD_UA}u")
+                dc += [f"let vo = v({node})", f'echo "V {k} {s} $&vo" >> dc.txt']
                 continue
             arc = arcs[0]
             for p in POINTS:
                 tag = f"c{k}{'ok'[s]}{p.lower()}"
                 ramp, t1, t2, t3 = _times(p, spec.settle_ns)
                 tend = max(tend, t3)
-                instance(tag, arc["side"])
+                instance(tran_lines, tag, arc["side"])
                 inp, node = f"{tag}_{arc['related'].lower()}", f"{tag}_{arc['pin'].lower()}"
-                lines += edge_source(tag, inp, vdd, t1, t2, ramp)
-                lines.append(f"C{tag} {node} 0 {POINTS[p][1]:g}f")
+                tran_lines.extend(edge_source(tag, inp, vdd, t1, t2, ramp))
+                tran_lines.append(f"C{tag} {node} 0 {POINTS[p][1]:g}f")
                 inp, node = f"v({inp})", f"v({node})"
                 d1 = "rise" if arc["out_on_rise"] else "fall"
                 d2 = "rise" if arc["out_on_fall"] else "fall"
@@ -296,9 +280,13 @@ def build_deck(pairs: list, corner: spice.Corner) -> str:
                     f'echo "P {k} {s} {p} ' + " ".join(f"$&{m}" for m in MEASURES) + '" >> results.txt']
     if tran:
         tran.insert(0, f"tran 1p {_n(tend)}n")
-    lines += [".control", "set num_threads=1", "set noaskquit", "op", *dc, *tran,
-              'echo "DONE" >> results.txt', ".endc", ".end", ""]
-    return "\n".join(lines)
+
+    def deck(what, lines, control, results):
+        return "\n".join([f"* trim-lag: cells against their kit peers at {corner.label}, {what}",
+                          *head, *lines, ".control", "set num_threads=1", "set noaskquit",
+                          *control, f'echo "DONE" >> {results}', ".endc", ".end", ""])
+    return (deck("DC", dc_lines, ["op", *dc], "dc.txt"),
+            deck("transient", tran_lines, tran, "results.txt") if tran else None)
 
 
 def _read(path: Path) -> dict:
@@ -327,9 +315,12 @@ def simulate(pairs: list, corner_name: str, run_dir) -> list:
     """[(our figures, kit figures)] per pair at one corner; figures in ps, fF, fJ, nW, um2, V."""
     corner = spice.corner(corner_name)
     vdd, run_dir = corner.vdd, Path(run_dir)
-    (run_dir / "results.txt").unlink(missing_ok=True)
-    spice.run(build_deck(pairs, corner), run_dir, "compare")
-    got = _read(run_dir / "results.txt")
+    for old in ("dc.txt", "results.txt"):
+        (run_dir / old).unlink(missing_ok=True)
+    dc, tran = build_decks(pairs, corner)
+    spice.session([(run_dir, "dc.sp", dc)] + ([(run_dir, "tran.sp", tran)] if tran else []),
+                  run_dir, "compare")
+    got = {**_read(run_dir / "dc.txt"), **(_read(run_dir / "results.txt") if tran else {})}
     result = []
     for k, pr in enumerate(pairs):
         arcs = arcs_of(pr.spec)
@@ -373,11 +364,6 @@ def simulate(pairs: list, corner_name: str, run_dir) -> list:
 
 
 # ---------------------------------------------------------------- the report
-def fmt(x) -> str:
-    """4 significant digits ('—' for a figure that does not apply)."""
-    return "—" if x is None else f"{x:#.4g}".rstrip(".")
-
-
 def render(pairs: list, by_corner: dict) -> str:
     text = [HEADER.format(settle=pairs[0].spec.settle_ns if pairs else SETTLE_NS)]
     head = "| cell | " + " | ".join(label for _, label in COLUMNS) + " |"
@@ -400,7 +386,7 @@ def write(pairs: list, out, path=REPORT, jobs: int = 1, corners=CORNERS) -> Path
     if not pairs:
         raise FlowError("no cell names a kit_peer: nothing to compare")
     out = Path(out)
-    results = dict(flow.pmap(lambda k: (k, simulate(pairs, k, out / "compare" / k)), corners, jobs))
+    results = dict(pmap(lambda k: (k, simulate(pairs, k, out / "compare" / k)), corners, jobs))
     return write_atomic(path, render(pairs, {k: results[k] for k in corners}))
 
 
@@ -410,72 +396,32 @@ def run(cell_list, gds: dict, netlists: dict, out, path=REPORT, jobs: int = 1) -
 
 
 # ---------------------------------------------------------------- comparison
-def parse(path, text: str | None = None) -> dict:
-    """{(corner, row, column): value or None} from a report (or its text, given)."""
-    path = Path(path)
-    try:
-        lines = (path.read_text() if text is None else text).splitlines()
-    except OSError as exc:
-        raise FlowError(f"report unreadable: {path}: {exc.strerror}") from None
-    figs, corner, columns = {}, None, None
-    for line in lines:
-        if line.startswith("## "):
-            corner, columns = line[3:].split(":")[0].strip(), None
-        elif line.startswith("|") and corner:
-            cols = [c.strip() for c in line.strip().strip("|").split("|")]
-            if columns is None:
-                columns = cols[1:]
-            elif not set(cols) <= {"---"}:
-                if len(cols) != len(columns) + 1:
-                    raise FlowError(f"{path}: row {cols[0]} has {len(cols) - 1} figures, "
-                                    f"not {len(columns)}")
-                for col, text in zip(columns, cols[1:]):
-                    try:
-                        figs[(corner, cols[0], col)] = None if text == "—" else float(text)
-                    except ValueError:
-                        raise FlowError(f"{path}: {corner} {cols[0]} {col}: "
-                                        f"not a number: {text!r}") from None
-    if not figs:
-        raise FlowError(f"{path}: no figures")
-    return figs
-
-
 def _derived(figs: dict, where) -> list:
     """Ratio rows and ps/um2 that do not follow from the figures beside them."""
-    bad = []
+    bad = figures.ratio_diffs(figs, where)
     for (corner, row, col), value in figs.items():
-        if "/" in row:
-            ours, theirs = row.split("/", 1)
-            a, b = figs.get((corner, ours, col)), figs.get((corner, theirs, col))
-            want = a / b if a is not None and b else None
-        elif col == DPA and value is not None:
-            a, b = figs.get((corner, row, "A tplh ps")), figs.get((corner, row, "A tphl ps"))
-            area = figs.get((corner, row, "area um2"))
-            want = (a + b) / 2 / area if None not in (a, b) and area else None
-        else:
+        if col != DPA or value is None or "/" in row:
             continue
-        if (value is None) != (want is None) or \
-                (want is not None and abs(value - want) > DERIVED_TOL * abs(want)):
+        a, b = figs.get((corner, row, "A tplh ps")), figs.get((corner, row, "A tphl ps"))
+        area = figs.get((corner, row, "area um2"))
+        want = (a + b) / 2 / area if None not in (a, b) and area else None
+        if want is None or abs(value - want) > DERIVED_TOL * abs(want):
             bad.append(f"{corner} {row} {col}: {fmt(value)} does not follow from its "
                        f"figures ({fmt(want)}) in {where}")
     return bad
 
 
+def derived(key: tuple) -> bool:
+    """A ratio row or a ps/um2 figure: held to its own report's figures (_derived)."""
+    return "/" in key[1] or key[2] == DPA
+
+
 def compare(reference, candidate) -> list:
-    """Differences between two reports: a figure passes when it is within max(1 %, 0.5 ps)
-    (time columns, in ps) or max(1 %, 1e-9) of the reference; '—' must stay '—'."""
-    a, b = parse(reference), parse(candidate)
-    diffs = [f"{' '.join(k)}: only in {reference}" for k in sorted(set(a) - set(b))]
-    diffs += [f"{' '.join(k)}: only in {candidate}" for k in sorted(set(b) - set(a))]
-    for key in sorted(set(a) & set(b)):
-        x, y = a[key], b[key]
-        if "/" in key[1] or key[2] == DPA:
-            continue
-        tol = max(REL_TOL * abs(x), TIME_TOL_PS if key[2].endswith(" ps") else ABS_FLOOR) \
-            if x is not None else 0
-        if (x is None) != (y is None) or (x is not None and not abs(y - x) <= tol):
-            diffs.append(f"{' '.join(key)}: {fmt(x)} != {fmt(y)}")
-    return diffs + _derived(a, reference) + _derived(b, candidate)
+    """Differences between two reports: figures.compare (a time within 1 % or 0.5 ps, any
+    other figure within 1 %, counts, text and prose exactly; '—' must stay '—'), and the
+    derived figures of each held to its own figures."""
+    diffs = figures.compare(reference, candidate, derived=derived)
+    return diffs + _derived(parse(reference), reference) + _derived(parse(candidate), candidate)
 
 
 def main(argv=None):
@@ -500,8 +446,8 @@ def main(argv=None):
         gds = {c.name: out / "cells" / f"{c.name}.gds" for c in chosen}
         netlists = {c.name: out / "ext" / f"{c.name}.spice" for c in chosen
                     if (out / "ext" / f"{c.name}.spice").is_file()}
-        jobs = args.jobs or flow.jobs_default()
-        print(run(chosen, gds, netlists, out, Path(args.report), jobs))
+        workers = args.jobs or default_jobs()
+        print(run(chosen, gds, netlists, out, Path(args.report), workers))
     except FlowError as exc:
         fail(str(exc))
     return 0

@@ -36,7 +36,9 @@ import re
 import sys
 from pathlib import Path
 
-from . import BUILD, LIB, cells, characterise, compare, kit, liberty, spice
+from . import BUILD, LIB, cells, characterise, figures, kit, liberty, spice
+from .figures import fmt
+from .lef import lef_size
 from .errors import FlowError, fail
 from .files import write_atomic
 
@@ -179,7 +181,7 @@ def facts(name: str, libs: dict, lef_file, sweeps=None) -> dict:
     macros = lef_macros(lef_file)
     if name not in macros:
         raise FlowError(f"{name} is not in {lef_file}")
-    width, height = compare.lef_size(lef_file, name)
+    width, height = lef_size(lef_file, name)
     typ = libs["typ"][name]
     kinds = {**DIRECTIONS, "B": "supply"}
     pins = []
@@ -189,7 +191,7 @@ def facts(name: str, libs: dict, lef_file, sweeps=None) -> dict:
     peer = cell.meta.get("kit_peer")
     area = {"ours": (name, width, height, width * height), "peer": None}
     if peer:
-        pw, ph = compare.lef_size(kit.stdcell("lef"), peer)
+        pw, ph = lef_size(kit.stdcell("lef"), peer)
         area["peer"] = (peer, pw, ph, pw * ph)
     arcs = []
     for a in typ["arcs"]:
@@ -214,13 +216,13 @@ def facts(name: str, libs: dict, lef_file, sweeps=None) -> dict:
 # ---------------------------------------------------------------- Markdown
 def _table(key: str, title: str, head: list, rows: list) -> list:
     lines = [f"## {key}: {title}", "", "| " + " | ".join(head) + " |", "|---" * len(head) + "|"]
-    lines += ["| " + " | ".join([label] + [compare.fmt(v) for v in values]) + " |"
+    lines += ["| " + " | ".join([label] + [fmt(v) for v in values]) + " |"
               for label, values in rows]
     return lines + [""]
 
 
 def _rounded(x: float) -> float:
-    return float(compare.fmt(x))
+    return float(fmt(x))
 
 
 def spread(temps: dict, table: str, span=SPREAD) -> tuple:
@@ -247,7 +249,7 @@ def pins_text(f: dict) -> str:
 
 
 def render(f: dict) -> str:
-    """The Markdown datasheet: a few lines, then one table a section (compare.parse reads it)."""
+    """The Markdown datasheet: a few lines, then one table a section (figures.parse reads it)."""
     name, (_, w, h, a) = f["cell"], f["area"]["ours"]
     peer = f["area"]["peer"]
     tr = characterise.INDEX_1[POINT[0]] * 1e3
@@ -306,15 +308,15 @@ def liberty_diffs(md, libs: dict, lef_file) -> list:
     md = Path(md)
     name = md.stem
     f = facts(name, libs, lef_file)
-    want = compare.parse(f"{name} (from lib/)", render(f))
-    got = {k: v for k, v in compare.parse(md).items() if _section(k) in LIBERTY_SECTIONS}
+    want = figures.parse(f"{name} (from lib/)", render(f))
+    got = {k: v for k, v in figures.parse(md).items() if _section(k) in LIBERTY_SECTIONS}
     diffs = [f"{name} {' '.join(k)}: missing" for k in sorted(set(want) - set(got))]
     diffs += [f"{name} {' '.join(k)}: not a Liberty figure" for k in sorted(set(got) - set(want))]
     for key in sorted(set(want) & set(got)):
         x, y = want[key], got[key]
         if (x is None) != (y is None) or (x is not None and
                                           not abs(y - x) <= max(LIB_REL * abs(x), liberty.ABS_FLOOR)):
-            diffs.append(f"{name} {' '.join(key)}: {compare.fmt(y)}, the Liberty {compare.fmt(x)}")
+            diffs.append(f"{name} {' '.join(key)}: {fmt(y)}, the Liberty {fmt(x)}")
     ours = f["area"]["ours"][3]
     if abs(f["liberty_area"] - ours) > LIB_REL * ours:
         diffs.append(f"{name}: Liberty area {f['liberty_area']:g} is not the LEF's {ours:g}")
@@ -324,7 +326,7 @@ def liberty_diffs(md, libs: dict, lef_file) -> list:
 def sweep_rows(md) -> dict:
     """{arc: {row: {column: value}}} of the temperature sections of a datasheet."""
     out = {}
-    for (section, row, col), v in compare.parse(md).items():
+    for (section, row, col), v in figures.parse(md).items():
         if section.startswith("temperature "):
             out.setdefault(section[len("temperature "):], {}).setdefault(row, {})[col] = v
     return out
@@ -353,15 +355,15 @@ def sweep_diffs(md, libs: dict) -> list:
             lib, sim = a["tables"][t][point] * 1e3, temps[_temp(27.0)].get(f"{t} ps")
             limit = max(SWEEP_REL * abs(lib), SWEEP_ABS_PS)
             if sim is None or abs(sim - lib) > limit:
-                diffs.append(f"{name} {a['arc']} {t} at 27 C: sweep {compare.fmt(sim)} ps, "
-                             f"{SWEEP_CORNER} Liberty {compare.fmt(lib)} ps (limit {limit:.3g} ps)")
+                diffs.append(f"{name} {a['arc']} {t} at 27 C: sweep {fmt(sim)} ps, "
+                             f"{SWEEP_CORNER} Liberty {fmt(lib)} ps (limit {limit:.3g} ps)")
     return diffs
 
 
 def derived_diffs(md) -> list:
     """The spread rows that do not follow from the temperature table beside them."""
     md = Path(md)
-    figs = compare.parse(md)
+    figs = figures.parse(md)
     diffs = []
     for arc, rows in sweep_rows(md).items():
         temps = {float(r.split()[0]): {c.removesuffix(" ps"): v for c, v in cols.items()}
@@ -370,17 +372,19 @@ def derived_diffs(md) -> list:
             want = spread(temps, table) if 27.0 in temps else (None,) * 4
             for col, w in zip(("min ps", "max ps", "max - min ps", "spread %"), want):
                 got = figs.get((f"spread {arc}", table, col))
-                if got is None or w is None or abs(got - w) > compare.DERIVED_TOL * abs(w) + 1e-9:
-                    diffs.append(f"{md.stem} spread {arc} {table} {col}: {compare.fmt(got)} "
-                                 f"does not follow from the temperature table ({compare.fmt(w)})")
+                if got is None or w is None or abs(got - w) > figures.DERIVED_TOL * abs(w) + 1e-9:
+                    diffs.append(f"{md.stem} spread {arc} {table} {col}: {fmt(got)} "
+                                 f"does not follow from the temperature table ({fmt(w)})")
     return diffs
 
 
 def regenerated_diffs(committed, regenerated) -> list:
     """A datasheet built again against the committed one: every figure within 1 % or 0.5 ps
-    (compare.compare) and the text between the figures the same."""
+    (figures.compare: counts, text and prose exactly) and the text between the figures
+    the same; the ratio rows held to their own figures."""
     committed, regenerated = Path(committed), Path(regenerated)
-    diffs = compare.compare(committed, regenerated)
+    diffs = figures.compare(committed, regenerated, derived=lambda key: "/" in key[1])
+    diffs += [d for p in (committed, regenerated) for d in figures.ratio_diffs(figures.parse(p), p)]
     a, b = (compare_text(p) for p in (committed, regenerated))
     if a != b:
         line = next((x for x, y in zip(a.splitlines(), b.splitlines()) if x != y), "")
@@ -456,7 +460,7 @@ def pdf(f: dict, png, out) -> Path:
         ax.axis("off")
         ax.set_title(title, fontsize=size + 0.5, loc="left", pad=3)
         widths = [first] + [(1 - first) / (len(head) - 1)] * (len(head) - 1)
-        t = ax.table(cellText=[[label] + [compare.fmt(v) for v in vals] for label, vals in rows],
+        t = ax.table(cellText=[[label] + [fmt(v) for v in vals] for label, vals in rows],
                      colLabels=head, bbox=[0, 0, 1, 1], cellLoc="right", colLoc="right",
                      colWidths=widths)
         t.auto_set_font_size(False)
@@ -524,8 +528,8 @@ def pdf(f: dict, png, out) -> Path:
         lines = []
         for table_name in TABLES[:2]:
             lo, hi, d, pct = spread(temps, table_name)
-            lines.append(f"{table_name}: {compare.fmt(lo)} to {compare.fmt(hi)} ps, "
-                         f"spread {compare.fmt(d)} ps ({pct:.2g} %)")
+            lines.append(f"{table_name}: {fmt(lo)} to {fmt(hi)} ps, "
+                         f"spread {fmt(d)} ps ({pct:.2g} %)")
         fig.text(0.05, top - th - unit * 1.2, f"spread {SPREAD[0]:g} to {SPREAD[1]:g} C\n"
                  + "\n".join(lines), fontsize=size - 0.5, va="top", linespacing=1.5)
         ph = unit * 13
@@ -559,7 +563,7 @@ def build(names=None, build_dir=BUILD, lib_dir=LIB, md_dir=MD_DIR, pdf_dir=PDF_D
           gds_dir=None, netlists=None) -> dict:
     """Datasheets of `names` (default every cell of lib/): {cell: (md, pdf)}. GDS from
     <build>/cells, netlists from <build>/ext (or the given ones)."""
-    from .flow import pmap
+    from .jobs import pmap
     build_dir, md_dir, pdf_dir = Path(build_dir), Path(md_dir), Path(pdf_dir)
     gds_dir = Path(gds_dir) if gds_dir else build_dir / "cells"
     every = lib_cells(lib_dir)
@@ -595,7 +599,7 @@ def build(names=None, build_dir=BUILD, lib_dir=LIB, md_dir=MD_DIR, pdf_dir=PDF_D
 
 
 def main(argv=None):
-    from .flow import jobs_default
+    from .jobs import default as jobs_default
     ap = argparse.ArgumentParser(prog="python3 -m trimlag.datasheet",
                                  description=__doc__.splitlines()[0])
     ap.add_argument("--cell", help="only these cells (comma-separated)")

@@ -39,7 +39,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import BUILD, kit
+from . import BUILD, jobs, kit
+from .spice import read_subckt
 from .errors import FlowError, fail
 
 _SI = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -51,7 +52,7 @@ def _magic(script: str, run_dir: Path, name: str, timeout=None) -> str:
     tcl.write_text(script + "\nquit -noprompt\n")
     cmd = [kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)]
     try:
-        proc = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True,
+        proc = jobs.run(cmd, cwd=run_dir, capture_output=True, text=True,
                               env=kit.env(), timeout=timeout, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired as exc:
         raise FlowError(f"magic timed out on {tcl}") from exc
@@ -238,6 +239,17 @@ def tie_wells(spice_path: Path) -> Path:
             text = re.sub(rf"(?<=\s){re.escape(node)}(?=\s)", rail, text)
     spice_path.write_text(text)
     return spice_path
+
+
+def check_bulks(netlist, cell: str) -> None:
+    """Every NMOS bulk is VSS and every PMOS bulk VDD (the cell ties its own wells)."""
+    _, text = read_subckt(netlist, cell)
+    for m in re.finditer(r"^(X\S*)\s+\S+\s+\S+\s+\S+\s+(\S+)\s+sg13_lv_([np])mos\b", text,
+                         re.M | re.I):
+        rail = "VSS" if m.group(3).lower() == "n" else "VDD"
+        if m.group(2).upper() != rail:
+            raise FlowError(f"{cell}: bulk of {m.group(1)} extracts as {m.group(2)}, not {rail} "
+                            "(no well tie in the cell?)")
 
 
 def main(argv=None) -> int:

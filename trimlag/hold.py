@@ -15,13 +15,11 @@ area against GOAL; the kit's delay gates (KIT_GATES) the same from the kit's own
 Liberty. Every cell must have one timing arc.
 
 render() takes a further Markdown section (`block_section`, written by another module)
-and appends it; parse() reads every `## name: ...` section's tables into
-{(section, row, column): value}, a number (4 digits as compare.fmt writes them), None
-for '—' or '-', or text. compare() holds a time figure within 1 % or 0.5 ps (the larger;
-a time: the last word of its row or column label, else of its section's heading, is the
-unit ps or ns), any other figure within 1 % (so a count below 100 must not move), text
-and row names exactly, and the prose outside the tables with its numbers masked; the
-derived columns (DERIVED) are checked against the figures beside them instead.
+and appends it; parse() reads every `## name: ...` section's tables (trimlag/figures.py).
+compare() holds a report to another as figures.compare does (a time within 1 % or 0.5 ps,
+the larger, any other figure within 1 %, a count, text, row names and the prose outside
+the tables exactly); the derived columns (DERIVED) are checked against the figures beside
+them instead.
 
 bench() re-simulates our cells on trimlag/verify.py's bench at the report's points
 (the minimum's, the lightest and the heaviest) and bench_diffs() holds the report to
@@ -33,10 +31,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import LIB, ROOT, cells, flow, kit, liberty, spice, verify
-from .compare import DELAY_PREFIX, DERIVED_TOL, TIME_TOL_PS, fmt
+from . import LIB, ROOT, cells, figures, kit, liberty, spice, verify
+from .cells import DELAY_PREFIX
 from .errors import FlowError, fail
+from .figures import DERIVED_TOL, TIME_TOL_PS, fmt, parse
 from .files import write_atomic
+from .jobs import pmap
 
 REPORT = ROOT / "reports" / "hold.md"
 CORNER = "fast"
@@ -57,13 +57,6 @@ POINT_COLUMNS = ("Liberty", "light tr ps", "light load fF", "heavy tr ps", "heav
 TRANSITION = ("input_net_transition", "input_transition_time")
 LOAD = "total_output_net_capacitance"
 UNITS = {"time_unit": "1ns", "capacitive_load_unit": "1pf"}
-# a time figure's unit, the last word of its row or column label or of its section's
-# heading, and its absolute floor in that unit (0.5 ps)
-TIME_FLOORS = {"ps": TIME_TOL_PS, "(ps)": TIME_TOL_PS, "ns": TIME_TOL_PS / 1e3,
-               "(ns)": TIME_TOL_PS / 1e3}
-NONE = ("—", "-")
-
-
 @dataclass(frozen=True)
 class Row:
     group: str              # HOLD, DELAY or KIT
@@ -285,69 +278,6 @@ def block_text(path=REPORT) -> str:
 
 
 # ---------------------------------------------------------------- reading and comparing
-def _value(word: str):
-    if word in NONE:
-        return None
-    try:
-        return float(word)
-    except ValueError:
-        return word
-
-
-def parse(path, text: str | None = None) -> dict:
-    """{(section, row, column): number, None or text} of every table under a `## ` heading
-    (the section is the heading up to its ':'); a table ends at the first line that is not
-    a table line."""
-    path = Path(path)
-    try:
-        lines = (path.read_text() if text is None else text).splitlines()
-    except OSError as exc:
-        raise FlowError(f"report unreadable: {path}: {exc.strerror}") from None
-    figs, section, head = {}, None, None
-    for number, line in enumerate(lines, 1):
-        if line.startswith("## "):
-            section, head = line[3:].split(":")[0].strip(), None
-        elif not line.startswith("|") or section is None:
-            head = None
-        else:
-            words = [w.strip() for w in line.strip().strip("|").split("|")]
-            if head is None:
-                head = words
-            elif set(words[1:]) != {"---"}:
-                if len(words) != len(head):
-                    raise FlowError(f"{path}:{number}: {len(words)} cells, the table has {len(head)}")
-                for col, word in zip(head[1:], words[1:]):
-                    if (section, words[0], col) in figs:
-                        raise FlowError(f"{path}:{number}: {section} {words[0]} {col} is given twice")
-                    figs[(section, words[0], col)] = _value(word)
-    if not figs:
-        raise FlowError(f"{path}: no figures")
-    return figs
-
-
-def headings(path) -> dict:
-    """{section: its whole heading} of a report."""
-    return {line[3:].split(":")[0].strip(): line[3:].strip()
-            for line in Path(path).read_text().splitlines() if line.startswith("## ")}
-
-
-def time_floor(key: tuple, heading: str = ""):
-    """The absolute floor of a time figure (0.5 ps in its unit, TIME_FLOORS), None for a
-    figure that is not a time: the unit is the last word of its row or column label, else
-    of its section's heading."""
-    for label in (*key[1:], heading):
-        words = label.replace(",", " ").split()
-        if words and words[-1] in TIME_FLOORS:
-            return TIME_FLOORS[words[-1]]
-    return None
-
-
-def tolerance(key: tuple, reference: float, heading: str = "") -> float:
-    """1 % of the reference, or the time floor when it is larger (liberty.compare's rule)."""
-    floor = time_floor(key, heading)
-    return max(liberty.REL_TOL * abs(reference), liberty.ABS_FLOOR if floor is None else floor)
-
-
 def derived_diffs(figs: dict, where) -> list:
     """min ps/um2 and x goal that do not follow from the figures of their row."""
     bad = []
@@ -366,48 +296,16 @@ def derived_diffs(figs: dict, where) -> list:
     return bad
 
 
-def _prose(path, sections=None) -> list:
-    """The lines outside the tables (blank ones left out), numbers masked, of the sections
-    given (None: all)."""
-    out, section = [], HEAD
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("## "):
-            section = line[3:].split(":")[0].strip()
-        if line.strip() and not line.startswith("|") and (sections is None or section in sections):
-            out.append(liberty.NUMBER.sub("#", line))
-    return out
-
-
 def compare(reference, candidate, sections=None) -> list:
-    """Differences between two reports: rows only in one, figures past tolerance(), text
-    that differs, derived figures that do not follow, prose that differs (numbers masked).
-    `sections` (names; HEAD for the header) narrows it to those, e.g. OWN."""
+    """Differences between two reports: figures.compare (rows only in one, figures past
+    their tolerance, counts and text that differ, prose that differs with its numbers
+    masked), and derived figures that do not follow from their row. `sections` (names;
+    HEAD for the header) narrows it to those, e.g. OWN."""
+    diffs = figures.compare(reference, candidate, sections, derived=lambda k: k[2] in DERIVED)
     a, b = (parse(p) for p in (reference, candidate))
     if sections is not None:
         a, b = ({k: v for k, v in figs.items() if k[0] in sections} for figs in (a, b))
-    heads = headings(reference)
-    rows_a, rows_b = ({k[:2] for k in figs} for figs in (a, b))
-    diffs = [f"{s} {r}: row only in {reference}" for s, r in sorted(rows_a - rows_b)]
-    diffs += [f"{s} {r}: row only in {candidate}" for s, r in sorted(rows_b - rows_a)]
-    for key in sorted(set(a) ^ set(b)):
-        if key[:2] in rows_a & rows_b:
-            diffs.append(f"{' '.join(key)}: only in {reference if key in a else candidate}")
-    for key in sorted(set(a) & set(b)):
-        x, y = a[key], b[key]
-        if key[2] in DERIVED:
-            continue
-        if isinstance(x, float) and isinstance(y, float):
-            if not abs(y - x) <= tolerance(key, x, heads.get(key[0], "")):
-                diffs.append(f"{' '.join(key)}: {fmt(x)} != {fmt(y)}")
-        elif x != y:
-            diffs.append(f"{' '.join(key)}: {x if x is not None else '—'} != "
-                         f"{y if y is not None else '—'}")
-    diffs += derived_diffs(a, reference) + derived_diffs(b, candidate)
-    pa, pb = _prose(reference, sections), _prose(candidate, sections)
-    if pa != pb:
-        line = next((x for x, y in zip(pa, pb) if x != y), "(one is longer)")
-        diffs.append(f"text differs from {candidate}: {line!r}")
-    return diffs
+    return diffs + derived_diffs(a, reference) + derived_diffs(b, candidate)
 
 
 def unmet(figs: dict) -> list:
@@ -448,7 +346,7 @@ def bench(figs: dict, netlists: dict, run_dir, jobs: int = 1) -> dict:
         spec = verify.spec_for(cells.load(name), netlists[name])
         return name, verify.measure(spec, CORNER, Path(run_dir) / name, points[name],
                                     grid=((), ()))
-    return dict(flow.pmap(one, sorted(points), jobs))
+    return dict(pmap(one, sorted(points), jobs))
 
 
 def at_point(figures: dict, tr_ps: float, cl_ff: float, edge: str):

@@ -25,13 +25,14 @@ import sys
 import time
 from pathlib import Path
 
-from . import BUILD, ROOT, blockspec, cells, compare, drc, lvs
+from . import BUILD, ROOT, blockspec, cells, drc, lvs
 from .block import (STA_SPICE_TOL, TAP, GDS_DIR, _sta, extract_block, fill_cells, floor_util,
                     lef_macros, liberty_cells, logic_pins, lvs_copy, merge_gds, one_line_errors,
                     openroad, pr_params, read_def, spef_of, spice_paths, sta_paths, sta_probe,
                     sta_read, tcl_word, tie_cells, write_cdl)
 from .block import sta_vs_spice as block_sta_vs_spice
 from .errors import FlowError
+from .figures import fmt
 from .files import write_atomic
 
 TCL = Path(__file__).resolve().parent / "tcl" / "holdblock.tcl"
@@ -362,7 +363,7 @@ buffer but {ONLY_BUFFER} dont_use."""
 
 def _fmt(x) -> str:
     """A count as it is, any other number to 4 digits (compare.fmt), a name as it is."""
-    return compare.fmt(x) if isinstance(x, float) else "—" if x is None else str(x)
+    return fmt(x) if isinstance(x, float) else "—" if x is None else str(x)
 
 
 def _figures(res: dict) -> list:

@@ -6,6 +6,7 @@ import subprocess
 from functools import lru_cache
 from pathlib import Path
 
+from . import jobs
 from .errors import FlowError
 
 KIT = "ihp-sg13g2"
@@ -72,4 +73,4 @@ def run_logged(cmd: list, log: Path, cwd=None) -> subprocess.CompletedProcess:
     """Run a kit tool with the kit environment, its output going to `log`."""
     log = Path(log)
     with open(log, "w") as fh:
-        return subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=env(), cwd=cwd)
+        return jobs.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=env(), cwd=cwd)

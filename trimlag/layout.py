@@ -3,10 +3,9 @@
     python3 -m trimlag.layout [--cell NAME[,NAME]] [--out build/cells]
 """
 import argparse
-import subprocess
 from pathlib import Path
 
-from . import BUILD, ROOT, cells, kit
+from . import BUILD, ROOT, cells, jobs, kit
 from .errors import FlowError, fail
 
 GDS_DIR = BUILD / "cells"
@@ -18,7 +17,7 @@ def run_ruby(script: Path, defs: dict):
     cmd = [kit.tool("klayout"), "-b", "-r", str(script)]
     for k, v in defs.items():
         cmd += ["-rd", f"{k}={v}"]
-    proc = subprocess.run(cmd, env=kit.env(), capture_output=True, text=True)
+    proc = jobs.run(cmd, env=kit.env(), capture_output=True, text=True)
     if proc.returncode != 0:
         lines = (proc.stderr.strip() or proc.stdout.strip() or "?").splitlines()
         msg = next((l.strip() for l in lines if l.startswith("trimlag: ")),

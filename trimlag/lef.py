@@ -10,6 +10,7 @@ Metal1 is OBS. The check proves every LEF pin rectangle lies on Metal1 of the
 net that carries that pin's label in the GDS.
 """
 import argparse
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -23,6 +24,16 @@ M1, M1_PIN, M1_TEXT, BOUNDARY = (8, 0), (8, 2), (8, 25), (189, 4)
 SITE_LEF = "tl_site.lef"
 CELLS_LEF = "tl_cells.lef"
 TRACKS = "tl_tracks.tcl"
+
+
+def lef_size(lef, macro: str) -> tuple:
+    """(width, height) in um of a MACRO's SIZE in a LEF file."""
+    lef = Path(lef)
+    m = re.search(rf"^MACRO {re.escape(macro)}\s*$.*?^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;",
+                  lef.read_text(), re.M | re.S)
+    if not m:
+        raise FlowError(f"{macro}: no SIZE in {lef.name}")
+    return float(m.group(1)), float(m.group(2))
 
 
 def um(v: int, dbu: float) -> str:

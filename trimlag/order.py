@@ -87,7 +87,8 @@ def liberty(lib_path) -> list:
 
 def report(report_path) -> list:
     """Every corner, point and edge of the kit comparison where the gates are out of order."""
-    from .compare import POINTS, parse
+    from .compare import POINTS
+    from .figures import parse
     figs = parse(report_path)
     bad = []
     for corner in sorted({c for c, _, _ in figs}):

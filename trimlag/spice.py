@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import jobs, kit
 from .errors import FlowError, fail
 
 MODEL_LIB = "cornerMOSlv.lib"
@@ -141,7 +141,7 @@ def run(deck: str, run_dir, name: str = "deck", timeout=None) -> Path:
     env = kit.env({"OMP_NUM_THREADS": "1"})
     env["PDK"] = kit.KIT  # the machine default (sky130A) must not leak in
     try:
-        proc = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=run_dir, env=env,
+        proc = jobs.run([ngspice, "-b", f"{name}.sp"], cwd=run_dir, env=env,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                               text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
@@ -151,6 +151,35 @@ def run(deck: str, run_dir, name: str = "deck", timeout=None) -> Path:
     if proc.returncode != 0 or error:
         raise FlowError(f"ngspice failed on {run_dir / name}.sp: "
                         f"{error or 'exit code ' + str(proc.returncode)} (log {log})")
+    return log
+
+
+def session(decks: list, run_dir, name: str = "session", timeout=None) -> Path:
+    """One ngspice process that runs several decks in turn: decks is [(folder, file name,
+    deck text)]; each deck is written to its folder, and the session deck changes to that
+    folder, loads and runs it (`source`; its .control section writes its results there)
+    and removes its circuit before the next. A failure names the deck it happened in."""
+    run_dir = Path(run_dir).resolve()
+    lines = [f"* trim-lag: {len(decks)} decks in one ngspice session", ".control"]
+    for folder, file, text in decks:
+        folder = Path(folder).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / file).write_text(text)
+        if any(c.isspace() for c in str(folder / file)):
+            raise FlowError(f"ngspice session: a path with a space: {folder / file}")
+        lines += [f"echo TL-DECK {folder / file}", f"cd {folder}", f"source {file}", "remcirc"]
+    lines += [f"cd {run_dir}", "echo TL-SESSION-END", ".endc", ".end", ""]
+    try:
+        log = run("\n".join(lines), run_dir, name, timeout)
+    except FlowError as exc:
+        path = run_dir / f"{name}.log"
+        text = path.read_text() if path.is_file() else ""
+        error = first_error(text)
+        before = text[:text.find(error)] if error and error in text else text
+        deck = re.findall(r"^TL-DECK (\S+)", before, re.M)
+        raise FlowError(f"{exc} (in {deck[-1]})" if deck else str(exc)) from None
+    if "TL-SESSION-END" not in log.read_text():
+        raise FlowError(f"ngspice stopped before the end of the session: {log}")
     return log
 
 

@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import BUILD, kit
+from . import BUILD, jobs, kit
 from .errors import FlowError, fail
 from .files import write_atomic
 
@@ -39,7 +39,7 @@ def worst_path(libs, verilog, top: str, sdc, run_dir=None, timeout=None) -> str:
     tcl = run_dir / "worst_path.tcl"
     write_atomic(tcl, "\n".join(script) + "\n")
     try:
-        proc = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(tcl.resolve())], cwd=run_dir,
+        proc = jobs.run([sta, "-no_init", "-no_splash", "-exit", str(tcl.resolve())], cwd=run_dir,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                               timeout=timeout)
     except subprocess.TimeoutExpired:

@@ -53,7 +53,7 @@ def run(gds, name: str, run_dir, metal2: bool = False, tap: bool = False) -> dic
 
 def check_cells(cell_list, gds_dir=GDS_DIR, run_dir=RUN_DIR, jobs: int = 1) -> dict:
     """{cell: {rule: misses}} for each cell's GDS in gds_dir."""
-    from .flow import pmap
+    from .jobs import pmap
 
     def one(c):
         return c.name, run(Path(gds_dir) / f"{c.name}.gds", c.name, Path(run_dir) / c.name,
@@ -72,7 +72,7 @@ def summary(by_cell: dict) -> str:
 
 
 def main(argv=None) -> int:
-    from .flow import jobs_default
+    from .jobs import default as jobs_default
     ap = argparse.ArgumentParser(prog="python3 -m trimlag.tplcheck", description=__doc__.splitlines()[0])
     ap.add_argument("--cell", help="comma-separated cell names (default: all)")
     ap.add_argument("--gds-dir", default=str(GDS_DIR))

@@ -16,11 +16,10 @@ import argparse
 import itertools
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from . import BUILD, LIB, kit, spice
+from . import BUILD, LIB, jobs, kit, spice
 from .characterise import Function
 from .errors import FlowError, fail
 from .files import report, require, write_atomic
@@ -114,12 +113,12 @@ def run(verilog_file, lib_file, run_dir) -> list:
     tb = write_atomic(run_dir / f"{TOP}.v", testbench(lib_file))
     vvp = run_dir / f"{TOP}.vvp"
     vvp.unlink(missing_ok=True)
-    comp = subprocess.run([kit.tool("iverilog"), "-gspecify", "-s", TOP, "-o", str(vvp),
+    comp = jobs.run([kit.tool("iverilog"), "-gspecify", "-s", TOP, "-o", str(vvp),
                            str(Path(verilog_file).resolve()), str(tb)], capture_output=True, text=True)
     if comp.returncode != 0:
         first = (comp.stderr.strip() or comp.stdout.strip() or "no message").splitlines()[0]
         raise FlowError(f"iverilog failed on {verilog_file}: {first}")
-    sim = subprocess.run([kit.tool("vvp"), "-n", str(vvp)], capture_output=True, text=True,
+    sim = jobs.run([kit.tool("vvp"), "-n", str(vvp)], capture_output=True, text=True,
                          cwd=run_dir)
     (run_dir / "vsim.out").write_text(sim.stdout + sim.stderr)
     done = re.search(r"^vsim: (\d+) checks, (\d+) errors", sim.stdout, re.M)

@@ -4,7 +4,7 @@
 #   tech_lef site_lef cells_lef libs (scene -> Liberty) rc (the scenes' RC commands)
 #   verilog sdc top tracks out_dir site tap_cell fill_cells (a list) tap_distance util core_margin
 #   threads rail_width ring_width ring_spacing ring_offset strap_width strap_pitch
-#   strap_spacing
+#   strap_spacing route_seed (detailed_route's -or_seed, fixed in trimlag/block.py)
 # and, optional (the hold block, trimlag/holdblock.py): hooks (a Tcl file sourced first),
 #   after_place (a command run after detailed placement, before the fillers) and
 #   parasitics (a command that writes the SPEF files instead of the global-route estimate,
@@ -110,7 +110,7 @@ check_placement -verbose
 step groute
 global_route
 step droute
-detailed_route -output_drc $out_dir/droute_drc.rpt -verbose 0
+detailed_route -output_drc $out_dir/droute_drc.rpt -verbose 0 -or_seed $route_seed
 
 step write
 # the DEF first: OpenRCX rewrites each routed wire and drops the router's min-area patches

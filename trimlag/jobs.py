@@ -1,0 +1,59 @@
+"""The worker pool: how many workers, a map over them, and the tool slots.
+
+Every tool process the drivers start (ngspice, Magic, KLayout, OpenROAD, OpenSTA, Icarus
+Verilog) goes through run(), which holds one of default() slots while it runs: steps that
+run side by side (the tests start their long fixtures together) never run more tools at
+once than this process has cores, and each tool runs on one thread."""
+import os
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+
+from .errors import FlowError
+
+
+def cores() -> int:
+    """The cores this process may run on (its CPU affinity, which taskset narrows)."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except (AttributeError, OSError):
+        return max(1, os.cpu_count() or 1)
+
+
+def default() -> int:
+    """Parallel workers: TL_JOBS if set (a share of the machine), else one a core this
+    process may run on. Each worker runs one single-threaded tool at a time (ngspice,
+    Magic, the kit DRC and LVS with one thread, OpenROAD with one thread)."""
+    env = os.environ.get("TL_JOBS", "")
+    if env:
+        if not env.isdigit() or int(env) < 1:
+            raise FlowError(f"TL_JOBS must be a whole number >= 1, not {env!r}")
+        return int(env)
+    return cores()
+
+
+def pmap(fn, items, jobs):
+    """fn over items on `jobs` threads (each thread drives one tool process), in order."""
+    items = list(items)
+    if jobs <= 1 or len(items) <= 1:
+        return [fn(x) for x in items]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(fn, items))
+
+
+_slots = None
+_slots_lock = threading.Lock()
+
+
+def _semaphore() -> threading.BoundedSemaphore:
+    global _slots
+    with _slots_lock:
+        if _slots is None:
+            _slots = threading.BoundedSemaphore(default())
+        return _slots
+
+
+def run(cmd, **kwargs) -> subprocess.CompletedProcess:
+    """subprocess.run(cmd, **kwargs) in one of the tool slots."""
+    with _semaphore():
+        return subprocess.run(cmd, **kwargs)

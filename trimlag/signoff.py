@@ -1,0 +1,139 @@
+"""The sign-off steps every build runs, cell by cell: layout, the cell between taps and the
+abutment array, kit DRC, kit LVS against the hand-written CDL, Magic extraction, the tie
+cells' DC test, characterisation at each corner and the views written from it. The flow
+(trimlag/flow.py) and the tests call them; they call nothing above them."""
+from pathlib import Path
+
+from . import cells, spice, template
+from .jobs import pmap
+
+CI_CORNERS = ("typ", "slow")
+MAIN_CORNERS = ("typ", "slow", "fast")
+
+
+# ---- layouts --------------------------------------------------------------
+
+def build_layouts(cell_list, out: Path, jobs: int) -> dict:
+    from . import layout
+    gds_dir = out / "cells"
+    for c in cell_list:  # one at a time: parallel runs of the kit PCell library collide
+        layout.build_cell(c, gds_dir)
+    return {c.name: gds_dir / f"{c.name}.gds" for c in cell_list}
+
+
+def between_taps(cell: cells.Cell, out: Path) -> Path:
+    """The cell between two tap cells, as it sits in a row (for DRC, LVS, extraction)."""
+    from . import layout
+    return layout.place(f"{cell.name}_in_row", [["tl_tap", cell.name, "tl_tap"]],
+                        out / "rows" / f"{cell.name}_in_row.gds", out / "cells")
+
+
+def row_cdl(cell: cells.Cell, out: Path) -> Path:
+    """CDL of the between-taps layout: the cells' own hand-written CDL, instanced."""
+    tap = cells.load("tl_tap")
+    ports = " ".join(cell.ports)
+    text = (f'.INCLUDE "{tap.cdl}"\n' + (f'.INCLUDE "{cell.cdl}"\n' if cell.name != tap.name else "")
+            + f".SUBCKT {cell.name}_in_row {ports}\n"
+            f"XT0 {' '.join(tap.ports)} {tap.name}\n"
+            f"XC0 {ports} {cell.name}\n"
+            f"XT1 {' '.join(tap.ports)} {tap.name}\n.ENDS\n")
+    path = out / "rows" / f"{cell.name}_in_row.cdl"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def abutment_array(cell_list, out: Path) -> Path:
+    from . import layout
+    names = [c.name for c in cell_list]
+    widths = {n: cell_width(out / "cells" / f"{n}.gds", n) for n in names}
+    rows = layout.abutment_rows(names, widths, "tl_tap", template.load().tap_distance)
+    return layout.place("abutment", rows, out / "rows" / "abutment.gds", out / "cells")
+
+
+# ---- checks ----------------------------------------------------------------
+
+def drc_all(gds_files: list, out: Path, jobs: int) -> dict:
+    from . import drc
+    def one(g):
+        return g.stem, drc.run(g, out / "drc" / g.stem)
+    return dict(pmap(one, gds_files, jobs))
+
+
+def lvs_rows(cell_list, out: Path, jobs: int) -> dict:
+    from . import lvs
+    def one(c):
+        gds = out / "rows" / f"{c.name}_in_row.gds"
+        return c.name, lvs.run(gds, row_cdl(c, out), top=f"{c.name}_in_row",
+                               run_dir=out / "lvs" / c.name)
+    return dict(pmap(one, cell_list, jobs))
+
+
+def extract_all(cell_list, gds: dict, out: Path, jobs: int) -> dict:
+    from . import extract
+    def one(c):
+        path = extract.extract(gds[c.name], c.name, out / "ext" / f"{c.name}.spice",
+                               out / "ext" / c.name, ports=list(c.ports))
+        return c.name, extract.tie_wells(path)
+    return dict(pmap(one, cell_list, jobs))
+
+
+def tie_dc_all(cell_list, netlists: dict, out: Path, jobs: int) -> dict:
+    """The tie cells' DC test on their extracted netlists: {cell: {"drops", "problems"}}."""
+    from . import tiedc
+    def one(c):
+        return c.name, tiedc.check(netlists[c.name], c.name, c.meta["output"], c.tie_level,
+                                   out / "tiedc" / c.name)
+    return dict(pmap(one, [c for c in cell_list if c.tie_level is not None], jobs))
+
+
+def _boundary(gds: Path, name: str):
+    from . import lef
+    ly, c = lef.read_cell(gds, name)
+    b = c.bbox_per_layer(ly.layer(*lef.BOUNDARY))
+    return b.width() * ly.dbu, b.height() * ly.dbu
+
+
+def cell_width(gds: Path, name: str) -> float:
+    return round(_boundary(gds, name)[0], 6)
+
+
+def cell_area(gds: Path, name: str) -> float:
+    w, h = _boundary(gds, name)
+    return round(w * h, 6)
+
+
+def characterise_all(cell_list, gds: dict, netlists: dict, corners, out: Path, jobs: int) -> dict:
+    """{corner: [result dict, ...]}: one ngspice session a corner holds every cell (the
+    corners side by side on `jobs` workers); logic cells from their extracted netlists, tap
+    and fill cells as area-only entries."""
+    from . import characterise
+    specs = []
+    for c in cell_list:
+        kind = "logic" if c.is_logic else ("tap" if c.meta["class"] == "welltap" else "fill")
+        functions = {c.meta["output"]: c.meta["function"]} if c.is_logic else None
+        netlist = netlists.get(c.name) or c.cdl
+        pins = {p: {"I": "input", "O": "output"}[d] for p, d in c.directions.items() if d in "IO"}
+        specs.append(characterise.make_spec(c.name, netlist, cell_area(gds[c.name], c.name),
+                                            functions, pins=pins, kind=kind,
+                                            settle_ns=c.meta.get("settle_ns", characterise.SETTLE_NS)))
+
+    def one(corner):
+        paths = characterise.characterise_many(specs, corner, out / "char" / corner)
+        return corner, [characterise.load_result(paths[s.name]) for s in specs]
+    return dict(pmap(one, list(corners), jobs))
+
+
+def write_views(by_corner: dict, gds_dir: Path, views: Path, liberty_only: bool = False) -> list:
+    """The Liberty of each corner simulated; then (unless liberty_only) the Verilog from the
+    typ Liberty and the LEF from the GDS."""
+    from . import lef, liberty, spice, verilog
+    views.mkdir(parents=True, exist_ok=True)
+    written = [liberty.write(res, views / f"{spice.corner(k).library}.lib") for k, res in by_corner.items()]
+    if liberty_only:
+        return written
+    typ = views / f"{spice.corner('typ').library}.lib"
+    if typ.exists():
+        written.append(verilog.write(typ, views / "tl_cells.v"))
+    written += lef.write(views, gds_dir)
+    return written
