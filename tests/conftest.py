@@ -9,6 +9,7 @@ then waits for its own. Tool processes are bounded by the tool slots (trimlag/jo
 one a core), so the cores stay busy without running more tools than there are cores."""
 import shutil
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
@@ -222,12 +223,32 @@ def shown(request):
     return request.config.stash.setdefault(SHOWN, [])
 
 
+def where_time_went(times: list, root=OUT) -> list:
+    """[(seconds, step)]: the tools' run time summed by the folder under build/ci each ran
+    in (a step: char, compare, block, ...), the largest first."""
+    steps = {}
+    for seconds, program, where in times:
+        try:
+            part = Path(where).resolve().relative_to(root.resolve()).parts[0]
+        except (ValueError, IndexError):
+            part = f"{program} elsewhere"
+        steps[part] = steps.get(part, 0.0) + seconds
+    return sorted(((s, k) for k, s in steps.items()), reverse=True)
+
+
 def pytest_terminal_summary(terminalreporter, exitstatus, config):
     lines = config.stash.get(SHOWN, [])
     if lines:
         terminalreporter.section("trim-lag figures")
         for line in lines:
             terminalreporter.write_line(line)
+    times = jobs.tool_times()
+    if times and OUT.is_dir():
+        steps = where_time_went(times)
+        (OUT / "tool_times.tsv").write_text("".join(f"{s:.1f}\t{p}\t{w}\n" for s, p, w in times))
+        terminalreporter.section("tool time by step (s, on " f"{jobs.default()} slots)")
+        terminalreporter.write_line(", ".join(f"{k} {s:.0f}" for s, k in steps)
+                                    + f"; all {sum(s for s, _ in steps):.0f}")
 
 
 # ---------------------------------------------------------------- the hold block

@@ -158,12 +158,13 @@ def test_goal_at_36_is_met_just_below_is_not(tmp_path, dpa, met):
 
 # (row, column, floor of a time figure in its unit or 0): a time whose 1 % is above
 # 0.5 ps, one whose floor is larger (10 ps), a kit figure, an area; the hold block's
-# slack in ns (floor 0.0005 ns) and in ps (1 %), a count and an area
+# slack in ns (floor 0.0005 ns) and in ps (1 %), and an area. A count has no tolerance:
+# moved by one it is the one difference (test_count_moved_by_one_and_text_changed_are_caught,
+# and tests/test_figures.py for every count of the committed reports)
 GATES = [("tl_dly4_1", "min ps", 0.5), ("tl_dly2_1", "min tr ps", 0.5),
          ("sg13g2_dlygate4sd3_1", "light fall ps", 0.5), ("tl_dly6_1", "area um2", 0),
          ("hold slack at fast after routing ns", "value", 0.0005),
-         ("setup slack ps", "value", 0.5), ("inserted tl_hold1_1", "value", 0),
-         ("inserted cell area um2", "value", 0)]
+         ("setup slack ps", "value", 0.5), ("inserted cell area um2", "value", 0)]
 
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["up", "down"])

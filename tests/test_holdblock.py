@@ -13,7 +13,7 @@ import sys
 
 import pytest
 
-from trimlag import ROOT, blockspec, holdblock
+from trimlag import ROOT, blockspec, figures, holdblock
 from trimlag.block import lef_macros, liberty_cells, read_def
 from trimlag.errors import FlowError
 
@@ -158,8 +158,8 @@ def test_committed_hold_block_sections_regenerated_within_tolerance(hold, tmp_pa
     from trimlag import hold as report
     path = tmp_path / "hold.md"
     path.write_text(holdblock.render(hold))
-    ours = [s for s in report.headings(report.REPORT) if s not in report.OWN]
-    assert sorted(ours) == sorted(report.headings(path)), (ours, report.headings(path))
+    ours = [s for s in figures.headings(report.REPORT) if s not in report.OWN]
+    assert sorted(ours) == sorted(figures.headings(path)), (ours, figures.headings(path))
     assert report.compare(report.REPORT, path, sections=ours) == []
 
 

@@ -386,7 +386,7 @@ def regenerated_diffs(committed, regenerated) -> list:
     diffs = figures.compare(committed, regenerated, derived=lambda key: "/" in key[1])
     diffs += [d for p in (committed, regenerated) for d in figures.ratio_diffs(figures.parse(p), p)]
     a, b = (compare_text(p) for p in (committed, regenerated))
-    if a != b:
+    if a != b and not any(d.startswith("text differs") for d in diffs):   # table layout
         line = next((x for x, y in zip(a.splitlines(), b.splitlines()) if x != y), "")
         diffs.append(f"{committed.name}: text differs from the regenerated one: {line!r}")
     return diffs

@@ -7,6 +7,7 @@ once than this process has cores, and each tool runs on one thread."""
 import os
 import subprocess
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 from .errors import FlowError
@@ -43,6 +44,7 @@ def pmap(fn, items, jobs):
 
 _slots = None
 _slots_lock = threading.Lock()
+_times = []                  # (seconds, program, where) of every tool run: tool_times()
 
 
 def _semaphore() -> threading.BoundedSemaphore:
@@ -54,6 +56,19 @@ def _semaphore() -> threading.BoundedSemaphore:
 
 
 def run(cmd, **kwargs) -> subprocess.CompletedProcess:
-    """subprocess.run(cmd, **kwargs) in one of the tool slots."""
+    """subprocess.run(cmd, **kwargs) in one of the tool slots; its time is kept."""
     with _semaphore():
-        return subprocess.run(cmd, **kwargs)
+        start = time.monotonic()
+        try:
+            return subprocess.run(cmd, **kwargs)
+        finally:
+            where = kwargs.get("cwd") or next((str(a) for a in cmd[1:] if "/" in str(a)), "")
+            with _slots_lock:
+                _times.append((time.monotonic() - start, os.path.basename(str(cmd[0])),
+                               str(where).split("=")[-1]))
+
+
+def tool_times() -> list:
+    """[(seconds, program, folder or file it ran on)] of every tool run so far."""
+    with _slots_lock:
+        return list(_times)

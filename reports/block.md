@@ -1,8 +1,9 @@
 # trim-lag test block: routed, checked, extracted, timed
 
 Written by `make` (trimlag/block.py) from `template/block.tsv`; CI regenerates it and
-compares every figure with this file (compare.compare: 1 % or 0.5 ps for times, 1 %
-otherwise, so a cell count below 100 or a DRC/LVS figure may not move at all).
+compares it with this file (trimlag/figures.py): a time within 1 % or 0.5 ps, any other
+figure within 1 %, a count (instances, cells of a master, DRC and LVS figures) and the
+text exactly.
 
 - Block: a -> one of each logic cell -> `tl_inv_1` ... -> y, each tie cell on a port of
   its own; OpenROAD (one thread, so every machine routes the same block) on `tl_site`
