@@ -2,11 +2,14 @@
 
 The long fixtures are independent of each other once the layouts and the extracted
 netlists exist: characterisation (one ngspice session a corner), the kit comparison,
-the independent bench, the datasheets, DRC and LVS of the rows, the routed blocks. The
-first fixture a test asks for builds the layouts and then starts, side by side on
-threads, every long fixture the collected tests use (most work first); each fixture
-then waits for its own. Tool processes are bounded by the tool slots (trimlag/jobs.py:
-one a core), so the cores stay busy without running more tools than there are cores."""
+the independent bench, the datasheets, DRC and LVS of the rows, the routed blocks. Before
+the first test, when the collected tests use any of them, the layouts are built and every
+long fixture those tests use is started, side by side on threads; each fixture then waits
+for its own. The tests run in the order the long fixtures they wait for are ready (those
+waiting for none first), so that their own tool runs share the cores with the long
+fixtures. Tool processes are bounded by the tool slots (trimlag/jobs.py: one a core, a
+whole corner's ngspice session first), so the cores stay busy without running more tools
+than there are cores."""
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -21,9 +24,21 @@ NEEDED = pytest.StashKey[set]()
 STARTED = pytest.StashKey[dict]()
 
 
+# the long fixtures, in the order they are expected to be ready
+READY = ("row_gds", "netlists", "lvs_rows", "drc_counts", "routed", "hold_norepair", "hold_buf",
+         "hold", "results", "views", "datasheets", "verified", "hold_bench", "kit_report")
+
+
 def pytest_collection_modifyitems(session, config, items):
-    """The fixtures the collected tests use, so that only those are started."""
+    """The fixtures the collected tests use, so that only those are started; and the tests
+    that wait for no long fixture first, then the others in the order those are ready, so
+    that the tests' own tool runs share the cores with the long fixtures instead of
+    running alone after them (the order within each group kept)."""
     config.stash[NEEDED] = set().union(*(item.fixturenames for item in items)) if items else set()
+
+    def ready(item):
+        return max((READY.index(f) + 1 for f in item.fixturenames if f in READY), default=0)
+    items[:] = sorted(items, key=ready)
 
 
 def _steps(out, gds, all_cells):
@@ -120,6 +135,14 @@ def side_by_side(request, out, gds, all_cells):
     request.addfinalizer(lambda: pool.shutdown(wait=True, cancel_futures=True))
     config.stash[STARTED] = futures
     return futures
+
+
+@pytest.fixture(scope="session", autouse=True)
+def start_long_fixtures(request):
+    """Before the first test: when the collected tests use a long fixture, build the
+    layouts and start them all (the first tests, which wait for none, run meanwhile)."""
+    if request.config.stash.get(NEEDED, set()) & set(READY):
+        request.getfixturevalue("side_by_side")
 
 
 @pytest.fixture(scope="session")

@@ -67,6 +67,41 @@ def test_tool_slots_bound_the_processes_running_at_once(tmp_path, monkeypatch):
     assert most == 2 and running == 0
 
 
+def queue_in_order(slots, takers) -> list:
+    """With the one slot held, each of takers [(name, long)] starts waiting in turn; then the
+    slot is let go: the order they got it in."""
+    import threading
+    import time
+    order, threads = [], []
+
+    def take(name, long):
+        slots.acquire(long)
+        order.append(name)
+        slots.release()
+    slots.acquire()
+    for n, (name, long) in enumerate(takers, 1):
+        threads.append(threading.Thread(target=take, args=(name, long)))
+        threads[-1].start()
+        for _ in range(1000):               # until it is waiting, by count, not by time
+            if len(slots.waiting) == n:
+                break
+            time.sleep(0.001)
+        assert len(slots.waiting) == n
+    slots.release()
+    for t in threads:
+        t.join()
+    return order
+
+
+def test_a_long_run_takes_the_next_free_slot_before_others_waiting():
+    assert queue_in_order(jobs.Slots(1), [("short", False), ("long", True)]) == ["long", "short"]
+
+
+def test_others_wait_their_turn_first_come_first_served():
+    takers = [("a", False), ("b", False), ("c", True), ("d", True)]
+    assert queue_in_order(jobs.Slots(1), takers) == ["c", "d", "a", "b"]
+
+
 def test_caches_go_under_build():
     exports = makefile_exports()
     assert {"MPLCONFIGDIR", "XDG_CACHE_HOME", "XDG_CONFIG_HOME", "PIP_CACHE_DIR",

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from trimlag import LIB, extract, lef, liberty, spice, template, tiedc, verilog
+from trimlag import LIB, block, cells, extract, layout, lef, liberty, spice, template, tiedc, verilog
 
 CORNERS = ("typ", "slow")
 
@@ -35,6 +35,42 @@ def test_drc_cells_between_taps(drc_counts, all_cells):
 
 def test_drc_abutment_array(drc_counts):
     assert drc_counts["abutment"] == {}
+
+
+def abutment(names=None):
+    widths = {n: m["size"][0] for n, m in block.lef_macros().items()}
+    names = names or sorted(widths)
+    return names, widths, layout.abutment_rows(names, widths, "tl_tap", template.load().tap_distance)
+
+
+def tap_gaps(row, widths) -> list:
+    """Left edge to left edge of each two taps in turn along a row, um."""
+    x, edges = 0.0, []
+    for v in row:
+        if v.split(":")[0] == "tl_tap":
+            edges.append(x)
+        x += widths[v.split(":")[0]]
+    return [b - a for a, b in zip(edges, edges[1:])]
+
+
+def test_abutment_array_holds_every_pair_side_by_side_with_taps_in_reach():
+    """Every cell and its mirror beside every other and itself, each order, in one row;
+    each row starts and ends with a tap and no two taps stand more than tap_distance apart."""
+    names, widths, rows = abutment()
+    assert len(names) == len(cells.all_cells())
+    assert layout.missing_pairs(rows, names, "tl_tap") == []
+    for row in rows:
+        assert row[0 if row is not rows[2] else 1] == "tl_tap" and row[-1] == "tl_tap"
+        assert round(max(tap_gaps(row, widths)), 6) <= template.load().tap_distance
+
+
+def test_a_pair_left_out_of_the_abutment_array_is_found():
+    names, widths, rows = abutment()
+    k = next(i for i in range(1, len(rows[0]) - 1) if "tl_tap" not in rows[0][i - 1:i + 2])
+    cut = [r[:k] + r[k + 1:] if n == 0 else r for n, r in enumerate(rows)]
+    cut[1] = list(reversed(cut[0]))
+    cut[2] = [names[-1]] + cut[0]
+    assert (rows[0][k - 1], rows[0][k]) in layout.missing_pairs(cut, names, "tl_tap")
 
 
 # ---- 4. LVS --------------------------------------------------------------------

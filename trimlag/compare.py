@@ -60,15 +60,17 @@ Written by `make` (trimlag/compare.py); CI regenerates it and compares every fig
 - Netlists: Magic extraction with parasitic C, the same settings for both sides; our
   cells with wells tied to the rails as the row's taps tie them, kit cells with their
   own ties (their MOS bulks extract as VDD/VSS, checked).
-- Bench: one ngspice session per corner holds every cell and every peer, each instance
-  with its own supply, input ramp and load. Point A: input {POINTS['A'][0]:g} ps (10-90 %),
+- Bench: one ngspice session per corner holds every cell and every peer, each simulated
+  once (a peer shared by several cells too), each instance with its own supply, input ramp
+  and load; a transient deck per settle time. Point A: input {POINTS['A'][0]:g} ps (10-90 %),
   load {POINTS['A'][1]:g} fF; point B: {POINTS['B'][0]:g} ps, {POINTS['B'][1]:g} fF. One arc per cell:
   first input to first output, other inputs at a level that lets it through.
 - tplh, tphl: 50 % in to 50 % out. rise, fall: output 10-90 %.
 - Cin: charge the input source gives during its ramp / VDD, mean of rising and falling input.
 - E: energy from VDD per output transition, load included, mean of the rise and fall edges
-  (each over a window of ramp + {{settle:g}} ns + {SETTLE_NS_PER_PF:g} ns/pF x load, the same for every
-  cell: {SETTLE_NS:g} ns or the longest settle_ns of the cells compared; leakage included).
+  (each over a window of ramp + settle + {SETTLE_NS_PER_PF:g} ns/pF x load, leakage included; the
+  settle time the same for a cell and its peer: {SETTLE_NS:g} ns or the longest settle_ns of
+  the cells that share the peer).
 - leak: power from every source at DC, VDD x (supply current + current into the inputs
   held high: gate tunnelling), mean over input states.
 - area: ours from the GDS boundary, the kit's from its LEF SIZE.
@@ -168,15 +170,17 @@ def pairs_for(cell_list, gds: dict, netlists: dict, out, jobs: int = 1) -> list:
     netlists = {**netlists, **(extract_all(missing, gds, Path(out), jobs) if missing else {})}
     peers = dict(pmap(lambda p: (p, kit_side(p, out)),
                            sorted({c.meta["kit_peer"] for c in chosen}), jobs))
-    # one settle time for every pair, so that a peer shared by several cells reads the same
-    settle = max([SETTLE_NS] + [c.meta.get("settle_ns", SETTLE_NS) for c in chosen])
+    # one settle time for a cell and its peer: the longest of the cells that share the peer
+    settle = {peer: max([SETTLE_NS] + [c.meta.get("settle_ns", SETTLE_NS) for c in chosen
+                                       if c.meta["kit_peer"] == peer]) for peer in peers}
     result = []
     for c in chosen:
         output = c.meta.get("output") or c.outputs[0]
         pins = {p: {"I": "input", "O": "output"}[d] for p, d in c.directions.items() if d in ("I", "O")}
         result.append(pair(c.name, netlists[c.name], cell_area(gds[c.name], c.name),
                            {output: c.meta["function"]}, pins, peers[c.meta["kit_peer"]],
-                           settle, c.name.startswith(DELAY_PREFIX) or c.meta.get("hold_fix", False)))
+                           settle[c.meta["kit_peer"]],
+                           c.name.startswith(DELAY_PREFIX) or c.meta.get("hold_fix", False)))
     return result
 
 
@@ -208,85 +212,116 @@ def edge_source(tag: str, node: str, vdd: float, t1: float, t2: float, ramp: flo
     return [f"B{tag}r {tag}_r 0 V = {vdd}*({up(t1)}-{up(t2)})", f"V{tag}i {node} {tag}_r 0"]
 
 
-def build_decks(pairs: list, corner: spice.Corner) -> tuple:
-    """(DC deck, transient deck): the DC one holds the leakage instances (one per input
-    state) and the tie cells' loaded outputs, solved once ('op', to dc.txt); the transient
-    one the instances of the two points, run once to the end of the longest window (to
-    results.txt). Apart, the DC instances are not solved again at every time step."""
-    vdd = corner.vdd
-    head, seen = [spice.header(corner).rstrip()], set()
+def _how(side, spec, pinmap) -> tuple:
+    """What makes two simulations of a side the same: its cell, its pins as mapped, the
+    function and pins it is driven by, the settle time."""
+    return (side.name, tuple(sorted((pinmap or {}).items())),
+            tuple(sorted(spec.functions.items())), tuple(sorted(spec.pins.items())),
+            spec.settle_ns)
+
+
+def sides_of(pairs: list) -> list:
+    """Each distinct thing to simulate: [(side, spec, pinmap or None)], each cell and each
+    kit peer once, the peer with the first of its pairs' pins, function and settle time (a
+    peer its pairs drive differently is simulated once a way); side_index finds them."""
+    out, seen = [], set()
     for pr in pairs:
-        for side in (pr.ours, pr.kit):
-            if side.name not in seen:
-                seen.add(side.name)
-                head.append(spice.read_subckt(side.netlist, side.name)[1].rstrip())
-    dc_lines, tran_lines = [], []
-    dc, tran, tend = [], [], 0.0
-    for k, pr in enumerate(pairs):
-        spec = pr.spec
+        for side, pinmap in ((pr.ours, None), (pr.kit, pr.pinmap)):
+            if _how(side, pr.spec, pinmap) not in seen:
+                seen.add(_how(side, pr.spec, pinmap))
+                out.append((side, pr.spec, pinmap))
+    return out
+
+
+def side_index(pr, kit: bool, sides: list) -> int:
+    """Where a pair's cell (kit=False) or peer (kit=True) stands in sides_of's list."""
+    side, pinmap = (pr.kit, pr.pinmap) if kit else (pr.ours, None)
+    how = _how(side, pr.spec, pinmap)
+    return next(j for j, (s, spec, m) in enumerate(sides) if _how(s, spec, m) == how)
+
+
+def build_decks(pairs: list, corner: spice.Corner) -> tuple:
+    """(DC deck, [transient decks]): the DC one holds the leakage instances (one per input
+    state) and the tie cells' loaded outputs, solved once ('op', to dc.txt); one transient
+    deck per settle time holds the instances of the two points of the cells (and peers) with
+    that settle time, run once to the end of its window (to results_<n>.txt). Each cell and
+    each peer is simulated once; the DC instances are not solved again at every time step."""
+    vdd = corner.vdd
+    sides = sides_of(pairs)
+    head, seen = [spice.header(corner).rstrip()], set()
+    for side, _, _ in sides:
+        if side.name not in seen:
+            seen.add(side.name)
+            head.append(spice.read_subckt(side.netlist, side.name)[1].rstrip())
+    dc_lines, dc = [], []
+    windows = sorted({spec.settle_ns for _, spec, _ in sides})
+    trans = {w: ([], [], 0.0) for w in windows}     # settle -> (lines, control, tend)
+    for j, (side, spec, pinmap) in enumerate(sides):
         arcs, states = arcs_of(spec), states_of(spec)
-        for s, side in enumerate((pr.ours, pr.kit)):
-            names = pr.pinmap if s else {p: p for p in spec.pins}
-            back = {v: p for p, v in names.items()}
-            ports, _ = spice.read_subckt(side.netlist, side.name)
+        names = pinmap or {p: p for p in spec.pins}
+        back = {v: p for p, v in names.items()}
+        ports, _ = spice.read_subckt(side.netlist, side.name)
 
-            def instance(lines, tag, levels):
-                """Instance X<tag> with its own supply V<tag>d; ports named <tag>_<our pin>."""
-                net = {p: f"{tag}_{back[p].lower()}" for p in ports}
-                net[names[spec.ground]] = "0"
-                lines.append(f"V{tag}d {net[names[spec.power]]} 0 {vdd}")
-                for pin, value in levels.items():
-                    lines.append(f"V{tag}s_{pin} {tag}_{pin.lower()} 0 {vdd if value else 0}")
-                lines.append(f"X{tag} {' '.join(net[p] for p in ports)} {side.name}")
+        def instance(lines, tag, levels):
+            """Instance X<tag> with its own supply V<tag>d; ports named <tag>_<our pin>."""
+            net = {p: f"{tag}_{back[p].lower()}" for p in ports}
+            net[names[spec.ground]] = "0"
+            lines.append(f"V{tag}d {net[names[spec.power]]} 0 {vdd}")
+            for pin, value in levels.items():
+                lines.append(f"V{tag}s_{pin} {tag}_{pin.lower()} 0 {vdd if value else 0}")
+            lines.append(f"X{tag} {' '.join(net[p] for p in ports)} {side.name}")
 
-            for n, state in enumerate(states):
-                tag = f"c{k}{'ok'[s]}l{n}"
-                instance(dc_lines, tag, state)
-                high = "".join(f" - i(V{tag}s_{pin})" for pin, v in state.items() if v)
-                dc += [f"let lk = -i(V{tag}d){high}", f'echo "L {k} {s} $&lk" >> dc.txt']
-            out = spec.outputs[0]
-            if not arcs:
-                tag = f"c{k}{'ok'[s]}v"
-                instance(dc_lines, tag, {})
-                level = Function(spec.functions[out])({})
-                node = f"{tag}_{out.lower()}"
-                dc_lines.append(f"I{tag} {node} 0 {TIE_LOAD_UA}u" if level else
-                                f"I{tag} 0 {node} {TIE_LOAD_UA}u")
-                dc += [f"let vo = v({node})", f'echo "V {k} {s} $&vo" >> dc.txt']
-                continue
-            arc = arcs[0]
-            for p in POINTS:
-                tag = f"c{k}{'ok'[s]}{p.lower()}"
-                ramp, t1, t2, t3 = _times(p, spec.settle_ns)
-                tend = max(tend, t3)
-                instance(tran_lines, tag, arc["side"])
-                inp, node = f"{tag}_{arc['related'].lower()}", f"{tag}_{arc['pin'].lower()}"
-                tran_lines.extend(edge_source(tag, inp, vdd, t1, t2, ramp))
-                tran_lines.append(f"C{tag} {node} 0 {POINTS[p][1]:g}f")
-                inp, node = f"v({inp})", f"v({node})"
-                d1 = "rise" if arc["out_on_rise"] else "fall"
-                d2 = "rise" if arc["out_on_fall"] else "fall"
-                half, lo, hi = MID * vdd, LOW * vdd, HIGH * vdd
-                tran += [f"let {m} = {BIG:g}" for m in MEASURES] + [
-                    f"meas tran d1 trig {inp} val={half} rise=1 targ {node} val={half} {d1}=1 td={_n(t1)}n",
-                    f"meas tran d2 trig {inp} val={half} fall=1 targ {node} val={half} {d2}=1 td={_n(t2)}n",
-                    slew_meas("s1", node, d1, lo, hi, _n(t1)), slew_meas("s2", node, d2, lo, hi, _n(t2)),
-                    f"meas tran e1 integ i(V{tag}d) from={_n(t1)}n to={_n(t2)}n",
-                    f"meas tran e2 integ i(V{tag}d) from={_n(t2)}n to={_n(t3)}n",
-                    f"meas tran q1 integ i(V{tag}i) from={_n(t1)}n to={_n(t1 + ramp)}n",
-                    f"meas tran q2 integ i(V{tag}i) from={_n(t2)}n to={_n(t2 + ramp)}n",
-                    f"meas tran v1 find {node} at={_n(t2 - 0.001)}n",
-                    f"meas tran v2 find {node} at={_n(t3 - 0.001)}n",
-                    f'echo "P {k} {s} {p} ' + " ".join(f"$&{m}" for m in MEASURES) + '" >> results.txt']
-    if tran:
-        tran.insert(0, f"tran 1p {_n(tend)}n")
+        for n, state in enumerate(states):
+            tag = f"s{j}l{n}"
+            instance(dc_lines, tag, state)
+            high = "".join(f" - i(V{tag}s_{pin})" for pin, v in state.items() if v)
+            dc += [f"let lk = -i(V{tag}d){high}", f'echo "L {j} 0 $&lk" >> dc.txt']
+        out = spec.outputs[0]
+        if not arcs:
+            tag = f"s{j}v"
+            instance(dc_lines, tag, {})
+            level = Function(spec.functions[out])({})
+            node = f"{tag}_{out.lower()}"
+            dc_lines.append(f"I{tag} {node} 0 {TIE_LOAD_UA}u" if level else
+                            f"I{tag} 0 {node} {TIE_LOAD_UA}u")
+            dc += [f"let vo = v({node})", f'echo "V {j} 0 $&vo" >> dc.txt']
+            continue
+        arc = arcs[0]
+        lines, control, tend = trans[spec.settle_ns]
+        results = f"results_{windows.index(spec.settle_ns)}.txt"
+        for p in POINTS:
+            tag = f"s{j}{p.lower()}"
+            ramp, t1, t2, t3 = _times(p, spec.settle_ns)
+            tend = max(tend, t3)
+            instance(lines, tag, arc["side"])
+            inp, node = f"{tag}_{arc['related'].lower()}", f"{tag}_{arc['pin'].lower()}"
+            lines.extend(edge_source(tag, inp, vdd, t1, t2, ramp))
+            lines.append(f"C{tag} {node} 0 {POINTS[p][1]:g}f")
+            inp, node = f"v({inp})", f"v({node})"
+            d1 = "rise" if arc["out_on_rise"] else "fall"
+            d2 = "rise" if arc["out_on_fall"] else "fall"
+            half, lo, hi = MID * vdd, LOW * vdd, HIGH * vdd
+            control += [f"let {m} = {BIG:g}" for m in MEASURES] + [
+                f"meas tran d1 trig {inp} val={half} rise=1 targ {node} val={half} {d1}=1 td={_n(t1)}n",
+                f"meas tran d2 trig {inp} val={half} fall=1 targ {node} val={half} {d2}=1 td={_n(t2)}n",
+                slew_meas("s1", node, d1, lo, hi, _n(t1)), slew_meas("s2", node, d2, lo, hi, _n(t2)),
+                f"meas tran e1 integ i(V{tag}d) from={_n(t1)}n to={_n(t2)}n",
+                f"meas tran e2 integ i(V{tag}d) from={_n(t2)}n to={_n(t3)}n",
+                f"meas tran q1 integ i(V{tag}i) from={_n(t1)}n to={_n(t1 + ramp)}n",
+                f"meas tran q2 integ i(V{tag}i) from={_n(t2)}n to={_n(t2 + ramp)}n",
+                f"meas tran v1 find {node} at={_n(t2 - 0.001)}n",
+                f"meas tran v2 find {node} at={_n(t3 - 0.001)}n",
+                f'echo "P {j} 0 {p} ' + " ".join(f"$&{m}" for m in MEASURES) + f'" >> {results}']
+        trans[spec.settle_ns] = (lines, control, tend)
 
     def deck(what, lines, control, results):
         return "\n".join([f"* trim-lag: cells against their kit peers at {corner.label}, {what}",
                           *head, *lines, ".control", "set num_threads=1", "set noaskquit",
                           *control, f'echo "DONE" >> {results}', ".endc", ".end", ""])
-    return (deck("DC", dc_lines, ["op", *dc], "dc.txt"),
-            deck("transient", tran_lines, tran, "results.txt") if tran else None)
+    tran_decks = [deck(f"transient, settle {w:g} ns", trans[w][0],
+                       [f"tran 1p {_n(trans[w][2])}n", *trans[w][1]], f"results_{n}.txt")
+                  for n, w in enumerate(windows) if trans[w][1]]
+    return deck("DC", dc_lines, ["op", *dc], "dc.txt"), tran_decks
 
 
 def _read(path: Path) -> dict:
@@ -315,31 +350,35 @@ def simulate(pairs: list, corner_name: str, run_dir) -> list:
     """[(our figures, kit figures)] per pair at one corner; figures in ps, fF, fJ, nW, um2, V."""
     corner = spice.corner(corner_name)
     vdd, run_dir = corner.vdd, Path(run_dir)
-    for old in ("dc.txt", "results.txt"):
-        (run_dir / old).unlink(missing_ok=True)
-    dc, tran = build_decks(pairs, corner)
-    spice.session([(run_dir, "dc.sp", dc)] + ([(run_dir, "tran.sp", tran)] if tran else []),
-                  run_dir, "compare")
-    got = {**_read(run_dir / "dc.txt"), **(_read(run_dir / "results.txt") if tran else {})}
+    for old in [*run_dir.glob("results*.txt"), run_dir / "dc.txt"]:
+        old.unlink(missing_ok=True)
+    dc, trans = build_decks(pairs, corner)
+    spice.session([(run_dir, "dc.sp", dc)]
+                  + [(run_dir, f"tran_{n}.sp", t) for n, t in enumerate(trans)], run_dir, "compare")
+    got = _read(run_dir / "dc.txt")
+    for n in range(len(trans)):
+        got.update(_read(run_dir / f"results_{n}.txt"))
+    sides = sides_of(pairs)
     result = []
-    for k, pr in enumerate(pairs):
+    for pr in pairs:
         arcs = arcs_of(pr.spec)
         both = []
         for s, side in enumerate((pr.ours, pr.kit)):
+            k = side_index(pr, bool(s), sides)
             where = f"{side.name} at {corner.name}"
-            leaks = got.get(("L", k, s))
+            leaks = got.get(("L", k, 0))
             if not leaks:
                 raise FlowError(f"no leakage result for {where} (see {run_dir}/compare.log)")
             fig = {"area": side.area, "leak": sum(leaks) / len(leaks) * vdd * 1e9}
             if not arcs:
-                vout = got.get(("V", k, s), [None])[0]
+                vout = got.get(("V", k, 0), [None])[0]
                 if vout is None:
                     raise FlowError(f"no output voltage for {where}")
                 check_level(vout, Function(pr.spec.functions[pr.spec.outputs[0]])({}), vdd,
                             f"{where}, {TIE_LOAD_UA:g} uA drawn")
                 fig["vout"] = vout
             for p in POINTS if arcs else ():
-                vals = got.get(("P", k, s, p))
+                vals = got.get(("P", k, 0, p))
                 failed = [] if vals and len(vals) == 10 else ["all"]
                 failed += [n for n, v in zip(MEASURES, vals or ()) if abs(v) >= BIG / 10]
                 if failed:
@@ -365,7 +404,7 @@ def simulate(pairs: list, corner_name: str, run_dir) -> list:
 
 # ---------------------------------------------------------------- the report
 def render(pairs: list, by_corner: dict) -> str:
-    text = [HEADER.format(settle=pairs[0].spec.settle_ns if pairs else SETTLE_NS)]
+    text = [HEADER]
     head = "| cell | " + " | ".join(label for _, label in COLUMNS) + " |"
     rule = "|---" * (len(COLUMNS) + 1) + "|"
     for name, rows in by_corner.items():

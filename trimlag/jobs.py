@@ -4,6 +4,8 @@ Every tool process the drivers start (ngspice, Magic, KLayout, OpenROAD, OpenSTA
 Verilog) goes through run(), which holds one of default() slots while it runs: steps that
 run side by side (the tests start their long fixtures together) never run more tools at
 once than this process has cores, and each tool runs on one thread."""
+import heapq
+import itertools
 import os
 import subprocess
 import threading
@@ -42,30 +44,66 @@ def pmap(fn, items, jobs):
         return list(pool.map(fn, items))
 
 
+class Slots:
+    """n slots, handed out in turn: a long run (long=True, such as a whole corner's ngspice
+    session) before the others waiting, else first come first served. A long run started
+    early cannot be left to run alone at the end while the other cores idle."""
+
+    def __init__(self, n: int):
+        self.free = n
+        self.cond = threading.Condition()
+        self.waiting = []                     # heap of (0 long / 1 other, arrival)
+        self.arrivals = itertools.count()
+
+    def acquire(self, long: bool = False):
+        with self.cond:
+            me = (0 if long else 1, next(self.arrivals))
+            heapq.heappush(self.waiting, me)
+            while not (self.free > 0 and self.waiting[0] == me):
+                self.cond.wait()
+            heapq.heappop(self.waiting)
+            self.free -= 1
+            self.cond.notify_all()
+
+    def release(self):
+        with self.cond:
+            self.free += 1
+            self.cond.notify_all()
+
+
 _slots = None
 _slots_lock = threading.Lock()
 _times = []                  # (seconds, program, where) of every tool run: tool_times()
 
 
-def _semaphore() -> threading.BoundedSemaphore:
+def _semaphore() -> Slots:
     global _slots
     with _slots_lock:
         if _slots is None:
-            _slots = threading.BoundedSemaphore(default())
+            _slots = Slots(default())
         return _slots
 
 
-def run(cmd, **kwargs) -> subprocess.CompletedProcess:
-    """subprocess.run(cmd, **kwargs) in one of the tool slots; its time is kept."""
-    with _semaphore():
-        start = time.monotonic()
-        try:
-            return subprocess.run(cmd, **kwargs)
-        finally:
-            where = kwargs.get("cwd") or next((str(a) for a in cmd[1:] if "/" in str(a)), "")
-            with _slots_lock:
-                _times.append((time.monotonic() - start, os.path.basename(str(cmd[0])),
-                               str(where).split("=")[-1]))
+def _where(cmd, cwd) -> str:
+    """The folder or file a tool ran on: its cwd, else its first argument under a build/
+    folder, else its first path argument."""
+    args = [str(a).split("=")[-1] for a in cmd[1:]]
+    return str(cwd or next((a for a in args if "/build/" in a), next((a for a in args if "/" in a), "")))
+
+
+def run(cmd, long: bool = False, **kwargs) -> subprocess.CompletedProcess:
+    """subprocess.run(cmd, **kwargs) in one of the tool slots (a long run first); its time
+    is kept."""
+    slots = _semaphore()
+    slots.acquire(long)
+    start = time.monotonic()
+    try:
+        return subprocess.run(cmd, **kwargs)
+    finally:
+        slots.release()
+        with _slots_lock:
+            _times.append((time.monotonic() - start, os.path.basename(str(cmd[0])),
+                           _where(cmd, kwargs.get("cwd"))))
 
 
 def tool_times() -> list:

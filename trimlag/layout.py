@@ -3,6 +3,7 @@
     python3 -m trimlag.layout [--cell NAME[,NAME]] [--out build/cells]
 """
 import argparse
+import tempfile
 from pathlib import Path
 
 from . import BUILD, ROOT, cells, jobs, kit
@@ -13,11 +14,14 @@ GDS_DIR = BUILD / "cells"
 
 def run_ruby(script: Path, defs: dict):
     """klayout -b -r script -rd k=v ...; a failure is one FlowError line (the script's own
-    `trimlag: ...` line if it gave one)."""
+    `trimlag: ...` line if it gave one). Each run has a TMPDIR of its own: the kit's PCell
+    library writes its preprocessed modules there under fixed names, so runs side by side
+    sharing one would read each other's half-written files."""
     cmd = [kit.tool("klayout"), "-b", "-r", str(script)]
     for k, v in defs.items():
         cmd += ["-rd", f"{k}={v}"]
-    proc = jobs.run(cmd, env=kit.env(), capture_output=True, text=True)
+    with tempfile.TemporaryDirectory(prefix="tl-klayout-") as tmp:
+        proc = jobs.run(cmd, env=kit.env({"TMPDIR": tmp}), capture_output=True, text=True)
     if proc.returncode != 0:
         lines = (proc.stderr.strip() or proc.stdout.strip() or "?").splitlines()
         msg = next((l.strip() for l in lines if l.startswith("trimlag: ")),
@@ -47,27 +51,54 @@ def place(top: str, rows: list, out: Path, cells_dir: Path = GDS_DIR) -> Path:
     return out
 
 
+def _every_pair_once(variants: list) -> list:
+    """A sequence in which every ordered pair of variants (a cell beside itself too) stands
+    side by side exactly once: an Euler circuit of the complete directed graph with loops
+    (Hierholzer), len(variants)**2 + 1 long."""
+    left = {v: list(reversed(variants)) for v in variants}   # next neighbours still to use
+    stack, seq = [variants[0]], []
+    while stack:
+        v = stack[-1]
+        if left[v]:
+            stack.append(left[v].pop())
+        else:
+            seq.append(stack.pop())
+    return seq[::-1]
+
+
 def abutment_rows(names: list, widths: dict, tap: str, distance: float) -> list:
-    """Every ordered pair of (cell, mirrored cell) side by side; three rows, the
-    second flipped to share VDD and the third shifted to share VSS at new offsets.
-    Each row starts and ends with a tap cell, and one goes between two pairs
-    wherever the taps would otherwise stand more than `distance` um apart (left edge to
-    left edge), as tapcell keeps a block's rows."""
+    """Every ordered pair of variants (each cell and its mirror, ':MY') side by side once in
+    the first row, in an Euler sequence; three rows, the second the first reversed and
+    flipped to share VDD, the third shifted by one cell to share VSS at new offsets. Each row
+    starts and ends with a tap cell, and one goes in wherever the taps would otherwise stand
+    more than `distance` um apart (left edge to left edge), as tapcell keeps a block's rows;
+    the cell before it is repeated after it, so that its pair still stands side by side."""
     variants = [v for n in names for v in (n, f"{n}:MY")]
-    row, run = [tap], widths[tap]       # run: from the last tap's left edge
-    for a in variants:
-        for b in variants:
-            pair = [a, b]
-            width = sum(widths[v.split(":")[0]] for v in pair)
-            if tap in (a.split(":")[0], b.split(":")[0]):
-                run = 0.0
-            elif run + width > distance:
-                row.append(tap)
-                run = widths[tap]
-            row += pair
-            run += width
+    base = {v: v.split(":")[0] for v in variants} | {tap: tap}
+    row, run, prev = [tap], widths[tap], None      # run: from the last tap's left edge
+    for v in _every_pair_once(variants):
+        if base[v] == tap:
+            row.append(v)
+            run, prev = widths[tap], None
+            continue
+        if run + widths[base[v]] > distance:
+            row.append(tap)
+            run = widths[tap]
+            if prev is not None:
+                row.append(prev)
+                run += widths[base[prev]]
+        row.append(v)
+        run += widths[base[v]]
+        prev = v
     row.append(tap)
     return [row, list(reversed(row)), [names[-1]] + row]
+
+
+def missing_pairs(rows: list, names: list, tap: str) -> list:
+    """Ordered pairs of variants (neither a tap) that stand side by side in no row."""
+    seen = {(a, b) for r in rows for a, b in zip(r, r[1:])}
+    variants = [v for n in names if n != tap for v in (n, f"{n}:MY")]
+    return [(a, b) for a in variants for b in variants if (a, b) not in seen]
 
 
 def main(argv=None):

@@ -16,8 +16,7 @@ MAIN_CORNERS = ("typ", "slow", "fast")
 def build_layouts(cell_list, out: Path, jobs: int) -> dict:
     from . import layout
     gds_dir = out / "cells"
-    for c in cell_list:  # one at a time: parallel runs of the kit PCell library collide
-        layout.build_cell(c, gds_dir)
+    pmap(lambda c: layout.build_cell(c, gds_dir), cell_list, jobs)   # a TMPDIR each run
     return {c.name: gds_dir / f"{c.name}.gds" for c in cell_list}
 
 

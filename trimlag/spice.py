@@ -129,8 +129,9 @@ def pininfo(path, cell: str) -> dict:
     return pins
 
 
-def run(deck: str, run_dir, name: str = "deck", timeout=None) -> Path:
-    """Write `deck` to run_dir/name.sp and run 'ngspice -b' there; return the log path."""
+def run(deck: str, run_dir, name: str = "deck", timeout=None, long: bool = False) -> Path:
+    """Write `deck` to run_dir/name.sp and run 'ngspice -b' there; return the log path.
+    long: a long run, which takes the next free tool slot first (trimlag/jobs.py)."""
     ngspice = kit.tool("ngspice")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -141,7 +142,7 @@ def run(deck: str, run_dir, name: str = "deck", timeout=None) -> Path:
     env = kit.env({"OMP_NUM_THREADS": "1"})
     env["PDK"] = kit.KIT  # the machine default (sky130A) must not leak in
     try:
-        proc = jobs.run([ngspice, "-b", f"{name}.sp"], cwd=run_dir, env=env,
+        proc = jobs.run([ngspice, "-b", f"{name}.sp"], long=long, cwd=run_dir, env=env,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                               text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
@@ -158,7 +159,8 @@ def session(decks: list, run_dir, name: str = "session", timeout=None) -> Path:
     """One ngspice process that runs several decks in turn: decks is [(folder, file name,
     deck text)]; each deck is written to its folder, and the session deck changes to that
     folder, loads and runs it (`source`; its .control section writes its results there)
-    and removes its circuit before the next. A failure names the deck it happened in."""
+    and removes its circuit before the next. A failure names the deck it happened in. A
+    session is a long run: it takes the next free tool slot before shorter runs waiting."""
     run_dir = Path(run_dir).resolve()
     lines = [f"* trim-lag: {len(decks)} decks in one ngspice session", ".control"]
     for folder, file, text in decks:
@@ -170,7 +172,7 @@ def session(decks: list, run_dir, name: str = "session", timeout=None) -> Path:
         lines += [f"echo TL-DECK {folder / file}", f"cd {folder}", f"source {file}", "remcirc"]
     lines += [f"cd {run_dir}", "echo TL-SESSION-END", ".endc", ".end", ""]
     try:
-        log = run("\n".join(lines), run_dir, name, timeout)
+        log = run("\n".join(lines), run_dir, name, timeout, long=True)
     except FlowError as exc:
         path = run_dir / f"{name}.log"
         text = path.read_text() if path.is_file() else ""

@@ -6,15 +6,17 @@ Written by `make` (trimlag/compare.py); CI regenerates it and compares every fig
 - Netlists: Magic extraction with parasitic C, the same settings for both sides; our
   cells with wells tied to the rails as the row's taps tie them, kit cells with their
   own ties (their MOS bulks extract as VDD/VSS, checked).
-- Bench: one ngspice session per corner holds every cell and every peer, each instance
-  with its own supply, input ramp and load. Point A: input 50 ps (10-90 %),
+- Bench: one ngspice session per corner holds every cell and every peer, each simulated
+  once (a peer shared by several cells too), each instance with its own supply, input ramp
+  and load; a transient deck per settle time. Point A: input 50 ps (10-90 %),
   load 5 fF; point B: 200 ps, 50 fF. One arc per cell:
   first input to first output, other inputs at a level that lets it through.
 - tplh, tphl: 50 % in to 50 % out. rise, fall: output 10-90 %.
 - Cin: charge the input source gives during its ramp / VDD, mean of rising and falling input.
 - E: energy from VDD per output transition, load included, mean of the rise and fall edges
-  (each over a window of ramp + 12 ns + 60 ns/pF x load, the same for every
-  cell: 3 ns or the longest settle_ns of the cells compared; leakage included).
+  (each over a window of ramp + settle + 60 ns/pF x load, leakage included; the
+  settle time the same for a cell and its peer: 3 ns or the longest settle_ns of
+  the cells that share the peer).
 - leak: power from every source at DC, VDD x (supply current + current into the inputs
   held high: gate tunnelling), mean over input states.
 - area: ours from the GDS boundary, the kit's from its LEF SIZE.
