@@ -105,8 +105,8 @@ def test_kit_peers_tie_their_own_wells(kit_report, out, netlists):
 
 
 def test_bench_reproduces_the_kit_delay_gate_reference(kit_report):
-    """sg13g2_dlygate4sd3_1 on our bench: about 430 ps at typical, 50 ps, 5 fF (issue 5),
-    i.e. about 26.5 ps/um2."""
+    """sg13g2_dlygate4sd3_1 on our bench: about 430 ps at typical, 50 ps, 5 fF, i.e. about
+    26.5 ps/um2, the figure the delay-per-area goals are set against (SPEC.md section 8)."""
     figs = figures.parse(kit_report)
     peer = ("typ", "sg13g2_dlygate4sd3_1")
     delay = (figs[peer + ("A tplh ps",)] + figs[peer + ("A tphl ps",)]) / 2

@@ -78,10 +78,11 @@ def test_tie_weak_output_device_fails_dc(out, netlists):
 
 
 def test_dly4_node_between_stages_2_and_3_cut(out, row_gds):
-    """The mission's planted fault: tl_dly4_1 with the node between its second and third
-    stages cut (the contact that joins n2 to the third stage's gate removed). LVS fails on
-    the damaged copy, and the copy, extracted and simulated at DC, no longer matches the
-    Verilog model; the good cell, run through the same DC check, matches."""
+    """A planted fault of the specification (SPEC.md section 6, F2): tl_dly4_1 with the node
+    between its second and third stages cut (the contact that joins n2 to the third stage's
+    gate removed). LVS fails on the damaged copy, and the copy, extracted and simulated at
+    DC, no longer matches the Verilog model; the good cell, run through the same DC check,
+    matches."""
     cell = cells.load("tl_dly4_1")
     top = "tl_dly4_1_in_row"
     run = out / "faults" / "dly4_cut"

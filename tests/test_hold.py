@@ -12,12 +12,11 @@ from dataclasses import replace
 
 import pytest
 
-from trimlag import LIB, ROOT, cells, compare, figures, hold, lef, liberty, verify
+from trimlag import LIB, ROOT, cells, compare, figures, hold, lef, liberty, spec, verify
 from trimlag.errors import FlowError
 from liberty.types import EscapedString
 
 REPORT = hold.REPORT
-UNMET = ROOT / "UNMET.md"
 ARGS = [sys.executable, "-m", "trimlag.hold"]
 
 # a hold block's section, as trimlag/holdblock.py writes it: figure | value
@@ -133,13 +132,15 @@ def test_minimum_is_no_larger_than_any_figure_the_report_gives():
 
 
 def test_unmet_md_has_the_hold_fix_goal_row_exactly_when_a_hold_fix_cell_misses_36():
-    """UNMET.md holds a row whose figure names the hold-fix delay per area (ps/um2) exactly
-    when hold.unmet finds a hold-fix cell below 36 ps/um2 in reports/hold.md."""
-    firsts = [words_of(line)[0] for line in UNMET.read_text().splitlines()
-              if line.startswith("|")]
-    rows = [f for f in firsts if "hold-fix" in f and "ps/um2" in f]
-    missed = hold.unmet(hold.parse(REPORT))
-    assert bool(rows) == bool(missed), (rows, missed)
+    """UNMET.md holds the goal of a hold-fix cell (SPEC.md section 8, the rows whose figure is
+    its min ps/um2 in reports/hold.md) exactly when hold.unmet finds it below 36 ps/um2."""
+    goals = {r["evidence"].split(";")[2].strip(): r["id"] for r in spec.rows()
+             if r.get("evidence", "").startswith("figure: reports/hold.md")}
+    assert set(goals) == set(hold.our_cells()[hold.HOLD])
+    assert all(r["limit"] == f">= {hold.GOAL:g}" for r in spec.rows() if r["id"] in goals.values())
+    missed = {line.split(":")[0] for line in hold.unmet(hold.parse(REPORT))}
+    listed = spec.unmet()
+    assert {c for c, i in goals.items() if i in listed} == missed
 
 
 @pytest.mark.parametrize("dpa,met", [(36.0, True), (36.01, True), (35.99, False)],

@@ -29,7 +29,8 @@ def edge_cell(gds, logic_cells):
 
 
 def test_tap_overhead_at_most_3pct(gds):
-    """Inner rows hold one two-site tap every 2 x tap_distance: at most 3 % of the row."""
+    """Inner rows hold one two-site tap every 2 x tap_distance: at most 3 % of the row
+    (SPEC.md section 8, G6)."""
     t = template.load()
     width = block.lef_macros()["tl_tap"]["size"][0]
     assert width == 2 * t.site_width

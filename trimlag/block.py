@@ -34,7 +34,7 @@ TCL = Path(__file__).resolve().parent / "tcl" / "block.tcl"
 TOP = "block"
 LIB_TYP = LIB / "tl_typ_1p20V_27C.lib"
 REPORT = ROOT / "reports" / "block.md"
-STA_SPICE_TOL = 0.10     # STA a -> y delay against SPICE, relative
+STA_SPICE_TOL = 0.10     # STA a -> y delay against SPICE, relative (SPEC.md section 7, S14)
 ROUTE_SEED = 1           # detailed_route -or_seed: the one seed OpenROAD's steps take here
                          # (placement, global route and repair are deterministic)
 SPICE_STEP_PS = 5        # largest ngspice step: 1 ps moves the a -> y arrivals by ~1 ps, at 4x the time

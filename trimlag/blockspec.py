@@ -42,7 +42,7 @@ VIAS = ("Via1", "Via2", "Via3", "Via4")
 # The tools hold these values as 32-bit floats (6e-8 relative) and we read them back with
 # 9 digits; the SPEF the scenes' wire capacitance comes from has 6 (5e-6). REL_TOL is 20
 # times the worst of these and 100 times under the 1 % a damaged period is off by.
-REL_TOL = 1e-4
+REL_TOL = 1e-4      # applied constraints against the table (SPEC.md section 7, S15)
 SCALE_TOL = 0.005   # the RC scales are the kit's ratios rounded to 0.01
 SETRC = Path("platforms") / "ihp-sg13g2" / "setRC.tcl"
 OPENRCX = Path("libs.tech") / "librelane" / "openrcx"

@@ -24,6 +24,7 @@ from .liberty import ABS_FLOOR, NUMBER, REL_TOL, TIME_ABS_TOL
 
 TIME_TOL_PS = TIME_ABS_TOL * 1e3
 DERIVED_TOL = 0.002           # a ratio or per-area figure against its 4-digit figures
+# (the reports' tolerances: SPEC.md section 7, S17)
 NONE = ("—", "-")
 # a time figure's unit and its absolute floor in that unit (0.5 ps)
 TIME_FLOORS = {"ps": TIME_TOL_PS, "(ps)": TIME_TOL_PS, "ns": TIME_TOL_PS / 1e3,

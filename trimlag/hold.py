@@ -42,7 +42,7 @@ REPORT = ROOT / "reports" / "hold.md"
 CORNER = "fast"
 LIB_FAST = LIB / f"{spice.corner(CORNER).library}.lib"
 KIT_GATES = ("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1")
-GOAL = 36.0                    # ps/um2: minimum delay per area a hold-fix cell should reach
+GOAL = 36.0                    # ps/um2: minimum delay per area at fast (SPEC.md section 8, G4, G5)
 EDGES = ("cell_rise", "cell_fall")
 HOLD, DELAY, KIT = "hold-fix", "delay gates", "kit gates"
 GROUPS = (HOLD, DELAY, KIT)
@@ -208,9 +208,9 @@ the minimum's point and at the lightest and heaviest points: each within
   goal, {GOAL:g} ps/um2.
 - Groups: {HOLD} (`hold_fix = true` in the cell's .toml), {DELAY} (names starting
   `{DELAY_PREFIX}`), {KIT} ({', '.join(KIT_GATES)}).
-- The issue's kit figures (sg13g2_dlygate4sd1_1 8.0, sg13g2_dlygate4sd3_1 18.0 ps/um2) are
-  on the kit comparison's bench: extracted cells, 50 ps, 5 fF, mean of both edges (sd3's
-  is the fast figure of reports/kit_compare.md); the kit Liberty's minimum, below, is lower.
+- The goal (SPEC.md section 8) is twice the kit's best gate on the kit comparison's
+  bench (sg13g2_dlygate4sd3_1 18.0 ps/um2 at fast: extracted cells, 50 ps, 5 fF, mean of both
+  edges, reports/kit_compare.md); the kit Liberty's minimum, below, is lower.
 """
 
 TITLES = {HOLD: "trim-lag hold-fix cells", DELAY: "trim-lag delay gates",

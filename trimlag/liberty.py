@@ -14,7 +14,7 @@ from .files import report, require, write_atomic
 
 TEMPLATE_DIR = Path(__file__).resolve().parent / "templates"
 TIME_TABLES = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
-REL_TOL = 0.01          # 1 %
+REL_TOL = 0.01          # 1 % (SPEC.md section 7, S8)
 TIME_ABS_TOL = 0.0005   # ns (0.5 ps), for delay and transition figures
 ABS_FLOOR = 1e-9        # other figures: only to let 0 equal 0
 SKIP = {"comment", "date", "revision"}
@@ -187,7 +187,7 @@ def corner_diffs(path, corner_name: str) -> list:
 # mobility falls as T^-1.5, so no delay may grow by more than (423/398)^1.5 = 1.096; the
 # threshold voltage falls too, so short stages at 1.08 V can get faster (tl_inv_1 by up to
 # 17 %), but not by a fifth.
-HOTTER_BAND = (0.8, 1.1)
+HOTTER_BAND = (0.8, 1.1)     # 150 C against 125 C (SPEC.md section 7, S19)
 
 
 def hotter_diffs(hot, cooler, band=HOTTER_BAND) -> list:

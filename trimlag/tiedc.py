@@ -16,7 +16,7 @@ from pathlib import Path
 from . import BUILD, spice
 from .errors import FlowError, fail
 
-LIMIT_MV = 10.0
+LIMIT_MV = 10.0         # SPEC.md section 7, S6
 LOAD_UA = 1.0
 CORNERS = ("typ", "slow")
 

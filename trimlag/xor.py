@@ -26,7 +26,7 @@ LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
 GDS_DIR = BUILD / "cells"
 ORIENTS = (db.Trans.R0, db.Trans.M0, db.Trans.M90, db.Trans.R180)
 DBU = 0.001          # um, the kit's database unit
-TOL_STEPS = 2        # grid steps shrunk off the XOR
+TOL_STEPS = 2        # grid steps shrunk off the XOR (SPEC.md section 7, S12)
 
 
 def tolerance() -> int:

@@ -1,10 +1,22 @@
-# Figures not yet met
+# Not yet built or met
 
-One row a figure the mission asks for that the library does not meet yet. No release
+One row for every cell, fault, acceptance figure and goal of `SPEC.md` that the library
+has not built or does not meet yet, with its id, and nothing else; it is empty only when
+all are. `tests/test_spec.py` proves it complete (`python3 -m trimlag.spec`). No release
 is cut while a row stands.
 
-| figure | status |
-|---|---|
-| Core set of 10 to 30 cells (fill x2/x4, inv x2/x4, buf x1/x4, delays 2/6 stages, hold-fix, capacitor-loaded delay, programmable 2/3-bit, slew-limited buffers), each compared with its kit peer after extraction | drawn and compared: tl_inv_1, tl_inv_2, tl_inv_4, tl_buf_1, tl_buf_2, tl_buf_4, tl_dly2_1, tl_dly4_1, tl_dly6_1, tl_hold1_1, tl_hold2_1, tl_tiehi, tl_tielo (with tl_tap, tl_fill_1, tl_fill_2, tl_fill_4); to come: capacitor-loaded delay, programmable 2/3-bit, slew-limited buffers |
-| Mission faults: 3-bit select swap, weighted-buffer enable tie | cells not drawn (the cut between stages 2 and 3 of tl_dly4_1 is caught) |
-| `tl_dly2_1` delay per area at typical twice the kit's best (>= 53 ps/um2; sd3 26.5) | 17.8 ps/um2 (143 ps in 8.06 um2, 0.67 times sd3): two stages keep the kit's output edge only with a stage 1 of about 130 ps (README, Cells); `tl_dly4_1` 55.7 and `tl_dly6_1` 71.0 ps/um2 meet it |
+| id | what | status |
+|---|---|---|
+| C18, A3, G8 | `tl_dlycap_1`, the capacitor-loaded delay; its increment against C_L·ΔV/I; its delay per area >= 53 ps/um2 | not built |
+| C19, G9 | `tl_pdly2_1`, programmable delay, 2-bit select; its step, area, input capacitance and edge | not built |
+| C20, F1, G10 | `tl_pdly3_1`, programmable delay, 3-bit select; its select inputs swapped as a planted fault; its step, area and DNL | not built |
+| A1 | programmable delays monotonic in code, no two codes overlapping, at every corner | no programmable delay built |
+| C21 | `tl_buf_8`, buffer drive 8, the slew-limited buffers' control | not built |
+| C22, A4, G11 | `tl_slbuf_8`, three equal segments switched on in turn; the 7 and 15 nH supply-inductance bench; its bounce and delay against `tl_buf_8` | not built |
+| C23, F3, G12 | `tl_slbufw_8`, three segments weighted small-first; its first enable tap tied to its last as a planted fault; its peak current, bounce and delay | not built |
+| C24 | `tl_hold0_1`, a short hold-fix step near a real block's violations | not built |
+| A8, G13 | the real block (gcd on the kit's cells) with trim-lag hold-fix cells on rows of their own; its hold repair against the kit-only repair | not built |
+| C25 | `tl_tdly4_1`, thermometer-coded delay line (next release) | not built |
+| C26 | `tl_slbuf4_8`, four-segment slew-limited buffer (next release) | not built |
+| C27 | `tl_dlytile_1`, pitch-matched delay-line tile (next release) | not built |
+| G1 | `tl_dly2_1` delay per area at typical >= 53 ps/um2 (twice the kit's best delay gate) | 17.79 ps/um2 (143 ps in 8.06 um2, 0.67 times `sg13g2_dlygate4sd3_1`'s 26.5): with two stages the output keeps the kit gate's edge only with a first stage of about 130 ps (docs: delay gates); `tl_dly4_1` (55.7) and `tl_dly6_1` (71.0) meet it |

@@ -24,9 +24,9 @@ the minimum's point and at the lightest and heaviest points: each within
   goal, 36 ps/um2.
 - Groups: hold-fix (`hold_fix = true` in the cell's .toml), delay gates (names starting
   `tl_dly`), kit gates (sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd2_1, sg13g2_dlygate4sd3_1).
-- The issue's kit figures (sg13g2_dlygate4sd1_1 8.0, sg13g2_dlygate4sd3_1 18.0 ps/um2) are
-  on the kit comparison's bench: extracted cells, 50 ps, 5 fF, mean of both edges (sd3's
-  is the fast figure of reports/kit_compare.md); the kit Liberty's minimum, below, is lower.
+- The goal (SPEC.md section 8) is twice the kit's best gate on the kit comparison's
+  bench (sg13g2_dlygate4sd3_1 18.0 ps/um2 at fast: extracted cells, 50 ps, 5 fF, mean of both
+  edges, reports/kit_compare.md); the kit Liberty's minimum, below, is lower.
 
 ## points: the lightest and heaviest table points of each group
 

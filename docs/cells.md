@@ -1,0 +1,112 @@
+# Cell design notes
+
+How each cell is built and why, with the figures that sized it.
+
+## The cells
+
+| cell | what | sites | area um2 | kit peer (um2) |
+|---|---|---|---|---|
+| `tl_inv_1` | inverter, drive 1 | 3 | 4.84 | sg13g2_inv_1 (5.44) |
+| `tl_inv_2` | inverter, drive 2: one two-finger device per type, 2x0.63/2x1.2, sharing the output column | 4 | 6.45 | sg13g2_inv_2 (7.26) |
+| `tl_inv_4` | inverter, drive 4: one four-finger device per type, 4x0.63/4x1.2 | 6 | 9.68 | sg13g2_inv_4 (10.89) |
+| `tl_buf_1` | buffer, drive 1: two equal inverters 0.55/1.0 in one two-finger device per type, sharing their source | 4 | 6.45 | sg13g2_buf_1 (7.26) |
+| `tl_buf_2` | buffer, drive 2: inverter 0.63/1.2 into a two-finger inverter 2x0.63/2x1.2, all in one three-finger device per type | 5 | 8.06 | sg13g2_buf_2 (9.07) |
+| `tl_buf_4` | buffer, drive 4: inverter 0.63/1.47 into a four-finger inverter 4x0.63/4x1.0 | 8 | 12.90 | sg13g2_buf_4 (14.52) |
+| `tl_dly2_1` | 2-stage delay gate, about 140 ps at typical (below) | 5 | 8.06 | sg13g2_dlygate4sd3_1 (16.33) |
+| `tl_dly4_1` | 4-stage delay gate, about 1 ns at typical (below) | 11 | 17.74 | sg13g2_dlygate4sd3_1 (16.33) |
+| `tl_dly6_1` | 6-stage delay gate, about 1.8 ns at typical (below) | 16 | 25.80 | sg13g2_dlygate4sd3_1 (16.33) |
+| `tl_hold1_1` | hold-fix cell, the shorter step: 0.86 ns minimum at fast -40 C (below) | 12 | 19.35 | sg13g2_dlygate4sd3_1 (16.33) |
+| `tl_hold2_1` | hold-fix cell, the longer step: 1.65 ns minimum at fast -40 C (below) | 14 | 22.58 | sg13g2_dlygate4sd3_1 (16.33) |
+| `tl_tiehi` | tie-high (H = 1): diode-connected NMOS 0.30/0.13 holds n1 at VSS, PMOS 0.70/0.13 drives H | 3 | 4.84 | sg13g2_tiehi (7.26) |
+| `tl_tielo` | tie-low (L = 0): diode-connected PMOS 0.30/0.13 holds n1 at VDD, NMOS 0.30/0.13 drives L | 3 | 4.84 | sg13g2_tielo (7.26) |
+| `tl_tap` | well/substrate tap | 2 | 3.23 | |
+| `tl_fill_1`, `tl_fill_2`, `tl_fill_4` | fillers of one, two, four sites (rails, NWell, pSD) | 1, 2, 4 | 1.61, 3.23, 6.45 | |
+
+`tl_dly4_1` is built for delay per area. Stage 1 is a minimum inverter (0.15/0.15), so
+the input capacitance is half the kit cell's; it drives the long gate of stage 2, a
+long-channel inverter (NMOS 0.63/1.78, PMOS 1.47/1.5) whose weak, slow edge charges
+the wide gate of stage 3; stages 3 and 4 (0.63/1.47, one two-finger PCell per type,
+sharing their source) are short and wide, so the output edge comes back as sharp as
+the kit cell's. A long channel gives delay in proportion to its length at a cost in
+width that is the same length, and the stage-2 load (a wide, short gate) costs no width
+at all, as the row's height holds it; the kit cell instead spreads its delay over two
+0.5 um stages. The PMOS of stage 2 is kept shorter than its NMOS so that n2 rises fast
+enough for an output rise no slower than the kit's at every corner. Extracted, 50 ps
+input, 5 fF: 987 ps at typical, 55.7 ps/um2 (the kit cell: 432 ps, 26.5 ps/um2).
+
+`tl_dly6_1` puts two long stages in a row: the minimum stage 1 drives the long gate of
+stage 2, a narrow long-channel inverter (NMOS 0.15/1.105, a dogbone; PMOS 0.6/1.105),
+which drives the long, wide gate of stage 3 (0.63/1.105, 1.47/1.105); stages 4 to 6 are
+wide and short (one finger, then a two-finger pair as in `tl_dly4_1`). A long stage
+loading a long gate gives a delay that grows with the product of the two lengths while
+the width grows with their sum; the narrow stage 2 has the more resistance and puts the
+less load on stage 1. Extracted, 50 ps, 5 fF: 1.83 ns at typical (1734/1932 ps rise/fall),
+2.98 ns slow, 1.26 ns fast; 71.0 ps/um2 (2.7 times the kit cell's); output edges 42/46 ps
+against the kit cell's 71/73, input capacitance 0.91 against 1.93 fF. Its `settle_ns` is 6:
+at slow, after a fast input edge, the tails of stages 2 and 3 still move the next fall
+delay by 0.5 % at 5 ns and by under 0.1 % at 6 (the kit comparison gives a cell's peer
+its window too).
+
+`tl_dly2_1` is the short one, and the one figure it cannot reach is the delay per area.
+With two stages the output inverter sees stage 1's edge itself: at 5 fF its output edge
+is about a third of its input edge (0.63/1.47, 200 ps in: 74 ps out), so an output edge
+as sharp as the kit delay gate's (`sg13g2_dlygate4sd3_1`: 71/73 ps at typical) bounds
+stage 1 to about 130 ps whatever its area. A long first stage would also load the input (its gate is the input); a
+current-starved one (long devices in series, their gates on internal nodes, not the
+input) keeps the input small, but not the edge: schematic sweeps of starved stages with
+feedback from X through the input devices, a threshold-detector inverter, or a Schmitt
+trigger for stage 2 all gave output edges of 0.4 to 0.6 times their delay, no better
+than two plain inverters. So the cell is the smallest that holds two columns, five
+sites: stage 1 NMOS 0.15/0.3 (dogbone) and PMOS 0.3/0.16, drain-aligned, into a 0.63/1.47
+short output inverter. Extracted, 50 ps, 5 fF: 143 ps at typical (133/154 ps), 226 ps
+slow, 97 ps fast; 17.8 ps/um2, 0.67 times the kit gate's 26.5 (`UNMET.md`); output edges
+68/71 ps (typ), 112/113 (slow), 45/48 (fast) against the kit cell's 71/73, 116/117,
+47/51; input capacitance 1.45 against 1.93 fF. The kit's nearest gate in delay is
+`sg13g2_dlygate4sd1_1` (172 ps in 14.52 um2, 11.9 ps/um2; 52/41 ps edges at typical),
+but the sweeps found no two-stage gate within its input capacitance (one- or two-finger
+output stage) with its edges at all three corners, so the peer is the kit delay gate
+whose edge and input capacitance the cell keeps, `sg13g2_dlygate4sd3_1`.
+
+No gate of a tie cell touches a rail. Each output width is the narrowest (0.05 um
+steps, ngspice sweep at slow) whose drop at 1 uA stays at 4 mV or less, 2.5 times inside
+the 10 mV limit; the site count, not the widths, sets the area.
+
+## Hold-fix cells
+
+`tl_hold1_1` and `tl_hold2_1` (`hold_fix = true` in their `.toml`) are buffers to the
+tools (X = A, Liberty function "A"). Four stages (`TL.hold_stages`, drawn by
+`TL::Cell#chain`, which `tl_dly4_1` and `tl_dly6_1` use too): a minimum inverter
+(0.15/0.15, so the input is about 1.05 fF), a narrow long-channel inverter (NMOS 0.15/L, a
+dogbone; PMOS 0.45/L) that slowly drives the long, wide gate of the third (0.63/L,
+1.47/L), and a wide short output inverter (0.63/1.47). A long stage loading a long gate
+gives a delay that grows with L x L while the width grows with 2 L, so the delay per area
+grows with the cell: L = 0.9 um in 12 sites and 1.38 um in 14, each as long as its sites
+allow. The stage 2 PMOS (0.45) makes its rise about as slow as the NMOS's fall, which
+raises the smaller of the two, the one a hold fix can count on.
+
+The figure that sizes a hold fix is its minimum delay at fast -40 C (mos_ff, 1.32 V): the
+smallest cell_rise or cell_fall of the fast Liberty over the whole table, per area. The
+goal is 36 ps/um2 (`SPEC.md` section 8, G4 and G5; `reports/hold.md`, `trimlag/hold.py`):
+
+| cell | min delay at fast ps | area um2 | ps/um2 |
+|---|---|---|---|
+| `tl_hold1_1` | 857 (cell_fall, 10 ps, 0.5 fF) | 19.35 | 44.3 |
+| `tl_hold2_1` | 1649 (cell_fall, 10 ps, 0.5 fF) | 22.58 | 73.0 |
+| `tl_dly2_1`, `tl_dly4_1`, `tl_dly6_1` | 68, 632, 1184 | 8.06, 17.74, 25.80 | 8.4, 35.6, 45.9 |
+| `sg13g2_dlygate4sd1_1`, `sd2_1`, `sd3_1` (kit Liberty) | 79, 116, 240 | 14.52, 14.52, 16.33 | 5.4, 8.0, 14.7 |
+
+Short steps of about 60 and 150 ps cannot meet that goal on this row: 60 ps at
+36 ps/um2 is 1.67 um2, about one site, where a buffer takes at least three and the
+two-stage `tl_dly2_1` reaches 8.4 ps/um2. 36 ps/um2 takes a long stage loading a long gate,
+about 0.8 ns at fast, so the two steps are 0.86 and 1.65 ns (2.1 and 4.1 ns at slow). The
+output edge stays one a flip-flop input takes: at slow, 40 ps in and 5 fF, 122/146 ps
+(`tl_hold1_1`) and 187/216 ps (`tl_hold2_1`), well inside the blocks' 0.5 ns
+max_transition. Their settle windows are 6 and 12 ns: at slow the tails of stages 2 and 3
+move the next fall delay of `tl_hold2_1` by 1.7 % with 8 ns and 0.13 % with 11 ns.
+
+OpenROAD's `repair_timing -hold` inserts one master for the whole repair: the buffer with
+the most delay per area (its delay the smaller of rise and fall, driving its own input
+capacitance, the least over the scenes, i.e. at fast), or a smaller one within 5 % of it;
+`report_buffers` prints the choice. With the delay gates alone it chose `tl_dly6_1`
+(45.9 ps/um2 by the Liberty); now it chooses `tl_hold2_1`, and `tl_hold1_1` is not within
+5 % of it. Nothing steers it: no `dont_use`, no footprint.

@@ -1,0 +1,33 @@
+# Each gate at its limit
+
+Every numeric gate has a case just inside its limit and one just past it, on each side
+the gate has (tests named for what they prove). Inside, the check passes and past, it
+fails, except for the XOR, whose limit is a tolerance: inside it a cell is a copy (the
+check fails), past it not.
+
+| gate | limit | just inside the limit | just past it | tests |
+|---|---|---|---|---|
+| Liberty regenerated vs `lib/`, delay and transition (`liberty.compare`) | 0.5 ps or 1 %, the larger | passes: cell_rise, cell_fall, rise_transition, fall_transition: the table's smallest figure (1 % < 0.5 ps) moved up and down by 0.99 x 0.5 ps; its largest (1 % > 0.5 ps) by 0.99 % | fails: the same moves at 1.01 x the limit: that figure is the one difference | `test_liberty.py::test_time_figure_just_inside_passes_just_past_fails` |
+| Liberty, power, capacitance, leakage | 1 % | passes: rise_power and fall_power (lightest and heaviest point), capacitance, rise/fall_capacitance, the min and max of both capacitance ranges, cell_leakage_power, a `when` state's leakage, each moved up and down by 0.99 % | fails: each moved 1.01 % | `test_liberty.py::test_other_figure_just_inside_1pct_passes_just_past_fails` |
+| Kit comparison report regenerated (`compare.compare`) | 0.5 ps or 1 % for delays, 1 % otherwise | passes: a delay whose 1 % is under 0.5 ps, one whose 1 % is over, an energy and a leakage, each moved up and down by 0.9 x its limit (the report holds 4 digits) | fails: the same moves at 1.1 x: that figure is the one difference | `test_compare.py::test_figure_moved_past_tolerance_is_caught_and_inside_passes` |
+| Verilog specify vs Liberty (`verilog.check`) | Liberty figure rounded to 1 ps | passes: the Liberty cell_rise or cell_fall at the table point 0.49 ps above or below the specify delay | fails: 0.51 ps above or below (the rounding gives the next 1 ps step); the specify delay itself one 1 ps step up or down | `test_verilog.py` |
+| Verilog in Icarus Verilog (`vsim.run`) | function exact; delay exact to 1 ps | passes: the committed and the regenerated `tl_cells.v` | fails: one cell's function inverted (each cell with an output); a rise or fall delay halved (each arc); the tl_inv_1 rise or fall delay 1 ps late or early | `test_vsim.py` |
+| Tie DC (`tiedc.check`) | output within 10 mV of its rail, 1 uA drawn | passes: each tie at typical and slow with the limit set 1 % above its measured drop | fails: limit 1 % below it; a 10x longer output gate against 10 mV. One-sided: only a drop too large fails; 0 mV is a perfect tie | `test_faults.py::test_tie_dc_limit_just_inside_passes_just_past_fails` |
+| Kit DRC zero count (`drc.run`) | Metal1 space M1.b = 0.18 um | passes: a Metal1 shape widened until its space to the next is exactly 0.18 um: no error of any rule | fails: the same at 0.175 um (one grid step below): M1.b errors and no other. One-sided (a minimum) | `test_faults.py::test_metal1_space_at_the_rule_passes_drc_one_grid_step_below_fails` |
+| Template Ruby checks (`tplcheck.run`) | each TPL rule | passes: width one site wider, boundary redrawn, rails, NWell and pSD edges redrawn at the table's values, a pin one landing exactly, Metal2 with a reason, shapes at exactly half their space from each side, another layer one grid step in | fails: width one grid step over; boundary 5 nm taller or shorter; rail 5 nm narrower or wider; NWell and pSD edges 5 nm up or down; pin 5 nm short of a landing or off every crossing; Metal2 without a reason; shapes 5 nm too close to either side; another layer touching a side | `test_tplcheck.py` |
+| LEF pins on their shapes (`lef.check`) | each pin RECT inside its labelled Metal1 | passes: the RECTs of A and of Y, redrawn in place (edge on edge with the shape) | fails: moved one grid step (5 nm) left, right, down or up | `test_faults.py::test_lef_pin_exactly_on_its_shape_passes_one_grid_step_off_fails` |
+| Datasheet Liberty figures (`datasheet.liberty_diffs`) | 1 % of the Liberty's (and the LEF's, the kit LEF's for the area) | passes: a timing figure (typ, fast, hot), a pin capacitance, two leakages, an area, a kit peer's width and an area ratio of `tl_inv_1`'s datasheet moved up and down by 0.98 % | fails: the same at 1.02 %: that figure is the one difference; a row renamed (missing and extra) | `test_datasheet.py::test_liberty_figure_just_inside_passes_just_past_fails` |
+| Datasheet sweep at 27 C vs the typ Liberty (`datasheet.sweep_diffs`) | 5 % or 2 ps, the larger | passes: `tl_dly4_1` cell_fall (5 %) and `tl_inv_1` fall_transition (2 ps) set 0.98 of the limit above and below the Liberty | fails: 1.02 of the limit: the one difference | `test_datasheet.py::test_sweep_gate_just_inside_passes_just_past_fails` |
+| Datasheet rebuilt vs committed (`datasheet.regenerated_diffs`) | 0.5 ps or 1 %, text exact | passes: `tl_dly4_1`'s 85 C cell_rise moved up and down by 0.98 % | fails: 1.02 %; the function text changed; a spread that no longer follows its table (`derived_diffs`) | `test_datasheet.py::test_sweep_figure_moved_past_1pct_is_caught` |
+| 150 C delays within 25 C of 125 C (`liberty.hotter_diffs`) | every cell_rise/cell_fall figure 0.8 to 1.1 x the slow Liberty's | passes: the first and last figure of each table of `tl_dly4_1` set to 1.0999 x and 0.8001 x the slow figure | fails: 1.1001 x and 0.7999 x: the one difference; a cell removed | `test_hot.py::test_hot_figure_just_inside_the_band_passes_just_past_fails` |
+| Delay gates in order (`order.liberty`, `order.report`) | each gate strictly below the next in stages, per corner, edge and point | passes: a `tl_dly4_1` table point 1e-6 ns short of its `tl_dly6_1` neighbour's (up) or past its `tl_dly2_1` neighbour's (down), cell_rise and cell_fall | fails: the same point moved onto the neighbour's figure: that point is the one miss; two gates swapped (each pair, each corner) fail at every point; in the report too | `test_order.py` |
+| Delay gate keeps the kit edge and Cin (`test_compare.not_kept`) | our A rise, A fall, A Cin no larger than the peer's | passes: `tl_dly2_1`'s figure set to its peer's (each corner and figure) | fails: 0.1 % past it, the one miss | `test_compare.py` |
+| Hold report regenerated vs committed (`hold.compare`) | times 1 % or 0.5 ps (ps or ns, the unit in the label), others 1 %, text exact | passes: a delay over and one on the 0.5 ps floor, a kit figure, an area, a slack in ns and one in ps, a count and an area of the hold block, each moved up and down by 0.99 x its limit | fails: 1.01 x: the one difference; a count moved by one, text changed, a row missing or extra | `test_hold.py::test_figure_moved_just_inside_its_limit_passes_just_past_fails` |
+| Hold report vs the independent bench at fast (`hold.bench_diffs`) | 5 % or 2 ps, the larger; no minimum above a delay the bench finds | passes: each cell's minimum set 0.99 x the limit above and below the bench; a made-up cell on the 2 ps floor | fails: 1.01 x; rise and fall swapped, delays halved, the maximum given as the minimum | `test_hold.py::test_bench_gate_just_inside_passes_just_past_fails` |
+| Hold-fix goal (`hold.unmet`) | 36 ps/um2 at fast, one-sided | met: 36.00 and 36.01 | not met: 35.99, and then UNMET.md must hold the row | `test_hold.py::test_goal_at_36_is_met_just_below_is_not` |
+| Hold block (`holdblock.check`) | hold slack at fast >= 0, setup slack at slow >= 0 (after routing, OpenRCX), a hold-fix cell inserted, DRC 0, LVS match, a tap in every row, constraints as stated, each path's STA within 10 % of SPICE at fast, buffer-only closes hold with more area | passes: each slack exactly 0, one hold-fix cell among the inserted, STA 9.99 % above or below SPICE, buffer-only area 0.001 um2 more | fails: each slack -0.001 ns, only `tl_buf_1` inserted or nothing, one DRC error, a mismatch, a row without a tap, one constraint off, STA 10.01 % off, buffer-only area equal; a figure missing; the copy without repair (hold); the routed DEF with the hold cells renamed; a fast Liberty scaled by 1.15 or 0.85 (STA against SPICE) | `test_holdblock.py::test_each_gate_just_inside_passes_just_past_fails` |
+| Hold block constraints read back (`blockspec.hold_diff`) | 1e-4 of the table; each scene's SPEF from its RC set's kit rules | passes: every value at 0.9 x the limit up and down | fails: 1.1 x; a min delay 1 % off, min and max swapped, two scenes' RC swapped | `test_holdblock.py::test_each_hold_readback_just_inside_and_just_past` |
+| XOR against the kit (`xor.copies`) | XOR pieces up to 20 nm wide ignored | a copy, caught: every kit cell with its largest Activ, GatPoly or Metal1 shape moved 1 or 4 grid steps left or right; a renamed kit cell; a near copy mirrored and renamed in a GDS | not a copy: the same shape moved 5 grid steps; a kit cell with one transistor's Activ and gate removed (each kit cell with a transistor); none of our cells | `test_xor.py` |
+| Reports regenerated: counts and text (`figures.compare`) | a count (a whole number whose row, column and section labels carry no unit: instances, cells of a master, DRC and LVS figures, inserted cells, rows) and the text between the figures, exactly | passes: each committed report against itself | fails: every count of `reports/block.md` and `reports/hold.md` moved by one, up and down, each the one difference (and 1000 moved to 1001 or 999, which 1 % would let through); a word of each report's prose; a heading; a row name; a text figure | `test_figures.py` |
+| `UNMET.md` against `SPEC.md` (`spec.check`) | a row for every requirement whose evidence fails, none for one whose evidence holds | passes: the tree; a goal figure exactly at its limit (53.00 ps/um2, 36.00 ps/um2) | fails, each alone: a cell removed from the typ Liberty or from the LEF, a fault test renamed, a goal 0.01 below its limit with no row, a met goal still listed, a row removed, an id the specification lacks, a template value changed | `test_spec.py` |
+| README cell table (`test_readme.table_diffs`) | the kit report's figures as written | passes: the committed README | fails: a delay or a kit area moved by one in its last digit | `test_readme.py` |

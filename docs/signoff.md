@@ -1,0 +1,130 @@
+# Sign-off, as CI runs it
+
+The rules and their tolerances are `SPEC.md` section 7's; this is how each is run.
+
+- Layout rebuilt from the Ruby sources (`klayout -b`, kit PCells `SG13_dev` nmos/pmos).
+- Template Ruby checks (`ruby/template_checks.drc`, KLayout DRC DSL, via `trimlag/tplcheck.py`) on every cell, misses by rule: `TPL.boundary`, `TPL.rail`, `TPL.nwell`, `TPL.psd`, `TPL.pin_access`, `TPL.metal2` (only with `metal2 = "why"` in the `.toml`), `TPL.edge`.
+- Kit DRC (`run_drc.py --no_density`) on each row cell between two tap cells and on an
+  abutment array (three rows, every cell beside every cell and its mirror, rows flipped).
+- Kit LVS on each logic cell (LEF class CORE, CORE TIEHIGH, CORE TIELOW) between two
+  taps against the cells' own CDL. A tapless cell alone has floating bulks, so it is
+  checked as it sits in a row.
+- Magic extraction with parasitic C; ngspice at typical (mos_tt, 1.20 V, 27 C) and slow
+  (mos_ss, 1.08 V, 125 C), one session per corner holding every cell, one thread
+  (`characterise.characterise_many`: per cell a DC deck of its input states and a deck of
+  its arcs, run in turn in the cell's folder); the simulated logic must match the Verilog
+  model; the tap cell gets a connectivity (DC) check of its ties.
+- Tie DC test (`trimlag/tiedc.py`) on the extracted tie cells: with 1 uA drawn (pulled
+  from H to VSS, pushed into L from VDD) the output stays within 10 mV of its rail at
+  typical and slow. Tie cells have no timing arcs: Liberty function "1"/"0" and
+  cell_leakage_power only; Verilog `assign H = 1'b1;` with an empty specify.
+- Liberty regenerated and compared figure by figure with `lib/` (1 % or 0.5 ps); Verilog
+  specify delays equal the Liberty; committed LEF equals the regenerated one and every
+  LEF pin lies on its Metal1 shape.
+- Every Liberty entry type re-measured on an independent bench (`trimlag/verify.py`,
+  `tests/test_verify.py`): its own decks (the cell alone, one arc a deck, one DC deck a
+  cell), ngspice writes the waveforms (`wrdata`) and every figure is computed in Python.
+  At typical and slow, on the CI's extracted netlists, against the committed `lib/` (the
+  file a user reads; the 1 % check above ties it to the regenerated one):
+  cell_rise, cell_fall, rise_transition, fall_transition at 0.04 ns/5 fF (light),
+  0.5 ns/50 fF (heavy) and the two mixed points, within 5 % or 2 ps; timing_sense from
+  the direction the simulated output takes; capacitance, rise/fall_capacitance and both
+  ends of their ranges (all 49 points), internal rise/fall_power at the same four points,
+  the leakage of each `when` state (which must name exactly one simulated state) and
+  cell_leakage_power, within 10 %; the tie cells' leakage too. Damaged copies of the
+  Liberty must fail: a value doubled for each entry type, rise and fall swapped on
+  `tl_dly4_1` (its edges differ by more than the limit, checked) and on `tl_buf_2` where
+  they do, the sense flipped, a range's min and max exchanged, index_1 and index_2
+  transposed, a table's rows and columns exchanged (the mixed points catch it: the
+  light and heavy points lie on the diagonal), two leakage states exchanged; each gate
+  (delay at 5 %, transition on the 2 ps floor, power, capacitance, range min and max,
+  state and cell leakage) passes at 0.98 of its limit and fails at 1.02, above and below.
+  The fast Liberty's `tl_inv_1` leakage is re-simulated at DC (within 10 %; a copy with
+  the supply-only figure fails). rise and fall_capacitance differ by 1-3 % on every cell,
+  so a swap of those two is within the gate and not a fault.
+- The Verilog in a real simulator (`trimlag/vsim.py`): a testbench written from the
+  Liberty (function, and cell_rise/cell_fall at the specify table point rounded to 1 ps),
+  compiled with `lib/tl_cells.v` by `iverilog -gspecify` and run by `vvp`, toggles every
+  input up and down in every state of the others and checks each output's value, that it
+  moves once or not at all as the function says, and that it moves exactly the rise or
+  fall delay after the input; the tie cells' constants.
+- KLayout XOR of Activ, GatPoly and Metal1 against every sg13g2_stdcell cell, in the four
+  placer orientations (`trimlag/xor.py`). Tolerance: a cell is a copy when every layer's
+  XOR, shrunk by 2 grid steps (10 nm) from every side, is empty, i.e. the two differ by
+  no piece wider than 4 grid steps (20 nm). So a near copy (shapes moved or resized by a
+  few grid steps) is caught like a renamed one, while any whole shape differs: the kit's
+  narrowest shape on these layers is 130 nm (GatPoly). None of our cells is a copy even
+  at ten times the tolerance.
+- Each cell beside its kit peer, both Magic-extracted, on our own bench at typ/slow/fast:
+  `reports/kit_compare.md` regenerated and compared figure by figure (1 % or 0.5 ps).
+  One session a corner: a DC deck (leakage states, the tie cells' outputs) and one
+  transient deck a settle window, each cell and each kit peer simulated once (a peer shared
+  by several cells, `sg13g2_dlygate4sd3_1`, too), a cell and its peer with one window: 3 ns,
+  or the longest `settle_ns` of the cells that share the peer (`tl_hold2_1`'s 12 ns for the
+  delay gates and hold-fix cells); its input edges come from a behavioural source through a 0 V
+  ammeter, not a PWL source, whose corners are breakpoints at which ngspice 45 stopped with
+  "timestep too small" once the window grew (`compare.edge_source`; against the PWL bench
+  the delays and edges moved by under 0.5 % and the input charge by 0.5 to 0.9 %).
+  Each delay gate keeps its peer's output edge and input capacitance: at point A (50 ps,
+  5 fF) its rise, fall and Cin are no larger than the peer's at every corner.
+- The delay gates in order of their stages (`trimlag/order.py`, in the flow and in
+  `tests/test_order.py`): `tl_dly2_1` < `tl_dly4_1` < `tl_dly6_1`, strictly, on both edges
+  at typ, slow and fast, in each Liberty at every table point of cell_rise and cell_fall
+  and in the kit report at both points. A copy with two gates swapped fails.
+- A block placed and routed by OpenROAD (`trimlag/tcl/block.tcl`: `tapcell` with
+  `tl_tap` in every row, `filler_placement` with every filler of the library (LEF CLASS
+  CORE SPACER: `tl_fill_1`, `_2`, `_4`; the routed DEF holds each), a Metal2/Metal3 ring
+  with Metal2 straps in VDD/VSS pairs every 15.36 um, so that a cell up to 28 sites wide
+  fits between two pairs: the detailed placer keeps cells from under a Metal2 strap)
+  through every logic cell (one of each at the head of a chain from `a` to `y`, the rest
+  `tl_inv_1`: 24 stages, or more so that 20 of them are `tl_inv_1`), plus one `tl_tiehi`
+  and one `tl_tielo` driving output ports `hi` and `lo`
+  (no buffer repair runs, so OpenROAD keeps them); KLayout merges the routed DEF with
+  the cell GDS using the kit's `sg13g2.map`.
+  Kit DRC on the merged GDS; kit LVS in deep mode against a CDL built from the routed DEF
+  and the cells' own CDL. For LVS the logic cells are flattened into the top of a copy
+  (tapless cells have no well or substrate pins of their own, so they cannot pair as
+  subcircuits); taps and fillers stay hierarchical. OpenROAD runs one thread, so every
+  machine routes the same block.
+- The block's constraints come from `template/block.tsv` (`trimlag/blockspec.py`): the SDC
+  (virtual clock period, input and output delay, input transition, output load), derates
+  (early/late, `set_timing_derate`), limits (max transition, capacitance, fanout) and three
+  corner pairs, each a scene that times one Liberty with one RC set: typ with `rc_typ`
+  (layer, via and wire R and C of the kit platform's `setRC.tcl`), slow with `rc_max`, fast
+  with `rc_min` (`setRC.tcl` scaled by the kit's OpenRCX max/nom and min/nom ratios: R
+  1.17/0.83, C 1.12/0.88; via R kept, the rules give no via spread). The table check refuses
+  early > 1 > late and a faster Liberty with a larger RC set; a test checks the typical
+  values against `setRC.tcl` and the scales against the OpenRCX rules (0.005). OpenROAD sets
+  each scene's RC (`set_layer_rc`/`set_wire_rc -corner`) and writes one SPEF a scene from the
+  global routes; OpenSTA (`define_corners`, `read_liberty`/`read_spef -corner`) reports the
+  worst path of each scene, which runs through `tl_dly4_1`. A test reads back what the tools
+  applied, from their own outputs: `write_sdc` of OpenROAD and of OpenSTA (period, delays,
+  transition, load, derates, limits), OpenROAD's layer, via and wire RC of each scene (the
+  values `report_layer_rc` reads, printed at full precision), and per OpenSTA scene the
+  operating point of the Liberty it times a cell with (`report_dcalc`) and the wire
+  capacitance of a net against typ's (`report_net`, the RC set's C ratio). Each must equal
+  the table within 1e-4 (the tools hold 32-bit floats, the SPEF 6 digits); each has a case
+  at 0.9 and 1.1 times that, above and below, and a table with the period 1 % off, early and
+  late swapped or the slow and fast pairs swapped fails.
+- Magic extracts the merged block GDS flat (parasitic C); every MOS bulk must come out as
+  VDD/VSS (the wells tied through `tl_tap`). ngspice (mos_tt, 1.20 V, 27 C, one thread)
+  drives `a` as the SDC does (input transition, input delay after a vclk edge; rising at one
+  edge, falling at the next), with the output load on every output, and OpenSTA's arrival at
+  `y` (typ Liberty, SPEF at `rc_typ`, no derate) must lie within 10 % of it on both edges
+  (9.9 % passes, 10.1 % fails; a Liberty with its delays scaled by 1.15 or 0.85 fails).
+  `reports/block.md` holds the figures; CI regenerates it and compares (1 % or 0.5 ps).
+- The 150 C Liberty and the datasheets, as *What the Liberty figures mean* (its 150 C part) and *Datasheets* in `docs/` describe.
+- The hold-fix report and the hold block, as *The hold block* in `docs/` describes:
+  `reports/hold.md` regenerated from the committed fast Liberty (our cells, the kit's delay
+  gates from its own) and compared (1 % or 0.5 ps), every figure of our cells re-simulated
+  at fast on the independent bench (5 % or 2 ps; a Liberty with rise and fall swapped, its
+  delays halved, or a minimum that is really a maximum fails), UNMET.md holding a row for
+  the 36 ps/um2 goal exactly when a hold-fix cell misses it; the hold block placed,
+  repaired, routed, extracted (OpenRCX) and timed, with its report sections regenerated
+  and compared.
+- Planted faults that must be caught: a Metal1 space one grid step below the rule (DRC), the only
+  contact of a gate removed (LVS), a LEF pin moved off its shape, a Liberty delay halved,
+  the tie DC limit set 1 % below the measured drop, a tie output device with a 10x
+  longer gate (tie DC test), and the cut of the node between the second and
+  third stages of `tl_dly4_1` (LVS fails, and the extracted copy no longer matches the
+  Verilog model at DC while the good cell, on the same bench, does).
