@@ -28,27 +28,6 @@ def saved(tmp_path, text, name="damaged.md"):
     return path
 
 
-def with_cell(text: str, key: tuple, fn) -> str:
-    """The report's text with the table cell at key (section, row, column) replaced by
-    fn(its word)."""
-    section, row, col = key
-    out, current, head = [], None, None
-    for line in text.splitlines():
-        if line.startswith("## "):
-            current, head = line[3:].split(":")[0].strip(), None
-        elif not line.startswith("|"):
-            head = None
-        else:
-            cells = [w.strip() for w in line.strip().strip("|").split("|")]
-            if head is None:
-                head = cells
-            elif current == section and cells[0] == row and col in head:
-                cells[head.index(col)] = fn(cells[head.index(col)])
-                line = "| " + " | ".join(cells) + " |"
-        out.append(line)
-    return "\n".join(out) + "\n"
-
-
 def test_every_report_is_compared():
     assert {p.name for p in REPORTS} == set(COMPARE)
 
@@ -94,7 +73,7 @@ def test_each_count_moved_by_one_is_the_one_difference(tmp_path, path, step):
     found = counts(path)
     assert found
     for key, word in found.items():
-        damaged = saved(tmp_path, with_cell(text, key, lambda w: str(int(w) + step)))
+        damaged = saved(tmp_path, figures.with_word(text, key, lambda w: str(int(w) + step)))
         diffs = COMPARE[path.name](path, damaged)
         assert len(diffs) == 1 and diffs[0].startswith(" ".join(key) + ": count"), (key, diffs)
 
@@ -102,10 +81,10 @@ def test_each_count_moved_by_one_is_the_one_difference(tmp_path, path, step):
 def test_a_large_count_moved_by_less_than_1pct_is_caught(tmp_path):
     path = ROOT / "reports" / "block.md"
     key = ("block", "instances", "value")
-    text = with_cell(path.read_text(), key, lambda w: "1000")
+    text = figures.with_word(path.read_text(), key, lambda w: "1000")
     ref = saved(tmp_path, text, "ref.md")
     for moved in ("1001", "999"):
-        diffs = figures.compare(ref, saved(tmp_path, with_cell(text, key, lambda w: moved)))
+        diffs = figures.compare(ref, saved(tmp_path, figures.with_word(text, key, lambda w: moved)))
         assert diffs == [f"block instances value: count 1000 != {moved}"]
 
 
@@ -141,7 +120,7 @@ def test_a_row_name_changed_is_caught(tmp_path, path):
 def test_text_figure_changed_is_the_one_difference(tmp_path):
     path = ROOT / "reports" / "hold.md"
     key = next(k for k, w in figures.words(path).items() if w == "cell_fall")
-    damaged = saved(tmp_path, with_cell(path.read_text(), key, lambda w: "cell_rise"))
+    damaged = saved(tmp_path, figures.with_word(path.read_text(), key, lambda w: "cell_rise"))
     assert hold.compare(path, damaged) == [f"{' '.join(key)}: cell_fall != cell_rise"]
 
 

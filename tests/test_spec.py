@@ -10,7 +10,7 @@ import sys
 
 import pytest
 
-from trimlag import ROOT, spec
+from trimlag import ROOT, figures, spec
 from trimlag.errors import FlowError
 
 
@@ -108,21 +108,8 @@ def test_an_id_the_specification_lacks_fails(tree):
 def with_figure(tree, report, section, row, col, value):
     """The report in the copy with one figure set to value (4 digits)."""
     path = tree / report
-    out, current, head = [], None, None
-    for line in path.read_text().splitlines():
-        if line.startswith("## "):
-            current, head = line[3:].split(":")[0].strip(), None
-        elif not line.startswith("|"):
-            head = None
-        else:
-            cells = [w.strip() for w in line.strip().strip("|").split("|")]
-            if head is None:
-                head = cells
-            elif current == section and cells[0] == row:
-                cells[head.index(col)] = f"{value:#.4g}"
-                line = "| " + " | ".join(cells) + " |"
-        out.append(line)
-    path.write_text("\n".join(out) + "\n")
+    path.write_text(figures.with_word(path.read_text(), (section, row, col),
+                                      lambda w: f"{value:#.4g}"))
 
 
 @pytest.mark.parametrize("value, met", [(53.0, True), (53.01, True), (52.99, False)])

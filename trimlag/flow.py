@@ -16,9 +16,9 @@ the placed and routed block -> the hold block (trimlag/holdblock.py: repair_timi
 routed, extracted, timed, DRC and LVS) and reports/hold.md (trimlag/hold.py).
 Views are written to --views (lib/ by default), the kit comparison to
 reports/kit_compare.md, the block report to reports/block.md and the hold report to
-reports/hold.md (a --cell run writes <out>/kit_compare.md, <out>/block.md and <out>/hold.md
-unless --report is given); everything else
-stays under --out. --liberty-only (make hot: --corners hot) signs the cells off as
+reports/hold.md; a --cell run writes its views (of its cells alone) to <out>/views and
+<out>/kit_compare.md, <out>/block.md and <out>/hold.md unless --views or --report is given,
+so that lib/ and reports/ keep every cell; everything else stays under --out. --liberty-only (make hot: --corners hot) signs the cells off as
 above but writes nothing but the Liberty of each corner it simulates: no kit comparison,
 no Verilog or LEF, no block, so lib/ typ/slow/fast and reports/ are left as they are.
 """
@@ -38,7 +38,8 @@ def main(argv=None):
     ap.add_argument("--cell", help="narrow the run to these cells (comma-separated)")
     ap.add_argument("--corners", default=",".join(MAIN_CORNERS))
     ap.add_argument("--out", default=str(BUILD))
-    ap.add_argument("--views", default=str(LIB))
+    ap.add_argument("--views", help="where the views go (default lib/; a --cell run: <out>/views, "
+                                     "so that lib/ keeps every cell)")
     ap.add_argument("--report", help="kit comparison report (default reports/kit_compare.md)")
     ap.add_argument("--jobs", type=int, default=jobs.default())
     ap.add_argument("--no-block", action="store_true")
@@ -47,7 +48,8 @@ def main(argv=None):
                          "Verilog, LEF, Verilog simulation or block")
     args = ap.parse_args(argv)
     t0 = time.time()
-    out, views = Path(args.out).resolve(), Path(args.views).resolve()
+    out = Path(args.out).resolve()
+    views = Path(args.views or (out / "views" if args.cell else LIB)).resolve()
 
     def step(msg):
         print(f"[{time.time() - t0:6.1f}s] {msg}", flush=True)
@@ -106,7 +108,8 @@ def main(argv=None):
         corners = args.corners.split(",")
         by_corner = characterise_all(list(build.values()), gds, netlists, corners, out, args.jobs)
         step("views")
-        for p in write_views(by_corner, out / "cells", views, args.liberty_only):
+        for p in write_views(by_corner, out / "cells", views, args.liberty_only,
+                             None if not args.cell else list(build.values())):
             print(f"  {p}")
             bad = order.liberty(p) if p.suffix == ".lib" else []
             if bad:

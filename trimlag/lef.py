@@ -160,9 +160,10 @@ def cells_lef(cell_list, gds_dir: Path, t: template.Template) -> str:
     return head + "\n".join(macro(c, Path(gds_dir) / f"{c.name}.gds", t) for c in cell_list) + "\nEND LIBRARY\n"
 
 
-def write(out_dir: Path = LIB, gds_dir: Path = GDS_DIR):
+def write(out_dir: Path = LIB, gds_dir: Path = GDS_DIR, cell_list=None):
+    """The SITE, the tracks and the cells' LEF (every cell, or those of cell_list)."""
     t = template.load()
-    text = cells_lef(cells.all_cells(), gds_dir, t)
+    text = cells_lef(cell_list if cell_list is not None else cells.all_cells(), gds_dir, t)
     return [write_atomic(Path(out_dir) / SITE_LEF, site_lef(t)),
             write_atomic(Path(out_dir) / TRACKS, tracks_tcl(t)),
             write_atomic(Path(out_dir) / CELLS_LEF, text)]

@@ -123,9 +123,10 @@ def characterise_all(cell_list, gds: dict, netlists: dict, corners, out: Path, j
     return dict(pmap(one, list(corners), jobs))
 
 
-def write_views(by_corner: dict, gds_dir: Path, views: Path, liberty_only: bool = False) -> list:
+def write_views(by_corner: dict, gds_dir: Path, views: Path, liberty_only: bool = False,
+                cell_list=None) -> list:
     """The Liberty of each corner simulated; then (unless liberty_only) the Verilog from the
-    typ Liberty and the LEF from the GDS."""
+    typ Liberty and the LEF from the GDS (of every cell, or of cell_list's)."""
     from . import lef, liberty, spice, verilog
     views.mkdir(parents=True, exist_ok=True)
     written = [liberty.write(res, views / f"{spice.corner(k).library}.lib") for k, res in by_corner.items()]
@@ -134,5 +135,5 @@ def write_views(by_corner: dict, gds_dir: Path, views: Path, liberty_only: bool 
     typ = views / f"{spice.corner('typ').library}.lib"
     if typ.exists():
         written.append(verilog.write(typ, views / "tl_cells.v"))
-    written += lef.write(views, gds_dir)
+    written += lef.write(views, gds_dir, cell_list)
     return written

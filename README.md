@@ -18,7 +18,7 @@ On a fresh machine with the kit (`$PDK_ROOT/ihp-sg13g2`) and the tools on PATH
 
 Both create `.venv` and install what the project imports (`requirements.txt`:
 jinja2, liberty-parser, pytest, matplotlib, and the `klayout` module from PyPI).
-`make CELL=tl_inv_1` narrows a build. Two more, run after `make` when cells change:
+`make CELL=tl_inv_1` narrows a build (its views go to `build/views/`; `lib/` keeps every cell). Two more, run after `make` when cells change:
 
     make hot         # the 150 C corner: lib/tl_hot_1p08V_150C.lib and nothing else
     make datasheets  # one page a cell: build/datasheets/<cell>.pdf, lib/datasheets/<cell>.md
@@ -94,7 +94,11 @@ floorplan with these (`UNMET.md`: the hybrid rows of a real block are to come).
 `UNMET.md`; nothing is written under HOME, the job count comes from the CPU affinity, and
 the long steps run side by side (*CI on a new machine*).
 
-CI_TIMES_PLACEHOLDER
+On a fresh clone with an empty, read-only HOME, `.ci/run` took 11.7 minutes on six cores
+and 24.8 minutes on two (`taskset -c 0,1`), 681 tests, within the 60 minutes of `SPEC.md`
+section 7 (S23). Most of the two cores' time is characterisation (one ngspice session a
+corner, 19 of the 47 tool minutes) and the kit DRC's fixed cost of about 24 s a run on the
+rows (10 minutes); *CI on a new machine* gives the figures.
 
 ## Layout of the repository
 

@@ -19,4 +19,4 @@ is cut while a row stands.
 | C25 | `tl_tdly4_1`, thermometer-coded delay line (next release) | not built |
 | C26 | `tl_slbuf4_8`, four-segment slew-limited buffer (next release) | not built |
 | C27 | `tl_dlytile_1`, pitch-matched delay-line tile (next release) | not built |
-| G1 | `tl_dly2_1` delay per area at typical >= 53 ps/um2 (twice the kit's best delay gate) | 17.79 ps/um2 (143 ps in 8.06 um2, 0.67 times `sg13g2_dlygate4sd3_1`'s 26.5): with two stages the output keeps the kit gate's edge only with a first stage of about 130 ps (docs: delay gates); `tl_dly4_1` (55.7) and `tl_dly6_1` (71.0) meet it |
+| G1 | `tl_dly2_1` delay per area at typical >= 53 ps/um2 (twice the kit's best delay gate) | 17.79 ps/um2 (143 ps in 8.06 um2, 0.67 times `sg13g2_dlygate4sd3_1`'s 26.5): with two stages the output keeps the kit gate's edge only with a first stage of about 130 ps (*Cell design notes*); `tl_dly4_1` (55.7) and `tl_dly6_1` (71.0) meet it |

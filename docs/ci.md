@@ -21,4 +21,53 @@ every long step the collected tests use together (`tests/conftest.py`: character
 the routed blocks, the kit comparison, the independent bench, the datasheets' temperature
 sweeps, DRC and LVS of the rows), longest first, and each fixture waits for its own.
 
-CI_DETAIL_PLACEHOLDER
+The tests run in the order the long fixtures they wait for are ready, those that wait for
+none first, so that their own tool runs (the template checks of damaged copies, the
+latch-up rows, the planted faults) share the cores with the long fixtures rather than run
+alone after them. The tool slots hand a whole corner's ngspice session (characterisation,
+the kit comparison) the next free slot before shorter runs, so a long run never starts
+last. A test run ends with the tools' time summed by step (the folder under `build/ci`
+each ran in; `build/ci/tool_times.tsv` has every run).
+
+## Times
+
+`.ci/run` on a fresh clone, empty and read-only HOME, this machine (8 cores), both runs at
+once on separate cores:
+
+| cores | `.ci/run` | tests | tool time, all steps |
+|---|---|---|---|
+| 6 (`taskset -c 2-7`) | 704 s (11.7 min) | 681 passed in 659 s | 3434 s |
+| 2 (`taskset -c 0,1`) | 1489 s (24.8 min) | 681 passed in 1449 s | 2821 s |
+
+Before these changes the same suite had been measured at 50 minutes on two cores. Where the two cores'
+time goes, tool seconds by step (the five longest first):
+
+| step | s | what |
+|---|---|---|
+| characterisation (`char`) | 1127 | typ and slow, one ngspice session a corner, every cell |
+| rows | 589 | kit DRC of each cell between two taps and of the abutment array, kit LVS of each logic cell; the kit deck costs about 24 s a run whatever the layout's size |
+| kit comparison (`compare`) | 243 | typ, slow and fast, one session a corner |
+| independent bench (`verify`) | 196 | every logic cell at typ and slow |
+| layouts and template checks (`cells`) | 114 | |
+| the rest | 552 | routed blocks (block 101, hold 80), damaged template copies 96, datasheet sweeps 81, latch-up rows 60, planted faults 53, hold bench 40, ... |
+
+What made it fit, none of it a check changed or dropped:
+
+- Each characterisation deck held the cell's input states for leakage beside its arcs, and
+  a transient solves every instance of its circuit at every step: three instances where
+  one switches. The states now have a DC deck of their own in the same session; the
+  tables come out the same to the last digit and the transients take a third of the time.
+- One ngspice session a corner holding every cell, as the specification asks, measured
+  against one process a cell and corner on two cores (`python3 -m benchmarks.char_sessions`,
+  13 cells at typ and slow): 633 s against 713 s, the same tables. The session is kept.
+- The kit comparison simulated `sg13g2_dlygate4sd3_1` once for each of the five cells it is
+  the peer of, and every pair to the 12 ns window of `tl_hold2_1`. Each cell and each peer
+  is now simulated once, in one transient deck a settle window (a cell and its peer share
+  one: the longest of the cells that share the peer), and the DC states have their own
+  deck: 223 s to 90 s a corner, every figure within 0.07 % of the committed report.
+- The abutment array held every ordered pair of cells apart, 2716 cells a row; an Euler
+  sequence holds each ordered pair once (1597 cells), its DRC 222 s to 170 s.
+- The layouts are built side by side: the kit's PCell library writes its preprocessed
+  modules to fixed names in TMPDIR, so each `klayout` run now has a TMPDIR of its own.
+- Workers from the CPU affinity, one a core (they were half of `os.cpu_count()`, which a
+  `taskset` does not narrow), and the long fixtures side by side under the tool slots.

@@ -5,7 +5,12 @@ The rules and their tolerances are `SPEC.md` section 7's; this is how each is ru
 - Layout rebuilt from the Ruby sources (`klayout -b`, kit PCells `SG13_dev` nmos/pmos).
 - Template Ruby checks (`ruby/template_checks.drc`, KLayout DRC DSL, via `trimlag/tplcheck.py`) on every cell, misses by rule: `TPL.boundary`, `TPL.rail`, `TPL.nwell`, `TPL.psd`, `TPL.pin_access`, `TPL.metal2` (only with `metal2 = "why"` in the `.toml`), `TPL.edge`.
 - Kit DRC (`run_drc.py --no_density`) on each row cell between two tap cells and on an
-  abutment array (three rows, every cell beside every cell and its mirror, rows flipped).
+  abutment array (`layout.abutment_rows`): every cell and its mirror beside every other and
+  itself, in each order, once, in an Euler sequence (1597 cells where every pair apart took
+  2716); a tap wherever tapcell would put one, the cell before it repeated after it so its
+  pair still stands side by side; the second row the first reversed and flipped to share
+  VDD, the third shifted by one cell to share VSS. A test proves every ordered pair is in
+  it and the taps within reach, and finds a pair left out.
 - Kit LVS on each logic cell (LEF class CORE, CORE TIEHIGH, CORE TIELOW) between two
   taps against the cells' own CDL. A tapless cell alone has floating bulks, so it is
   checked as it sits in a row.
