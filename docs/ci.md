@@ -31,25 +31,28 @@ each ran in; `build/ci/tool_times.tsv` has every run).
 
 ## Times
 
-`.ci/run` on a fresh clone, empty and read-only HOME, this machine (8 cores), both runs at
-once on separate cores:
+`.ci/run` on a fresh clone, empty and read-only HOME (still empty after), this machine:
 
 | cores | `.ci/run` | tests | tool time, all steps |
 |---|---|---|---|
-| 6 (`taskset -c 2-7`) | 704 s (11.7 min) | 681 passed in 659 s | 3434 s |
-| 2 (`taskset -c 0,1`) | 1489 s (24.8 min) | 681 passed in 1449 s | 2821 s |
+| 8, all | 659 s (11.0 min) | 681 passed in 618 s | 3341 s |
+| 6 (`taskset -c 2-7`, beside the two-core run) | 645 s (10.8 min) | 681 passed in 609 s | 3154 s |
+| 2 (`taskset -c 0,1`) | 1519 s (25.3 min) | 681 passed in 1484 s | 2913 s |
 
-Before these changes the same suite had been measured at 50 minutes on two cores. Where the two cores'
-time goes, tool seconds by step (the five longest first):
+On eight cores the two corners' characterisation sessions bound the run: each holds one
+core for about 9.5 minutes once the layouts are extracted, while the rest fits beside them.
+On two cores it is the sum of the work. Before these changes the same suite had been
+measured at 50 minutes on two cores. Where the two cores' time goes, tool seconds by step
+(the five longest first):
 
 | step | s | what |
 |---|---|---|
-| characterisation (`char`) | 1127 | typ and slow, one ngspice session a corner, every cell |
-| rows | 589 | kit DRC of each cell between two taps and of the abutment array, kit LVS of each logic cell; the kit deck costs about 24 s a run whatever the layout's size |
-| kit comparison (`compare`) | 243 | typ, slow and fast, one session a corner |
-| independent bench (`verify`) | 196 | every logic cell at typ and slow |
-| layouts and template checks (`cells`) | 114 | |
-| the rest | 552 | routed blocks (block 101, hold 80), damaged template copies 96, datasheet sweeps 81, latch-up rows 60, planted faults 53, hold bench 40, ... |
+| characterisation (`char`) | 1109 | typ and slow, one ngspice session a corner, every cell |
+| rows | 615 | kit DRC of each cell between two taps and of the abutment array, kit LVS of each logic cell; the kit deck costs about 24 s a run whatever the layout's size (14 s its main rules, 10 s the others) |
+| kit comparison (`compare`) | 323 | typ, slow and fast, one session a corner |
+| independent bench (`verify`) | 201 | every logic cell at typ and slow |
+| layouts and template checks (`cells`) | 112 | |
+| the rest | 553 | routed blocks (block 110, hold 82), damaged template copies 96, datasheet sweeps 79, latch-up rows 60, planted faults 50, hold bench 41, ... |
 
 What made it fit, none of it a check changed or dropped:
 
