@@ -95,8 +95,9 @@ floorplan with these (`UNMET.md`: the hybrid rows of a real block are to come).
 the long steps run side by side (*CI on a new machine*).
 
 On a fresh clone with an empty, read-only HOME, `.ci/run` took 11.0 minutes on this
-machine's eight cores and 25.3 minutes on two (`taskset -c 0,1`), 681 tests, within the 60
-minutes of `SPEC.md` section 7 (S23). On two cores most of the time is characterisation
+machine's eight cores and 25.3 and 28.4 minutes in two runs on two (`taskset -c 0,1`, each
+beside a six-core run on the other cores), 681 tests, within the 60 minutes of `SPEC.md`
+section 7 (S23). On two cores most of the time is characterisation
 (one ngspice session a corner: 18 of the 49 tool minutes) and the kit DRC's fixed cost of
 about 24 s a run on the rows (10 minutes); on eight, the two corner sessions (about 9.5
 minutes each, side by side) bound it. *CI on a new machine* gives the figures.

@@ -38,6 +38,11 @@ each ran in; `build/ci/tool_times.tsv` has every run).
 | 8, all | 659 s (11.0 min) | 681 passed in 618 s | 3341 s |
 | 6 (`taskset -c 2-7`, beside the two-core run) | 645 s (10.8 min) | 681 passed in 609 s | 3154 s |
 | 2 (`taskset -c 0,1`) | 1519 s (25.3 min) | 681 passed in 1484 s | 2913 s |
+| 2, again, beside another six-core run | 1705 s (28.4 min) | 681 passed in 1666 s | 3248 s |
+
+The same work took 2913 and 3248 tool seconds on two cores in two runs: the runs beside
+them on the other cores share the machine's memory and caches, so a figure moves by some
+ten percent from run to run.
 
 On eight cores the two corners' characterisation sessions bound the run: each holds one
 core for about 9.5 minutes once the layouts are extracted, while the rest fits beside them.
