@@ -54,3 +54,15 @@ def test_tie_spec_has_no_arc_and_one_state():
 def test_bad_spec():
     with pytest.raises(FlowError, match="not found"):
         make_spec("tl_inv_1", CASES / "none.cdl", 1.0, {"Y": "!A"})
+
+
+def test_a_failed_deck_of_a_session_is_named(tmp_path):
+    """One ngspice session, two decks: the one whose model is unknown is named in the one
+    error line, and the good one still wrote its result."""
+    good = ("* good\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"I $&v(a)\" > out.txt\n"
+            ".endc\n.end\n")
+    bad = "* bad\nV1 a 0 1\nXM1 a a 0 0 nokit_nmos w=1u l=1u\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(FlowError, match=r"ngspice failed .* \(in .*/b/bad\.sp\)"):
+        spice.session([(tmp_path / "a", "good.sp", good), (tmp_path / "b", "bad.sp", bad)],
+                      tmp_path, "session")
+    assert (tmp_path / "a" / "out.txt").read_text().split() == ["I", "1"]

@@ -24,18 +24,16 @@ def makefile_exports() -> dict:
             for m in re.finditer(r"^export\s+(\w+)\s*:=\s*(\S+)", text, re.M)}
 
 
-@pytest.mark.skipif(not shutil.which("taskset"), reason="no taskset")
 @pytest.mark.parametrize("count", [1, 2])
 def test_job_count_follows_the_cpu_affinity(count):
-    """Under taskset the workers are the cores allowed, not the machine's."""
+    """Under taskset the workers are the cores allowed (one or two of them, as many as this
+    process has), not the machine's."""
     allowed = sorted(os.sched_getaffinity(0))[:count]
-    if len(allowed) < count:
-        pytest.skip(f"{count} cores not available")
     env = {k: v for k, v in os.environ.items() if k != "TL_JOBS"}
     got = subprocess.run(["taskset", "-c", ",".join(map(str, allowed)), sys.executable, "-c",
                           "from trimlag import jobs; print(jobs.default(), jobs.cores())"],
                          cwd=ROOT, env=env, capture_output=True, text=True, check=True).stdout.split()
-    assert got == [str(count), str(count)]
+    assert got == [str(len(allowed))] * 2
 
 
 @pytest.mark.parametrize("value, ok", [("1", True), ("3", True), ("0", False), ("two", False),
@@ -145,13 +143,14 @@ def ci_run(tmp_path, env):
 
 
 @pytest.mark.parametrize("tool", ["klayout", "magic", "ngspice", "openroad", "sta",
-                                  "iverilog", "vvp"])
+                                  "iverilog", "vvp", "taskset"])
 def test_ci_run_stops_with_one_line_for_a_missing_tool(tmp_path, tool):
     """PATH holds links to every program but one: .ci/run names it and exits 2."""
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
     for name in ("klayout", "magic", "ngspice", "openroad", "sta", "iverilog", "vvp",
-                 "python3", "make", "bash", "dpkg-query", "grep", "date", "cat", "dirname"):
+                 "python3", "make", "taskset", "stdbuf", "bash", "dpkg-query", "grep", "date",
+                 "cat", "dirname"):
         found = shutil.which(name)
         if found and name != tool:
             (bin_dir / name).symlink_to(found)

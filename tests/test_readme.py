@@ -46,8 +46,11 @@ def test_every_cell_of_lib_is_in_the_table():
 
 
 @pytest.mark.parametrize("old, new", [("| 919.7 / 1056 |", "| 919.7 / 1057 |"),
+                                      ("| 919.7 / 1056 |", "| 919.6 / 1056 |"),
                                       ("| 4.838 | 45.27 / 45.90 | sg13g2_inv_1 | 5.443 |",
-                                       "| 4.838 | 45.27 / 45.90 | sg13g2_inv_1 | 5.444 |")])
+                                       "| 4.838 | 45.27 / 45.90 | sg13g2_inv_1 | 5.444 |"),
+                                      ("| 4.838 | 45.27 / 45.90 | sg13g2_inv_1 | 5.443 |",
+                                       "| 4.837 | 45.27 / 45.90 | sg13g2_inv_1 | 5.443 |")])
 def test_a_figure_moved_in_the_table_is_caught(old, new):
     text = README.read_text()
     assert old in text

@@ -64,6 +64,15 @@ def test_abutment_array_holds_every_pair_side_by_side_with_taps_in_reach():
         assert round(max(tap_gaps(row, widths)), 6) <= template.load().tap_distance
 
 
+def test_a_tap_left_out_of_the_abutment_array_puts_two_taps_out_of_reach():
+    """The gap check at its limit: every gap of the array is within tap_distance; with one
+    tap taken out, the two around it stand further apart than that."""
+    names, widths, rows = abutment()
+    row = rows[0]
+    k = next(i for i in range(1, len(row) - 1) if row[i] == "tl_tap")
+    assert round(max(tap_gaps(row[:k] + row[k + 1:], widths)), 6) > template.load().tap_distance
+
+
 def test_a_pair_left_out_of_the_abutment_array_is_found():
     names, widths, rows = abutment()
     k = next(i for i in range(1, len(rows[0]) - 1) if "tl_tap" not in rows[0][i - 1:i + 2])

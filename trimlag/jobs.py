@@ -17,10 +17,7 @@ from .errors import FlowError
 
 def cores() -> int:
     """The cores this process may run on (its CPU affinity, which taskset narrows)."""
-    try:
-        return max(1, len(os.sched_getaffinity(0)))
-    except (AttributeError, OSError):
-        return max(1, os.cpu_count() or 1)
+    return max(1, len(os.sched_getaffinity(0)))
 
 
 def default() -> int:
@@ -102,8 +99,10 @@ def run(cmd, long: bool = False, **kwargs) -> subprocess.CompletedProcess:
     finally:
         slots.release()
         with _slots_lock:
-            _times.append((time.monotonic() - start, os.path.basename(str(cmd[0])),
-                           _where(cmd, kwargs.get("cwd"))))
+            program = next((os.path.basename(str(a)) for a in cmd
+                            if not str(a).startswith("-") and os.path.basename(str(a)) != "stdbuf"),
+                           str(cmd[0]))
+            _times.append((time.monotonic() - start, program, _where(cmd, kwargs.get("cwd"))))
 
 
 def tool_times() -> list:

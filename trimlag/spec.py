@@ -17,6 +17,7 @@ from pathlib import Path
 
 from . import ROOT
 from .errors import FlowError, fail
+from .template import read_rows
 
 SPEC = ROOT / "SPEC.md"
 UNMET = ROOT / "UNMET.md"
@@ -80,24 +81,6 @@ def unmet(path=UNMET) -> dict:
     return out
 
 
-def _liberty_cells(path: Path) -> set:
-    return set(re.findall(r"^\s*cell\s*\(\s*\"?([\w]+)\"?\s*\)", path.read_text(), re.M)) \
-        if path.is_file() else set()
-
-
-def _lef_macros(path: Path) -> set:
-    return set(re.findall(r"^MACRO\s+(\S+)", path.read_text(), re.M)) if path.is_file() else set()
-
-
-def _template(root: Path) -> dict:
-    out = {}
-    for line in (root / "template" / "template.tsv").read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            parts = line.split("\t")
-            out[parts[0]] = parts[1] if len(parts) > 1 else ""
-    return out
-
-
 def _same(a: str, b: str) -> bool:
     try:
         return [float(x) for x in a.split()] == [float(x) for x in b.split()]
@@ -112,9 +95,11 @@ def status(row: dict, root: Path = ROOT) -> tuple:
     if not evidence:
         return True, ""
     if evidence == "lib":
+        from .block import lef_macros, liberty_cells
         name = row.get("cell", "")
-        missing = [f for f, have in ((TYP_LIB, _liberty_cells(root / TYP_LIB)),
-                                     (CELLS_LEF, _lef_macros(root / CELLS_LEF))) if name not in have]
+        have = {f: read(root / f) if (root / f).is_file() else set()
+                for f, read in ((TYP_LIB, liberty_cells), (CELLS_LEF, lef_macros))}
+        missing = [f for f in (TYP_LIB, CELLS_LEF) if name not in have[f]]
         return not missing, f"{name} not in {' and '.join(missing)}" if missing else ""
     m = re.match(r"^(tests/\w+\.py)::(\w+)$", evidence)
     if m:
@@ -123,7 +108,8 @@ def status(row: dict, root: Path = ROOT) -> tuple:
         return bool(found), "" if found else f"no test {evidence}"
     m = re.match(r"^template:\s*(\w+)$", evidence)
     if m:
-        got = _template(root).get(m.group(1))
+        path = root / "template" / "template.tsv"
+        got = read_rows(_read(path, "the row template"), str(path)).get(m.group(1))
         ok = got is not None and _same(got, row.get("value", ""))
         return ok, "" if ok else f"template {m.group(1)} is {got!r}, not {row.get('value')!r}"
     m = re.match(r"^figure:\s*([^;]+);\s*([^;]+);\s*([^;]+);\s*(.+)$", evidence)

@@ -142,9 +142,10 @@ def run(deck: str, run_dir, name: str = "deck", timeout=None, long: bool = False
     env = kit.env({"OMP_NUM_THREADS": "1"})
     env["PDK"] = kit.KIT  # the machine default (sky130A) must not leak in
     try:
-        proc = jobs.run([ngspice, "-b", f"{name}.sp"], long=long, cwd=run_dir, env=env,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              text=True, timeout=timeout)
+        # stdout line-buffered, so that an error (stderr) stands in the log where it happened
+        proc = jobs.run([kit.tool("stdbuf"), "-oL", ngspice, "-b", f"{name}.sp"], long=long,
+                        cwd=run_dir, env=env, stdout=subprocess.PIPE,
+                        stderr=subprocess.STDOUT, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise FlowError(f"ngspice timed out after {timeout} s: {run_dir / name}.sp") from None
     log.write_text(proc.stdout)

@@ -1,11 +1,12 @@
 # CI on a new machine
 
 `.ci/run` (what CI runs, on a fresh clone) first installs the Debian packages the project
-uses when they are missing (`make`, and `libexpat1` and `zlib1g`, which the klayout and
-matplotlib wheels link against; the datasheets need no system fonts, Ghostscript or
-poppler), then checks every program (klayout, magic, ngspice, openroad, sta, iverilog,
-vvp, python3 3.11 or newer, make) and variable (`PDK_ROOT` with the kit, `PYTHON_EXE` with
-the klayout module, `FLOW_HOME` with the platform's `setRC.tcl`) it uses, and stops at once
+uses when they are missing (`make`, `util-linux` for `taskset`, and `libexpat1` and
+`zlib1g`, which the klayout and matplotlib wheels link against; the datasheets need no
+system fonts, Ghostscript or poppler), then checks every program (klayout, magic, ngspice,
+openroad, sta, iverilog, vvp, python3 3.11 or newer, make, taskset, stdbuf) and variable
+(`PDK_ROOT` with the kit, `PYTHON_EXE` with the klayout module, `FLOW_HOME` with the
+platform's `setRC.tcl`) it uses, and stops at once
 with one line naming the first one missing. Then `make test`, then `UNMET.md`. Nothing is
 written under HOME: the Makefile points matplotlib's config and cache, the XDG folders,
 pip's cache and KLayout's home at `build/cache/` (a test runs matplotlib and KLayout with
