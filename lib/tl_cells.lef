@@ -718,6 +718,132 @@ MACRO tl_inv_4
   END VSS
 END tl_inv_4
 
+MACRO tl_pdly2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tl_pdly2_1 0 0 ;
+  SIZE 14.4 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 14.055 1.045 14.265 1.475 ;
+    END
+  END A
+  PIN S0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 11.615 1.575 11.905 1.82 ;
+        RECT 12.43 1.77 12.59 2.03 ;
+        RECT 6.635 1.82 12.43 1.98 ;
+    END
+  END S0
+  PIN S1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.115 2.16 12.07 2.32 ;
+        RECT 7.775 2.32 8.065 2.625 ;
+    END
+  END S1
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.175 0.32 0.335 1.955 ;
+        RECT 0.135 1.955 0.345 2.245 ;
+        RECT 0.175 2.245 0.335 3.04 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.685 1.57 0.845 3.22 ;
+        RECT 6.295 1.94 6.455 2.42 ;
+        RECT 6.295 2.42 6.725 2.58 ;
+        RECT 1.705 2.44 1.865 3.22 ;
+        RECT 12.145 2.575 12.305 3.22 ;
+        RECT 6.565 2.58 6.725 3.22 ;
+        RECT 14.025 2.64 14.185 3.22 ;
+        RECT 3.265 2.74 3.425 3.22 ;
+        RECT 0 3.22 14.4 3.5 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.14 14.4 0.14 ;
+        RECT 0.685 0.14 0.845 0.95 ;
+        RECT 1.705 0.14 1.865 0.62 ;
+        RECT 3.295 0.14 3.455 0.6 ;
+        RECT 9.165 0.14 9.325 0.62 ;
+        RECT 12.145 0.14 12.305 0.6 ;
+        RECT 14.055 0.14 14.215 0.6 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.195 0.32 1.355 3.04 ;
+      RECT 2.215 0.32 2.375 3.04 ;
+      RECT 2.725 0.32 2.915 3.04 ;
+      RECT 3.805 0.32 3.965 3.04 ;
+      RECT 9.675 0.32 9.835 0.96 ;
+      RECT 10.185 0.32 10.345 1.3 ;
+      RECT 10.695 0.32 10.855 1.64 ;
+      RECT 12.715 0.32 12.93 0.62 ;
+      RECT 13.485 0.32 13.675 3.04 ;
+      RECT 5.145 0.34 5.305 1.48 ;
+      RECT 6.485 0.34 6.645 1.14 ;
+      RECT 7.825 0.34 7.985 0.8 ;
+      RECT 11.465 0.34 11.735 0.6 ;
+      RECT 11.465 0.6 11.625 0.97 ;
+      RECT 12.77 0.62 12.93 2.555 ;
+      RECT 7.825 0.8 9.675 0.96 ;
+      RECT 0.685 1.13 0.845 1.18 ;
+      RECT 1.565 1.13 1.725 1.18 ;
+      RECT 2.575 1.13 2.725 1.39 ;
+      RECT 3.295 1.13 3.455 1.18 ;
+      RECT 6.485 1.14 10.185 1.3 ;
+      RECT 11.065 1.15 12.77 1.31 ;
+      RECT 0.685 1.18 1.195 1.34 ;
+      RECT 1.565 1.18 2.215 1.34 ;
+      RECT 3.295 1.18 3.805 1.34 ;
+      RECT 11.065 1.31 11.225 1.45 ;
+      RECT 0.685 1.34 0.845 1.39 ;
+      RECT 1.565 1.34 1.725 1.39 ;
+      RECT 3.295 1.34 3.455 1.39 ;
+      RECT 5.145 1.48 10.695 1.64 ;
+      RECT 4.765 1.94 4.925 2.42 ;
+      RECT 5.275 1.94 5.435 2.42 ;
+      RECT 5.785 1.94 5.945 2.42 ;
+      RECT 4.495 2.42 4.925 2.58 ;
+      RECT 5.185 2.42 5.435 2.58 ;
+      RECT 5.785 2.42 6.035 2.58 ;
+      RECT 12.715 2.555 12.93 2.855 ;
+      RECT 11.575 2.575 11.735 2.835 ;
+      RECT 4.495 2.58 4.655 3.02 ;
+      RECT 5.185 2.58 5.345 3.02 ;
+      RECT 5.875 2.58 6.035 3.02 ;
+      RECT 11.155 2.625 11.575 2.785 ;
+      RECT 13.115 2.71 13.275 2.76 ;
+      RECT 13.115 2.76 13.485 2.92 ;
+      RECT 13.115 2.92 13.275 2.97 ;
+  END
+END tl_pdly2_1
+
 MACRO tl_tap
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;

@@ -54,7 +54,7 @@ module tl_dly4_1 (X, A);
   input A;
   assign X = A;
   specify
-    (A => X) = (0.921, 1.057);
+    (A => X) = (0.921, 1.056);
   endspecify
 endmodule
 `endcelldefine
@@ -130,7 +130,7 @@ module tl_inv_2 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.032, 0.034);
+    (A => Y) = (0.032, 0.033);
   endspecify
 endmodule
 `endcelldefine
@@ -142,6 +142,23 @@ module tl_inv_4 (Y, A);
   assign Y = ~A;
   specify
     (A => Y) = (0.027, 0.029);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module tl_pdly2_1 (X, A, S0, S1);
+  output X;
+  input A;
+  input S0;
+  input S1;
+  assign X = A;
+  specify
+    if (!S1 && !S0) (A => X) = (0.584, 0.565);
+    if (!S1 && S0) (A => X) = (0.772, 0.751);
+    if (S1 && !S0) (A => X) = (0.960, 0.927);
+    if (S1 && S0) (A => X) = (1.138, 1.068);
+    ifnone (A => X) = (1.138, 1.068);
   endspecify
 endmodule
 `endcelldefine

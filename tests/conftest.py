@@ -25,8 +25,8 @@ STARTED = pytest.StashKey[dict]()
 
 
 # the long fixtures, in the order they are expected to be ready
-READY = ("row_gds", "netlists", "lvs_rows", "drc_counts", "routed", "hold_norepair", "hold_buf",
-         "hold", "results", "views", "datasheets", "verified", "hold_bench", "kit_report")
+READY = ("row_gds", "netlists", "pdly_bench", "lvs_rows", "drc_counts", "routed", "hold_norepair",
+         "hold_buf", "hold", "results", "views", "datasheets", "verified", "hold_bench", "kit_report")
 
 
 def pytest_collection_modifyitems(session, config, items):
@@ -72,6 +72,10 @@ def _steps(out, gds, all_cells):
         from trimlag import hold
         return hold.bench(hold.parse(hold.REPORT), netlists, out / "hold_bench", JOBS)
 
+    def pdly_bench(netlists):
+        from trimlag import pdly
+        return pdly.bench(pdly.parse(pdly.REPORT), netlists, out / "pdly_bench", pdly.CORNERS, JOBS)
+
     def routed():
         from trimlag import block
         return block.run(run_dir=out / "block", gds_dir=out / "cells")
@@ -100,6 +104,7 @@ def _steps(out, gds, all_cells):
         "verified": (("netlists",), verified),
         "datasheets": (("netlists",), datasheets),
         "hold_bench": (("netlists",), hold_bench),
+        "pdly_bench": (("netlists",), pdly_bench),
         "drc_counts": (("row_gds",), lambda rows: signoff.drc_all(list(rows.values()), out, JOBS)),
         "lvs_rows": (("row_gds",), lambda rows: signoff.lvs_rows(logic, out, JOBS)),
     }
@@ -235,6 +240,13 @@ def hold_bench(side_by_side):
     (mos_ff, 1.32 V, -40 C, one ngspice thread) at its minimum's point and the lightest
     and heaviest, from the CI's extracted netlists."""
     return side_by_side["hold_bench"].result()
+
+
+@pytest.fixture(scope="session")
+def pdly_bench(side_by_side):
+    """Each code's delays of reports/pdly.md re-simulated on the verify bench at every corner
+    of the report, from the CI's extracted netlists: {(corner, cell, code): {edge: ps}}."""
+    return side_by_side["pdly_bench"].result()
 
 
 SHOWN = pytest.StashKey[list]()

@@ -52,10 +52,15 @@ def test_report_holds_every_cell_with_a_peer_and_no_other(all_cells):
     assert {corner for corner, _ in rows} == set(compare.CORNERS)
     for c in all_cells:
         peer = c.meta.get("kit_peer")
+        # a programmable delay stands at its fastest and its slowest code
+        labels = [f"{c.name} code {k}" for k in (0, 2 ** len(c.select) - 1)] if c.select else [c.name]
         for corner in compare.CORNERS:
-            assert ((corner, c.name) in rows) == bool(peer), (c.name, corner)
-            if peer:
-                assert {(corner, peer), (corner, f"{c.name}/{peer}")} <= rows
+            for label in labels:
+                assert ((corner, label) in rows) == bool(peer), (label, corner)
+                if peer:
+                    assert {(corner, peer), (corner, f"{label}/{peer}")} <= rows
+            if c.select:
+                assert (corner, c.name) not in rows
 
 
 def test_doubled_delay_is_caught(tmp_path):

@@ -11,13 +11,15 @@ README = ROOT / "README.md"
 
 
 def cell_rows(text: str) -> dict:
-    """{cell: [cells of its row]} of the README's cell table."""
+    """{cell: [cells of its row]} of the README's cell table; a programmable delay's rows
+    ("`tl_pdly2_1` code 0") under the report's row name, "tl_pdly2_1 code 0"."""
     out = {}
     for line in text.split("## Cells", 1)[1].split("\n## ", 1)[0].splitlines():
         cells = [c.strip() for c in line.strip().strip("|").split("|")]
         if line.startswith("| `tl_"):
+            code = re.search(r"\bcode (\d+)$", cells[0])
             for name in re.findall(r"`(tl_\w+)`", cells[0]):
-                out[name] = cells
+                out[f"{name} code {code.group(1)}" if code else name] = cells
     return out
 
 
@@ -42,11 +44,11 @@ def test_cell_table_holds_the_kit_report_figures():
 
 def test_every_cell_of_lib_is_in_the_table():
     built = {r["cell"] for r in spec.rows() if r["id"].startswith("C") and spec.status(r)[0]}
-    assert built and built <= set(cell_rows(README.read_text()))
+    assert built and built <= {row.split()[0] for row in cell_rows(README.read_text())}
 
 
-@pytest.mark.parametrize("old, new", [("| 919.7 / 1056 |", "| 919.7 / 1057 |"),
-                                      ("| 919.7 / 1056 |", "| 919.6 / 1056 |"),
+@pytest.mark.parametrize("old, new", [("| 919.7 / 1055 |", "| 919.7 / 1056 |"),
+                                      ("| 919.7 / 1055 |", "| 919.6 / 1055 |"),
                                       ("| 4.838 | 45.27 / 45.90 | sg13g2_inv_1 | 5.443 |",
                                        "| 4.838 | 45.27 / 45.90 | sg13g2_inv_1 | 5.444 |"),
                                       ("| 4.838 | 45.27 / 45.90 | sg13g2_inv_1 | 5.443 |",

@@ -1,19 +1,27 @@
 """The Verilog models in Icarus Verilog (trimlag/vsim.py): every cell goes through every
 input state and its output follows the Liberty function, moving exactly the Liberty
-delay (1 ps) after the input; damaged copies of the Verilog fail."""
+delay (1 ps) after the input; damaged copies of the Verilog fail. A programmable delay
+moves its output after the delay of the code its select holds (figures synthetic,
+tests/pdly_lib.py: no simulation); two codes' delays swapped in the Verilog, or S0 and
+S1 exchanged in the Liberty's `when`, fail."""
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
-from trimlag import LIB, ROOT, cells, faults, vsim
+import pdly_lib
+from trimlag import LIB, ROOT, cells, faults, liberty, verilog, vsim
+from trimlag.characterise import load_result
 from trimlag.errors import FlowError
 
 VERILOG = LIB / "tl_cells.v"
+CASES = Path(__file__).parent / "cases"
 LOGIC = [c for c in cells.all_cells() if c.is_logic]
 ARCS = [c.name for c in LOGIC if c.inputs]        # every cell with a timing arc
 OUTPUTS = [c.name for c in LOGIC if c.outputs]    # and the tie cells
+CODES = {c.name: 2 ** len(c.select) for c in LOGIC}   # groups of A: one a code, else one
 
 
 def test_committed_verilog_simulates_to_the_liberty(tmp_path):
@@ -21,8 +29,9 @@ def test_committed_verilog_simulates_to_the_liberty(tmp_path):
     assert " 0 errors" in (tmp_path / "vsim.out").read_text()
     bench = (tmp_path / "tl_vsim.v").read_text()
     for cell in ARCS:      # the output's rise and fall, each checked against its delay
-        edges = re.findall(rf"{cell} A=\d \(A (?:rose|fell)\): \w+ (rose|fell) after %0d ps", bench)
-        assert sorted(edges) == ["fell", "rose"], (cell, edges)
+        edges = re.findall(rf"{cell} (?:\w+=\d )*A=\d \(A (?:rose|fell)\): \w+ (rose|fell) after %0d ps",
+                           bench)
+        assert sorted(edges) == ["fell"] * CODES[cell] + ["rose"] * CODES[cell], (cell, edges)
     for cell, pin in (("tl_tiehi", "H=%b, want 1"), ("tl_tielo", "L=%b, want 0")):
         assert f"{cell} constant: {pin}" in bench
 
@@ -66,3 +75,81 @@ def test_missing_module_is_one_error_line(tmp_path):
     assert proc.returncode == 2
     lines = proc.stderr.strip().splitlines()
     assert len(lines) == 1 and lines[0].startswith("trimlag: iverilog failed"), proc.stderr
+
+
+# ---------------------------------------------------------------- a programmable delay
+@pytest.fixture
+def pdly(tmp_path):
+    """A Liberty of the synthetic tl_pdly2_1 and tl_inv_1, and its Verilog."""
+    return pdly_lib.views(tmp_path)
+
+
+def _ps(res, code, table) -> int:
+    return round(pdly_lib.specify_point(res, pdly_lib.code_of(res, code), table) * 1000)
+
+
+def test_each_code_moves_x_after_its_own_when_groups_delay(pdly, tmp_path):
+    """A toggled in each select state: X after that code's delay, rise and fall; a select
+    toggled with A steady in every state: X does not move."""
+    res, lib, v = pdly
+    assert vsim.run(v, lib, tmp_path / "run") == []
+    bench = (tmp_path / "run" / "tl_vsim.v").read_text()
+    for code in range(4):
+        s1, s0 = code >> 1, code & 1
+        for edge, table in (("rose", "cell_rise"), ("fell", "cell_fall")):
+            line = (f"tl_pdly2_1 S1={s1} S0={s0} A={int(edge == 'rose')} (A {edge}): X {edge} "
+                    f"after %0d ps, want {_ps(res, code, table)} ps")
+            assert bench.count(line) == 1, line
+    for pin in ("S0", "S1"):
+        still = re.findall(rf"tl_pdly2_1 [^\n]*\({pin} (?:rose|fell)\): X moved %0d times, want 0", bench)
+        assert len(still) == 8, (pin, still)          # A and the other select, up and down
+
+
+def _swap_delays(v, out, cond_a, cond_b):
+    """A copy of the Verilog with the delays of two state-dependent paths exchanged."""
+    text = v.read_text()
+    a, b = (re.search(rf"if \({re.escape(c)}\) \(A => X\) = (\([^)]*\));", text) for c in (cond_a, cond_b))
+    first, second = sorted((a, b), key=lambda m: m.start(1))
+    out.write_text(text[:first.start(1)] + second.group(1) + text[first.end(1):second.start(1)]
+                   + first.group(1) + text[second.end(1):])
+    return out
+
+
+def _codes_failed(problems) -> set:
+    """The select states (S1, S0) whose A edges failed; every problem must be one."""
+    got = set()
+    for p in problems:
+        m = re.match(r"tl_pdly2_1 S1=(\d) S0=(\d) A=\d \(A (rose|fell)\): X \3 after \d+ ps", p)
+        assert m, p
+        got.add((int(m.group(1)), int(m.group(2))))
+    return got
+
+
+def test_two_codes_delays_swapped_in_the_verilog_fail(pdly, tmp_path):
+    _, lib, v = pdly
+    bad = _swap_delays(v, tmp_path / "swapped.v", "!S1 && S0", "S1 && !S0")
+    problems = vsim.run(bad, lib, tmp_path / "run")
+    assert len(problems) == 4 and _codes_failed(problems) == {(0, 1), (1, 0)}, problems
+
+
+def test_when_with_s0_and_s1_exchanged_in_the_liberty_fails(pdly, tmp_path):
+    """The bench is written from the Liberty: with S0 and S1 exchanged in every `when` and
+    `sdf_cond` it expects code 2's delay where the Verilog (right) gives code 1's."""
+    _, lib, v = pdly
+    text = lib.read_text()
+    swapped = re.sub(r"((?:when|sdf_cond) : \"[^\"]*\")",
+                     lambda m: m.group(1).replace("S0", "#").replace("S1", "S0").replace("#", "S1"), text)
+    assert swapped != text
+    bad = tmp_path / "exchanged.lib"
+    bad.write_text(swapped)
+    problems = vsim.run(v, bad, tmp_path / "run")
+    assert len(problems) == 4 and _codes_failed(problems) == {(0, 1), (1, 0)}, problems
+
+
+def test_no_when_holding_is_one_error_line(pdly, tmp_path):
+    """A Liberty whose code groups leave a select state without a `when` that holds."""
+    _, lib, v = pdly
+    bad = tmp_path / "gap.lib"
+    bad.write_text(lib.read_text().replace('when : "S1&S0";', 'when : "S1&S0&!A";', 1))
+    with pytest.raises(FlowError, match=r"0 timing groups' when hold \(none\), want one"):
+        vsim.run(v, bad, tmp_path / "run")

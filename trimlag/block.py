@@ -121,10 +121,27 @@ def default_cells(macros: dict, libcells: set) -> list:
                   if v["class"] == "CORE" and m in libcells and all(logic_pins(v)))
 
 
-def chain_verilog(cells: list, n: int, macros: dict, ties: dict | None = None) -> str:
+def select_levels(names: list) -> dict:
+    """{cell: {select pin: level}} of the programmable cells among `names` (a `select` in
+    their .toml): one code each, the most significant select pin high and the others low,
+    so that both tie cells take part."""
+    from .cells import load
+    out = {}
+    for name in names:
+        select = load(name).select
+        if select:
+            out[name] = {p: int(i == 0) for i, p in enumerate(select)}
+    return out
+
+
+def chain_verilog(cells: list, n: int, macros: dict, ties: dict | None = None,
+                  selects: dict | None = None) -> str:
     """Structural Verilog: a -> stage 0 -> ... -> stage n-1 -> y; each tie -> its port.
-    Each cell stands once at the head of the chain; the rest of the stages are BULK."""
-    ties = ties or {}
+    Each cell stands once at the head of the chain; the rest of the stages are BULK. The
+    select pins of a programmable cell (selects: {cell: {pin: level}}) are tied by the
+    library's tie cells (the net of the tie cell's port), so the chain runs at one code."""
+    ties, selects = ties or {}, selects or {}
+    tie_net = {1 if TIE_PORTS.get(macros[c]["class"]) == "hi" else 0: port for c, port in ties.items()}
     lines = [f"// trim-lag test block: chain of {n} stages over {', '.join(cells)}",
              "// written by trimlag/block.py; do not edit",
              f"module {TOP} ({', '.join(['a', 'y', *ties.values()])});",
@@ -139,7 +156,11 @@ def chain_verilog(cells: list, n: int, macros: dict, ties: dict | None = None) -
         ins, outs = logic_pins(macros[cell])
         src = "a" if i == 0 else f"n{i}"
         dst = "y" if i == n - 1 else f"n{i + 1}"
-        conns = [f".{p}({src})" for p in ins] + [f".{outs[0]}({dst})"]
+        tied = selects.get(cell, {})
+        for p, level in tied.items():
+            if level not in tie_net:
+                raise FlowError(f"{cell} pin {p}: no tie cell drives {level} in the block")
+        conns = [f".{p}({tie_net[tied[p]] if p in tied else src})" for p in ins] + [f".{outs[0]}({dst})"]
         conns += [f".{p}()" for p in outs[1:]]
         lines.append(f"  {cell} u{i} ({', '.join(conns)});")
     lines.append("endmodule")
@@ -170,9 +191,22 @@ def place_route(run_dir: Path, threads: int, util: float, spec, fills: list) -> 
     return openroad(run_dir, pr_params(run_dir, threads, util, spec, fills))
 
 
+STRAP_WIDTH, STRAP_SPACING = 0.6, 0.6     # um, each Metal2 strap of a VDD/VSS pair, and between them
+
+
+def strap_pitch(macros: dict, site_width: float) -> float:
+    """The pitch of the Metal2 VDD/VSS strap pairs: the detailed placer keeps cells from under
+    a strap, so the room between two pairs must hold the widest macro of the library; that
+    width and a pair's, rounded up to whole sites, and a site more on each side."""
+    widest = max(m["size"][0] for m in macros.values())
+    pair = 2 * STRAP_WIDTH + STRAP_SPACING
+    sites = -(-(widest + pair) // site_width) + 2
+    return round(sites * site_width, 6)
+
+
 def pr_params(run_dir: Path, threads: int, util: float, spec, fills: list, top: str = TOP) -> dict:
     """block.tcl's variables: views, scenes and RC, the run's block.v and block.sdc, floorplan,
-    taps and PDN as the template says."""
+    taps and PDN as the template says; the Metal2 strap pitch from the widest macro."""
     t = template.load()
     tap_distance, rail, site = t.tap_distance, t.rail_width, t.site_name
     tech = kit.stdcell("techlef")
@@ -187,7 +221,8 @@ def pr_params(run_dir: Path, threads: int, util: float, spec, fills: list, top: 
         "tap_distance": tap_distance,
         "util": util, "core_margin": 4.8, "threads": threads, "rail_width": rail,
         "ring_width": 0.6, "ring_spacing": 0.6, "ring_offset": 0.6,
-        "strap_width": 0.6, "strap_pitch": 15.36, "strap_spacing": 0.6,
+        "strap_width": STRAP_WIDTH, "strap_pitch": strap_pitch(lef_macros(), t.site_width),
+        "strap_spacing": STRAP_SPACING,
         "route_seed": ROUTE_SEED,
     }
 
@@ -625,7 +660,7 @@ def run(cells=None, n=None, run_dir=None, threads=1, util=40, spec_path=blockspe
     if n < len(cells):
         raise FlowError(f"--n {n} is smaller than the {len(cells)} cells to use")
     ties = tie_cells(macros, libcells)
-    write_atomic(run_dir / "block.v", chain_verilog(cells, n, macros, ties))
+    write_atomic(run_dir / "block.v", chain_verilog(cells, n, macros, ties, select_levels(cells)))
     write_atomic(run_dir / "block.sdc", blockspec.sdc_text(spec))
     times["netlist"] = time.time() - t0
 

@@ -52,6 +52,12 @@ class Cell:
     def outputs(self):
         return [p for p in self.ports if self.directions.get(p) == "O"]
 
+    @property
+    def select(self) -> tuple:
+        """The binary select inputs of a programmable cell, most significant first ('select'
+        in its .toml); () for any other cell."""
+        return tuple(self.meta.get("select", ()))
+
 
 def read_cdl_header(path: Path, name: str):
     text = path.read_text()
@@ -82,6 +88,12 @@ def load(name: str) -> Cell:
     if level is not None and meta.get("function") != str(level):
         raise FlowError(f"{toml}: a {meta['class']} cell has function \"{level}\"")
     ports, dirs = read_cdl_header(folder / f"{name}.cdl", name)
+    select = meta.get("select", [])
+    if not isinstance(select, list) or not all(isinstance(p, str) for p in select):
+        raise FlowError(f"{toml}: field 'select' must be a list of input pin names")
+    for pin in select:
+        if dirs.get(pin) != "I":
+            raise FlowError(f"{toml}: select pin {pin} is not an input of {name}")
     return Cell(name, folder, meta, ports, dirs)
 
 

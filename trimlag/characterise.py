@@ -2,10 +2,12 @@
 
 A corner's session (spice.session, one thread) runs two decks a cell in turn, in the
 cell's own folder: a DC deck with one instance per input state ('op': leakage and the
-logic levels, to leak.txt), and an arcs deck with one instance of the cell per timing
-arc (each with its own supply source, switching input source and load) that runs all
+logic levels, to leak.txt), and an arcs deck with two instances of the cell per timing
+arc, one whose input rises and one whose input falls, each from the DC state before its
+edge (each with its own supply source, switching input source and load), that runs all
 7x7 (input transition x load) points with 'alterparam' + 'reset' + 'tran', writing
-'meas' results to results.txt. This module reads them back into
+'meas' results to results.txt; a programmable cell's select pins have a third deck, their
+input charge alone. This module reads them back into
 build/char/<corner>/<cell>.json.
 
 Conventions (stated again in the Liberty header and the README; trimlag/verify.py
@@ -50,6 +52,10 @@ SLEW_LOW, SLEW_HIGH, DELAY_TH = 0.2, 0.8, 0.5
 T_START = 0.1                # ns, first input edge
 SETTLE_NS = 1.0              # settle time after the input ramp ...
 SETTLE_NS_PER_PF = 60.0      # ... plus this per pF of load (slow corner, weak cells)
+MAX_STEP_NS = 0.005          # largest time step, unless the ramp's own step is larger: on
+                             # tl_dly4_1 every delay within 0.31 ps and every transition
+                             # within 0.43 ps of a 1 ps step, at a third of the time
+CAP_SETTLE_NS = 0.1          # a select pin's charge runs: the ramps and this after them
 BIG = 1e30                   # sentinel for a failed measurement
 POWER_NAMES = {"VDD", "VPWR", "VCC"}
 GROUND_NAMES = {"VSS", "VGND", "GND"}
@@ -144,17 +150,25 @@ class Function:
             return {"and": a & b, "or": a | b, "xor": a ^ b}[kind]
         return ev(self.tree)
 
-    def verilog(self) -> str:
-        def emit(node):
+    def verilog(self, logical: bool = False) -> str:
+        """The function in Verilog: bitwise (~ & |, every binary operation in parentheses),
+        or logical (! && ||, a binary operand of another operator in parentheses), as a
+        specify path's condition takes it."""
+        neg, ops = ("!", {"and": "&&", "or": "||", "xor": "^"}) if logical else \
+            ("~", {"and": "&", "or": "|", "xor": "^"})
+
+        def emit(node, parent=None):
             kind = node[0]
             if kind == "name":
                 return node[1]
             if kind == "const":
                 return f"1'b{node[1]}"
             if kind == "not":
-                return f"~{emit(node[1])}"
-            op = {"and": "&", "or": "|", "xor": "^"}[kind]
-            return f"({emit(node[1])} {op} {emit(node[2])})"
+                return neg + emit(node[1], "not")
+            text = f"{emit(node[1], kind)} {ops[kind]} {emit(node[2], kind)}"
+            if not logical or (parent is not None and parent != kind):
+                return f"({text})"
+            return text
         return emit(self.tree)
 
 
@@ -168,6 +182,7 @@ class CellSpec:
     functions: dict = field(default_factory=dict)   # output -> Function text
     kind: str = "logic"             # logic | fill | tap
     settle_ns: float = SETTLE_NS
+    select: tuple = ()              # binary select inputs, most significant first
 
     @property
     def inputs(self):
@@ -187,8 +202,10 @@ class CellSpec:
 
 
 def make_spec(name, netlist, area, functions=None, pins=None, kind="logic",
-              settle_ns=SETTLE_NS) -> CellSpec:
-    """Build and check a cell description; directions default to the CDL *.PININFO."""
+              settle_ns=SETTLE_NS, select=()) -> CellSpec:
+    """Build and check a cell description; directions default to the CDL *.PININFO.
+    select: the binary select inputs of a programmable cell, most significant first; they
+    take part in no function, and each arc of the cell is characterised once a code."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise FlowError(f"netlist not found: {netlist}")
@@ -214,7 +231,13 @@ def make_spec(name, netlist, area, functions=None, pins=None, kind="logic",
     for pin in given:
         if pin not in ports:
             raise FlowError(f"cell {name}: pin {pin} is not a port of .SUBCKT {name}")
-    spec = CellSpec(name, netlist, area, directions, dict(functions or {}), kind, settle_ns)
+    spec = CellSpec(name, netlist, area, directions, dict(functions or {}), kind, settle_ns,
+                    tuple(select or ()))
+    for pin in spec.select:
+        if pin not in spec.inputs:
+            raise FlowError(f"cell {name}: select pin {pin} is not an input")
+    if len(set(spec.select)) != len(spec.select):
+        raise FlowError(f"cell {name}: a select pin is named twice")
     if kind == "logic":
         for out in spec.outputs:
             if out not in spec.functions:
@@ -225,6 +248,8 @@ def make_spec(name, netlist, area, functions=None, pins=None, kind="logic",
             for var in Function(text).inputs:
                 if var not in spec.inputs:
                     raise FlowError(f"cell {name}: function of {out} uses {var}, not an input")
+                if var in spec.select:
+                    raise FlowError(f"cell {name}: function of {out} uses select pin {var}")
     elif spec.inputs or spec.outputs:
         raise FlowError(f"cell {name}: a {kind} cell must have supply ports only")
     return spec
@@ -243,17 +268,36 @@ def load_spec(path) -> CellSpec:
         netlist = ROOT / netlist
     return make_spec(data["cell"], netlist, data["area"], data.get("function"),
                      data.get("pins"), data.get("kind", "logic"),
-                     data.get("settle_ns", SETTLE_NS))
+                     data.get("settle_ns", SETTLE_NS), data.get("select", ()))
 
 
 # ---------------------------------------------------------------- arcs
+def codes_of(select) -> list:
+    """[(code, {pin: level})] of a binary select, most significant pin first."""
+    n = len(select)
+    return [(k, {p: (k >> (n - 1 - i)) & 1 for i, p in enumerate(select)}) for k in range(2 ** n)]
+
+
+def condition(levels: dict) -> tuple:
+    """(Liberty when, sdf_cond) of a select state, in the order given."""
+    when = "&".join(p if v else "!" + p for p, v in levels.items())
+    sdf = " && ".join(f"{p} == 1'b{v}" for p, v in levels.items())
+    return when, sdf
+
+
 def arcs_of(spec: CellSpec) -> list:
-    """One arc per (input, output) the input can toggle: side values and sense."""
+    """One arc per (input, output) the input can toggle: side values and sense. A cell with
+    select pins has one arc per code for each of them (its select levels in the side, its
+    Liberty `when` and `sdf_cond` in "cond" and "sdf_cond", its number in "code"); the
+    select pins themselves toggle no output and have no arc (select_caps_of measures them)."""
     arcs = []
+    codes = codes_of(spec.select) if spec.select else [(None, {})]
     for out in spec.outputs:
         fn = Function(spec.functions[out])
         for pin in spec.inputs:
-            others = [p for p in spec.inputs if p != pin]
+            if pin in spec.select:
+                continue
+            others = [p for p in spec.inputs if p != pin and p not in spec.select]
             ups = downs = 0
             side = None
             for combo in itertools.product((0, 1), repeat=len(others)):
@@ -267,11 +311,26 @@ def arcs_of(spec: CellSpec) -> list:
                 continue
             sense = ("positive_unate" if not downs else "negative_unate" if not ups
                      else "non_unate")
-            arcs.append({"pin": out, "related": pin, "side": side, "sense": sense,
-                         "when": "&".join((p if v else "!" + p) for p, v in side.items()),
-                         "out_on_rise": fn({**side, pin: 1}),
-                         "out_on_fall": fn({**side, pin: 0})})
+            for code, levels in codes:
+                arc = {"pin": out, "related": pin, "side": {**side, **levels}, "sense": sense,
+                       "when": "&".join((p if v else "!" + p) for p, v in {**side, **levels}.items()),
+                       "out_on_rise": fn({**side, pin: 1}),
+                       "out_on_fall": fn({**side, pin: 0})}
+                if code is not None:
+                    arc["code"] = code
+                    arc["cond"], arc["sdf_cond"] = condition(levels)
+                arcs.append(arc)
     return arcs
+
+
+def select_caps_of(spec: CellSpec) -> list:
+    """One capacitance run per select pin: the pin ramps up and down with every other input
+    low (no output moves: a select pin has pin capacitance and no timing arc)."""
+    runs = []
+    for pin in spec.select:
+        side = {p: 0 for p in spec.inputs if p != pin}
+        runs.append({"pin": spec.outputs[0], "related": pin, "side": side, "cap_only": True})
+    return runs
 
 
 def states_of(spec: CellSpec) -> list:
@@ -307,7 +366,7 @@ def build_deck(spec: CellSpec, corner: spice.Corner, arcs: list, states: list,
     lines = [f"* trim-lag characterisation: {spec.name} at {corner.label}",
              spice.header(corner).rstrip(), subckt.rstrip(),
              f".param tr={INDEX_1[0]}n cl={INDEX_2[0]}p ramp={{tr/{SLEW_HIGH - SLEW_LOW}}}"
-             f" t1={T_START}n t2=1n"]
+             f" t1={T_START}n"]
     saves = []
 
     def instance(tag, nets):
@@ -315,19 +374,23 @@ def build_deck(spec: CellSpec, corner: spice.Corner, arcs: list, states: list,
         return f"X{tag} {conn} {spec.name}"
 
     for k, arc in enumerate(arcs):
-        nets = {p: f"a{k}_{p.lower()}" for p in ports}
-        nets[spec.power] = f"vdd{k}"
-        nets[spec.ground] = f"vss{k}"
-        lines.append(f"VDD{k} vdd{k} 0 {vdd}")
-        lines.append(f"VSS{k} vss{k} 0 0")
-        inp = nets[arc["related"]]
-        lines.append(f"VIN{k} {inp} 0 pwl(0 0 't1' 0 't1+ramp' {vdd} 't2' {vdd} "
-                     f"'t2+ramp' 0)")
-        for pin, value in arc["side"].items():
-            lines.append(f"VS{k}_{pin} {nets[pin]} 0 {vdd if value else 0}")
-        lines.append(instance(f"A{k}", nets))
-        lines.append(f"CL{k} {nets[arc['pin']]} 0 {{cl}}")
-        saves += [f"v({inp})", f"v({nets[arc['pin']]})", f"i(VDD{k})", f"i(VSS{k})", f"i(VIN{k})"]
+        # two instances an arc, each edge from the DC state before it: "a" the input
+        # rising, "b" the input falling (a node that only slowly forgets the input's last
+        # level - a long finger's charge in a stack - counts as settled on both edges)
+        for tag, suffix, (v0, v1) in (("a", "", (0, vdd)), ("b", "F", (vdd, 0))):
+            nets = {p: f"{tag}{k}_{p.lower()}" for p in ports}
+            nets[spec.power] = f"vdd{tag}{k}"
+            nets[spec.ground] = f"vss{tag}{k}"
+            lines.append(f"VDD{suffix}{k} vdd{tag}{k} 0 {vdd}")
+            lines.append(f"VSS{suffix}{k} vss{tag}{k} 0 0")
+            inp = nets[arc["related"]]
+            lines.append(f"VIN{suffix}{k} {inp} 0 pwl(0 {v0} 't1' {v0} 't1+ramp' {v1})")
+            for pin, value in arc["side"].items():
+                lines.append(f"VS{suffix}{k}_{pin} {nets[pin]} 0 {vdd if value else 0}")
+            lines.append(instance(f"{tag.upper()}{k}", nets))
+            lines.append(f"CL{suffix}{k} {nets[arc['pin']]} 0 {{cl}}")
+            saves += [f"v({inp})", f"v({nets[arc['pin']]})", f"i(VDD{suffix}{k})",
+                      f"i(VSS{suffix}{k})", f"i(VIN{suffix}{k})"]
     for s, state in enumerate(states):
         nets = {p: f"l{s}_{p.lower()}" for p in ports}
         nets[spec.power] = f"vddl{s}"
@@ -361,30 +424,42 @@ def build_deck(spec: CellSpec, corner: spice.Corner, arcs: list, states: list,
     for temp, target in runs:
         for i, j in points if arcs else ():
             tr, cl = INDEX_1[i], INDEX_2[j]
-            ramp, window, t1, t2, tend = point_times(tr, cl, spec.settle_ns)
+            if all(a.get("cap_only") for a in arcs):   # input charge only: the ramps
+                ramp, window, t1, _, _ = point_times(tr, 0.0, CAP_SETTLE_NS)
+            else:
+                ramp, window, t1, _, _ = point_times(tr, cl, spec.settle_ns)
+            tend = t1 + window          # each edge its own instance, from its DC state
             step = min(max(ramp / 100, 0.001), 0.02)
-            lines += [f"alterparam tr={tr}n", f"alterparam cl={cl}p", f"alterparam t2={t2}n",
+            lines += [f"alterparam tr={tr}n", f"alterparam cl={cl}p",
                       "reset"] + ([f"option temp={temp:g}"] if temp is not None else []) \
-                + [f"tran {step}n {tend}n"]
+                + [f"tran {step}n {tend}n 0 {max(step, MAX_STEP_NS)}n"]
             for k, arc in enumerate(arcs):
                 inp = f"v(a{k}_{arc['related'].lower()})"
                 out = f"v(a{k}_{arc['pin'].lower()})"
+                inp_f = f"v(b{k}_{arc['related'].lower()})"
+                out_f = f"v(b{k}_{arc['pin'].lower()})"
+                if arc.get("cap_only"):     # a select pin: its input charge alone
+                    lines += [f"let q1 = {BIG:g}", f"let q2 = {BIG:g}",
+                              f"meas tran q1 integ i(VIN{k}) from={t1}n to={t1 + ramp}n",
+                              f"meas tran q2 integ i(VINF{k}) from={t1}n to={t1 + ramp}n",
+                              f"echo \"C {k} {i} {j} $&q1 $&q2\" >> {target}"]
+                    continue
                 d1 = "rise" if arc["out_on_rise"] else "fall"
                 d2 = "rise" if arc["out_on_fall"] else "fall"
                 names = ["d1", "d2", "s1", "s2", "e1", "e2", "g1", "g2", "q1", "q2", "v1", "v2"]
                 lines += [f"let {n} = {BIG:g}" for n in names]
                 lines += [
                     f"meas tran d1 trig {inp} val={half} rise=1 targ {out} val={half} {d1}=1",
-                    f"meas tran d2 trig {inp} val={half} fall=1 targ {out} val={half} {d2}=1",
-                    slew_meas("s1", out, d1, lo, hi, t1), slew_meas("s2", out, d2, lo, hi, t2),
-                    f"meas tran e1 integ i(VDD{k}) from={t1}n to={t2}n",
-                    f"meas tran e2 integ i(VDD{k}) from={t2}n to={tend}n",
-                    f"meas tran g1 integ i(VSS{k}) from={t1}n to={t2}n",
-                    f"meas tran g2 integ i(VSS{k}) from={t2}n to={tend}n",
+                    f"meas tran d2 trig {inp_f} val={half} fall=1 targ {out_f} val={half} {d2}=1",
+                    slew_meas("s1", out, d1, lo, hi, t1), slew_meas("s2", out_f, d2, lo, hi, t1),
+                    f"meas tran e1 integ i(VDD{k}) from={t1}n to={tend}n",
+                    f"meas tran e2 integ i(VDDF{k}) from={t1}n to={tend}n",
+                    f"meas tran g1 integ i(VSS{k}) from={t1}n to={tend}n",
+                    f"meas tran g2 integ i(VSSF{k}) from={t1}n to={tend}n",
                     f"meas tran q1 integ i(VIN{k}) from={t1}n to={t1 + ramp}n",
-                    f"meas tran q2 integ i(VIN{k}) from={t2}n to={t2 + ramp}n",
-                    f"meas tran v1 find {out} at={t2 - 0.001}n",
-                    f"meas tran v2 find {out} at={tend - 0.001}n",
+                    f"meas tran q2 integ i(VINF{k}) from={t1}n to={t1 + ramp}n",
+                    f"meas tran v1 find {out} at={tend - 0.001}n",
+                    f"meas tran v2 find {out_f} at={tend - 0.001}n",
                     f"echo \"P {k} {i} {j} " + " ".join(f"$&{n}" for n in names)
                     + f"\" >> {target}"]
             lines.append("destroy all")     # this point's waveforms: measured, not kept
@@ -418,6 +493,8 @@ def read_results(path: Path, spec, arcs, states):
                 leak[int(words[1])] = [float(w) for w in words[2:]]
             elif words[0] == "P":
                 points[tuple(int(w) for w in words[1:4])] = [float(w) for w in words[4:]]
+            elif words[0] == "C":
+                points[("C",) + tuple(int(w) for w in words[1:4])] = [float(w) for w in words[4:]]
             elif words[0] == "DONE":
                 done = True
         except ValueError:
@@ -452,7 +529,7 @@ def _result(spec: CellSpec, corner: spice.Corner) -> dict:
             "thresholds": {"delay": DELAY_TH, "slew_low": SLEW_LOW, "slew_high": SLEW_HIGH},
             "index_1": list(INDEX_1), "index_2": list(INDEX_2),
             "pins": {p: {"direction": d} for p, d in spec.pins.items()},
-            "arcs": [], "leakage": [], "cell_leakage_power": 0.0}
+            "arcs": [], "leakage": [], "cell_leakage_power": 0.0, "select": list(spec.select)}
 
 
 def _simulated(spec: CellSpec) -> bool:
@@ -484,9 +561,12 @@ def characterise_many(specs: list, corner_name: str, out_dir=None) -> dict:
         run_dir = out_dir / spec.name
         for old in ("leak.txt", "results.txt"):
             (run_dir / old).unlink(missing_ok=True)
-        arcs, states = arcs_of(spec), states_of(spec)
+        arcs, states, caps = arcs_of(spec), states_of(spec), select_caps_of(spec)
         decks += [(run_dir, "leak.sp", build_deck(spec, corner, [], states, results="leak.txt")),
                   (run_dir, "char.sp", build_deck(spec, corner, arcs, []))]
+        if caps:    # the select pins' charge in a deck of its own, with short windows
+            (run_dir / "caps.txt").unlink(missing_ok=True)
+            decks.append((run_dir, "caps.sp", build_deck(spec, corner, caps, [], results="caps.txt")))
     if decks:
         start = time.monotonic()
         spice.session(decks, out_dir, "session")
@@ -502,6 +582,27 @@ def characterise(spec: CellSpec, corner_name: str, out_dir=None) -> Path:
     return characterise_many([spec], corner_name, out_dir)[spec.name]
 
 
+def slowest(arcs: list) -> dict:
+    """The arc whose cell_rise and cell_fall, summed over every table point, are the largest
+    (of a programmable cell's codes: the slowest code)."""
+    def total(arc):
+        return sum(v for t in ("cell_rise", "cell_fall") for row in arc[t] for v in row)
+    return max(arcs, key=total)
+
+
+def default_arcs(arcs: list) -> list:
+    """For each (related pin, pin) whose arcs are conditioned on a select code, one arc
+    without a condition equal to the slowest code's, so that a tool that ignores `when`
+    times the worst case for setup (its min path still finds the fastest code)."""
+    out = []
+    for key in dict.fromkeys((a["related_pin"], a["pin"]) for a in arcs if "code" in a):
+        group = [a for a in arcs if (a["related_pin"], a["pin"]) == key and "code" in a]
+        worst = slowest(group)
+        out.append({k: v for k, v in worst.items() if k not in ("code", "cond", "sdf_cond")}
+                   | {"slowest_code": worst["code"]})
+    return out
+
+
 def _finish(spec: CellSpec, corner: spice.Corner, out_dir: Path, seconds: float) -> Path:
     """Read one cell's results of a session into <out_dir>/<cell>.json (seconds: the
     session's)."""
@@ -515,6 +616,11 @@ def _finish(spec: CellSpec, corner: spice.Corner, out_dir: Path, seconds: float)
     run_dir = out_dir / spec.name
     leak, _ = read_results(run_dir / "leak.txt", spec, [], states)
     _, points = read_results(run_dir / "results.txt", spec, arcs, [])
+    caps_runs = select_caps_of(spec)
+    if caps_runs:       # numbered in their own deck: after the arcs here
+        _, more = read_results(run_dir / "caps.txt", spec, caps_runs, [])
+        points.update({("C", len(arcs) + k, i, j): v for (_, k, i, j), v in more.items()})
+        arcs = arcs + caps_runs
 
     # leakage and static logic
     fns = {o: Function(t) for o, t in spec.functions.items()}
@@ -537,6 +643,16 @@ def _finish(spec: CellSpec, corner: spice.Corner, out_dir: Path, seconds: float)
 
     caps = {p: {"rise": [], "fall": []} for p in spec.inputs}
     for k, arc in enumerate(arcs):
+        if arc.get("cap_only"):
+            for i, tr in enumerate(INDEX_1):
+                for j, cl in enumerate(INDEX_2):
+                    vals = points.get(("C", k, i, j))
+                    where = f"{spec.name} pin {arc['related']} at tr={tr} ns, load={cl} pF"
+                    if vals is None or len(vals) != 2 or any(abs(v) >= BIG / 10 for v in vals):
+                        raise FlowError(f"no input charge for {where} (see {out_dir}/session.log)")
+                    caps[arc["related"]]["rise"].append(-vals[0] / vdd * 1e12)
+                    caps[arc["related"]]["fall"].append(vals[1] / vdd * 1e12)
+            continue
         tables = {t: [[0.0] * len(INDEX_2) for _ in INDEX_1] for t in
                   ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                    "rise_power", "fall_power")}
@@ -572,8 +688,12 @@ def _finish(spec: CellSpec, corner: spice.Corner, out_dir: Path, seconds: float)
                     tables[f"{'rise' if rises else 'fall'}_power"][i][j] = sig(energy * 1e12)
                 caps[arc["related"]]["rise"].append(-q1 / vdd * 1e12)
                 caps[arc["related"]]["fall"].append(q2 / vdd * 1e12)
-        result["arcs"].append({"pin": arc["pin"], "related_pin": arc["related"],
-                               "timing_sense": arc["sense"], "when": arc["when"], **tables})
+        entry = {"pin": arc["pin"], "related_pin": arc["related"],
+                 "timing_sense": arc["sense"], "when": arc["when"], **tables}
+        if "code" in arc:
+            entry.update(code=arc["code"], cond=arc["cond"], sdf_cond=arc["sdf_cond"])
+        result["arcs"].append(entry)
+    result["arcs"] += default_arcs(result["arcs"])
     for pin, c in caps.items():
         entry = result["pins"][pin]
         if not c["rise"]:

@@ -62,7 +62,8 @@ Written by `make` (trimlag/compare.py); CI regenerates it and compares every fig
   own ties (their MOS bulks extract as VDD/VSS, checked).
 - Bench: one ngspice session per corner holds every cell and every peer, each simulated
   once (a peer shared by several cells too), each instance with its own supply, input ramp
-  and load; a transient deck per settle time. Point A: input {POINTS['A'][0]:g} ps (10-90 %),
+  and load, each input edge in an instance of its own from the DC state before it; a
+  transient deck per settle time. Point A: input {POINTS['A'][0]:g} ps (10-90 %),
   load {POINTS['A'][1]:g} fF; point B: {POINTS['B'][0]:g} ps, {POINTS['B'][1]:g} fF. One arc per cell:
   first input to first output, other inputs at a level that lets it through.
 - tplh, tphl: 50 % in to 50 % out. rise, fall: output 10-90 %.
@@ -79,6 +80,8 @@ Written by `make` (trimlag/compare.py); CI regenerates it and compares every fig
 - Tie cells (no inputs): area, leak and Vout, the output voltage with {TIE_LOAD_UA:g} uA drawn
   away from its rail. Cells without a kit_peer (tap, fill) are left out.
 - Ratio rows (ours/kit): trim-lag / kit.
+- Programmable delays (a `select` in their .toml): beside the peer at their fastest code
+  (`code 0`) and their slowest, the select pins held at the code's levels; ps/um2 given.
 """
 
 
@@ -93,12 +96,18 @@ class Side:
 class Pair:
     spec: CellSpec        # our cell: netlist, area, pins, function
     kit: Side
-    pinmap: dict          # our pin -> kit pin
+    pinmap: dict          # our pin -> kit pin (a programmable cell's select pins have none)
     delay_cell: bool
+    code: int | None = None   # a programmable cell: the select code it is compared at
 
     @property
     def ours(self) -> Side:
         return Side(self.spec.name, self.spec.netlist, self.spec.area)
+
+    @property
+    def label(self) -> str:
+        """The report's row name of our side: the cell, and its code if it has one."""
+        return self.spec.name if self.code is None else f"{self.spec.name} code {self.code}"
 
 
 # ---------------------------------------------------------------- the kit side
@@ -126,16 +135,18 @@ def kit_side(peer: str, out) -> Side:
 
 
 def pair(name, netlist, area, functions, pins, peer: Side, settle_ns=SETTLE_NS,
-         delay_cell=None) -> Pair:
+         delay_cell=None, select=(), code=None) -> Pair:
     """Our cell (checked by characterise.make_spec) beside its kit peer; pins mapped by
     direction from the kit CDL's *.PININFO; both simulated with settle time settle_ns.
-    delay_cell (a delay gate or hold-fix cell: ps/um2 is given) defaults to the name."""
-    spec = make_spec(name, netlist, area, functions, pins, settle_ns=settle_ns)
+    delay_cell (a delay gate or hold-fix cell: ps/um2 is given) defaults to the name.
+    A programmable cell (select pins) is compared at one code: its select pins are held at
+    that code's levels and take no part in the pin map."""
+    spec = make_spec(name, netlist, area, functions, pins, settle_ns=settle_ns, select=select)
     kit_ports, _ = spice.read_subckt(peer.netlist, peer.name)
     info = spice.pininfo(kit.stdcell("cdl"), peer.name)
     pinmap = {}
     for kind in ("input", "output"):
-        ours = [p for p, d in spec.pins.items() if d == kind]
+        ours = [p for p, d in spec.pins.items() if d == kind and p not in spec.select]
         theirs = [p for p in kit_ports if info.get(p) == kind]
         if len(ours) != len(theirs):
             raise FlowError(f"{name} has {len(ours)} {kind}(s), its kit peer {peer.name} "
@@ -149,8 +160,11 @@ def pair(name, netlist, area, functions, pins, peer: Side, settle_ns=SETTLE_NS,
     if left or None in pinmap.values():
         raise FlowError(f"kit peer {peer.name}: ports {sorted(left) or 'VDD/VSS'} do not "
                         f"match the pins of {name}")
+    if select and code not in range(2 ** len(select)):
+        raise FlowError(f"{name}: code {code} is not a code of its select {', '.join(select)}")
     return Pair(spec, peer, pinmap,
-                name.startswith(DELAY_PREFIX) if delay_cell is None else delay_cell)
+                name.startswith(DELAY_PREFIX) if delay_cell is None else delay_cell,
+                code if select else None)
 
 
 def peer_cells(cell_list) -> list:
@@ -177,47 +191,55 @@ def pairs_for(cell_list, gds: dict, netlists: dict, out, jobs: int = 1) -> list:
     for c in chosen:
         output = c.meta.get("output") or c.outputs[0]
         pins = {p: {"I": "input", "O": "output"}[d] for p, d in c.directions.items() if d in ("I", "O")}
-        result.append(pair(c.name, netlists[c.name], cell_area(gds[c.name], c.name),
-                           {output: c.meta["function"]}, pins, peers[c.meta["kit_peer"]],
-                           settle[c.meta["kit_peer"]],
-                           c.name.startswith(DELAY_PREFIX) or c.meta.get("hold_fix", False)))
+        # a programmable cell beside its peer at its fastest and its slowest code
+        codes = (0, 2 ** len(c.select) - 1) if c.select else (None,)
+        for code in codes:
+            result.append(pair(c.name, netlists[c.name], cell_area(gds[c.name], c.name),
+                               {output: c.meta["function"]}, pins, peers[c.meta["kit_peer"]],
+                               settle[c.meta["kit_peer"]],
+                               c.name.startswith(DELAY_PREFIX) or c.meta.get("hold_fix", False)
+                               or bool(c.select), c.select, code))
     return result
 
 
 # ---------------------------------------------------------------- the bench
 def _times(point: str, settle_ns: float = SETTLE_NS):
+    """(ramp, t1, t_end) of a point: one input edge at t1, from the DC state before it,
+    simulated for its window (ns)."""
     tr_ps, cl_ff = POINTS[point]
     ramp = tr_ps * 1e-3 / (HIGH - LOW)
     window = ramp + settle_ns + SETTLE_NS_PER_PF * cl_ff * 1e-3
     t1 = T_START
-    return ramp, t1, t1 + window, t1 + 2 * window
+    return ramp, t1, t1 + window
 
 
 def _n(x: float) -> str:
     return f"{x:.6g}"
 
 
-def edge_source(tag: str, node: str, vdd: float, t1: float, t2: float, ramp: float) -> list:
-    """The input of one instance: up at t1, down at t2, each a linear ramp (ns), from a
-    behavioural source through a 0 V source V<tag>i that measures the input's current.
-    A PWL source would do the same, but its corners are breakpoints, and ngspice 45 stops
-    at some of them ("timestep too small" at the corner: at t2 = 12.4625 ns in this deck
-    once the hold-fix cells' 12 ns window came in, whatever the solver options) - the B
-    source sets none. A step is never longer than the deck's 1 ps, so each corner is
-    resolved to 1 ps: against the PWL bench every delay and edge moved by under 0.5 %, the
-    input charge of the 62.5 ps ramp (point A) by 0.5 to 0.9 %, the same way on both
-    sides of a pair."""
-    def up(t):
-        return f"min(max((time-{t * 1e-9:.9g})/{ramp * 1e-9:.9g},0),1)"
-    return [f"B{tag}r {tag}_r 0 V = {vdd}*({up(t1)}-{up(t2)})", f"V{tag}i {node} {tag}_r 0"]
+def edge_source(tag: str, node: str, vdd: float, t1: float, ramp: float, rising: bool) -> list:
+    """The input of one instance: one edge at t1, a linear ramp (ns), from its DC level,
+    from a behavioural source through a 0 V source V<tag>i that measures the input's
+    current. A PWL source would do the same, but its corners are breakpoints, and ngspice 45
+    stops at some of them ("timestep too small" at a corner once the hold-fix cells' 12 ns
+    window came in, whatever the solver options) - the B source sets none. A step is never
+    longer than the deck's 1 ps, so each corner is resolved to 1 ps: against the PWL bench
+    every delay and edge moved by under 0.5 %, the input charge of the 62.5 ps ramp (point
+    A) by 0.5 to 0.9 %, the same way on both sides of a pair."""
+    up = f"min(max((time-{t1 * 1e-9:.9g})/{ramp * 1e-9:.9g},0),1)"
+    level = up if rising else f"1-{up}"
+    return [f"B{tag}r {tag}_r 0 V = {vdd}*({level})", f"V{tag}i {node} {tag}_r 0"]
 
 
-def _how(side, spec, pinmap) -> tuple:
+def _how(side, spec, pinmap, code=None) -> tuple:
     """What makes two simulations of a side the same: its cell, its pins as mapped, the
-    function and pins it is driven by, the settle time."""
+    function and pins it is driven by, the settle time, and the code our programmable cell
+    is held at (a kit peer does not depend on it)."""
     return (side.name, tuple(sorted((pinmap or {}).items())),
-            tuple(sorted(spec.functions.items())), tuple(sorted(spec.pins.items())),
-            spec.settle_ns)
+            tuple(sorted(spec.functions.items())), tuple(sorted(spec.pins.items()))
+            if pinmap is None else tuple(sorted((p, d) for p, d in spec.pins.items()
+                                               if p not in spec.select)),
+            spec.settle_ns, code if pinmap is None else None)
 
 
 def sides_of(pairs: list) -> list:
@@ -227,17 +249,17 @@ def sides_of(pairs: list) -> list:
     out, seen = [], set()
     for pr in pairs:
         for side, pinmap in ((pr.ours, None), (pr.kit, pr.pinmap)):
-            if _how(side, pr.spec, pinmap) not in seen:
-                seen.add(_how(side, pr.spec, pinmap))
-                out.append((side, pr.spec, pinmap))
+            if _how(side, pr.spec, pinmap, pr.code) not in seen:
+                seen.add(_how(side, pr.spec, pinmap, pr.code))
+                out.append((side, pr.spec, pinmap, pr.code))
     return out
 
 
 def side_index(pr, kit: bool, sides: list) -> int:
     """Where a pair's cell (kit=False) or peer (kit=True) stands in sides_of's list."""
     side, pinmap = (pr.kit, pr.pinmap) if kit else (pr.ours, None)
-    how = _how(side, pr.spec, pinmap)
-    return next(j for j, (s, spec, m) in enumerate(sides) if _how(s, spec, m) == how)
+    how = _how(side, pr.spec, pinmap, pr.code)
+    return next(j for j, (s, spec, m, k) in enumerate(sides) if _how(s, spec, m, k) == how)
 
 
 def build_decks(pairs: list, corner: spice.Corner) -> tuple:
@@ -249,15 +271,18 @@ def build_decks(pairs: list, corner: spice.Corner) -> tuple:
     vdd = corner.vdd
     sides = sides_of(pairs)
     head, seen = [spice.header(corner).rstrip()], set()
-    for side, _, _ in sides:
+    for side, _, _, _ in sides:
         if side.name not in seen:
             seen.add(side.name)
             head.append(spice.read_subckt(side.netlist, side.name)[1].rstrip())
     dc_lines, dc = [], []
-    windows = sorted({spec.settle_ns for _, spec, _ in sides})
+    windows = sorted({spec.settle_ns for _, spec, _, _ in sides})
     trans = {w: ([], [], 0.0) for w in windows}     # settle -> (lines, control, tend)
-    for j, (side, spec, pinmap) in enumerate(sides):
+    for j, (side, spec, pinmap, code) in enumerate(sides):
         arcs, states = arcs_of(spec), states_of(spec)
+        if pinmap is not None:      # a kit peer: its own input states, no select pins
+            states = [s for s in states if not any(s.get(p) for p in spec.select)]
+        arcs = [a for a in arcs if a.get("code") == code] if spec.select else arcs
         names = pinmap or {p: p for p in spec.pins}
         back = {v: p for p, v in names.items()}
         ports, _ = spice.read_subckt(side.netlist, side.name)
@@ -291,26 +316,31 @@ def build_decks(pairs: list, corner: spice.Corner) -> tuple:
         results = f"results_{windows.index(spec.settle_ns)}.txt"
         for p in POINTS:
             tag = f"s{j}{p.lower()}"
-            ramp, t1, t2, t3 = _times(p, spec.settle_ns)
+            ramp, t1, t3 = _times(p, spec.settle_ns)
             tend = max(tend, t3)
-            instance(lines, tag, arc["side"])
-            inp, node = f"{tag}_{arc['related'].lower()}", f"{tag}_{arc['pin'].lower()}"
-            lines.extend(edge_source(tag, inp, vdd, t1, t2, ramp))
-            lines.append(f"C{tag} {node} 0 {POINTS[p][1]:g}f")
-            inp, node = f"v({inp})", f"v({node})"
+            # two instances a point, each input edge from the DC state before it
+            nodes = {}
+            for edge, rising in (("r", True), ("f", False)):
+                inst = f"{tag}{edge}"
+                instance(lines, inst, arc["side"])
+                inp, node = f"{inst}_{arc['related'].lower()}", f"{inst}_{arc['pin'].lower()}"
+                lines.extend(edge_source(inst, inp, vdd, t1, ramp, rising))
+                lines.append(f"C{inst} {node} 0 {POINTS[p][1]:g}f")
+                nodes[edge] = (f"v({inp})", f"v({node})", inst)
+            (in_r, out_r, tr_), (in_f, out_f, tf_) = nodes["r"], nodes["f"]
             d1 = "rise" if arc["out_on_rise"] else "fall"
             d2 = "rise" if arc["out_on_fall"] else "fall"
             half, lo, hi = MID * vdd, LOW * vdd, HIGH * vdd
             control += [f"let {m} = {BIG:g}" for m in MEASURES] + [
-                f"meas tran d1 trig {inp} val={half} rise=1 targ {node} val={half} {d1}=1 td={_n(t1)}n",
-                f"meas tran d2 trig {inp} val={half} fall=1 targ {node} val={half} {d2}=1 td={_n(t2)}n",
-                slew_meas("s1", node, d1, lo, hi, _n(t1)), slew_meas("s2", node, d2, lo, hi, _n(t2)),
-                f"meas tran e1 integ i(V{tag}d) from={_n(t1)}n to={_n(t2)}n",
-                f"meas tran e2 integ i(V{tag}d) from={_n(t2)}n to={_n(t3)}n",
-                f"meas tran q1 integ i(V{tag}i) from={_n(t1)}n to={_n(t1 + ramp)}n",
-                f"meas tran q2 integ i(V{tag}i) from={_n(t2)}n to={_n(t2 + ramp)}n",
-                f"meas tran v1 find {node} at={_n(t2 - 0.001)}n",
-                f"meas tran v2 find {node} at={_n(t3 - 0.001)}n",
+                f"meas tran d1 trig {in_r} val={half} rise=1 targ {out_r} val={half} {d1}=1 td={_n(t1)}n",
+                f"meas tran d2 trig {in_f} val={half} fall=1 targ {out_f} val={half} {d2}=1 td={_n(t1)}n",
+                slew_meas("s1", out_r, d1, lo, hi, _n(t1)), slew_meas("s2", out_f, d2, lo, hi, _n(t1)),
+                f"meas tran e1 integ i(V{tr_}d) from={_n(t1)}n to={_n(t3)}n",
+                f"meas tran e2 integ i(V{tf_}d) from={_n(t1)}n to={_n(t3)}n",
+                f"meas tran q1 integ i(V{tr_}i) from={_n(t1)}n to={_n(t1 + ramp)}n",
+                f"meas tran q2 integ i(V{tf_}i) from={_n(t1)}n to={_n(t1 + ramp)}n",
+                f"meas tran v1 find {out_r} at={_n(t3 - 0.001)}n",
+                f"meas tran v2 find {out_f} at={_n(t3 - 0.001)}n",
                 f'echo "P {j} 0 {p} ' + " ".join(f"$&{m}" for m in MEASURES) + f'" >> {results}']
         trans[spec.settle_ns] = (lines, control, tend)
 
@@ -361,7 +391,7 @@ def simulate(pairs: list, corner_name: str, run_dir) -> list:
     sides = sides_of(pairs)
     result = []
     for pr in pairs:
-        arcs = arcs_of(pr.spec)
+        arcs = [a for a in arcs_of(pr.spec) if a.get("code") == pr.code]
         both = []
         for s, side in enumerate((pr.ours, pr.kit)):
             k = side_index(pr, bool(s), sides)
@@ -413,8 +443,8 @@ def render(pairs: list, by_corner: dict) -> str:
         for pr, (ours, theirs) in zip(pairs, rows):
             ratio = {key: ours[key] / theirs[key] for key in ours
                      if key in theirs and theirs[key]}
-            for label, fig in ((pr.spec.name, ours), (pr.kit.name, theirs),
-                               (f"{pr.spec.name}/{pr.kit.name}", ratio)):
+            for label, fig in ((pr.label, ours), (pr.kit.name, theirs),
+                               (f"{pr.label}/{pr.kit.name}", ratio)):
                 text.append(f"| {label} | " + " | ".join(fmt(fig.get(k)) for k, _ in COLUMNS) + " |")
         text.append("")
     return "\n".join(text)

@@ -73,6 +73,12 @@ def lib_path(corner: str, lib_dir=LIB) -> Path:
     return Path(lib_dir) / f"{spice.corner(corner).library}.lib"
 
 
+def arc_label(related: str, pin: str, when: str = "") -> str:
+    """An arc's name in a datasheet: 'A -> X', or 'A -> X when !S1&!S0' for one code of a
+    programmable cell."""
+    return f"{related} -> {pin}" + (f" when {when}" if when else "")
+
+
 def read_liberty(path) -> dict:
     """{cell: {"area", "leakage": {"cell" | when: nW}, "caps": {input: pF},
     "functions": {output: text}, "arcs": [{"arc", "sense", "tables": {table: {(tr, cl): ns}}}]}}
@@ -103,8 +109,14 @@ def read_liberty(path) -> dict:
                     if len(groups) != 1:
                         raise FlowError(f"{path}: {name}.{pname} has {len(groups)} {table} tables")
                     tables[table] = {p: lookup(groups[0], templates, *p) for p in points}
-                arcs.append({"arc": f"{_name(t.get('related_pin'))} -> {pname}",
-                             "sense": _name(t.get("timing_sense")), "tables": tables})
+                when = t.get("when")
+                arcs.append({"arc": arc_label(_name(t.get("related_pin")), pname,
+                                              _name(when) if when is not None else ""),
+                             "sense": _name(t.get("timing_sense")), "tables": tables,
+                             "when": _name(when) if when is not None else ""})
+        for a in arcs:      # the unconditioned arc of a programmable cell: its slowest code
+            a["unconditioned"] = not a["when"] and any(
+                b["when"] and b["arc"].startswith(a["arc"] + " when ") for b in arcs)
         out[name] = {"area": float(cell.get("area")), "leakage": leakage, "caps": caps,
                      "functions": functions, "arcs": arcs}
     return out
@@ -145,7 +157,7 @@ def sweep(cell: cells.Cell, netlist, run_dir) -> list:
         old.unlink()
     spice.run(characterise.build_deck(spec, corner, arcs, [], points=[POINT], temps=TEMPS),
               run_dir, "sweep")
-    result = [{"arc": f"{a['related']} -> {a['pin']}", "temps": {}} for a in arcs]
+    result = [{"arc": arc_label(a["related"], a["pin"], a.get("cond", "")), "temps": {}} for a in arcs]
     for n, temp in enumerate(TEMPS):
         _, points = characterise.read_results(run_dir / f"results_t{n}.txt", spec, arcs, [])
         for k, arc in enumerate(arcs):
@@ -343,10 +355,11 @@ def sweep_diffs(md, libs: dict) -> list:
     rows = sweep_rows(md)
     point = (characterise.INDEX_1[POINT[0]], characterise.INDEX_2[POINT[1]])
     diffs = []
-    if {a["arc"] for a in typ["arcs"]} != set(rows):
+    swept = [a for a in typ["arcs"] if not a["unconditioned"]]   # each code is swept
+    if {a["arc"] for a in swept} != set(rows):
         diffs.append(f"{name}: temperature sweeps for {sorted(rows)}, the Liberty's arcs are "
-                     f"{sorted(a['arc'] for a in typ['arcs'])}")
-    for a in typ["arcs"]:
+                     f"{sorted(a['arc'] for a in swept)}")
+    for a in swept:
         temps = rows.get(a["arc"], {})
         if set(temps) != {_temp(t) for t in TEMPS}:
             diffs.append(f"{name} {a['arc']}: temperatures {sorted(temps)}")

@@ -7,11 +7,13 @@
 Steps: layout (klayout -b on each cell's Ruby) -> the template's Ruby checks
 (ruby/template_checks.drc) on each cell -> each row cell between two
 tap cells and an abutment array -> kit DRC (one GDS per batch) -> kit LVS of
-each cell between taps against its hand-written CDL -> Magic extraction ->
+each cell between taps against its own schematic (CDL) -> Magic extraction ->
 tap DC check -> tie DC test (trimlag/tiedc.py) -> comparison with the kit peers ->
 ngspice characterisation on the extracted netlists (one session per corner) ->
 Liberty, Verilog, LEF -> the delay gates in order of their stages (trimlag/order.py, in
-the comparison and in each Liberty) -> the Verilog in Icarus Verilog -> XOR against the kit cells ->
+the comparison and in each Liberty) -> the programmable delays' codes in order in each
+Liberty, their select glitch bench and reports/pdly.md (trimlag/pdly.py) -> the Verilog
+in Icarus Verilog -> XOR against the kit cells ->
 the placed and routed block -> the hold block (trimlag/holdblock.py: repair_timing -hold,
 routed, extracted, timed, DRC and LVS) and reports/hold.md (trimlag/hold.py).
 Views are written to --views (lib/ by default), the kit comparison to
@@ -108,12 +110,29 @@ def main(argv=None):
         corners = args.corners.split(",")
         by_corner = characterise_all(list(build.values()), gds, netlists, corners, out, args.jobs)
         step("views")
+        from . import pdly
+        selects = [c for c in build.values() if c.select]
         for p in write_views(by_corner, out / "cells", views, args.liberty_only,
                              None if not args.cell else list(build.values())):
             print(f"  {p}")
             bad = order.liberty(p) if p.suffix == ".lib" else []
             if bad:
                 raise FlowError(f"delay gates out of order in {p}: {bad[0]}")
+            bad = [line for c in selects for line in pdly.monotonic_diffs(p, c.name, c.select)] \
+                if p.suffix == ".lib" else []
+            if bad:
+                raise FlowError(f"programmable delay codes out of order in {p}: {bad[0]}")
+        if selects and not args.liberty_only:
+            step("programmable delays: select glitches, reports/pdly.md")
+            glitches = [g for c in selects for k in corners if k in pdly.GLITCH_CORNERS
+                        for g in pdly.glitch(netlists[c.name], c, k, out / "glitch" / k / c.name)]
+            bad = pdly.glitch_diffs(glitches)
+            if bad:
+                raise FlowError(f"a select change moves the output: {bad[0]}")
+            libs = {k: v for k, v in pdly.lib_paths(views).items() if v.is_file()}
+            path = Path(args.report).with_name("pdly.md") if args.report else \
+                out / "pdly.md" if args.cell else pdly.REPORT
+            print(f"  {pdly.write(path, libs, glitches, selects)}")
         if (views / "tl_cells.v").exists() and not args.liberty_only:
             from . import vsim
             step("Verilog in Icarus Verilog")

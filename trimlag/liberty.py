@@ -52,6 +52,7 @@ def render(results: list) -> str:
         pins = r["pins"]
         cell["power"] = next((p for p, v in pins.items() if v["direction"] == "power"), "VDD")
         cell["ground"] = next((p for p, v in pins.items() if v["direction"] == "ground"), "VSS")
+        cell["select"] = r.get("select", [])
         cells.append(cell)
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATE_DIR),
                              undefined=jinja2.StrictUndefined, trim_blocks=True,

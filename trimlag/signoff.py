@@ -1,5 +1,5 @@
 """The sign-off steps every build runs, cell by cell: layout, the cell between taps and the
-abutment array, kit DRC, kit LVS against the hand-written CDL, Magic extraction, the tie
+abutment array, kit DRC, kit LVS against the cell's own schematic (CDL), Magic extraction, the tie
 cells' DC test, characterisation at each corner and the views written from it. The flow
 (trimlag/flow.py) and the tests call them; they call nothing above them."""
 from pathlib import Path
@@ -28,7 +28,7 @@ def between_taps(cell: cells.Cell, out: Path) -> Path:
 
 
 def row_cdl(cell: cells.Cell, out: Path) -> Path:
-    """CDL of the between-taps layout: the cells' own hand-written CDL, instanced."""
+    """CDL of the between-taps layout: the cells' own schematics (CDL), instanced."""
     tap = cells.load("tl_tap")
     ports = " ".join(cell.ports)
     text = (f'.INCLUDE "{tap.cdl}"\n' + (f'.INCLUDE "{cell.cdl}"\n' if cell.name != tap.name else "")
@@ -115,7 +115,8 @@ def characterise_all(cell_list, gds: dict, netlists: dict, corners, out: Path, j
         pins = {p: {"I": "input", "O": "output"}[d] for p, d in c.directions.items() if d in "IO"}
         specs.append(characterise.make_spec(c.name, netlist, cell_area(gds[c.name], c.name),
                                             functions, pins=pins, kind=kind,
-                                            settle_ns=c.meta.get("settle_ns", characterise.SETTLE_NS)))
+                                            settle_ns=c.meta.get("settle_ns", characterise.SETTLE_NS),
+                                            select=c.select))
 
     def one(corner):
         paths = characterise.characterise_many(specs, corner, out / "char" / corner)

@@ -175,9 +175,14 @@ def measure(spec, corner_name: str, run_dir, points=POINTS, grid=(INDEX_1, INDEX
     result = {"cell": spec.name, "corner": corner.name, "vdd": vdd, "dc": states,
               "arcs": [], "pins": {}}
     static = {tuple(sorted(s["state"].items())): s["static"] for s in states}
+    result["select"] = list(spec.select)
+    capped = set()
     for k, arc in enumerate(arcs_of(spec) if timing else []):
         inp, out = arc["related"], arc["pin"]
-        waves = arc_runs(spec, corner, arc, run_dir / f"arc{k}", points, grid)
+        # a programmable cell's input charge once (its first code), as for any other input
+        cap_grid = grid if inp not in capped else ((), ())
+        capped.add(inp)
+        waves = arc_runs(spec, corner, arc, run_dir / f"arc{k}", points, cap_grid)
         figs, sense = {}, set()
         for tr, cl in points:
             for edge in ("rise", "fall"):
@@ -205,18 +210,30 @@ def measure(spec, corner_name: str, run_dir, points=POINTS, grid=(INDEX_1, INDEX
         if len(sense) != 1:
             raise FlowError(f"{spec.name} {inp}->{out} at {corner.name}: the output follows the "
                             "input on one edge and opposes it on the other")
-        caps = result["pins"].setdefault(inp, {"rise": [], "fall": []})
-        for tr in grid[0]:
-            for cl in grid[1]:
-                for edge, sign in (("rise", 1), ("fall", -1)):
-                    w = waves[("c", tr, cl, edge)]
-                    q = integral(w["time"], w[f"i(v_{inp.lower()})"], T0 * 1e-9,
-                                 (T0 + tr / (HIGH - LOW)) * 1e-9)
-                    caps[edge].append(sign * -q / vdd * 1e12)          # pF
+        _charge(result, inp, waves, cap_grid, vdd)
         result["arcs"].append({"pin": out, "related_pin": inp, "figures": figs,
+                               "levels": {p: arc["side"][p] for p in spec.select},
                                "timing_sense": "positive_unate" if sense == {True}
                                else "negative_unate"})
+    for pin in spec.select if timing else ():
+        # a select input toggles no output: its input charge alone, the other inputs low
+        run = {"pin": spec.outputs[0], "related": pin, "side": {p: 0 for p in spec.inputs if p != pin}}
+        waves = arc_runs(spec, corner, run, run_dir / f"select_{pin}", (), grid)
+        _charge(result, pin, waves, grid, vdd)
     return result
+
+
+def _charge(result, pin, waves, grid, vdd):
+    """The input charge of `pin` over its ramp at every grid point, both edges, into
+    result["pins"][pin] (pF)."""
+    caps = result["pins"].setdefault(pin, {"rise": [], "fall": []})
+    for tr in grid[0]:
+        for cl in grid[1]:
+            for edge, sign in (("rise", 1), ("fall", -1)):
+                w = waves[("c", tr, cl, edge)]
+                q = integral(w["time"], w[f"i(v_{pin.lower()})"], T0 * 1e-9,
+                             (T0 + tr / (HIGH - LOW)) * 1e-9)
+                caps[edge].append(sign * -q / vdd * 1e12)          # pF
 
 
 # ---------------------------------------------------------------- the Liberty side
@@ -296,8 +313,45 @@ def compare(measured: list, lib_path) -> list:
         for pin, caps in m["pins"].items():
             misses += _capacitance(caps, pins.get(pin), f"{key} pin {pin}")
         for arc in m["arcs"]:
+            where = " ".join(f"{p}={v}" for p, v in arc.get("levels", {}).items())
             misses += _arc(arc, pins.get(arc["pin"]), templates,
-                           f"{key} {arc['related_pin']}->{arc['pin']}")
+                           f"{key} {arc['related_pin']}->{arc['pin']}" + (f" at {where}" if where else ""))
+        misses += _unconditioned(m, pins, templates, key)
+    return misses
+
+
+def _holds(group, levels: dict) -> bool:
+    """A timing or internal_power group's `when` holds in a select state (no `when`: False)."""
+    when = group.get("when")
+    if when is None:
+        return False
+    fn = Function(_name(when))
+    missing = [v for v in fn.inputs if v not in levels]
+    if missing:
+        raise FlowError(f"when \"{_name(when)}\" names {missing[0]}, not a select pin of the cell")
+    return bool(fn(levels))
+
+
+def _groups(pin, kind: str, related: str, levels: dict) -> list:
+    """The groups of `kind` of a pin for one related pin in one select state: those whose
+    `when` holds in it (a programmable cell), or those without `when` (any other cell)."""
+    groups = [g for g in pin.get_groups(kind) if _name(g.get("related_pin")) == related]
+    if levels:
+        return [g for g in groups if _holds(g, levels)]
+    return [g for g in groups if g.get("when") is None]
+
+
+def _unconditioned(m: dict, pins: dict, templates: dict, key: str) -> list:
+    """A programmable cell's timing groups without `when`: one per arc, each equal to the
+    slowest code the bench measured (the largest cell_rise + cell_fall over its points)."""
+    misses = []
+    coded = [a for a in m["arcs"] if a.get("levels")]
+    for related, out in dict.fromkeys((a["related_pin"], a["pin"]) for a in coded):
+        arcs = [a for a in coded if (a["related_pin"], a["pin"]) == (related, out)]
+        worst = max(arcs, key=lambda a: sum(v for (_, _, t), v in a["figures"].items()
+                                            if t.startswith("cell_")))
+        misses += _arc({**worst, "levels": {}}, pins.get(out), templates,
+                       f"{key} {related}->{out} without when (the slowest code)")
     return misses
 
 
@@ -338,9 +392,12 @@ def _capacitance(caps, pin, key) -> list:
 def _arc(arc, pin, templates, key) -> list:
     if pin is None:
         return [f"{key}: output pin missing in the Liberty"]
-    related = arc["related_pin"]
-    timing = [g for g in pin.get_groups("timing") if _name(g.get("related_pin")) == related]
-    power = [g for g in pin.get_groups("internal_power") if _name(g.get("related_pin")) == related]
+    related, levels = arc["related_pin"], arc.get("levels", {})
+    try:
+        timing = _groups(pin, "timing", related, levels)
+        power = _groups(pin, "internal_power", related, levels)
+    except FlowError as exc:
+        return [f"{key}: {exc}"]
     if len(timing) != 1 or len(power) != 1:
         return [f"{key}: {len(timing)} timing and {len(power)} internal_power groups, not one each"]
     misses = []
@@ -363,7 +420,7 @@ def spec_for(cell, netlist):
     """The bench's view of a registry cell: pins, function, settle time (area unused)."""
     pins = {p: {"I": "input", "O": "output"}[d] for p, d in cell.directions.items() if d in "IO"}
     return make_spec(cell.name, netlist, 1.0, {cell.meta["output"]: cell.meta["function"]},
-                     pins=pins, settle_ns=cell.meta.get("settle_ns", 1.0))
+                     pins=pins, settle_ns=cell.meta.get("settle_ns", 1.0), select=cell.select)
 
 
 def main(argv=None):

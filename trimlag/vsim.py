@@ -8,9 +8,19 @@ specify delays are taken at (trimlag/verilog.py), rounded to 1 ps. It drives eac
 cell through every input state, toggling every input up and down in every state of
 the others, and checks after each step that every output has the Liberty function's
 value, moved as often as the function says (once or not at all), and, when one input
-moved, moved exactly the arc's rise or fall delay after it (1 ps steps). Tie cells
-have no input: their constant is checked. Cells without signal pins are instantiated
-only. `iverilog -gspecify` compiles the Verilog file with the testbench; vvp runs it.
+moved, moved exactly the arc's rise or fall delay after it (1 ps steps; `SPEC.md` section 7,
+S10). Tie cells have no input: their constant is checked. Cells without signal pins are
+instantiated only. `iverilog -gspecify` compiles the Verilog file with the testbench; vvp
+runs it.
+
+An input whose Liberty groups to an output carry a `when` (a programmable delay's one
+group a select code) is expected to move the output after the delay of the one group
+whose `when` holds in the state of the other inputs at that step; none or two holding is
+a FlowError of the Liberty. A change of a select input with A steady moves no output, as
+the function says. The group without `when` beside them (the Verilog's `ifnone` path) is
+not simulated: it applies only with a select at x or z, which the bench never drives
+(IEEE 1364 counts a condition at x as true, Icarus Verilog as false: the two disagree
+there); trimlag/verilog.py checks its figures.
 """
 import argparse
 import itertools
@@ -23,7 +33,7 @@ from . import BUILD, LIB, jobs, kit, spice
 from .characterise import Function
 from .errors import FlowError, fail
 from .files import report, require, write_atomic
-from .verilog import DIGITS, VERILOG, cells_of
+from .verilog import DIGITS, VERILOG, Arc, cells_of
 
 LIBERTY = LIB / f"{spice.corner('typ').library}.lib"
 TOP = "tl_vsim"
@@ -47,10 +57,25 @@ def _steps(inputs):
     return steps
 
 
+def arc_in(arcs: list, state: dict, where: str) -> Arc:
+    """The arc of one input to one output (arcs: its Liberty groups) that holds in a state:
+    the one group whose `when` holds if any group has a `when`, else the only group."""
+    conditioned = [a for a in arcs if a.when is not None]
+    if not conditioned:
+        if len(arcs) != 1:
+            raise FlowError(f"{where}: {len(arcs)} timing groups without when")
+        return arcs[0]
+    holding = [a for a in conditioned if Function(a.when)(state)]
+    if len(holding) != 1:
+        whens = ", ".join(a.when for a in holding) or "none"
+        raise FlowError(f"{where}: {len(holding)} timing groups' when hold ({whens}), want one")
+    return holding[0]
+
+
 def testbench(lib_file) -> str:
     """Verilog text of the testbench for every cell of a Liberty file."""
     cells, (slew, load) = cells_of(lib_file)
-    delays = [_ps(d) for *_, rise, fall in (a for c in cells for a in c[3]) for d in (rise, fall)]
+    delays = [_ps(d) for c in cells for a in c[3] for d in (a.rise, a.fall)]
     settle = math.ceil(2 * max(delays, default=0) / 1000) + 1          # ns
     head = [f"// trim-lag Verilog check, written by trimlag/vsim.py from {Path(lib_file).name}:",
             f"// function and specify delays (cell_rise/cell_fall at {slew:g} ns, {load:g} pF, 1 ps).",
@@ -69,7 +94,9 @@ def testbench(lib_file) -> str:
         if not outputs:
             continue
         fns = {o: Function(f) for o, f in outputs.items()}
-        arc = {(a[0], a[1]): (_ps(a[2]), _ps(a[3])) for a in arcs}
+        groups = {}
+        for a in arcs:
+            groups.setdefault((a.related, a.pin), []).append(a)
         prev = None
         for state, moved in _steps(inputs):
             where = " ".join(f"{p}={v}" for p, v in state.items()) or "constant"
@@ -90,12 +117,15 @@ def testbench(lib_file) -> str:
                 body.append(_check(f"{u}_{o}_n != {moves}",
                                    f"{name} {where}: {o} moved %0d times, want {moves}", f"{u}_{o}_n"))
                 if moved and moves:
-                    if (moved, o) not in arc:
+                    if (moved, o) not in groups:
                         raise FlowError(f"{lib_file}: {name} {o} follows {moved} but has no arc")
-                    ps = arc[(moved, o)][0 if want else 1]
+                    a = arc_in(groups[(moved, o)], state, f"{lib_file}: {name} {where}")
+                    ps = _ps(a.rise if want else a.fall)
+                    cond = f" (when {a.when})" if a.when is not None else ""
                     got = f"$rtoi(({u}_{o}_t - t0) * 1000.0 + 0.5)"
                     body.append(_check(f"{got} != {ps}", f"{name} {where}: {o} "
-                                       f"{'rose' if want else 'fell'} after %0d ps, want {ps} ps", got))
+                                       f"{'rose' if want else 'fell'} after %0d ps, want {ps} ps{cond}",
+                                       got))
             prev = state
     body += ['    $display("vsim: %0d checks, %0d errors", checks, errors);', "    $finish;"]
     return "\n".join(head + ["  initial begin"] + body + ["  end", "endmodule", ""])

@@ -1,4 +1,4 @@
-* tl_buf_1: buffer, drive 1 (X = A). Hand-written schematic.
+* tl_buf_1: buffer, drive 1 (X = A). The cell's own schematic, not derived from its layout.
 * Two equal inverters (0.55 / 1.0 um) in one two-finger device per type, sharing
 * their source column: n1 | gate 1 | source | gate 2 | X.
 .SUBCKT tl_buf_1 A X VDD VSS

@@ -1,4 +1,4 @@
-* tl_buf_2: buffer, drive 2 (X = A). Hand-written schematic.
+* tl_buf_2: buffer, drive 2 (X = A). The cell's own schematic, not derived from its layout.
 * One three-finger device per type (fingers 0.63 / 1.2 um): the first finger is the
 * input inverter, the other two the output inverter; they share the source column
 * between them: n1 | gate 1 | source | gate 2 | X | gate 3 | source.

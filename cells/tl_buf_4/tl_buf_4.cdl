@@ -1,4 +1,4 @@
-* tl_buf_4: buffer, drive 4 (X = A). Hand-written schematic.
+* tl_buf_4: buffer, drive 4 (X = A). The cell's own schematic, not derived from its layout.
 * A one-finger inverter (0.63 / 1.47 um, the widest the row holds) drives a four-finger
 * output inverter (fingers 0.63 / 1.0 um).
 .SUBCKT tl_buf_4 A X VDD VSS

@@ -1,4 +1,4 @@
-* tl_dly2_1: 2-stage delay gate (X = A). Hand-written schematic.
+* tl_dly2_1: 2-stage delay gate (X = A). The cell's own schematic, not derived from its layout.
 * Stage 1: a small, slow inverter (NMOS 0.15/0.3, PMOS 0.3/0.16) whose gate is the input;
 * stage 2: a wide, short output inverter. The output inverter sees stage 1's edge, so
 * stage 1 is only as slow as lets the output edge stay as sharp as the kit delay gate's.

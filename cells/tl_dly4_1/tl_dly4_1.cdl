@@ -1,4 +1,4 @@
-* tl_dly4_1: 4-stage delay gate (X = A). Hand-written schematic.
+* tl_dly4_1: 4-stage delay gate (X = A). The cell's own schematic, not derived from its layout.
 * Stage 1: a minimum inverter (small input capacitance) driving the long gate of
 * stage 2, a long-channel inverter (NMOS l = 1.78 um, PMOS 1.5 um) that slowly drives
 * the wide gate of stage 3; stages 3 and 4 are wide, short inverters that square the

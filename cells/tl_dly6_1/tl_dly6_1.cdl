@@ -1,4 +1,4 @@
-* tl_dly6_1: 6-stage delay gate (X = A). Hand-written schematic.
+* tl_dly6_1: 6-stage delay gate (X = A). The cell's own schematic, not derived from its layout.
 * Stage 1: a minimum inverter (small input capacitance) driving the long gate of stage 2.
 * Stage 2: a narrow long-channel inverter (NMOS 0.15/1.105, PMOS 0.6/1.105) that slowly
 * drives the long, wide gate of stage 3 (0.63/1.105, 1.47/1.105): a long stage loaded by a

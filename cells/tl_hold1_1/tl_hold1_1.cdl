@@ -1,4 +1,4 @@
-* tl_hold1_1: hold-fix cell (X = A), four stages. Hand-written schematic.
+* tl_hold1_1: hold-fix cell (X = A), four stages. The cell's own schematic, not derived from its layout.
 * Stage 1: a minimum inverter, so the input capacitance is small.
 * Stage 2: a narrow long-channel inverter (NMOS 0.15/0.9, PMOS 0.45/0.9) that slowly drives
 * the long, wide gate of stage 3 (0.63/0.9, 1.47/0.9): the delay grows with the product of

@@ -1,4 +1,4 @@
-* tl_inv_2: inverter, drive 2. Hand-written schematic.
+* tl_inv_2: inverter, drive 2. The cell's own schematic, not derived from its layout.
 * One two-finger device per type (fingers 0.63 / 1.2 um) sharing the output column.
 .SUBCKT tl_inv_2 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B

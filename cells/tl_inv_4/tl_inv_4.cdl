@@ -1,4 +1,4 @@
-* tl_inv_4: inverter, drive 4. Hand-written schematic.
+* tl_inv_4: inverter, drive 4. The cell's own schematic, not derived from its layout.
 * One four-finger device per type (fingers 0.63 / 1.2 um); two output columns.
 .SUBCKT tl_inv_4 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B

@@ -1,4 +1,4 @@
-* tl_tiehi: tie-high. Hand-written schematic. The diode-connected NMOS holds n1 at
+* tl_tiehi: tie-high. The cell's own schematic, not derived from its layout. The diode-connected NMOS holds n1 at
 * VSS; the PMOS it drives holds H at VDD. No gate is connected straight to a rail.
 .SUBCKT tl_tiehi H VDD VSS
 *.PININFO H:O VDD:B VSS:B

@@ -1,4 +1,4 @@
-* tl_tielo: tie-low. Hand-written schematic. The diode-connected PMOS holds n1 at
+* tl_tielo: tie-low. The cell's own schematic, not derived from its layout. The diode-connected PMOS holds n1 at
 * VDD; the NMOS it drives holds L at VSS. No gate is connected straight to a rail.
 .SUBCKT tl_tielo L VDD VSS
 *.PININFO L:O VDD:B VSS:B

@@ -1,4 +1,4 @@
-// Hand netlist for the STA check: four tl_inv_1 in a chain, in -> out.
+// Structural netlist for the STA check: four tl_inv_1 in a chain, in -> out.
 module inv_chain (in, out);
   input in;
   output out;

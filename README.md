@@ -1,8 +1,9 @@
 # trim-lag
 
 A cell library for the IHP SG13G2 130 nm open kit (`ihp-sg13g2`): inverters, buffers,
-delay gates, hold-fix cells and tie cells, and to come programmable delays, a
-capacitor-loaded delay and slew-limited output buffers, on a dense row of 8 tracks
+delay gates, hold-fix cells, tie cells and a 2-bit programmable delay, and to come a
+3-bit programmable delay, a capacitor-loaded delay and slew-limited output buffers, on a
+dense row of 8 tracks
 (3.36 um, below the kit's 3.78 um), characterised at typical 27 C, slow 125 C and fast
 -40 C from the project's own ngspice runs on extracted layouts, with a 150 C corner and
 a one-page datasheet per cell. What the library must be is `SPEC.md`; what it does not
@@ -45,16 +46,18 @@ this table to it). Design notes: *Cell design notes*.
 | cell | function | area um2 | delay ps | kit peer | area um2 | delay ps |
 |---|---|---|---|---|---|---|
 | `tl_inv_1` | inverter | 4.838 | 45.27 / 45.90 | sg13g2_inv_1 | 5.443 | 40.64 / 37.10 |
-| `tl_inv_2` | inverter | 6.451 | 31.02 / 32.42 | sg13g2_inv_2 | 7.258 | 32.37 / 30.28 |
+| `tl_inv_2` | inverter | 6.451 | 31.03 / 32.42 | sg13g2_inv_2 | 7.258 | 32.37 / 30.28 |
 | `tl_inv_4` | inverter | 9.677 | 26.69 / 28.36 | sg13g2_inv_4 | 10.89 | 28.44 / 26.75 |
 | `tl_buf_1` | buffer | 6.451 | 73.31 / 76.17 | sg13g2_buf_1 | 7.258 | 75.16 / 79.17 |
 | `tl_buf_2` | buffer | 8.064 | 73.59 / 76.84 | sg13g2_buf_2 | 9.072 | 78.19 / 85.58 |
 | `tl_buf_4` | buffer | 12.90 | 91.02 / 81.37 | sg13g2_buf_4 | 14.52 | 88.19 / 79.41 |
-| `tl_dly2_1` | 2-stage delay gate | 8.064 | 133.3 / 153.7 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.3 |
-| `tl_dly4_1` | 4-stage delay gate | 17.74 | 919.7 / 1056 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.3 |
-| `tl_dly6_1` | 6-stage delay gate | 25.80 | 1734 / 1933 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.3 |
-| `tl_hold1_1` | hold-fix cell, 0.86 ns minimum at fast | 19.35 | 1398 / 1311 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.3 |
-| `tl_hold2_1` | hold-fix cell, 1.65 ns minimum at fast | 22.58 | 2801 / 2481 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.3 |
+| `tl_dly2_1` | 2-stage delay gate | 8.064 | 133.3 / 153.7 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.5 |
+| `tl_dly4_1` | 4-stage delay gate | 17.74 | 919.7 / 1055 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.5 |
+| `tl_dly6_1` | 6-stage delay gate | 25.80 | 1734 / 1932 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.5 |
+| `tl_hold1_1` | hold-fix cell, 0.86 ns minimum at fast | 19.35 | 1398 / 1312 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.5 |
+| `tl_hold2_1` | hold-fix cell, 1.65 ns minimum at fast | 22.58 | 2801 / 2481 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.5 |
+| `tl_pdly2_1` code 0 | programmable delay, X = A, select S1 S0: the fastest code | 48.38 | 583.1 / 564.3 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.5 |
+| `tl_pdly2_1` code 3 | the slowest code, three steps more (`reports/pdly.md`) | 48.38 | 1137 / 1067 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.5 |
 | `tl_tiehi` | tie-high, H = 1 | 4.838 | — / — | sg13g2_tiehi | 7.258 | — / — |
 | `tl_tielo` | tie-low, L = 0 | 4.838 | — / — | sg13g2_tielo | 7.258 | — / — |
 | `tl_tap` | NWell and substrate tap, two sites, one every 19.68 um of a row | 3.226 | | | | |
@@ -83,6 +86,12 @@ tracks), `tl_cells.v` (Verilog with specify blocks) and one Liberty a corner:
     filler_placement {tl_fill_1 tl_fill_2 tl_fill_4}
 
 and in OpenSTA `read_liberty` the same files (`read_verilog`, `link_design`, `read_sdc`).
+A programmable delay (`tl_pdly2_1`: X = A, S1 S0 a binary code, each code one step slower)
+has one A->X timing group a code with `when` and `sdf_cond`, and one without a condition
+equal to the slowest code: tie its select pins (to `tl_tiehi`/`tl_tielo`, or drive them
+from logic) and OpenSTA times the code that holds (`set_case_analysis 1 S1` does the same
+on a pin); left free, the max path is the slowest code and the min path the fastest.
+Its select pins have no timing arc: with A steady a change of code does not move X.
 The cells are tapless: `tapcell` must place `tl_tap` at the template's distance (the kit's
 latch-up rule LU.a). The kit's own cells sit on 3.78 um rows and cannot share a plain
 floorplan with these (`UNMET.md`: the hybrid rows of a real block are to come).
@@ -108,13 +117,14 @@ minutes each, side by side) bound it. *CI on a new machine* gives the figures.
 |---|---|
 | `template/template.tsv` | the row template: height, site, rails, pin tracks, NWell and pSD edges (the tap's too), tap distance |
 | `template/block.tsv` | the test blocks' stated spec: SDC, derates, limits, corner pairs (Liberty corner with RC set), RC sets; the hold block's clock and min/max delays (`hold_` rows) |
-| `cells/<name>/` | `<name>.cdl` (hand-written schematic), `<name>.rb` (KLayout Ruby layout), `<name>.toml` (class, function) |
+| `cells/<name>/` | `<name>.cdl` (the cell's own schematic, not derived from its layout), `<name>.rb` (KLayout Ruby layout), `<name>.toml` (class, function) |
 | `ruby/tl.rb`, `ruby/place.rb` | shared layout code (template, kit rules and layers, drawing helpers), row placement |
-| `trimlag/` | Python drivers: jobs (workers and tool slots), figures (reading and comparing the reports), signoff (the per-cell steps), layout, drc, lvs, extract, characterise, verify, liberty, lef, verilog, vsim, xor, compare, order, block, blockspec, hold, holdblock, faults, datasheet; flow on top, imported by nothing (`tests/test_imports.py`: no import circle) |
+| `trimlag/` | Python drivers: jobs (workers and tool slots), figures (reading and comparing the reports), signoff (the per-cell steps), layout, drc, lvs, extract, characterise, verify, liberty, lef, verilog, vsim, xor, compare, order, pdly, block, blockspec, hold, holdblock, faults, datasheet; flow on top, imported by nothing (`tests/test_imports.py`: no import circle) |
 | `lib/` | committed views: `tl_cells.lef`, `tl_site.lef`, `tl_tracks.tcl`, Liberty per corner (typ, slow, fast from `make`; hot from `make hot`), `tl_cells.v` |
 | `lib/datasheets/<cell>.md` | each cell's datasheet as tables (`make datasheets`); the one-page PDF is `build/datasheets/<cell>.pdf`, not committed |
 | `reports/kit_compare.md` | each cell beside its kit peer (`kit_peer` in its `.toml`) after extraction, typ/slow/fast |
 | `reports/block.md` | the routed block: size, cell counts, DRC/LVS, STA against SPICE after extraction, worst path a scene |
+| `reports/pdly.md` | the programmable delays: each code's delay at typ, slow and fast, the step (LSB), DNL and INL; the largest output excursion while a select input moves with the data input steady |
 | `reports/hold.md` | minimum delay at fast -40 C of the hold-fix cells and delay gates beside the kit's delay gates; the hold block: what `repair_timing -hold` inserted, slacks, against the buffer-only repair |
 | `tests/` | pytest; `tests/cases/` inputs the project writes, `tests/fixtures/` files taken from elsewhere |
 | `SPEC.md` | the library's specification: template, cells, views and corners, acceptance, planted faults, sign-off rules, goals |

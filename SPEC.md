@@ -74,7 +74,7 @@ follows it.
 
 | id | requirement | value | evidence |
 |---|---|---|---|
-| V1 | every cell: hand-written CDL, Ruby layout, `.toml` (class, function, kit peer) | `cells/<name>/` | tests/test_signoff.py::test_lvs_cells_between_taps |
+| V1 | every cell: own schematic (CDL, not derived from the layout), Ruby layout, `.toml` (class, function, kit peer) | `cells/<name>/` | tests/test_signoff.py::test_lvs_cells_between_taps |
 | V2 | LEF: one MACRO a cell, pins on their Metal1 shapes, regenerated LEF equal to the committed one | `lib/tl_cells.lef` | tests/test_signoff.py::test_committed_lef_equals_regenerated |
 | V3 | Verilog with specify blocks, delays from the Liberty | `lib/tl_cells.v` | tests/test_signoff.py::test_verilog_specify_equals_liberty |
 | V4 | Liberty from the project's own ngspice runs on extracted netlists, NLDM 7x7 | typical, slow, fast | tests/test_signoff.py::test_liberty_nldm_7x7_and_thresholds |
@@ -123,7 +123,7 @@ What CI applies to every cell and block, with its tolerance.
 | S1 | every cell rebuilt from source | | tests/test_tplcheck.py::test_every_cell_meets_the_template |
 | S2 | kit DRC (`run_drc.py --no_density`) on each cell between two tap cells | 0 errors | tests/test_signoff.py::test_drc_cells_between_taps |
 | S3 | kit DRC on the abutment array | 0 errors | tests/test_signoff.py::test_drc_abutment_array |
-| S4 | kit LVS against the hand-written CDL, each logic cell between two taps | match | tests/test_signoff.py::test_lvs_cells_between_taps |
+| S4 | kit LVS against the own schematic (CDL, not derived from the layout), each logic cell between two taps | match | tests/test_signoff.py::test_lvs_cells_between_taps |
 | S5 | ngspice on the extracted netlist matches the Verilog model at typical and slow | output within 10 % of VDD of its level | tests/test_signoff.py::test_simulated_logic_matches_verilog |
 | S6 | tie cells' DC test, 1 uA drawn | within 10 mV of the rail | tests/test_signoff.py::test_tie_dc_within_10mv |
 | S7 | committed LEF equals the regenerated one | equal | tests/test_signoff.py::test_committed_lef_equals_regenerated |
@@ -143,6 +143,8 @@ What CI applies to every cell and block, with its tolerance.
 | S21 | every check has a case just inside and one just past its limit | | tests/test_liberty.py::test_time_figure_just_inside_passes_just_past_fails |
 | S22 | an unknown kit, a malformed table, a missing tool or a failed simulation: one clear line, a non-zero exit, nothing built lost | | tests/test_bad_input.py::test_unknown_kit_is_nokit |
 | S23 | CI (`.ci/run` on a fresh clone, empty HOME) within 60 minutes, on two cores too; the job count from the CPU affinity | 60 min | tests/test_machine.py::test_job_count_follows_the_cpu_affinity |
+| S24 | a programmable delay with A steady: each select input switched up and down, A low and A high, typical and slow, on the extracted netlist; X does not move | within 10 % of VDD of its rail | tests/test_pdly.py::test_select_change_with_a_steady_does_not_move_x |
+| S25 | a programmable delay's codes in the views: one Liberty A->X group a code (`when`, `sdf_cond`) and one without a condition equal to the slowest; state-dependent specify paths simulated per code in Icarus Verilog; OpenSTA with case analysis on the select pins finds each code's figure, without it the max path is the slowest code and the min path the fastest | 0.5 ps | tests/test_sta.py::test_case_analysis_times_each_code_at_its_liberty_figure |
 
 ## 8. Goals
 
@@ -159,8 +161,9 @@ reached.
 | G6 | tap overhead of an inner row | <= 3 % | tests/test_taps.py::test_tap_overhead_at_most_3pct |
 | G7 | the delay gates keep the kit delay gate's output edge and input capacitance (at 50 ps, 5 fF, every corner) | <= the peer's | tests/test_compare.py::test_delay_gates_keep_the_kit_edge_and_input_capacitance |
 | G8 | `tl_dlycap_1` delay per area at typical | >= 53 | figure: reports/kit_compare.md; typ; tl_dlycap_1; ps/um2 |
-| G9 | `tl_pdly2_1`: step at typical (50 ps, 5 fF), area, A's input capacitance and output edge no worse than `sg13g2_dlygate4sd3_1`'s | step >= 100 ps, area <= 27 um2 | tests/test_pdly.py::test_pdly2_targets |
+| G9 | `tl_pdly2_1`'s area: a third of the same function from the kit's cells (three `sg13g2_dlygate4sd1_1` and one `sg13g2_mux4_1`, 81.7 um2) | <= 27 | figure: reports/kit_compare.md; typ; tl_pdly2_1 code 0; area um2 |
 | G10 | `tl_pdly3_1`: step, area, \|DNL\| at every corner | step >= 100 ps, area <= 65 um2, \|DNL\| < 0.5 LSB | tests/test_pdly.py::test_pdly3_targets |
 | G11 | `tl_slbuf_8` at 15 nH, typical, 1 pF: VDD undershoot and VSS overshoot against `tl_buf_8`'s; delay | <= 0.6 x; <= 1.5 x | tests/test_slbuf.py::test_equal_segments_goals |
 | G12 | `tl_slbufw_8` at 15 nH, typical, 1 pF: largest segment peak current against the equal buffer's; bounce; delay against `tl_buf_8`'s | <= 0.6 x; <= the equal's; <= 1.5 x | tests/test_slbuf.py::test_weighted_segments_goals |
+| G14 | `tl_pdly2_1`: step at typical (50 ps, 5 fF, each edge, (code 3 - code 0)/3), A's input capacitance and output edge at codes 0 and 3 no worse than `sg13g2_dlygate4sd3_1`'s | step >= 100 ps | tests/test_pdly.py::test_pdly2_targets |
 | G13 | the real block's hold repair with trim-lag cells available: inserted area against the kit-only repair's; slow setup slack after routing | <= 0.5 x; >= the kit-only's | tests/test_realblock.py::test_hold_repair_goals |

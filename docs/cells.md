@@ -17,6 +17,7 @@ How each cell is built and why, with the figures that sized it.
 | `tl_dly6_1` | 6-stage delay gate, about 1.8 ns at typical (below) | 16 | 25.80 | sg13g2_dlygate4sd3_1 (16.33) |
 | `tl_hold1_1` | hold-fix cell, the shorter step: 0.86 ns minimum at fast -40 C (below) | 12 | 19.35 | sg13g2_dlygate4sd3_1 (16.33) |
 | `tl_hold2_1` | hold-fix cell, the longer step: 1.65 ns minimum at fast -40 C (below) | 14 | 22.58 | sg13g2_dlygate4sd3_1 (16.33) |
+| `tl_pdly2_1` | programmable delay, 2-bit binary select S1 S0, one step a code (below) | 30 | 48.38 | sg13g2_dlygate4sd3_1 (16.33) |
 | `tl_tiehi` | tie-high (H = 1): diode-connected NMOS 0.30/0.13 holds n1 at VSS, PMOS 0.70/0.13 drives H | 3 | 4.84 | sg13g2_tiehi (7.26) |
 | `tl_tielo` | tie-low (L = 0): diode-connected PMOS 0.30/0.13 holds n1 at VDD, NMOS 0.30/0.13 drives L | 3 | 4.84 | sg13g2_tielo (7.26) |
 | `tl_tap` | well/substrate tap | 2 | 3.23 | |
@@ -110,3 +111,55 @@ capacitance, the least over the scenes, i.e. at fast), or a smaller one within 5
 `report_buffers` prints the choice. With the delay gates alone it chose `tl_dly6_1`
 (45.9 ps/um2 by the Liberty); now it chooses `tl_hold2_1`, and `tl_hold1_1` is not within
 5 % of it. Nothing steers it: no `dont_use`, no footprint.
+
+## Programmable delays
+
+`tl_pdly2_1` (X = A; S1 S0 a binary code, S1 the more significant; `select = ["S1", "S0"]`
+in its `.toml`) is one step slower a code, code 0 the shortest. Its delays, step, DNL and
+INL at typical, slow and fast are in `reports/pdly.md`; beside the kit's delay gate at codes
+0 and 3 in `reports/kit_compare.md`.
+
+The structure is a starved inverter whose pull-down and pull-up are each a stack of four
+fingers gated together by n0 (a small inverter of A): three unit fingers from the rail and
+the input finger next to n1; a short switch across each unit finger shorts it out, S0's
+across the middle unit and S1's across the two outer ones. Four inverters after n1 square
+its slow edge up again. The other structures considered:
+
+- a tapped chain into a 4:1 selector is monotonic by construction, but the selector alone
+  (with two select inverters, about 16 devices more) is about the size of the kit's
+  `sg13g2_mux4_1`, and with three delay taps besides it the cell would be about twice the
+  area of this one;
+- binary-weighted stages with bypasses need a 2:1 selector a bit and bypass paths matched
+  to the stages' own fixed delay;
+- a capacitive load switched onto a node by the select inputs is small and linear, but the
+  load keeps the charge of the level it was cut off at, so a change of code with A steady
+  shares it with the node and moves X (`SPEC.md` section 7, S24).
+
+A stack moves no charge when the code changes: with A steady the stack that conducts holds
+every node of it at its rail, and the other is cut off by its input finger, next to n1
+(the glitch bench: `reports/pdly.md`). The fingers are gated together so that the stack
+acts as one long device whose length grows with the code, which keeps the steps even;
+gated by a constant, the series fingers act as resistors beside a saturated input device
+and the schematic sweeps gave steps that grew and shrank with the code. A finger nearer the
+rail weighs more than one nearer n1, so a unit's weight depends on where it stands: with
+S0's switch across the middle unit and S1's across the two outer ones, the outer pair weighs
+about as much as two middle units. The switches are short (0.3/0.13 um): switches as long
+as the fingers left a third or more of a unit's weight in the shorted finger and made the
+steps uneven. Fingers: NMOS 0.15/0.9 um, PMOS 0.15/0.25 um (the NMOS is the stronger, so
+its fingers are longer for a step of the same size).
+
+n0's PMOS is 0.4 um against its NMOS's 0.15, which puts its switching point near VDD/2:
+with minimum devices on both sides, at the slowest input edge of the tables (1.5 ns) the
+rise and fall delays drifted apart by more than a step and neighbouring codes overlapped
+(SPEC.md section 5, A1). Two squaring inverters after n1 left an output edge slower than
+the kit gate's at code 3; four keep it near the other delay cells' edge.
+
+When an NMOS finger turns off, its channel charge pushes the inner nodes of a cut-off stack
+below VSS, and they take far longer than a clock period to settle: the fall delay of a
+code whose unit fingers are in the stack depends on how long A has been high. The
+characterisation simulates each edge from the DC state before it (*What the Liberty
+figures mean*), the slower case, as the independent bench does; after a short high time the
+cell is somewhat faster on that edge. The area, 48.4 um2 against the 27 um2 goal, is missed
+(`UNMET.md`): the NMOS devices alone fill about 28 sites of the one NMOS row; the PMOS
+switches sit in a second tier under the PMOS stack, and the stacks' nodes reach their
+switches by Metal1 arcs; n0 runs to the stack gates in GatPoly.

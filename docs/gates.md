@@ -27,6 +27,11 @@ check fails), past it not.
 | Hold-fix goal (`hold.unmet`) | 36 ps/um2 at fast, one-sided | met: 36.00 and 36.01 | not met: 35.99, and then UNMET.md must hold the row | `test_hold.py::test_goal_at_36_is_met_just_below_is_not` |
 | Hold block (`holdblock.check`) | hold slack at fast >= 0, setup slack at slow >= 0 (after routing, OpenRCX), a hold-fix cell inserted, DRC 0, LVS match, a tap in every row, constraints as stated, each path's STA within 10 % of SPICE at fast, buffer-only closes hold with more area | passes: each slack exactly 0, one hold-fix cell among the inserted, STA 9.99 % above or below SPICE, buffer-only area 0.001 um2 more | fails: each slack -0.001 ns, only `tl_buf_1` inserted or nothing, one DRC error, a mismatch, a row without a tap, one constraint off, STA 10.01 % off, buffer-only area equal; a figure missing; the copy without repair (hold); the routed DEF with the hold cells renamed; a fast Liberty scaled by 1.15 or 0.85 (STA against SPICE) | `test_holdblock.py::test_each_gate_just_inside_passes_just_past_fails` |
 | Hold block constraints read back (`blockspec.hold_diff`) | 1e-4 of the table; each scene's SPEF from its RC set's kit rules | passes: every value at 0.9 x the limit up and down | fails: 1.1 x; a min delay 1 % off, min and max swapped, two scenes' RC swapped | `test_holdblock.py::test_each_hold_readback_just_inside_and_just_past` |
+| Programmable delay codes in order (`pdly.monotonic_diffs`) | at every table point and corner, each edge of code k+1 strictly slower than code k; the slower edge of code k faster than the faster edge of code k+1; the unconditioned group equal to the slowest code | passes: one point of one code, each corner, edge and pair of neighbouring codes, set one step of the file's digits slower than its neighbour below (and the overlap case likewise) | fails: the same point equal to its neighbour or one step faster: that point is the one miss (the overlap check names it too); two codes' tables swapped; the unconditioned group one step off | `test_pdly_checks.py` |
+| Select glitch (`pdly.glitch_diffs`) | X within 10 % of VDD of its rail while a select input moves with A steady (`SPEC.md` section 7, S24) | passes: an excursion of exactly 10 % | fails: 10.01 %; a (corner, data level, select pin) without a result; the schematic with one PMOS switch moved across the whole pull-up stack | `test_pdly_checks.py`, `test_pdly.py::test_select_change_with_a_steady_does_not_move_x` |
+| Programmable delay report vs the bench (`pdly.bench_diffs`) | 5 % or 2 ps, the larger | passes: the report as written | fails: one code's rise doubled, the one miss; a code not simulated | `test_pdly.py`, `test_pdly_checks.py` |
+| DNL goal (`pdly.unmet`) | \|DNL\| < 0.5 LSB | met: 0.499 | not met: 0.5 and 0.501 | `test_pdly_checks.py` |
+| OpenSTA per code (`sta.path_reports` with case analysis) | each code's A->X arrival within 0.5 ps of its Liberty figure | passes: the figure moved 0.49 ps up or down | fails: 0.51 ps; two codes' tables swapped (those codes miss); without case analysis, a code's group left out moves the min path | `test_sta.py` |
 | XOR against the kit (`xor.copies`) | XOR pieces up to 20 nm wide ignored | a copy, caught: every kit cell with its largest Activ, GatPoly or Metal1 shape moved 1 or 4 grid steps left or right; a renamed kit cell; a near copy mirrored and renamed in a GDS | not a copy: the same shape moved 5 grid steps; a kit cell with one transistor's Activ and gate removed (each kit cell with a transistor); none of our cells | `test_xor.py` |
 | Reports regenerated: counts and text (`figures.compare`) | a count (a whole number whose row, column and section labels carry no unit: instances, cells of a master, DRC and LVS figures, inserted cells, rows) and the text between the figures, exactly | passes: each committed report against itself | fails: every count of `reports/block.md` and `reports/hold.md` moved by one, up and down, each the one difference (and 1000 moved to 1001 or 999, which 1 % would let through); a word of each report's prose; a heading; a row name; a text figure | `test_figures.py` |
 | `UNMET.md` against `SPEC.md` (`spec.check`) | a row for every requirement whose evidence fails, none for one whose evidence holds | passes: the tree; a goal figure exactly at its limit (53.00 ps/um2, 36.00 ps/um2) | fails, each alone: a cell removed from the typ Liberty or from the LEF, a fault test renamed, a goal 0.01 below its limit with no row, a met goal still listed, a row removed, an id the specification lacks, a template value changed | `test_spec.py` |

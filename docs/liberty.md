@@ -45,6 +45,31 @@ Stated again in each Liberty header; `trimlag/characterise.py` measures them and
   and internal-node energy instead of one edge carrying the input's gate charge into VDD
   as a negative figure.
 
+## How each edge is simulated
+
+Each timing arc has two instances in the characterisation deck: one whose input rises and
+one whose input falls, each starting from the DC state of the input level before its edge
+and run for the edge's window (input ramp + the cell's `settle_ns` + 60 ns/pF x load).
+The other edge of a cycle is never simulated after the first, so a node that forgets the
+input's previous level only slowly (the charge a long finger leaves in a stack when it
+turns off, as in `tl_pdly2_1`) counts as settled on both edges; `trimlag/verify.py` starts
+every edge from DC as well. ngspice's largest step is 5 ps (`MAX_STEP_NS`), or the ramp's
+own step where that is larger.
+
+## Programmable delays: one timing group a code
+
+A cell with a `select` in its `.toml` (`tl_pdly2_1`: S1 S0, S1 the more significant) has,
+for its data input, one `timing ()` and one `internal_power ()` group a code, each with
+`when` (for example `"!S1&!S0"`) and `sdf_cond` (`"S1 == 1'b0 && S0 == 1'b0"`), each
+characterised with the select inputs held at that code; and one group without a condition,
+equal to the slowest code's, so that a tool that ignores `when` is safe for setup (its min
+path still finds the fastest code among the conditioned groups). The select inputs have pin
+capacitance (their own charge runs, every other input low) and no timing arc: with the data
+input steady, a change of code does not move the output (`SPEC.md` section 7, S24), as a
+comment in the Liberty says. Leakage is given for every input state (8 for two select
+inputs). In Verilog each code is a state-dependent path, `if (!S1 && !S0) (A => X)`, and the
+group without a condition an `ifnone` path.
+
 ## The 150 C corner
 
 `lib/tl_hot_1p08V_150C.lib` (`make hot`) is the slow corner's models and supply (mos_ss,

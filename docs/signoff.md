@@ -79,11 +79,15 @@ The rules and their tolerances are `SPEC.md` section 7's; this is how each is ru
 - A block placed and routed by OpenROAD (`trimlag/tcl/block.tcl`: `tapcell` with
   `tl_tap` in every row, `filler_placement` with every filler of the library (LEF CLASS
   CORE SPACER: `tl_fill_1`, `_2`, `_4`; the routed DEF holds each), a Metal2/Metal3 ring
-  with Metal2 straps in VDD/VSS pairs every 15.36 um, so that a cell up to 28 sites wide
-  fits between two pairs: the detailed placer keeps cells from under a Metal2 strap)
+  with Metal2 straps in VDD/VSS pairs at a pitch that leaves the library's widest cell
+  room between two pairs (`block.strap_pitch`: its width and a pair's, rounded up to whole
+  sites, and a site on each side): the detailed placer keeps cells from under a Metal2
+  strap)
   through every logic cell (one of each at the head of a chain from `a` to `y`, the rest
   `tl_inv_1`: 24 stages, or more so that 20 of them are `tl_inv_1`), plus one `tl_tiehi`
-  and one `tl_tielo` driving output ports `hi` and `lo`
+  and one `tl_tielo` driving output ports `hi` and `lo`, whose nets also tie a
+  programmable delay's select pins (its most significant high, the others low: one code,
+  which OpenSTA's constants from the tie cells select among its `when` groups)
   (no buffer repair runs, so OpenROAD keeps them); KLayout merges the routed DEF with
   the cell GDS using the kit's `sg13g2.map`.
   Kit DRC on the merged GDS; kit LVS in deep mode against a CDL built from the routed DEF

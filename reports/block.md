@@ -34,14 +34,15 @@ text exactly.
 | tl_dly2_1 | 1 |
 | tl_dly4_1 | 1 |
 | tl_dly6_1 | 1 |
-| tl_fill_1 | 20 |
-| tl_fill_2 | 17 |
-| tl_fill_4 | 176 |
+| tl_fill_1 | 30 |
+| tl_fill_2 | 15 |
+| tl_fill_4 | 167 |
 | tl_hold1_1 | 1 |
 | tl_hold2_1 | 1 |
 | tl_inv_1 | 20 |
 | tl_inv_2 | 1 |
 | tl_inv_4 | 1 |
+| tl_pdly2_1 | 1 |
 | tl_tap | 13 |
 | tl_tiehi | 1 |
 | tl_tielo | 1 |
@@ -52,15 +53,15 @@ text exactly.
 
 | edge at a | STA arrival ps | SPICE arrival ps | STA delay ps | SPICE delay ps |
 |---|---|---|---|---|
-| rise | 8693 | 8670 | 8193 | 8169 |
-| fall | 8643 | 8613 | 8143 | 8113 |
+| rise | 9644 | 9600 | 9144 | 9100 |
+| fall | 9627 | 9544 | 9127 | 9044 |
 
-STA - SPICE, of the delay: rise +0.28 %, fall +0.37 % (limit 10 %; follows from the figures above, so not compared).
+STA - SPICE, of the delay: rise +0.49 %, fall +0.91 % (limit 10 %; follows from the figures above, so not compared).
 
 ## scenes: worst path, derated
 
 | scene | arrival ps | slack ps |
 |---|---|---|
-| typ | 9102 | 1.040e+04 |
-| slow | 1.495e+04 | 4550 |
-| fast | 6387 | 1.311e+04 |
+| typ | 1.010e+04 | 9398 |
+| slow | 1.669e+04 | 2806 |
+| fast | 7028 | 1.247e+04 |

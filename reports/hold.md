@@ -40,15 +40,15 @@ the minimum's point and at the lightest and heaviest points: each within
 
 | cell | area um2 | min ps | edge | min tr ps | min load fF | light rise ps | light fall ps | heavy rise ps | heavy fall ps | min ps/um2 | x goal |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tl_hold1_1 | 19.35 | 857.4 | cell_fall | 10.00 | 0.5000 | 933.3 | 857.4 | 1307 | 1422 | 44.30 | 1.231 |
+| tl_hold1_1 | 19.35 | 857.2 | cell_fall | 10.00 | 0.5000 | 933.1 | 857.2 | 1307 | 1422 | 44.29 | 1.230 |
 | tl_hold2_1 | 22.58 | 1649 | cell_fall | 10.00 | 0.5000 | 1907 | 1649 | 2350 | 2302 | 73.03 | 2.029 |
 
 ## delay gates: trim-lag delay gates, tl_fast_1p32V_m40C
 
 | cell | area um2 | min ps | edge | min tr ps | min load fF | light rise ps | light fall ps | heavy rise ps | heavy fall ps | min ps/um2 | x goal |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tl_dly2_1 | 8.064 | 68.11 | cell_rise | 10.00 | 0.5000 | 68.11 | 79.48 | 357.1 | 655.3 | 8.446 | 0.2346 |
-| tl_dly4_1 | 17.74 | 631.9 | cell_rise | 10.00 | 0.5000 | 631.9 | 719.9 | 1213 | 1428 | 35.62 | 0.9894 |
+| tl_dly2_1 | 8.064 | 68.03 | cell_rise | 10.00 | 0.5000 | 68.03 | 79.28 | 357.1 | 655.3 | 8.436 | 0.2343 |
+| tl_dly4_1 | 17.74 | 631.7 | cell_rise | 10.00 | 0.5000 | 631.7 | 719.7 | 1213 | 1428 | 35.61 | 0.9891 |
 | tl_dly6_1 | 25.80 | 1184 | cell_rise | 10.00 | 0.5000 | 1184 | 1289 | 1552 | 1822 | 45.87 | 1.274 |
 
 ## kit gates: the kit's delay gates, sg13g2_stdcell_fast_1p32V_m40C
@@ -83,11 +83,11 @@ buffer but tl_buf_1 dont_use.
 | hold-fix buffer chosen | tl_hold2_1 |
 | inserted tl_hold2_1 | 8 |
 | inserted cell area um2 | 180.6 |
-| hold slack at fast after routing ns | 1.363 |
-| setup slack at slow after routing ns | 4.028 |
-| hold slack at fast before repair (placement estimate) ns | -0.2619 |
-| hold slack at fast after repair (placement estimate) ns | 1.362 |
-| instances | 249 |
+| hold slack at fast after routing ns | 1.364 |
+| setup slack at slow after routing ns | 4.014 |
+| hold slack at fast before repair (placement estimate) ns | -0.2618 |
+| hold slack at fast after repair (placement estimate) ns | 1.361 |
+| instances | 243 |
 | rows | 11 |
 | rows with a tap | 11 |
 | DRC violations | 0 |
@@ -100,31 +100,31 @@ buffer but tl_buf_1 dont_use.
 | hold-fix buffer chosen | tl_buf_1 |
 | inserted tl_buf_1 | 51 |
 | inserted cell area um2 | 329.0 |
-| hold slack at fast after routing ns | 0.01400 |
-| setup slack at slow after routing ns | 7.854 |
+| hold slack at fast after routing ns | 0.01350 |
+| setup slack at slow after routing ns | 7.911 |
 
 ## hold block paths: min delay at fast, OpenSTA against ngspice after extraction
 
 | path | STA rise ps | SPICE rise ps | STA fall ps | SPICE fall ps |
 |---|---|---|---|---|
-| a0 -> y0 | 2005 | 2014 | 1750 | 1762 |
-| a1 -> y1 | 2011 | 2015 | 1755 | 1762 |
-| a2 -> y2 | 2011 | 2021 | 1757 | 1771 |
-| a3 -> y3 | 2030 | 2045 | 1776 | 1796 |
-| a4 -> y4 | 2051 | 2068 | 1798 | 1816 |
-| a5 -> y5 | 2040 | 2058 | 1786 | 1807 |
-| a6 -> y6 | 2028 | 2042 | 1779 | 1799 |
-| a7 -> y7 | 2075 | 2090 | 1812 | 1829 |
+| a0 -> y0 | 2006 | 2013 | 1752 | 1761 |
+| a1 -> y1 | 2014 | 2019 | 1758 | 1767 |
+| a2 -> y2 | 2016 | 2020 | 1762 | 1769 |
+| a3 -> y3 | 2012 | 2027 | 1757 | 1776 |
+| a4 -> y4 | 2052 | 2065 | 1799 | 1813 |
+| a5 -> y5 | 2053 | 2066 | 1798 | 1815 |
+| a6 -> y6 | 2023 | 2040 | 1772 | 1796 |
+| a7 -> y7 | 2079 | 2094 | 1816 | 1832 |
 
 ## hold block endpoints: hold slack at fast, ns
 
 | endpoint | before repair | after routing | buffer-only after routing |
 |---|---|---|---|
-| y0 | -0.2449 | 1.363 | 0.05360 |
-| y1 | -0.2374 | 1.367 | 0.04950 |
-| y2 | -0.2461 | 1.369 | 0.06030 |
-| y3 | -0.2506 | 1.387 | 0.08370 |
-| y4 | -0.2073 | 1.408 | 0.05910 |
-| y5 | -0.2197 | 1.397 | 0.07890 |
-| y6 | -0.2619 | 1.390 | 0.02370 |
-| y7 | -0.1942 | 1.421 | 0.01400 |
+| y0 | -0.2445 | 1.364 | 0.04740 |
+| y1 | -0.2376 | 1.370 | 0.04260 |
+| y2 | -0.2461 | 1.374 | 0.05320 |
+| y3 | -0.2519 | 1.369 | 0.06640 |
+| y4 | -0.2074 | 1.409 | 0.04180 |
+| y5 | -0.2203 | 1.408 | 0.02830 |
+| y6 | -0.2618 | 1.384 | 0.03160 |
+| y7 | -0.1947 | 1.425 | 0.01350 |

@@ -20,7 +20,7 @@ Written by `make datasheets` (trimlag/datasheet.py); the one-page PDF with the l
 
 | pin | typ fF | slow fF | fast fF | hot fF |
 |---|---|---|---|---|
-| A | 3.735 | 3.454 | 4.033 | 3.464 |
+| A | 3.710 | 3.431 | 4.006 | 3.440 |
 
 ## leakage: cell_leakage_power (cell) and each input state (Liberty)
 
@@ -34,33 +34,33 @@ Written by `make datasheets` (trimlag/datasheet.py); the one-page PDF with the l
 
 | corner, load | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps |
 |---|---|---|---|---|
-| typ 5 fF | 74.68 | 77.88 | 22.66 | 23.22 |
-| typ 20 fF | 96.89 | 101.6 | 48.72 | 48.39 |
-| typ 50 fF | 136.5 | 142.4 | 103.8 | 100.2 |
-| slow 5 fF | 110.9 | 113.7 | 35.31 | 36.98 |
-| slow 20 fF | 145.6 | 152.3 | 75.54 | 78.91 |
-| slow 50 fF | 207.6 | 220.0 | 160.6 | 165.5 |
-| fast 5 fF | 54.62 | 55.39 | 15.49 | 15.63 |
-| fast 20 fF | 69.22 | 71.14 | 32.03 | 32.70 |
-| fast 50 fF | 94.60 | 98.32 | 66.95 | 67.96 |
-| hot 5 fF | 110.7 | 112.6 | 35.75 | 37.46 |
-| hot 20 fF | 145.4 | 151.7 | 75.62 | 80.20 |
+| typ 5 fF | 74.70 | 77.87 | 22.98 | 23.41 |
+| typ 20 fF | 96.89 | 101.5 | 48.83 | 48.50 |
+| typ 50 fF | 136.5 | 142.3 | 103.8 | 100.2 |
+| slow 5 fF | 110.9 | 113.7 | 35.54 | 37.13 |
+| slow 20 fF | 145.6 | 152.2 | 75.61 | 78.97 |
+| slow 50 fF | 207.5 | 219.9 | 160.6 | 165.5 |
+| fast 5 fF | 54.69 | 55.45 | 16.03 | 16.10 |
+| fast 20 fF | 69.29 | 71.17 | 32.22 | 32.85 |
+| fast 50 fF | 94.63 | 98.33 | 67.01 | 67.98 |
+| hot 5 fF | 110.7 | 112.5 | 35.99 | 37.61 |
+| hot 20 fF | 145.4 | 151.7 | 75.69 | 80.27 |
 | hot 50 fF | 207.0 | 220.5 | 160.1 | 168.6 |
 
 ## temperature A -> X: mos_tt, 1.20 V; input 40 ps (20-80 %), load 5 fF; ngspice on the extracted netlist, one session
 
 | temperature | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps |
 |---|---|---|---|---|
-| -40 C | 74.42 | 77.30 | 21.34 | 22.26 |
-| 0 C | 74.43 | 77.69 | 22.10 | 22.76 |
-| 27 C | 74.68 | 77.88 | 22.66 | 23.22 |
-| 85 C | 75.52 | 78.02 | 23.90 | 24.41 |
-| 125 C | 76.19 | 77.91 | 24.77 | 25.34 |
-| 150 C | 76.60 | 77.77 | 25.30 | 25.96 |
+| -40 C | 74.43 | 77.29 | 21.55 | 22.50 |
+| 0 C | 74.44 | 77.68 | 22.36 | 22.98 |
+| 27 C | 74.70 | 77.87 | 22.98 | 23.41 |
+| 85 C | 75.54 | 78.02 | 24.29 | 24.52 |
+| 125 C | 76.22 | 77.92 | 25.11 | 25.45 |
+| 150 C | 76.63 | 77.79 | 25.59 | 26.12 |
 
 ## spread A -> X: delay from -40 to 125 C at mos_tt, 1.20 V (the table above; % of the 27 C figure)
 
 | delay | min ps | max ps | max - min ps | spread % |
 |---|---|---|---|---|
-| cell_rise | 74.42 | 76.19 | 1.770 | 2.370 |
-| cell_fall | 77.30 | 78.02 | 0.7200 | 0.9245 |
+| cell_rise | 74.43 | 76.22 | 1.790 | 2.396 |
+| cell_fall | 77.29 | 78.02 | 0.7300 | 0.9375 |

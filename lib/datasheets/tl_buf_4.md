@@ -20,7 +20,7 @@ Written by `make datasheets` (trimlag/datasheet.py); the one-page PDF with the l
 
 | pin | typ fF | slow fF | fast fF | hot fF |
 |---|---|---|---|---|
-| A | 3.966 | 3.675 | 4.285 | 3.685 |
+| A | 3.938 | 3.649 | 4.255 | 3.659 |
 
 ## leakage: cell_leakage_power (cell) and each input state (Liberty)
 
@@ -34,33 +34,33 @@ Written by `make datasheets` (trimlag/datasheet.py); the one-page PDF with the l
 
 | corner, load | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps |
 |---|---|---|---|---|
-| typ 5 fF | 92.10 | 82.42 | 26.25 | 22.55 |
-| typ 20 fF | 108.8 | 97.55 | 41.03 | 35.33 |
-| typ 50 fF | 134.9 | 120.8 | 71.81 | 60.37 |
-| slow 5 fF | 139.6 | 120.2 | 41.40 | 35.39 |
-| slow 20 fF | 165.7 | 144.3 | 64.01 | 56.35 |
-| slow 50 fF | 206.4 | 182.1 | 111.4 | 98.05 |
-| fast 5 fF | 66.30 | 58.26 | 18.10 | 15.05 |
-| fast 20 fF | 77.58 | 68.31 | 27.85 | 23.74 |
-| fast 50 fF | 94.77 | 83.78 | 47.41 | 40.73 |
-| hot 5 fF | 139.3 | 118.7 | 42.11 | 35.72 |
-| hot 20 fF | 165.7 | 143.1 | 64.65 | 57.05 |
-| hot 50 fF | 206.4 | 181.4 | 111.6 | 99.55 |
+| typ 5 fF | 92.08 | 82.39 | 26.48 | 22.78 |
+| typ 20 fF | 108.8 | 97.52 | 41.18 | 35.44 |
+| typ 50 fF | 134.9 | 120.7 | 71.91 | 60.47 |
+| slow 5 fF | 139.6 | 120.1 | 41.55 | 35.57 |
+| slow 20 fF | 165.7 | 144.3 | 64.14 | 56.45 |
+| slow 50 fF | 206.3 | 182.0 | 111.5 | 98.10 |
+| fast 5 fF | 66.32 | 58.28 | 18.38 | 15.20 |
+| fast 20 fF | 77.60 | 68.33 | 28.17 | 23.89 |
+| fast 50 fF | 94.79 | 83.80 | 47.50 | 40.82 |
+| hot 5 fF | 139.3 | 118.6 | 42.26 | 35.82 |
+| hot 20 fF | 165.7 | 143.1 | 64.79 | 57.15 |
+| hot 50 fF | 206.3 | 181.4 | 111.7 | 99.61 |
 
 ## temperature A -> X: mos_tt, 1.20 V; input 40 ps (20-80 %), load 5 fF; ngspice on the extracted netlist, one session
 
 | temperature | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps |
 |---|---|---|---|---|
-| -40 C | 91.94 | 81.92 | 24.88 | 21.56 |
-| 0 C | 91.80 | 82.31 | 25.62 | 22.12 |
-| 27 C | 92.10 | 82.42 | 26.25 | 22.55 |
-| 85 C | 93.25 | 82.24 | 27.74 | 23.59 |
-| 125 C | 94.25 | 81.85 | 28.83 | 24.34 |
-| 150 C | 94.92 | 81.52 | 29.53 | 24.83 |
+| -40 C | 91.91 | 81.89 | 25.17 | 21.79 |
+| 0 C | 91.78 | 82.28 | 25.91 | 22.35 |
+| 27 C | 92.08 | 82.39 | 26.48 | 22.78 |
+| 85 C | 93.23 | 82.23 | 28.07 | 23.84 |
+| 125 C | 94.23 | 81.84 | 29.15 | 24.65 |
+| 150 C | 94.89 | 81.51 | 29.77 | 25.17 |
 
 ## spread A -> X: delay from -40 to 125 C at mos_tt, 1.20 V (the table above; % of the 27 C figure)
 
 | delay | min ps | max ps | max - min ps | spread % |
 |---|---|---|---|---|
-| cell_rise | 91.80 | 94.25 | 2.450 | 2.660 |
-| cell_fall | 81.85 | 82.42 | 0.5700 | 0.6916 |
+| cell_rise | 91.78 | 94.23 | 2.450 | 2.661 |
+| cell_fall | 81.84 | 82.39 | 0.5500 | 0.6676 |

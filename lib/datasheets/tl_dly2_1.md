@@ -20,7 +20,7 @@ Written by `make datasheets` (trimlag/datasheet.py); the one-page PDF with the l
 
 | pin | typ fF | slow fF | fast fF | hot fF |
 |---|---|---|---|---|
-| A | 1.582 | 1.475 | 1.700 | 1.481 |
+| A | 1.570 | 1.463 | 1.688 | 1.469 |
 
 ## leakage: cell_leakage_power (cell) and each input state (Liberty)
 
@@ -34,33 +34,33 @@ Written by `make datasheets` (trimlag/datasheet.py); the one-page PDF with the l
 
 | corner, load | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps |
 |---|---|---|---|---|
-| typ 5 fF | 134.1 | 154.8 | 46.13 | 49.56 |
-| typ 20 fF | 176.3 | 204.1 | 88.12 | 98.45 |
-| typ 50 fF | 243.9 | 286.2 | 175.4 | 200.3 |
-| slow 5 fF | 220.0 | 234.0 | 76.50 | 78.92 |
-| slow 20 fF | 288.5 | 313.9 | 141.9 | 160.3 |
-| slow 50 fF | 395.9 | 450.1 | 276.4 | 330.7 |
-| fast 5 fF | 89.74 | 105.8 | 30.53 | 33.31 |
-| fast 20 fF | 117.4 | 138.8 | 57.57 | 66.57 |
-| fast 50 fF | 160.8 | 193.5 | 113.2 | 135.8 |
-| hot 5 fF | 222.8 | 232.6 | 78.78 | 80.08 |
-| hot 20 fF | 292.6 | 313.8 | 144.3 | 163.0 |
-| hot 50 fF | 400.6 | 452.2 | 277.7 | 336.8 |
+| typ 5 fF | 134.1 | 154.7 | 46.28 | 49.72 |
+| typ 20 fF | 176.3 | 204.0 | 88.22 | 98.49 |
+| typ 50 fF | 243.9 | 286.1 | 175.5 | 200.3 |
+| slow 5 fF | 220.0 | 233.9 | 76.61 | 79.02 |
+| slow 20 fF | 288.4 | 313.9 | 142.0 | 160.3 |
+| slow 50 fF | 395.9 | 450.0 | 276.4 | 330.7 |
+| fast 5 fF | 89.75 | 105.8 | 30.79 | 33.58 |
+| fast 20 fF | 117.4 | 138.7 | 57.72 | 66.69 |
+| fast 50 fF | 160.8 | 193.4 | 113.2 | 135.9 |
+| hot 5 fF | 222.8 | 232.5 | 78.90 | 80.17 |
+| hot 20 fF | 292.6 | 313.7 | 144.4 | 163.0 |
+| hot 50 fF | 400.5 | 452.1 | 277.7 | 336.8 |
 
 ## temperature A -> X: mos_tt, 1.20 V; input 40 ps (20-80 %), load 5 fF; ngspice on the extracted netlist, one session
 
 | temperature | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps |
 |---|---|---|---|---|
-| -40 C | 126.0 | 150.2 | 41.16 | 46.75 |
-| 0 C | 130.7 | 153.1 | 44.08 | 48.32 |
-| 27 C | 134.1 | 154.8 | 46.13 | 49.56 |
-| 85 C | 141.6 | 157.6 | 50.62 | 52.47 |
-| 125 C | 147.0 | 159.0 | 53.77 | 54.59 |
-| 150 C | 150.4 | 159.6 | 55.78 | 55.94 |
+| -40 C | 126.0 | 150.1 | 41.33 | 46.88 |
+| 0 C | 130.7 | 153.0 | 44.33 | 48.47 |
+| 27 C | 134.1 | 154.7 | 46.28 | 49.72 |
+| 85 C | 141.6 | 157.5 | 50.75 | 52.60 |
+| 125 C | 147.0 | 158.9 | 53.96 | 54.66 |
+| 150 C | 150.4 | 159.6 | 55.96 | 56.05 |
 
 ## spread A -> X: delay from -40 to 125 C at mos_tt, 1.20 V (the table above; % of the 27 C figure)
 
 | delay | min ps | max ps | max - min ps | spread % |
 |---|---|---|---|---|
 | cell_rise | 126.0 | 147.0 | 21.00 | 15.66 |
-| cell_fall | 150.2 | 159.0 | 8.800 | 5.685 |
+| cell_fall | 150.1 | 158.9 | 8.800 | 5.688 |

@@ -20,7 +20,7 @@ Written by `make datasheets` (trimlag/datasheet.py); the one-page PDF with the l
 
 | pin | typ fF | slow fF | fast fF | hot fF |
 |---|---|---|---|---|
-| A | 0.9279 | 0.8804 | 0.9762 | 0.8816 |
+| A | 0.9201 | 0.8727 | 0.9679 | 0.8739 |
 
 ## leakage: cell_leakage_power (cell) and each input state (Liberty)
 
@@ -34,16 +34,16 @@ Written by `make datasheets` (trimlag/datasheet.py); the one-page PDF with the l
 
 | corner, load | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps |
 |---|---|---|---|---|
-| typ 5 fF | 920.8 | 1057 | 43.80 | 37.37 |
-| typ 20 fF | 959.8 | 1100 | 79.88 | 85.51 |
+| typ 5 fF | 920.6 | 1056 | 44.01 | 37.59 |
+| typ 20 fF | 959.6 | 1100 | 80.01 | 85.58 |
 | typ 50 fF | 1024 | 1179 | 166.2 | 189.8 |
-| slow 5 fF | 1436 | 1806 | 68.19 | 63.34 |
-| slow 20 fF | 1496 | 1878 | 123.9 | 142.4 |
+| slow 5 fF | 1435 | 1806 | 68.36 | 63.48 |
+| slow 20 fF | 1496 | 1878 | 124.0 | 142.4 |
 | slow 50 fF | 1597 | 2011 | 257.6 | 315.3 |
-| fast 5 fF | 655.8 | 742.2 | 30.14 | 25.05 |
-| fast 20 fF | 682.0 | 770.9 | 53.20 | 57.91 |
-| fast 50 fF | 723.3 | 823.9 | 107.3 | 129.0 |
-| hot 5 fF | 1469 | 1866 | 70.11 | 65.89 |
+| fast 5 fF | 655.7 | 742.2 | 30.44 | 25.40 |
+| fast 20 fF | 682.0 | 770.9 | 53.37 | 58.03 |
+| fast 50 fF | 723.3 | 823.9 | 107.4 | 129.0 |
+| hot 5 fF | 1469 | 1866 | 70.25 | 66.02 |
 | hot 20 fF | 1531 | 1939 | 125.3 | 145.8 |
 | hot 50 fF | 1632 | 2075 | 257.5 | 322.0 |
 
@@ -51,16 +51,16 @@ Written by `make datasheets` (trimlag/datasheet.py); the one-page PDF with the l
 
 | temperature | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps |
 |---|---|---|---|---|
-| -40 C | 833.2 | 931.3 | 39.40 | 33.75 |
-| 0 C | 883.0 | 1002 | 42.03 | 35.69 |
-| 27 C | 920.8 | 1057 | 43.80 | 37.37 |
-| 85 C | 1004 | 1186 | 47.65 | 41.76 |
-| 125 C | 1063 | 1280 | 50.38 | 45.39 |
-| 150 C | 1101 | 1340 | 52.17 | 47.88 |
+| -40 C | 833.0 | 931.3 | 39.65 | 34.02 |
+| 0 C | 882.8 | 1001 | 42.25 | 35.96 |
+| 27 C | 920.6 | 1056 | 44.01 | 37.59 |
+| 85 C | 1004 | 1186 | 47.86 | 41.94 |
+| 125 C | 1063 | 1280 | 50.56 | 45.57 |
+| 150 C | 1101 | 1340 | 52.34 | 48.12 |
 
 ## spread A -> X: delay from -40 to 125 C at mos_tt, 1.20 V (the table above; % of the 27 C figure)
 
 | delay | min ps | max ps | max - min ps | spread % |
 |---|---|---|---|---|
-| cell_rise | 833.2 | 1063 | 229.8 | 24.96 |
-| cell_fall | 931.3 | 1280 | 348.7 | 32.99 |
+| cell_rise | 833.0 | 1063 | 230.0 | 24.98 |
+| cell_fall | 931.3 | 1280 | 348.7 | 33.02 |

@@ -20,7 +20,7 @@ Written by `make datasheets` (trimlag/datasheet.py); the one-page PDF with the l
 
 | pin | typ fF | slow fF | fast fF | hot fF |
 |---|---|---|---|---|
-| A | 0.9865 | 0.9321 | 1.042 | 0.9334 |
+| A | 0.9787 | 0.9245 | 1.034 | 0.9257 |
 
 ## leakage: cell_leakage_power (cell) and each input state (Liberty)
 
@@ -34,33 +34,33 @@ Written by `make datasheets` (trimlag/datasheet.py); the one-page PDF with the l
 
 | corner, load | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps |
 |---|---|---|---|---|
-| typ 5 fF | 1736 | 1934 | 27.80 | 31.50 |
-| typ 20 fF | 1769 | 1975 | 71.53 | 82.32 |
+| typ 5 fF | 1736 | 1934 | 28.02 | 31.72 |
+| typ 20 fF | 1769 | 1975 | 71.60 | 82.38 |
 | typ 50 fF | 1833 | 2054 | 163.0 | 187.8 |
-| slow 5 fF | 2693 | 3269 | 43.30 | 51.67 |
-| slow 20 fF | 2746 | 3340 | 111.0 | 136.4 |
-| slow 50 fF | 2846 | 3473 | 252.5 | 311.9 |
-| fast 5 fF | 1203 | 1310 | 18.55 | 21.43 |
-| fast 20 fF | 1224 | 1338 | 46.21 | 55.99 |
+| slow 5 fF | 2694 | 3271 | 43.51 | 51.79 |
+| slow 20 fF | 2746 | 3340 | 111.0 | 136.5 |
+| slow 50 fF | 2846 | 3473 | 252.6 | 311.9 |
+| fast 5 fF | 1203 | 1310 | 19.11 | 21.68 |
+| fast 20 fF | 1224 | 1338 | 46.29 | 56.09 |
 | fast 50 fF | 1265 | 1390 | 104.6 | 127.8 |
-| hot 5 fF | 2777 | 3438 | 43.90 | 53.06 |
-| hot 20 fF | 2829 | 3511 | 110.9 | 139.3 |
+| hot 5 fF | 2777 | 3441 | 44.06 | 53.18 |
+| hot 20 fF | 2829 | 3512 | 111.0 | 139.3 |
 | hot 50 fF | 2929 | 3646 | 251.8 | 318.3 |
 
 ## temperature A -> X: mos_tt, 1.20 V; input 40 ps (20-80 %), load 5 fF; ngspice on the extracted netlist, one session
 
 | temperature | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps |
 |---|---|---|---|---|
-| -40 C | 1496 | 1639 | 25.74 | 29.79 |
-| 0 C | 1636 | 1806 | 26.96 | 30.64 |
-| 27 C | 1736 | 1934 | 27.80 | 31.50 |
-| 85 C | 1942 | 2242 | 29.57 | 33.92 |
-| 125 C | 2077 | 2479 | 30.83 | 35.93 |
-| 150 C | 2160 | 2635 | 31.65 | 37.31 |
+| -40 C | 1496 | 1639 | 26.04 | 29.99 |
+| 0 C | 1636 | 1806 | 27.17 | 30.78 |
+| 27 C | 1736 | 1934 | 28.02 | 31.72 |
+| 85 C | 1942 | 2242 | 29.92 | 34.08 |
+| 125 C | 2078 | 2479 | 31.19 | 36.15 |
+| 150 C | 2160 | 2636 | 31.94 | 37.51 |
 
 ## spread A -> X: delay from -40 to 125 C at mos_tt, 1.20 V (the table above; % of the 27 C figure)
 
 | delay | min ps | max ps | max - min ps | spread % |
 |---|---|---|---|---|
-| cell_rise | 1496 | 2077 | 581.0 | 33.47 |
+| cell_rise | 1496 | 2078 | 582.0 | 33.53 |
 | cell_fall | 1639 | 2479 | 840.0 | 43.43 |

@@ -20,7 +20,7 @@ Written by `make datasheets` (trimlag/datasheet.py); the one-page PDF with the l
 
 | pin | typ fF | slow fF | fast fF | hot fF |
 |---|---|---|---|---|
-| A | 1.003 | 0.9453 | 1.058 | 0.9467 |
+| A | 0.9952 | 0.9377 | 1.050 | 0.9390 |
 
 ## leakage: cell_leakage_power (cell) and each input state (Liberty)
 
@@ -34,29 +34,29 @@ Written by `make datasheets` (trimlag/datasheet.py); the one-page PDF with the l
 
 | corner, load | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps |
 |---|---|---|---|---|
-| typ 5 fF | 1399 | 1313 | 75.53 | 87.32 |
-| typ 20 fF | 1457 | 1388 | 117.2 | 146.8 |
-| typ 50 fF | 1537 | 1496 | 201.1 | 252.6 |
-| slow 5 fF | 2180 | 2216 | 121.9 | 146.1 |
-| slow 20 fF | 2275 | 2341 | 189.8 | 242.8 |
+| typ 5 fF | 1399 | 1313 | 75.68 | 87.39 |
+| typ 20 fF | 1457 | 1388 | 117.3 | 146.8 |
+| typ 50 fF | 1537 | 1496 | 201.2 | 252.6 |
+| slow 5 fF | 2180 | 2216 | 122.0 | 146.2 |
+| slow 20 fF | 2275 | 2341 | 189.9 | 242.9 |
 | slow 50 fF | 2405 | 2520 | 320.9 | 417.1 |
-| fast 5 fF | 962.0 | 889.6 | 51.00 | 59.01 |
-| fast 20 fF | 999.2 | 939.6 | 77.39 | 100.5 |
-| fast 50 fF | 1051 | 1013 | 130.6 | 173.3 |
-| hot 5 fF | 2246 | 2326 | 128.1 | 153.4 |
-| hot 20 fF | 2344 | 2455 | 197.5 | 253.5 |
-| hot 50 fF | 2478 | 2640 | 328.4 | 432.2 |
+| fast 5 fF | 961.9 | 889.5 | 51.17 | 59.15 |
+| fast 20 fF | 999.2 | 939.6 | 77.53 | 100.6 |
+| fast 50 fF | 1051 | 1013 | 130.7 | 173.4 |
+| hot 5 fF | 2246 | 2327 | 128.2 | 153.4 |
+| hot 20 fF | 2344 | 2455 | 197.6 | 253.6 |
+| hot 50 fF | 2478 | 2640 | 328.5 | 432.2 |
 
 ## temperature A -> X: mos_tt, 1.20 V; input 40 ps (20-80 %), load 5 fF; ngspice on the extracted netlist, one session
 
 | temperature | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps |
 |---|---|---|---|---|
-| -40 C | 1201 | 1119 | 62.60 | 76.07 |
-| 0 C | 1319 | 1229 | 70.31 | 82.47 |
-| 27 C | 1399 | 1313 | 75.53 | 87.32 |
-| 85 C | 1565 | 1514 | 86.60 | 99.23 |
-| 125 C | 1673 | 1669 | 94.53 | 109.0 |
-| 150 C | 1738 | 1771 | 99.83 | 116.1 |
+| -40 C | 1201 | 1119 | 62.73 | 76.17 |
+| 0 C | 1319 | 1229 | 70.38 | 82.56 |
+| 27 C | 1399 | 1313 | 75.68 | 87.39 |
+| 85 C | 1565 | 1514 | 86.73 | 99.29 |
+| 125 C | 1673 | 1669 | 94.58 | 109.1 |
+| 150 C | 1738 | 1771 | 99.95 | 116.1 |
 
 ## spread A -> X: delay from -40 to 125 C at mos_tt, 1.20 V (the table above; % of the 27 C figure)
 

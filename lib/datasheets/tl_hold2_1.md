@@ -20,7 +20,7 @@ Written by `make datasheets` (trimlag/datasheet.py); the one-page PDF with the l
 
 | pin | typ fF | slow fF | fast fF | hot fF |
 |---|---|---|---|---|
-| A | 0.9891 | 0.9345 | 1.045 | 0.9358 |
+| A | 0.9812 | 0.9268 | 1.036 | 0.9280 |
 
 ## leakage: cell_leakage_power (cell) and each input state (Liberty)
 
@@ -34,29 +34,29 @@ Written by `make datasheets` (trimlag/datasheet.py); the one-page PDF with the l
 
 | corner, load | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps |
 |---|---|---|---|---|
-| typ 5 fF | 2801 | 2482 | 115.0 | 126.9 |
-| typ 20 fF | 2877 | 2578 | 160.4 | 197.8 |
-| typ 50 fF | 2975 | 2712 | 244.9 | 314.7 |
-| slow 5 fF | 4363 | 4213 | 186.6 | 216.0 |
+| typ 5 fF | 2801 | 2482 | 115.0 | 127.0 |
+| typ 20 fF | 2877 | 2578 | 160.4 | 197.9 |
+| typ 50 fF | 2975 | 2712 | 245.0 | 314.7 |
+| slow 5 fF | 4363 | 4215 | 186.6 | 216.1 |
 | slow 20 fF | 4489 | 4376 | 262.6 | 331.3 |
-| slow 50 fF | 4651 | 4599 | 398.6 | 523.2 |
-| fast 5 fF | 1940 | 1685 | 77.82 | 85.45 |
-| fast 20 fF | 1988 | 1747 | 106.8 | 134.1 |
-| fast 50 fF | 2051 | 1837 | 159.6 | 215.4 |
-| hot 5 fF | 4513 | 4464 | 196.0 | 227.6 |
-| hot 20 fF | 4643 | 4630 | 275.2 | 347.8 |
+| slow 50 fF | 4651 | 4599 | 398.7 | 523.2 |
+| fast 5 fF | 1940 | 1685 | 77.91 | 85.54 |
+| fast 20 fF | 1988 | 1747 | 106.9 | 134.1 |
+| fast 50 fF | 2051 | 1837 | 159.7 | 215.4 |
+| hot 5 fF | 4513 | 4467 | 196.0 | 227.6 |
+| hot 20 fF | 4643 | 4632 | 275.2 | 347.8 |
 | hot 50 fF | 4811 | 4862 | 413.0 | 546.5 |
 
 ## temperature A -> X: mos_tt, 1.20 V; input 40 ps (20-80 %), load 5 fF; ngspice on the extracted netlist, one session
 
 | temperature | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps |
 |---|---|---|---|---|
-| -40 C | 2377 | 2062 | 95.43 | 109.0 |
-| 0 C | 2626 | 2299 | 107.0 | 119.1 |
-| 27 C | 2801 | 2482 | 115.0 | 126.9 |
-| 85 C | 3168 | 2927 | 132.6 | 147.2 |
-| 125 C | 3410 | 3271 | 145.9 | 164.6 |
-| 150 C | 3557 | 3499 | 155.1 | 177.3 |
+| -40 C | 2377 | 2062 | 95.50 | 109.0 |
+| 0 C | 2626 | 2299 | 107.1 | 119.1 |
+| 27 C | 2801 | 2482 | 115.0 | 127.0 |
+| 85 C | 3168 | 2927 | 132.6 | 147.3 |
+| 125 C | 3410 | 3271 | 146.0 | 164.6 |
+| 150 C | 3557 | 3499 | 155.2 | 177.3 |
 
 ## spread A -> X: delay from -40 to 125 C at mos_tt, 1.20 V (the table above; % of the 27 C figure)
 

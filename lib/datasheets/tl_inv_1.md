@@ -20,7 +20,7 @@ Written by `make datasheets` (trimlag/datasheet.py); the one-page PDF with the l
 
 | pin | typ fF | slow fF | fast fF | hot fF |
 |---|---|---|---|---|
-| A | 3.106 | 2.886 | 3.339 | 2.894 |
+| A | 3.085 | 2.865 | 3.315 | 2.873 |
 
 ## leakage: cell_leakage_power (cell) and each input state (Liberty)
 
@@ -34,33 +34,33 @@ Written by `make datasheets` (trimlag/datasheet.py); the one-page PDF with the l
 
 | corner, load | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps |
 |---|---|---|---|---|
-| typ 5 fF | 46.32 | 46.99 | 34.35 | 31.14 |
-| typ 20 fF | 98.45 | 98.05 | 108.4 | 99.23 |
-| typ 50 fF | 201.3 | 198.5 | 256.9 | 235.6 |
-| slow 5 fF | 63.91 | 67.50 | 52.78 | 52.11 |
-| slow 20 fF | 145.1 | 153.1 | 167.4 | 165.9 |
-| slow 50 fF | 305.6 | 322.0 | 396.5 | 393.6 |
-| fast 5 fF | 34.62 | 36.11 | 24.49 | 22.99 |
-| fast 20 fF | 67.64 | 69.89 | 69.26 | 67.24 |
+| typ 5 fF | 46.29 | 46.96 | 34.48 | 31.35 |
+| typ 20 fF | 98.40 | 97.99 | 108.4 | 99.28 |
+| typ 50 fF | 201.2 | 198.5 | 256.9 | 235.6 |
+| slow 5 fF | 63.87 | 67.45 | 52.88 | 52.13 |
+| slow 20 fF | 145.0 | 153.0 | 167.4 | 166.0 |
+| slow 50 fF | 305.5 | 321.9 | 396.5 | 393.6 |
+| fast 5 fF | 34.61 | 36.08 | 24.87 | 23.33 |
+| fast 20 fF | 67.61 | 69.85 | 69.33 | 67.31 |
 | fast 50 fF | 132.8 | 136.4 | 164.3 | 159.7 |
-| hot 5 fF | 63.05 | 67.78 | 52.57 | 53.21 |
-| hot 20 fF | 143.5 | 154.8 | 166.6 | 169.3 |
-| hot 50 fF | 302.5 | 326.4 | 394.6 | 401.6 |
+| hot 5 fF | 63.02 | 67.74 | 52.68 | 53.28 |
+| hot 20 fF | 143.4 | 154.7 | 166.6 | 169.4 |
+| hot 50 fF | 302.5 | 326.3 | 394.6 | 401.6 |
 
 ## temperature A -> Y: mos_tt, 1.20 V; input 40 ps (20-80 %), load 5 fF; ngspice on the extracted netlist, one session
 
 | temperature | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps |
 |---|---|---|---|---|
-| -40 C | 45.67 | 47.21 | 32.28 | 29.89 |
-| 0 C | 46.17 | 46.93 | 33.61 | 30.46 |
-| 27 C | 46.32 | 46.99 | 34.35 | 31.14 |
-| 85 C | 46.21 | 47.54 | 35.59 | 33.13 |
-| 125 C | 45.82 | 48.15 | 36.21 | 34.81 |
-| 150 C | 45.47 | 48.60 | 36.53 | 35.96 |
+| -40 C | 45.63 | 47.17 | 32.54 | 30.07 |
+| 0 C | 46.13 | 46.90 | 33.79 | 30.66 |
+| 27 C | 46.29 | 46.96 | 34.48 | 31.35 |
+| 85 C | 46.18 | 47.52 | 35.76 | 33.24 |
+| 125 C | 45.79 | 48.14 | 36.36 | 35.02 |
+| 150 C | 45.45 | 48.59 | 36.63 | 36.16 |
 
 ## spread A -> Y: delay from -40 to 125 C at mos_tt, 1.20 V (the table above; % of the 27 C figure)
 
 | delay | min ps | max ps | max - min ps | spread % |
 |---|---|---|---|---|
-| cell_rise | 45.67 | 46.32 | 0.6500 | 1.403 |
-| cell_fall | 46.93 | 48.15 | 1.220 | 2.596 |
+| cell_rise | 45.63 | 46.29 | 0.6600 | 1.426 |
+| cell_fall | 46.90 | 48.14 | 1.240 | 2.641 |

@@ -20,7 +20,7 @@ Written by `make datasheets` (trimlag/datasheet.py); the one-page PDF with the l
 
 | pin | typ fF | slow fF | fast fF | hot fF |
 |---|---|---|---|---|
-| A | 6.990 | 6.441 | 7.565 | 6.460 |
+| A | 6.945 | 6.398 | 7.516 | 6.418 |
 
 ## leakage: cell_leakage_power (cell) and each input state (Liberty)
 
@@ -34,33 +34,33 @@ Written by `make datasheets` (trimlag/datasheet.py); the one-page PDF with the l
 
 | corner, load | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps |
 |---|---|---|---|---|
-| typ 5 fF | 31.94 | 33.53 | 19.20 | 17.11 |
-| typ 20 fF | 52.09 | 53.99 | 43.82 | 41.26 |
-| typ 50 fF | 91.19 | 93.74 | 99.94 | 94.42 |
-| slow 5 fF | 41.41 | 44.31 | 24.93 | 24.45 |
-| slow 20 fF | 72.75 | 78.61 | 67.64 | 68.55 |
-| slow 50 fF | 133.8 | 145.0 | 154.3 | 156.8 |
-| fast 5 fF | 23.50 | 26.08 | 16.76 | 15.33 |
-| fast 20 fF | 38.34 | 40.98 | 29.91 | 29.17 |
-| fast 50 fF | 63.12 | 67.42 | 64.00 | 64.40 |
-| hot 5 fF | 40.77 | 44.23 | 25.05 | 25.03 |
-| hot 20 fF | 71.86 | 79.09 | 67.40 | 69.98 |
-| hot 50 fF | 132.5 | 146.5 | 153.7 | 160.1 |
+| typ 5 fF | 31.91 | 33.50 | 19.56 | 17.39 |
+| typ 20 fF | 52.07 | 53.96 | 43.93 | 41.35 |
+| typ 50 fF | 91.13 | 93.68 | 99.99 | 94.45 |
+| slow 5 fF | 41.39 | 44.28 | 25.12 | 24.70 |
+| slow 20 fF | 72.70 | 78.55 | 67.67 | 68.57 |
+| slow 50 fF | 133.8 | 144.9 | 154.3 | 156.9 |
+| fast 5 fF | 23.45 | 26.00 | 17.25 | 15.75 |
+| fast 20 fF | 38.35 | 40.94 | 30.12 | 29.46 |
+| fast 50 fF | 63.10 | 67.39 | 64.06 | 64.48 |
+| hot 5 fF | 40.74 | 44.21 | 25.26 | 25.30 |
+| hot 20 fF | 71.81 | 79.04 | 67.44 | 70.04 |
+| hot 50 fF | 132.4 | 146.5 | 153.7 | 160.1 |
 
 ## temperature A -> Y: mos_tt, 1.20 V; input 40 ps (20-80 %), load 5 fF; ngspice on the extracted netlist, one session
 
 | temperature | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps |
 |---|---|---|---|---|
-| -40 C | 31.99 | 34.17 | 17.99 | 16.12 |
-| 0 C | 32.03 | 33.71 | 18.73 | 16.65 |
-| 27 C | 31.94 | 33.53 | 19.20 | 17.11 |
-| 85 C | 31.44 | 33.41 | 20.11 | 18.28 |
-| 125 C | 30.88 | 33.48 | 20.67 | 19.20 |
-| 150 C | 30.45 | 33.57 | 21.02 | 19.79 |
+| -40 C | 31.95 | 34.13 | 18.27 | 16.59 |
+| 0 C | 32.00 | 33.67 | 19.07 | 16.99 |
+| 27 C | 31.91 | 33.50 | 19.56 | 17.39 |
+| 85 C | 31.42 | 33.39 | 20.43 | 18.66 |
+| 125 C | 30.88 | 33.46 | 20.89 | 19.63 |
+| 150 C | 30.45 | 33.56 | 21.18 | 20.24 |
 
 ## spread A -> Y: delay from -40 to 125 C at mos_tt, 1.20 V (the table above; % of the 27 C figure)
 
 | delay | min ps | max ps | max - min ps | spread % |
 |---|---|---|---|---|
-| cell_rise | 30.88 | 32.03 | 1.150 | 3.601 |
-| cell_fall | 33.41 | 34.17 | 0.7600 | 2.267 |
+| cell_rise | 30.88 | 32.00 | 1.120 | 3.510 |
+| cell_fall | 33.39 | 34.13 | 0.7400 | 2.209 |

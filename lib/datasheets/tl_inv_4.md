@@ -20,7 +20,7 @@ Written by `make datasheets` (trimlag/datasheet.py); the one-page PDF with the l
 
 | pin | typ fF | slow fF | fast fF | hot fF |
 |---|---|---|---|---|
-| A | 14.02 | 12.89 | 15.19 | 12.93 |
+| A | 13.93 | 12.81 | 15.09 | 12.85 |
 
 ## leakage: cell_leakage_power (cell) and each input state (Liberty)
 
@@ -34,33 +34,33 @@ Written by `make datasheets` (trimlag/datasheet.py); the one-page PDF with the l
 
 | corner, load | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps |
 |---|---|---|---|---|
-| typ 5 fF | 27.43 | 29.24 | 16.28 | 14.15 |
-| typ 20 fF | 38.79 | 40.39 | 26.54 | 24.34 |
-| typ 50 fF | 58.60 | 60.63 | 53.14 | 50.09 |
-| slow 5 fF | 35.92 | 38.24 | 18.83 | 17.88 |
-| slow 20 fF | 51.94 | 55.89 | 38.71 | 39.07 |
-| slow 50 fF | 82.91 | 89.67 | 82.04 | 83.22 |
-| fast 5 fF | 19.67 | 22.37 | 14.29 | 13.02 |
-| fast 20 fF | 29.41 | 31.85 | 20.57 | 19.25 |
-| fast 50 fF | 42.46 | 45.39 | 35.14 | 34.66 |
-| hot 5 fF | 35.35 | 38.08 | 19.10 | 18.37 |
-| hot 20 fF | 51.22 | 55.99 | 38.59 | 39.89 |
-| hot 50 fF | 81.94 | 90.33 | 81.74 | 84.95 |
+| typ 5 fF | 27.38 | 29.21 | 16.55 | 14.54 |
+| typ 20 fF | 38.80 | 40.35 | 26.92 | 24.62 |
+| typ 50 fF | 58.58 | 60.57 | 53.23 | 50.20 |
+| slow 5 fF | 35.91 | 38.22 | 19.09 | 18.22 |
+| slow 20 fF | 51.91 | 55.83 | 38.84 | 39.18 |
+| slow 50 fF | 82.86 | 89.60 | 82.09 | 83.26 |
+| fast 5 fF | 19.66 | 22.25 | 15.18 | 13.57 |
+| fast 20 fF | 29.41 | 31.79 | 20.91 | 19.55 |
+| fast 50 fF | 42.47 | 45.35 | 35.41 | 34.84 |
+| hot 5 fF | 35.33 | 38.06 | 19.42 | 18.70 |
+| hot 20 fF | 51.17 | 55.94 | 38.73 | 40.02 |
+| hot 50 fF | 81.89 | 90.27 | 81.81 | 84.99 |
 
 ## temperature A -> Y: mos_tt, 1.20 V; input 40 ps (20-80 %), load 5 fF; ngspice on the extracted netlist, one session
 
 | temperature | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps |
 |---|---|---|---|---|
-| -40 C | 27.73 | 30.18 | 15.24 | 13.21 |
-| 0 C | 27.62 | 29.54 | 15.86 | 13.73 |
-| 27 C | 27.43 | 29.24 | 16.28 | 14.15 |
-| 85 C | 26.75 | 28.87 | 17.12 | 15.14 |
-| 125 C | 26.09 | 28.79 | 17.69 | 15.86 |
-| 150 C | 25.61 | 28.80 | 18.05 | 16.33 |
+| -40 C | 27.66 | 30.10 | 15.52 | 13.57 |
+| 0 C | 27.56 | 29.49 | 16.09 | 14.14 |
+| 27 C | 27.38 | 29.21 | 16.55 | 14.54 |
+| 85 C | 26.72 | 28.83 | 17.50 | 15.47 |
+| 125 C | 26.08 | 28.75 | 18.07 | 16.14 |
+| 150 C | 25.61 | 28.77 | 18.42 | 16.57 |
 
 ## spread A -> Y: delay from -40 to 125 C at mos_tt, 1.20 V (the table above; % of the 27 C figure)
 
 | delay | min ps | max ps | max - min ps | spread % |
 |---|---|---|---|---|
-| cell_rise | 26.09 | 27.73 | 1.640 | 5.979 |
-| cell_fall | 28.79 | 30.18 | 1.390 | 4.754 |
+| cell_rise | 26.08 | 27.66 | 1.580 | 5.771 |
+| cell_fall | 28.75 | 30.10 | 1.350 | 4.622 |
