@@ -255,3 +255,39 @@ def test_dnl_goal_or_its_unmet_row():
     misses = pdly.unmet(pdly.parse(pdly.REPORT))
     if misses:
         assert "DNL" in unmet_row("G10"), misses
+
+
+# ---- OpenSTA on the real Liberty, each code ----------------------------------------------
+
+STA_CASE = (ROOT / "tests" / "cases" / "pdly2_one.v", "pdly2_one", ROOT / "tests" / "cases" / "pdly2_one.sdc")
+SLEW_PS, LOAD_FF = 40.0, 5.0        # pdly2_one.sdc: a table point of every Liberty
+
+
+@pytest.mark.parametrize("where", ("lib", "views"))
+def test_opensta_times_each_code_at_its_liberty_figure(where, views, tmp_path, shown):
+    """The committed typical Liberty and the CI's own: with `set_case_analysis` on S1 and S0
+    each code's A->X arrival (max and min, rise and fall) is that code's cell_rise/cell_fall
+    at the SDC's point within 0.5 ps (`SPEC.md` section 7, S25); without it, the max path is
+    the slowest code and the min path the fastest."""
+    from trimlag import sta
+    lib = lib_of("typ", LIB if where == "lib" else views)
+    codes = pdly.read_codes(lib, "tl_pdly2_1", ("S1", "S0"))
+    want = {k: {e: codes.tables[k][f"cell_{e}"][(SLEW_PS, LOAD_FF)] / 1e3 for e in ("rise", "fall")}
+            for k in range(codes.count)}
+    got = {}
+    for k in range(codes.count):
+        levels = pdly.code_levels(("S1", "S0"), k)
+        reports = sta.path_reports([lib], *STA_CASE, "x", {"s1": levels["S1"], "s0": levels["S0"]},
+                                   tmp_path / f"code{k}")
+        for (delay, edge), report in reports.items():
+            got[(k, delay, edge)] = sta.arrival(report)
+            assert abs(got[(k, delay, edge)] - want[k][edge]) <= 0.0005, (k, delay, edge)
+    free = {key: sta.arrival(r) for key, r in
+            sta.path_reports([lib], *STA_CASE, "x", None, tmp_path / "free").items()}
+    for edge in ("rise", "fall"):
+        assert abs(free[("max", edge)] - max(w[edge] for w in want.values())) <= 0.0005
+        assert abs(free[("min", edge)] - min(w[edge] for w in want.values())) <= 0.0005
+    if where == "lib":
+        shown.append("OpenSTA, tl_pdly2_1 A->X at 40 ps, 5 fF (typ, committed Liberty): " + "; ".join(
+            f"code {k} {got[(k, 'max', 'rise')] * 1e3:.1f}/{got[(k, 'max', 'fall')] * 1e3:.1f} ps"
+            for k in range(codes.count)))

@@ -53,24 +53,52 @@ def tap_gaps(row, widths) -> list:
     return [b - a for a, b in zip(edges, edges[1:])]
 
 
+def reach_misses(row, widths, distance) -> list:
+    """Gaps between two taps of a row (left edge to left edge) over `distance`, except a gap
+    that holds just one pair too wide to stand between two taps `distance` apart (the cell
+    and its neighbour, two of the widest cells) with every point of it within `distance` of
+    a tap: [(gap, its cells)]."""
+    tap = widths["tl_tap"]
+    misses, x, last, between = [], 0.0, None, []
+    for v in row:
+        w = widths[v.split(":")[0]]
+        if v.split(":")[0] == "tl_tap":
+            if last is not None:
+                gap = round(x - last, 6)
+                pair = [widths[c.split(":")[0]] for c in between]
+                forced = len(pair) == 2 and tap + sum(pair) > distance and (gap - tap) / 2 <= distance
+                if gap > distance and not forced:
+                    misses.append((gap, between))
+            last, between = x, []
+        else:
+            between.append(v)
+        x += w
+    return misses
+
+
 def test_abutment_array_holds_every_pair_side_by_side_with_taps_in_reach():
     """Every cell and its mirror beside every other and itself, each order, in one row;
-    each row starts and ends with a tap and no two taps stand more than tap_distance apart."""
+    each row starts and ends with a tap and no two taps stand more than tap_distance apart,
+    but around a pair too wide for it (two cells of 30 sites: every point still within
+    tap_distance of a tap, as in a tapcell row, whose taps stand twice that apart)."""
     names, widths, rows = abutment()
     assert len(names) == len(cells.all_cells())
     assert layout.missing_pairs(rows, names, "tl_tap") == []
     for row in rows:
         assert row[0 if row is not rows[2] else 1] == "tl_tap" and row[-1] == "tl_tap"
-        assert round(max(tap_gaps(row, widths)), 6) <= template.load().tap_distance
+        assert reach_misses(row, widths, template.load().tap_distance) == []
 
 
 def test_a_tap_left_out_of_the_abutment_array_puts_two_taps_out_of_reach():
-    """The gap check at its limit: every gap of the array is within tap_distance; with one
-    tap taken out, the two around it stand further apart than that."""
+    """The gap check at its limit: every gap of the array is within tap_distance (or is a
+    wide pair's, within reach); with one tap between narrow cells taken out, the two around
+    it stand further apart than that."""
     names, widths, rows = abutment()
     row = rows[0]
-    k = next(i for i in range(1, len(row) - 1) if row[i] == "tl_tap")
-    assert round(max(tap_gaps(row[:k] + row[k + 1:], widths)), 6) > template.load().tap_distance
+    narrow = lambda v: widths[v.split(":")[0]] <= 4 * widths["tl_tap"]
+    k = next(i for i in range(2, len(row) - 2) if row[i] == "tl_tap"
+             and narrow(row[i - 1]) and narrow(row[i + 1]))
+    assert reach_misses(row[:k] + row[k + 1:], widths, template.load().tap_distance)
 
 
 def test_a_pair_left_out_of_the_abutment_array_is_found():

@@ -90,14 +90,17 @@ def test_every_liberty_figure_agrees_with_the_bench(verified, corner):
 def test_bench_measures_every_entry_type(verified, logic_cells):
     """Each logic cell with inputs: every arc with the four delay and transition tables
     and both power tables at every point, a timing sense, each input's capacitance at
-    every table point; every cell (ties too) its DC states."""
+    every table point; every cell (ties too) its DC states. A programmable delay has one arc
+    a code of its data inputs, and its select inputs none (their capacitance only)."""
     n = len(characterise.INDEX_1) * len(characterise.INDEX_2)
     for corner in CORNERS:
         assert {m["cell"] for m in verified[corner]} == {c.name for c in logic_cells}
         for m in verified[corner]:
             c = cells.load(m["cell"])
             assert len(m["dc"]) == 2 ** len(c.inputs) and m["dc"][0]["power"] > 0
-            assert len(m["arcs"]) == len(c.inputs) and set(m["pins"]) == set(c.inputs)
+            data = [p for p in c.inputs if p not in c.select]
+            assert len(m["arcs"]) == len(data) * 2 ** len(c.select), c.name
+            assert set(m["pins"]) == set(c.inputs), c.name
             for arc in m["arcs"]:
                 assert {t for *_, t in arc["figures"]} == set(verify.TIME_TABLES + verify.POWER_TABLES)
                 assert {(tr, cl) for tr, cl, _ in arc["figures"]} == set(verify.POINTS)
@@ -106,7 +109,7 @@ def test_bench_measures_every_entry_type(verified, logic_cells):
 
 
 def test_fast_leakage_of_tl_inv_1_within_10pct(out, netlists, tmp_path):
-    """Done-when figure: tl_inv_1's leakage in lib/ at fast (each state and the cell)
+    """tl_inv_1's leakage in lib/ at fast (each state and the cell)
     within 10 % of a DC simulation of its extracted netlist; the input held high draws
     gate current, which counts."""
     spec = verify.spec_for(cells.load("tl_inv_1"), netlists["tl_inv_1"])

@@ -72,7 +72,9 @@ def abutment_rows(names: list, widths: dict, tap: str, distance: float) -> list:
     flipped to share VDD, the third shifted by one cell to share VSS at new offsets. Each row
     starts and ends with a tap cell, and one goes in wherever the taps would otherwise stand
     more than `distance` um apart (left edge to left edge), as tapcell keeps a block's rows;
-    the cell before it is repeated after it, so that its pair still stands side by side."""
+    the cell before it is repeated after it, so that its pair still stands side by side (a
+    pair too wide for `distance` then stands alone between two taps, each of its points
+    within `distance` of one)."""
     variants = [v for n in names for v in (n, f"{n}:MY")]
     base = {v: v.split(":")[0] for v in variants} | {tap: tap}
     row, run, prev = [tap], widths[tap], None      # run: from the last tap's left edge
