@@ -17,6 +17,9 @@ export XDG_CACHE_HOME  := $(CACHE)
 export XDG_CONFIG_HOME := $(CACHE)/config
 export PIP_CACHE_DIR   := $(CACHE)/pip
 export KLAYOUT_HOME    := $(CACHE)/klayout
+# a rustup proxy on this machine's PATH writes its settings file under HOME when Python's
+# venv installs pip: under build/ as well
+export RUSTUP_HOME     := $(CACHE)/rustup
 
 .PHONY: all test hot datasheets clean
 all: $(VENV)/.ok

@@ -103,14 +103,15 @@ def test_others_wait_their_turn_first_come_first_served():
 def test_caches_go_under_build():
     exports = makefile_exports()
     assert {"MPLCONFIGDIR", "XDG_CACHE_HOME", "XDG_CONFIG_HOME", "PIP_CACHE_DIR",
-            "KLAYOUT_HOME"} <= set(exports)
+            "KLAYOUT_HOME", "RUSTUP_HOME"} <= set(exports)
     for name, value in exports.items():
         assert value.startswith(str(ROOT / "build") + "/"), (name, value)
 
 
 def test_nothing_is_written_under_an_empty_read_only_home(tmp_path):
-    """matplotlib (a PDF page) and KLayout, with the Makefile's environment and an empty
-    HOME that cannot be written: HOME stays empty and no tool complains of it."""
+    """matplotlib (a PDF page), KLayout and Python's venv (with pip, as the Makefile makes
+    .venv), with the Makefile's environment and an empty HOME that cannot be written: HOME
+    stays empty and no tool complains of it."""
     home = tmp_path / "home"
     home.mkdir()
     env = {**os.environ, **makefile_exports(), "HOME": str(home)}
@@ -125,9 +126,12 @@ def test_nothing_is_written_under_an_empty_read_only_home(tmp_path):
         script.write_text("puts RBA::Application.instance ? 'ok' : 'ok'\n")
         lay = subprocess.run(["klayout", "-b", "-r", str(script)], env=env,
                              capture_output=True, text=True)
+        venv = subprocess.run(["python3", "-m", "venv", str(tmp_path / "venv")], env=env,
+                              capture_output=True, text=True)
     finally:
         home.chmod(stat.S_IRWXU)
     assert plot.returncode == 0 and lay.returncode == 0, plot.stderr + lay.stderr
+    assert venv.returncode == 0, venv.stderr
     assert list(home.iterdir()) == []
     assert "not writable" not in plot.stderr + lay.stderr, plot.stderr + lay.stderr
 
