@@ -103,13 +103,13 @@ floorplan with these (`UNMET.md`: the hybrid rows of a real block are to come).
 `UNMET.md`; nothing is written under HOME, the job count comes from the CPU affinity, and
 the long steps run side by side (*CI on a new machine*).
 
-On a fresh clone with an empty, read-only HOME, `.ci/run` took 11.0 minutes on this
-machine's eight cores and 25.3 and 28.4 minutes in two runs on two (`taskset -c 0,1`, each
-beside a six-core run on the other cores), 681 tests, within the 60 minutes of `SPEC.md`
-section 7 (S23). On two cores most of the time is characterisation
-(one ngspice session a corner: 18 of the 49 tool minutes) and the kit DRC's fixed cost of
-about 24 s a run on the rows (10 minutes); on eight, the two corner sessions (about 9.5
-minutes each, side by side) bound it. *CI on a new machine* gives the figures.
+On fresh clones with an empty, read-only HOME (`CI=true bash .ci/run`, no standard input),
+`.ci/run` passed 825 tests in 12.3 minutes on six cores (`taskset -c 2-7`, commit 5ef24b0)
+and in 31.6 minutes on two (`taskset -c 0,1`, commit d47b39b, beside a six-core run on the
+other cores), within the 60 minutes of `SPEC.md` section 7 (S23). In the two-core run the
+tools took 3531 s: characterisation 914 s (one ngspice session a corner), the rows' kit DRC
+and LVS 728 s, the kit comparison 654 s, the independent bench 441 s, the rest under 140 s
+each (the figures `make test` prints at its end). *CI on a new machine* gives the method.
 
 ## Layout of the repository
 
