@@ -192,3 +192,13 @@ def test_damaged_block_report_is_caught(tmp_path, row, col, factor):
     damaged.write_text("\n".join(lines) + "\n")
     diffs = figures.compare(block.REPORT, damaged)
     assert len(diffs) == 1 and row in diffs[0] and col in diffs[0], diffs
+
+
+def test_strap_pitch_leaves_room_for_the_widest_macro_in_any_order():
+    """Unequal macro widths in both orders: the pitch follows the widest (30 sites: its
+    14.4 um and a strap pair's 1.8 um, rounded up to 34 sites, and two sites more)."""
+    site = 0.48
+    macros = {"a": {"size": (14.4, 3.36)}, "b": {"size": (0.48, 3.36)}, "c": {"size": (7.68, 3.36)}}
+    for order in (list(macros), list(reversed(macros))):
+        assert block.strap_pitch({k: macros[k] for k in order}, site) == round(36 * site, 6)
+    assert block.strap_pitch({"b": macros["b"]}, site) == round(7 * site, 6)

@@ -482,3 +482,28 @@ def test_cli_checks_a_liberty_and_writes_the_report(tmp_path, written):
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert pdly.compare(written, out) == []
+
+
+# ---- the unconditioned arc: the slowest code, whichever order the codes come in ----------
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0), (2, 3, 0, 1)],
+                         ids=["ascending", "descending", "mixed"])
+def test_default_arc_is_the_slowest_code_in_any_order(order):
+    """characterise.default_arcs on codes of unequal delays given in any order: the
+    unconditioned arc carries the slowest code's tables (not the fastest, not the last)."""
+    from trimlag import characterise
+    arcs = [pdly_lib.code_arc(k) for k in order]
+    (default,) = characterise.default_arcs(arcs)
+    slowest = pdly_lib.code_arc(3)
+    assert default["slowest_code"] == 3
+    assert default["cell_rise"] == slowest["cell_rise"] and default["cell_fall"] == slowest["cell_fall"]
+    assert "cond" not in default and "code" not in default
+
+
+def test_default_arc_follows_the_tables_not_the_code_number():
+    """Code 1 made the slowest: the unconditioned arc is code 1's."""
+    from trimlag import characterise
+    arcs = [pdly_lib.code_arc(k) for k in range(4)]
+    arcs[1] = {**arcs[1], "cell_rise": pdly_lib.table(2.0), "cell_fall": pdly_lib.table(2.0)}
+    assert characterise.default_arcs(arcs)[0]["slowest_code"] == 1
+    assert characterise.default_arcs(list(reversed(arcs)))[0]["slowest_code"] == 1

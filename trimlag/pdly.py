@@ -798,17 +798,10 @@ def bench_codes(figs: dict, corners=CORNERS) -> list:
 def _bench_delays(waves: dict, arc: dict, corner, tr: float, cl: float, where: str) -> dict:
     """{cell_rise, cell_fall: ps} from verify.arc_runs' two runs at one point: 50 % in to
     50 % out, the output edge as the simulated output takes it."""
-    vdd, inp, out, got = corner.vdd, arc["related"].lower(), arc["pin"].lower(), {}
+    got = {}
     for edge in ("rise", "fall"):
-        w = waves[("t", tr, cl, edge)]
-        t, vi, vo = w["time"], w[f"v({inp})"], w[f"v({out})"]
-        if abs(vo[-1] - vo[0]) < 0.8 * vdd or min(vo[-1], vdd - vo[-1]) > 0.02 * vdd:
-            raise FlowError(f"{where}, input {edge}: output did not switch and settle "
-                            f"({vo[0]:.3f} V -> {vo[-1]:.3f} V)")
-        up = vo[-1] > vo[0]
-        t0 = verify.T0 * 1e-9
-        d = verify.crossing(t, vo, verify.MID * vdd, t0, 1 if up else -1) - \
-            verify.crossing(t, vi, verify.MID * vdd, t0)
+        up, d = verify.switched(waves[("t", tr, cl, edge)], arc["related"], arc["pin"],
+                                corner.vdd, f"{where}, input {edge}")
         key = "cell_rise" if up else "cell_fall"
         if key in got:
             raise FlowError(f"{where}: the output takes the same edge on both input edges")

@@ -84,6 +84,19 @@ def integral(t, x, start, end) -> float:
     return total
 
 
+def switched(w: dict, inp: str, out: str, vdd: float, where: str) -> tuple:
+    """(output rose, delay s) of one run of arc_runs: the output must have switched and
+    settled (one FlowError line if not); delay 50 % of the input to 50 % of the output,
+    after the input edge's start."""
+    t, vi, vo = w["time"], w[f"v({inp.lower()})"], w[f"v({out.lower()})"]
+    if abs(vo[-1] - vo[0]) < 0.8 * vdd or min(vo[-1], vdd - vo[-1]) > 0.02 * vdd:
+        raise FlowError(f"{where}: output did not switch and settle "
+                        f"({vo[0]:.3f} V -> {vo[-1]:.3f} V)")
+    up = vo[-1] > vo[0]
+    t0 = T0 * 1e-9
+    return up, crossing(t, vo, MID * vdd, t0, 1 if up else -1) - crossing(t, vi, MID * vdd, t0)
+
+
 # ---------------------------------------------------------------- decks
 def _bench(spec, corner, nets_of_inputs: dict, load: str | None) -> list:
     """Deck lines: the cell alone with sources VDD, VSS and V_<pin> (value {v_<pin>})."""
@@ -187,17 +200,13 @@ def measure(spec, corner_name: str, run_dir, points=POINTS, grid=(INDEX_1, INDEX
         for tr, cl in points:
             for edge in ("rise", "fall"):
                 w = waves[("t", tr, cl, edge)]
-                t, vi, vo = w["time"], w[f"v({inp.lower()})"], w[f"v({out.lower()})"]
+                t, vo = w["time"], w[f"v({out.lower()})"]
                 where = f"{spec.name} {inp}->{out} at {corner.name}, {tr} ns, {cl} pF, input {edge}"
-                if abs(vo[-1] - vo[0]) < 0.8 * vdd or min(vo[-1], vdd - vo[-1]) > 0.02 * vdd:
-                    raise FlowError(f"{where}: output did not switch and settle "
-                                    f"({vo[0]:.3f} V -> {vo[-1]:.3f} V)")
-                up = vo[-1] > vo[0]
+                up, d = switched(w, inp, out, vdd, where)
                 out_edge = "rise" if up else "fall"
                 sense.add((edge == "rise") == up)
                 t0 = T0 * 1e-9
                 way = 1 if up else -1
-                d = crossing(t, vo, MID * vdd, t0, way) - crossing(t, vi, MID * vdd, t0)
                 lo, hi = (crossing(t, vo, x * vdd, t0, way) for x in (LOW, HIGH))
                 ivdd, ivss = w["i(vdd)"], w["i(vss)"]
                 window = t[-1] - t0
