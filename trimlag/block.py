@@ -304,23 +304,14 @@ def _unescape(name: str) -> str:
     return name.replace("\\", "")
 
 
-def cdl_subckt_pins(cell: str) -> list:
-    path = CELLS / cell / f"{cell}.cdl"
-    if not path.is_file():
-        raise FlowError(f"missing cell netlist {path}")
-    m = re.search(rf"^\.SUBCKT\s+{cell}\s+([^\n]*)", path.read_text(), re.M | re.I)
-    if not m:
-        raise FlowError(f"{path} has no .SUBCKT {cell}")
-    return m.group(1).split()
-
-
 def write_cdl(d: dict, ports: list, out: Path, top: str = TOP) -> Path:
     """Block CDL: .INCLUDE of every used cell's CDL + the top subckt from the routed DEF."""
     used = sorted(set(d["comps"].values()))
     lines = ["* trim-lag test block, from the routed DEF; written by trimlag/block.py"]
     lines += [f'.INCLUDE "{(CELLS / c / f"{c}.cdl").resolve()}"' for c in used]
     lines += ["", f".SUBCKT {top} {' '.join(ports)}"]
-    pinorder = {c: cdl_subckt_pins(c) for c in used}
+    from .cells import load
+    pinorder = {c: load(c).ports for c in used}   # the .toml pin order, not the CDL header
     for inst, cell in sorted(d["comps"].items()):
         conn = d["conns"].get(inst, {})
         nets = []

@@ -1,4 +1,10 @@
-"""The cell registry: one folder per cell under cells/, with <name>.cdl, <name>.rb, <name>.toml."""
+"""The cell registry: one folder per cell under cells/, with <name>.cdl, <name>.rb, <name>.toml.
+
+A cell's port order is the 'pins' list of its .toml, not its CDL header: every instance line
+the project writes (the rows, the abutment array, the blocks, the benches) takes it from
+there, so that two ports exchanged in the CDL's .SUBCKT line reach LVS as a wrong connection
+instead of being copied into the instance that uses them. Whether the header agrees with
+the list is a check of its own (header_problems)."""
 import re
 import tomllib
 from dataclasses import dataclass
@@ -20,8 +26,9 @@ class Cell:
     name: str
     folder: Path
     meta: dict
-    ports: tuple          # subckt port order, from the CDL
+    ports: tuple          # port order, from the .toml's 'pins'
     directions: dict      # port -> I / O / B, from *.PININFO
+    cdl_ports: tuple = () # the CDL's .SUBCKT port order, for header_problems alone
 
     @property
     def cdl(self) -> Path:
@@ -87,14 +94,31 @@ def load(name: str) -> Cell:
     level = TIE_LEVEL.get(meta["class"])
     if level is not None and meta.get("function") != str(level):
         raise FlowError(f"{toml}: a {meta['class']} cell has function \"{level}\"")
-    ports, dirs = read_cdl_header(folder / f"{name}.cdl", name)
+    pins = meta.get("pins")
+    if not isinstance(pins, list) or not pins or not all(isinstance(p, str) and p for p in pins):
+        raise FlowError(f"{toml}: field 'pins' must be the cell's port names in order")
+    if len(set(pins)) != len(pins):
+        raise FlowError(f"{toml}: field 'pins' names a port twice")
+    cdl_ports, dirs = read_cdl_header(folder / f"{name}.cdl", name)
     select = meta.get("select", [])
     if not isinstance(select, list) or not all(isinstance(p, str) for p in select):
         raise FlowError(f"{toml}: field 'select' must be a list of input pin names")
     for pin in select:
         if dirs.get(pin) != "I":
             raise FlowError(f"{toml}: select pin {pin} is not an input of {name}")
-    return Cell(name, folder, meta, ports, dirs)
+    return Cell(name, folder, meta, tuple(pins), dirs, cdl_ports)
+
+
+def header_problems(cell: Cell) -> list:
+    """The CDL header check: the .SUBCKT line of the cell's CDL names the ports of its .toml
+    'pins' list in the same order, and *.PININFO gives each a direction. One line each."""
+    out = []
+    if cell.cdl_ports != cell.ports:
+        out.append(f"{cell.name}: the CDL's .SUBCKT ports {' '.join(cell.cdl_ports)} are not the "
+                   f".toml pins {' '.join(cell.ports)}")
+    out += [f"{cell.name}: port {p} has no *.PININFO direction in {cell.cdl.name}"
+            for p in cell.ports if p not in cell.directions]
+    return out
 
 
 def all_cells(only: str | None = None):

@@ -4,7 +4,8 @@
                             [--views lib] [--report reports/kit_compare.md] [--jobs N] [--no-block]
                             [--liberty-only]
 
-Steps: layout (klayout -b on each cell's Ruby) -> the template's Ruby checks
+Steps: each cell's CDL header against its .toml pin list (trimlag/cells.py) ->
+layout (klayout -b on each cell's Ruby) -> the template's Ruby checks
 (ruby/template_checks.drc) on each cell -> each row cell between two
 tap cells and an abutment array -> kit DRC (one GDS per batch) -> kit LVS of
 each cell between taps against its own schematic (CDL) -> Magic extraction ->
@@ -65,6 +66,10 @@ def main(argv=None):
         every = cells.all_cells()
         needed = {c.name: c for c in every if c.name in ("tl_tap", "tl_fill_1")}
         build = {c.name: c for c in cell_list} | needed
+        step("CDL headers against the .toml pin lists")
+        bad = [line for c in build.values() for line in cells.header_problems(c)]
+        if bad:
+            raise FlowError(f"CDL header check: {bad[0]}")
         step(f"layout of {len(build)} cells")
         gds = build_layouts(list(build.values()), out, args.jobs)
         step("template checks")
