@@ -69,8 +69,14 @@ def env(extra: dict | None = None) -> dict:
     return e
 
 
-def run_logged(cmd: list, log: Path, cwd=None) -> subprocess.CompletedProcess:
-    """Run a kit tool with the kit environment, its output going to `log`."""
+def run_logged(cmd: list, log: Path, cwd=None, timeout=None) -> subprocess.CompletedProcess:
+    """Run a kit tool with the kit environment, its output going to `log`; a run that
+    outlasts `timeout` seconds is a failure (FlowError), not a verdict."""
     log = Path(log)
-    with open(log, "w") as fh:
-        return jobs.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=env(), cwd=cwd)
+    try:
+        with open(log, "w") as fh:
+            return jobs.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=env(), cwd=cwd,
+                            timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise FlowError(f"{Path(str(cmd[1] if len(cmd) > 1 else cmd[0])).name} timed out after "
+                        f"{timeout} s, see {log}") from None
