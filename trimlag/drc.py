@@ -2,37 +2,227 @@
 
     python3 -m trimlag.drc X.gds [--run-dir D] [--top CELL] [--mp N] [--density]
 
-The verdict is read from the report databases (*.lyrdb) the kit deck writes
-in the run folder: every <item> is one violation, counted by its <category>.
-The exit code of run_drc.py is not trusted alone.  Exit 0 = clean,
-1 = violations, 2 = bad input / failed run.
+The verdict is read from the report database (*.lyrdb) the kit's runner (run_drc.py)
+writes in the run folder: every <item> is one violation, counted by its <category>.
+A run is read only when it is whole: every deck the runner starts (one 'main' deck and
+the 'sg13g2_maximal' deck at --mp 1, one deck a rule table at --mp N > 1) says in its
+own log that it completed, the runner's log holds no error of its own (a deck's
+exception, which it logs and then goes on without that deck's report), the one merged
+report is there and holds rules of every deck, and the runner's pass or fail agrees
+with the report. Exit 0 = clean, 1 = violations, 2 = bad input / failed run.
 """
 import argparse
+import importlib.util
+import re
 import sys
 import time
 import xml.etree.ElementTree as ET
+from functools import lru_cache
 from pathlib import Path
 
 from . import BUILD, kit
 from .errors import FlowError, fail
 
+# A bound on one run_drc.py run, not a measurement: a cell or a cell between taps takes
+# 15-25 s at --mp 1 on one core, every table deck of one cell at --mp 2 about 90 s on two.
+TIMEOUT = 3600
+LOG = "trimlag_drc.log"
+# the runner's own ERROR lines when a run is whole and has violations
+VERDICT_LINES = (r"=+", r"❌ --- KLayout DRC Check Failed: Violations were detected in the layout\. --- ❌",
+                 r"Violated rules are : \{.*\}")
+PASSED = "KLayout DRC Check Passed"
+FAILED = "KLayout DRC Check Failed"
+
+
+def _one_line(text: str, n: int = 200) -> str:
+    text = " ".join(str(text).split())
+    return text if len(text) <= n else text[:n - 3] + "..."
+
+
+def _name(text) -> str:
+    """A category as KLayout writes it in an item ('LU.a', or 'a'.'b' nested), unquoted."""
+    text = (text or "").strip()
+    parts = re.findall(r"'([^']*)'", text)
+    return ".".join(parts) if parts and re.fullmatch(r"('[^']*'\.?)+", text) else text
+
+
+def read_report(path, top: str | None = None) -> tuple:
+    """(declared rules, {rule: number of items}) of one .lyrdb report; a report that
+    is missing, cut short, not a KLayout report database or (top given) of another top
+    cell is a FlowError."""
+    path = Path(path)
+    try:
+        root = ET.parse(path).getroot()
+    except OSError as exc:
+        raise FlowError(f"DRC report {path} unreadable: {exc.strerror}") from None
+    except ET.ParseError as exc:
+        raise FlowError(f"DRC report {path} is not readable XML: {exc}") from None
+    if root.tag != "report-database":
+        raise FlowError(f"DRC report {path} is not a report database (root <{root.tag}>)")
+    if top is not None and (root.findtext("top-cell") or "").strip() != top:
+        raise FlowError(f"DRC report {path} is of top cell {(root.findtext('top-cell') or '').strip() or '?'}, "
+                        f"not {top}")
+    declared = set()
+
+    def walk(node, prefix):
+        for cat in node.findall("category"):
+            name = (cat.findtext("name") or "").strip()
+            if not name:
+                raise FlowError(f"DRC report {path}: a category without a name")
+            full = prefix + _name(name)
+            declared.add(full)
+            sub = cat.find("categories")
+            if sub is not None:
+                walk(sub, full + ".")
+    cats = root.find("categories")
+    if cats is None:
+        raise FlowError(f"DRC report {path} has no <categories> section")
+    walk(cats, "")
+    if not declared:
+        raise FlowError(f"DRC report {path} declares no rule")
+    items = root.find("items")
+    if items is None:
+        raise FlowError(f"DRC report {path} has no <items> section")
+    counts: dict = {}
+    for n, item in enumerate(items, 1):
+        if item.tag != "item":
+            raise FlowError(f"DRC report {path}: <{item.tag}> among the items")
+        rule = _name(item.findtext("category"))
+        if not rule:
+            raise FlowError(f"DRC report {path}: item {n} has no category")
+        if rule not in declared:
+            raise FlowError(f"DRC report {path}: item {n} is of rule {rule}, which the report does not declare")
+        counts[rule] = counts.get(rule, 0) + 1
+    return declared, counts
+
 
 def read_lyrdb(paths) -> dict:
     """{rule: number of items} over all given .lyrdb files (only rules with items)."""
+    paths = list(paths)
+    if not paths:
+        raise FlowError("no DRC report to read")
     counts: dict = {}
     for path in paths:
-        try:
-            tree = ET.parse(path)
-        except ET.ParseError as exc:
-            raise FlowError(f"DRC report {path} is not readable: {exc}") from exc
-        items = tree.getroot().find("items")
-        for item in (items if items is not None else []):
-            rule = (item.findtext("category") or "?").strip().strip("'\"")
-            counts[rule] = counts.get(rule, 0) + 1
+        for rule, n in read_report(path)[1].items():
+            counts[rule] = counts.get(rule, 0) + n
     return counts
 
 
-def run(gds, run_dir=None, top=None, mp=1, density=False, threads=1) -> dict:
+@lru_cache
+def _runner():
+    """The kit's run_drc.py as a module (its table list is what the runner starts)."""
+    path = kit.klayout_path() / "tech" / "drc" / "run_drc.py"
+    try:
+        spec = importlib.util.spec_from_file_location("tl_kit_run_drc", path)
+        mod = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(mod)
+        mod.get_list_of_tables   # noqa: B018 (the function this module uses)
+    except (OSError, ImportError, SyntaxError, AttributeError) as exc:
+        raise FlowError(f"cannot read the kit's DRC runner {path}: {_one_line(exc)}") from None
+    return mod
+
+
+def decks(mp: int = 1, density: bool = False) -> list:
+    """The decks run_drc.py runs for these options (ours: no antenna, extra rules on)."""
+    if mp < 1:
+        raise FlowError(f"DRC --mp must be 1 or more, not {mp}")
+    extra = (["density"] if density else []) + ["sg13g2_maximal"]
+    if mp == 1:
+        return ["main"] + extra
+    switches = {k: "false" for k in ("no_feol", "no_beol", "no_forbidden", "no_offgrid",
+                                     "no_angle", "no_pin")}
+    tables = _runner().get_list_of_tables(str(kit.klayout_path() / "tech" / "drc"), switches)
+    if not tables:
+        raise FlowError("the kit's DRC runner lists no rule table")
+    return extra + list(tables)
+
+
+def top_cell(gds: Path) -> str:
+    """The GDS's one top cell (the kit runner asks for --topcell otherwise)."""
+    import klayout.db as db
+    ly = db.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as exc:
+        raise FlowError(f"klayout could not read {gds}: {_one_line(str(exc).splitlines()[0])}") from None
+    tops = [c.name for c in ly.top_cells()]
+    if len(tops) != 1:
+        raise FlowError(f"{gds} has {len(tops)} top cells ({', '.join(tops) or 'none'}); name one with --top")
+    return tops[0]
+
+
+def runner_errors(text: str) -> list:
+    """Lines of the runner's output that say a deck or the runner failed: its ERROR lines
+    other than the violations verdict, and Python tracebacks."""
+    bad = []
+    for line in text.splitlines():
+        m = re.match(r"^\S+ \S+ \| (ERROR|CRITICAL)\s*\| ?(.*)$", line)
+        if m and not any(re.fullmatch(p, m.group(2).strip()) for p in VERDICT_LINES):
+            bad.append(m.group(2).strip())
+        elif line.startswith("Traceback (most recent call last)"):
+            bad.append(line.strip())
+    return bad
+
+
+def read_run(run_dir, stem: str, top: str, deck_list: list, returncode: int) -> dict:
+    """{rule: count} of a finished run_drc.py run in run_dir, read only if it is whole
+    (see the module doc); anything else is one FlowError line."""
+    run_dir = Path(run_dir)
+    log = run_dir / LOG
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as exc:
+        raise FlowError(f"DRC log {log} unreadable: {exc.strerror}") from None
+    errors = runner_errors(text)
+    if errors:
+        raise FlowError(f"kit DRC error: {_one_line(errors[0])} (see {log})")
+    executed = {}
+    for deck in deck_list:
+        path = run_dir / f"{stem}_{top}_{deck}.log"
+        try:
+            deck_text = path.read_text(errors="replace")
+        except OSError:
+            raise FlowError(f"DRC deck {deck} left no log {path}") from None
+        if not re.search(r"KLayout DRC run for .* completed in", deck_text):
+            raise FlowError(f"DRC deck {deck} did not finish: {path}")
+        executed[deck] = set(re.findall(r"Executing rule (\S+)", deck_text))
+    want = f"{stem}_{top}_{'full' if len(deck_list) > 1 else deck_list[0]}.lyrdb"
+    found = sorted(p.name for p in run_dir.glob("*.lyrdb"))
+    if found != [want]:
+        raise FlowError(f"DRC reports in {run_dir}: {', '.join(found) or 'none'}; "
+                        f"expected only {want} (a deck's report missing or not merged)")
+    report = run_dir / want
+    declared, counts = read_report(report, top)
+    for deck, rules in executed.items():
+        if rules and not rules & declared:
+            raise FlowError(f"DRC report {report} holds no rule of deck {deck}")
+    if "sg13g2_maximal" in deck_list:
+        maximal = re.findall(r"^Rule (\S+): (\d+) error\(s\)", text, re.M)
+        if not maximal:
+            raise FlowError(f"DRC deck sg13g2_maximal counted no rule (see {log})")
+        for rule, n in maximal:
+            if rule not in declared:
+                raise FlowError(f"DRC report {report} lacks rule {rule} of deck sg13g2_maximal")
+            if int(n) and not counts.get(rule):
+                raise FlowError(f"DRC deck sg13g2_maximal counts {n} {rule} error(s), the report {report} none")
+    passed, failed = PASSED in text, FAILED in text
+    if returncode == 0 and passed and not failed:
+        if counts:
+            raise FlowError(f"kit DRC says passed, its report {report} holds "
+                            f"{sum(counts.values())} item(s)")
+        return counts
+    said = re.search(r"Violated rules are : \{(.*)\}", text)
+    if returncode == 1 and failed and not passed and said:
+        kit_rules = set(re.findall(r"'([^']*)'", said.group(1)))
+        if kit_rules != set(counts):
+            raise FlowError(f"kit DRC names violated rules {sorted(kit_rules)}, its report {report} "
+                            f"{sorted(counts)}")
+        return counts
+    raise FlowError(f"DRC run failed (exit {returncode}"
+                    f"{'' if passed or failed else ', no verdict'}), see {log}")
+
+
+def run(gds, run_dir=None, top=None, mp=1, density=False, threads=1, timeout=TIMEOUT) -> dict:
     """Run the kit DRC on one GDS; return {rule: count} (empty = clean)."""
     gds = Path(gds).resolve()
     if not gds.is_file():
@@ -40,26 +230,18 @@ def run(gds, run_dir=None, top=None, mp=1, density=False, threads=1) -> dict:
     deck = kit.klayout_path() / "tech" / "drc" / "run_drc.py"
     if not deck.is_file():
         raise FlowError(f"nokit: missing {deck}")
-    run_dir = Path(run_dir or BUILD / f"drc_{top or gds.stem}").resolve()
+    deck_list = decks(int(mp), density)
+    top = top or top_cell(gds)
+    run_dir = Path(run_dir or BUILD / f"drc_{top}").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    for old in run_dir.glob("*.lyrdb"):  # never read a stale verdict
+    for old in [*run_dir.glob("*.lyrdb"), *run_dir.glob("*.log")]:  # never read a stale run
         old.unlink()
     cmd = [kit.python_exe(), str(deck), f"--path={gds}", f"--run_dir={run_dir}",
-           f"--mp={int(mp)}", f"--density_thr={int(threads)}"]
+           f"--mp={int(mp)}", f"--density_thr={int(threads)}", f"--topcell={top}"]
     if not density:
         cmd.append("--no_density")
-    if top:
-        cmd.append(f"--topcell={top}")
-    log = run_dir / "trimlag_drc.log"
-    proc = kit.run_logged(cmd, log)
-    reports = sorted(run_dir.glob("*.lyrdb"))
-    if not reports:
-        raise FlowError(f"DRC wrote no .lyrdb (exit {proc.returncode}), see {log}")
-    text = log.read_text(errors="replace")
-    if proc.returncode != 0 and "DRC Check" not in text:
-        raise FlowError(f"DRC run failed (exit {proc.returncode}), see {log}")
-    return read_lyrdb(reports)
-
+    proc = kit.run_logged(cmd, run_dir / LOG, timeout=timeout)
+    return read_run(run_dir, gds.stem, top, deck_list, proc.returncode)
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m trimlag.drc", description=__doc__.splitlines()[0])
