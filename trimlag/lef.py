@@ -27,13 +27,29 @@ TRACKS = "tl_tracks.tcl"
 
 
 def lef_size(lef, macro: str) -> tuple:
-    """(width, height) in um of a MACRO's SIZE in a LEF file."""
+    """(width, height) in um of a MACRO's SIZE in a LEF file (the SIZE between its
+    MACRO and END lines)."""
     lef = Path(lef)
-    m = re.search(rf"^MACRO {re.escape(macro)}\s*$.*?^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;",
-                  lef.read_text(), re.M | re.S)
+    try:
+        text = lef.read_text()
+    except OSError as exc:
+        raise FlowError(f"LEF {lef} unreadable: {exc.strerror}") from None
+    m = re.search(rf"^MACRO {re.escape(macro)}\s*$(.*?)^\s*END {re.escape(macro)}\s*$", text, re.M | re.S)
     if not m:
-        raise FlowError(f"{macro}: no SIZE in {lef.name}")
-    return float(m.group(1)), float(m.group(2))
+        raise FlowError(f"{macro}: no MACRO ... END {macro} in {lef}")
+    sizes = re.findall(r"^\s*SIZE\s+(.*?)\s*;\s*$", m.group(1), re.M)
+    if len(sizes) != 1:
+        raise FlowError(f"{macro}: {len(sizes)} SIZE lines in {lef}, not 1")
+    w = sizes[0].split()
+    try:
+        if len(w) != 3 or w[1] != "BY":
+            raise ValueError
+        width, height = float(w[0]), float(w[2])
+    except ValueError:
+        raise FlowError(f"{macro}: cannot read SIZE {sizes[0]!r} in {lef}") from None
+    if not (width > 0 and height > 0):
+        raise FlowError(f"{macro}: SIZE {sizes[0]!r} in {lef} is not a positive area")
+    return width, height
 
 
 def um(v: int, dbu: float) -> str:
@@ -64,10 +80,14 @@ def tracks_tcl(t: template.Template) -> str:
 
 
 def read_cell(gds: Path, name: str):
-    if not gds.exists():
+    gds = Path(gds)
+    if not gds.is_file():
         raise FlowError(f"missing GDS {gds} (run the layout step first)")
     ly = db.Layout()
-    ly.read(str(gds))
+    try:
+        ly.read(str(gds))
+    except RuntimeError as exc:
+        raise FlowError(f"klayout could not read {gds}: {str(exc).splitlines()[0]}") from None
     cell = ly.cell(name)
     if cell is None:
         raise FlowError(f"{gds} has no cell {name}")
@@ -103,13 +123,13 @@ def pin_regions(ly, cell) -> dict:
     return {k: v.merged() for k, v in out.items()}
 
 
-def _rects(region: db.Region):
+def _rects(region: db.Region, where: str = "Metal1"):
     boxes = []
     for poly in region.each():
         for tr in poly.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             b = tr.bbox()
             if tr.num_points() != 4 or db.Polygon(b) != tr:
-                raise FlowError("non-rectangular Metal1 piece")
+                raise FlowError(f"{where}: non-rectangular Metal1 piece at {b}")
             boxes.append(b)
     return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
@@ -140,7 +160,7 @@ def macro(cell: cells.Cell, gds: Path, t: template.Template) -> str:
             head = [f"    DIRECTION {d} ;", "    USE SIGNAL ;"]
         L += [f"  PIN {p}"] + head + ["    PORT", "      LAYER Metal1 ;"]
         L += [f"        RECT {um(b.left, dbu)} {um(b.bottom, dbu)} {um(b.right, dbu)} {um(b.top, dbu)} ;"
-              for b in _rects(pins[p])]
+              for b in _rects(pins[p], f"{cell.name}.{p}")]
         L += ["    END", f"  END {p}"]
     rest = _region(ly, c, M1)
     for r in pins.values():
@@ -148,7 +168,7 @@ def macro(cell: cells.Cell, gds: Path, t: template.Template) -> str:
     if not rest.is_empty():
         L += ["  OBS", "    LAYER Metal1 ;"]
         L += [f"      RECT {um(b.left, dbu)} {um(b.bottom, dbu)} {um(b.right, dbu)} {um(b.top, dbu)} ;"
-              for b in _rects(rest)]
+              for b in _rects(rest, f"{cell.name} OBS")]
         L += ["  END"]
     L += [f"END {cell.name}", ""]
     return "\n".join(L)
@@ -171,37 +191,122 @@ def write(out_dir: Path = LIB, gds_dir: Path = GDS_DIR, cell_list=None):
 
 # ---- the check -------------------------------------------------------------
 
-def parse_pins(text: str) -> dict:
-    """{macro: {pin: [(x1, y1, x2, y2), ...]}} for Metal1 pin rectangles of a LEF text."""
+TOP_BLOCKS = ("SITE", "UNITS", "PROPERTYDEFINITIONS", "VIA", "NONDEFAULTRULE")
+
+
+def parse_pins(text: str, source: str = "LEF") -> dict:
+    """{macro: {pin: [(x1, y1, x2, y2), ...]}}: every pin rectangle of a cell LEF text,
+    each on Metal1. A text this reader cannot read whole is a FlowError naming `source`
+    and the line: cut short (a MACRO, PIN, PORT or OBS without its END, no END LIBRARY),
+    no MACRO, a RECT that is not four numbers and ';', a pin shape on another layer or
+    not a RECT, a MACRO or PIN given twice, an END that closes nothing open."""
     out = {}
-    macro_name = pin = None
-    for line in text.splitlines():
+    macro = pin = block = layer = None
+    top_open, ended = [], False
+
+    def bad(n, what):
+        return FlowError(f"{source} line {n}: {what}")
+    for n, line in enumerate(text.splitlines(), 1):
         w = line.split()
-        if not w:
+        if not w or w[0].startswith("#"):
             continue
-        if w[0] == "MACRO":
-            macro_name = w[1]
-            out[macro_name] = {}
-        elif w[0] == "PIN" and macro_name:
+        if ended:
+            raise bad(n, "text after END LIBRARY")
+        key = w[0]
+        if key == "MACRO":
+            if macro or len(w) != 2:
+                raise bad(n, f"MACRO inside MACRO {macro} (no END {macro})" if macro else "MACRO needs one name")
+            if w[1] in out:
+                raise bad(n, f"MACRO {w[1]} given twice")
+            macro = w[1]
+            out[macro] = {}
+        elif key == "PIN":
+            if not macro or pin or block or len(w) != 2:
+                raise bad(n, f"PIN {' '.join(w[1:])} outside a MACRO or inside another PIN")
+            if w[1] in out[macro]:
+                raise bad(n, f"PIN {macro}.{w[1]} given twice")
             pin = w[1]
-            out[macro_name][pin] = []
-        elif w[0] == "END" and len(w) > 1 and w[1] == pin:
-            pin = None
-        elif w[0] == "RECT" and pin:
-            out[macro_name][pin].append(tuple(float(v) for v in w[1:5]))
+            out[macro][pin] = []
+        elif key in ("PORT", "OBS"):
+            if block or not macro or (key == "PORT") != bool(pin):
+                raise bad(n, f"{key} out of place")
+            block, layer = key, None
+        elif key == "LAYER" and macro:
+            if not block or len(w) < 2:
+                raise bad(n, "LAYER outside a PORT or OBS")
+            layer = w[1]
+        elif key in ("RECT", "POLYGON", "PATH", "VIA") and macro:
+            if block == "OBS":
+                continue
+            if block != "PORT":
+                raise bad(n, f"{key} outside a PORT or OBS")
+            if key != "RECT":
+                raise bad(n, f"{key} in pin {macro}.{pin}: only RECT pin shapes are read")
+            if layer != "Metal1":
+                raise bad(n, f"pin {macro}.{pin} on layer {layer}, not Metal1")
+            try:
+                if len(w) != 6 or w[5] != ";":
+                    raise ValueError
+                x1, y1, x2, y2 = (float(v) for v in w[1:5])
+            except ValueError:
+                raise bad(n, f"cannot read {line.strip()!r} (RECT x1 y1 x2 y2 ;)") from None
+            if not (x1 < x2 and y1 < y2):
+                raise bad(n, f"RECT {' '.join(w[1:5])} of {macro}.{pin} has no area")
+            out[macro][pin].append((x1, y1, x2, y2))
+        elif key == "END":
+            name = w[1] if len(w) > 1 else None
+            if name is None and block:
+                block = layer = None
+            elif name == "LIBRARY" and not macro:
+                ended = True
+            elif name is not None and name == pin and not block:
+                pin = None
+            elif name is not None and name == macro and not pin and not block:
+                macro = None
+            elif name is not None and not macro and name in top_open:
+                top_open.remove(name)
+            else:
+                raise bad(n, f"END {name or ''} closes nothing open".replace("  ", " "))
+        elif not macro and key in TOP_BLOCKS:
+            top_open.append(w[1] if key in ("SITE", "VIA", "NONDEFAULTRULE") and len(w) > 1 else key)
+    if macro:
+        raise FlowError(f"{source}: cut short: MACRO {macro} has no END"
+                        + (f" (PIN {pin} open)" if pin else ""))
+    if not ended:
+        raise FlowError(f"{source}: no END LIBRARY (cut short?)")
+    if not out:
+        raise FlowError(f"{source}: no MACRO")
     return out
 
 
-def check(lef: Path, gds_dir: Path = GDS_DIR) -> list:
-    """Problems: LEF pin rectangles not covered by the labelled Metal1 net in the GDS."""
+def check(lef: Path, gds_dir: Path = GDS_DIR, names=None) -> list:
+    """Problems: LEF pin rectangles not covered by the labelled Metal1 net in the GDS, a
+    PIN without a RECT, a GDS pin label with no PIN, a LEF PIN with no GDS label; with
+    `names`, a cell of them without a MACRO or a MACRO of no such cell."""
+    lef = Path(lef)
+    try:
+        text = lef.read_text()
+    except OSError as exc:
+        raise FlowError(f"LEF {lef} unreadable: {exc.strerror}") from None
+    macros = parse_pins(text, str(lef))
     problems = []
-    for name, pins in parse_pins(Path(lef).read_text()).items():
+    if names is not None:
+        names = list(names)
+        if not names:
+            raise FlowError(f"LEF check of {lef}: no cell named to check")
+        problems += [f"{n}: no MACRO in {lef.name}" for n in names if n not in macros]
+        problems += [f"{n}: MACRO of no cell checked" for n in macros if n not in names]
+    for name, pins in macros.items():
         ly, c = read_cell(Path(gds_dir) / f"{name}.gds", name)
         regions = pin_regions(ly, c)
+        problems += [f"{name}.{label}: GDS pin label has no PIN in the LEF"
+                     for label in sorted(set(regions) - set(pins))]
         for pin, rects in pins.items():
             if pin not in regions:
                 problems.append(f"{name}.{pin}: no such pin label in the GDS")
                 continue
+            if not rects:
+                problems.append(f"{name}.{pin}: PIN has no RECT")
             for r in rects:
                 box = db.Region(db.Box(*(round(v / ly.dbu) for v in r)))
                 if not (box - regions[pin]).is_empty():
@@ -224,7 +329,8 @@ def main(argv=None):
             for p in write(Path(args.out), Path(args.gds_dir)):
                 print(p)
         else:
-            problems = check(Path(args.lef), Path(args.gds_dir))
+            problems = check(Path(args.lef), Path(args.gds_dir),
+                             [c.name for c in cells.all_cells()])
             for p in problems:
                 print(p)
             if problems:
