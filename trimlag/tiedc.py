@@ -9,6 +9,7 @@ typical and slow. One ngspice 'op' per corner; the drop is read back in mV.
 The gate is one-sided: only a drop above the limit fails (0 mV is a perfect tie).
 """
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -38,16 +39,37 @@ def drop(netlist, cell, pin, level, corner="typ", run_dir=None, load_ua=LOAD_UA)
     run_dir = Path(run_dir or BUILD / "tiedc" / f"{cell}_{corner}")
     (run_dir / "drop.txt").unlink(missing_ok=True)
     spice.run("\n".join(lines), run_dir, "tiedc")
-    m = re.search(r"^DROP\s+(\S+)", (run_dir / "drop.txt").read_text(), re.M)
+    return read_drop(run_dir / "drop.txt")
+
+
+def read_drop(path) -> float:
+    """The drop (mV) the DC deck echoes to drop.txt: one line 'DROP <number>'. A file
+    missing, empty, with another line or a value that is not a finite number is one
+    FlowError line naming the file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise FlowError(f"tie DC result {path} unreadable: {exc.strerror}") from None
+    lines = [l for l in text.splitlines() if l.strip()]
+    m = re.fullmatch(r"DROP\s+(\S+)\s*", lines[0]) if len(lines) == 1 else None
     if not m:
-        raise FlowError(f"tie DC test of {cell} gave no result ({run_dir})")
-    return float(m.group(1))
+        raise FlowError(f"tie DC result {path} is not one line 'DROP <mV>' ({len(lines)} line(s))")
+    try:
+        value = float(m.group(1))
+    except ValueError:
+        raise FlowError(f"tie DC result {path}: cannot read {m.group(1)!r} as mV") from None
+    if not math.isfinite(value):
+        raise FlowError(f"tie DC result {path}: {m.group(1)} is not a finite drop")
+    return value
 
 
 def check(netlist, cell, pin, level, run_dir, corners=CORNERS, limit_mv=LIMIT_MV,
           load_ua=LOAD_UA) -> dict:
     """{"drops": {corner: mV}, "problems": [...]}: a problem per corner past the limit."""
     drops, problems = {}, []
+    if not corners:
+        raise FlowError(f"tie DC test of {cell}: no corner to run")
     for k in corners:
         d = drop(netlist, cell, pin, level, k, Path(run_dir) / k, load_ua)
         drops[k] = round(d, 4)
