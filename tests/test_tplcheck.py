@@ -1,5 +1,8 @@
 """The template's own Ruby checks (ruby/template_checks.drc): every cell meets the template;
-each rule fails on its damaged copy and passes on the copy just inside its limit."""
+each rule fails on its damaged copy and passes on the copy just inside its limit. The
+check's report is read only whole: removed, cut short, garbled, without one of the
+script's rules or of another cell, it is one FlowError line."""
+import re
 import shutil
 import subprocess
 import sys
@@ -132,3 +135,41 @@ def test_wrong_cell_name_is_a_flow_error(gds, tmp_path):
     with pytest.raises(FlowError, match="has no cell tl_nope"):
         tplcheck.run(gds[INV], "tl_nope", tmp_path)
     assert not (tmp_path / "tl_nope.lyrdb").exists()
+
+
+# ---- the report reader ------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def report(tmp_path_factory):
+    """A real report: tl_inv_1 built from its source and checked against the template."""
+    from trimlag import layout
+    out = tmp_path_factory.mktemp("tplreport")
+    gds = layout.build_cell(cells.load(INV), out / "cells")
+    assert tplcheck.run(gds, INV, out / "run") == {}
+    return out / "run" / f"{INV}.lyrdb"
+
+
+@pytest.mark.parametrize("case, edit, words", [
+    ("removed", None, ("unreadable",)),
+    ("truncated", lambda t: t[:len(t) // 2], ("not readable XML",)),
+    ("garbled_line", lambda t: t.replace("<items>", "<itmes>", 1), ("not readable XML",)),
+    ("a_rule_missing", lambda t: re.sub(r"<category>\s*<name>TPL.edge</name>.*?</category>", "", t, flags=re.S),
+     ("not the script's",)),
+    ("without_items_section", lambda t: re.sub(r"<items>.*?</items>|<items\s*/>", "", t, flags=re.S),
+     ("no <items> section",)),
+    ("of_another_cell", lambda t: t.replace(f"<top-cell>{INV}</top-cell>", "<top-cell>tl_x</top-cell>"),
+     ("top cell tl_x",)),
+])
+def test_damaged_template_report_is_one_error_line(report, tmp_path, case, edit, words):
+    path = tmp_path / f"{INV}.lyrdb"
+    if edit:
+        path.write_text(edit(report.read_text()))
+    with pytest.raises(FlowError) as exc:
+        tplcheck.read(path, INV)
+    text = str(exc.value)
+    assert "\n" not in text and str(path) in text and all(w in text for w in words), text
+
+
+def test_template_checks_of_no_cell_is_an_error(tmp_path):
+    with pytest.raises(FlowError, match="no cell to check"):
+        tplcheck.check_cells([], tmp_path, tmp_path)

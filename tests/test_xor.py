@@ -1,11 +1,14 @@
 """The XOR against the kit (trimlag/xor.py) with its stated tolerance: a copy is a cell
 whose Activ, GatPoly and Metal1 XOR with a kit cell vanishes once shrunk by 2 grid steps
 (pieces up to 4 grid steps wide are ignored). Renamed and near copies are caught, a cell
-that differs by a whole device is not, and none of our cells is a copy."""
+that differs by a whole device is not, and none of our cells is a copy. The kit GDS or a
+GDS of ours missing, cut short or garbled, a kit GDS without kit cells and an empty set of
+our cells are one FlowError line, never an empty list of copies."""
 import klayout.db as db
 import pytest
 
 from trimlag import faults, kit, xor
+from trimlag.errors import FlowError
 
 GRID = 0.005   # um, the kit's grid (checked below)
 
@@ -86,3 +89,86 @@ def test_kit_cell_without_one_transistor_is_not_a_copy(kit_cells):
     assert len(with_devices) > 70
     flagged = [n for n, r in with_devices.items() if xor.is_copy(faults.remove_device(r), r)]
     assert not flagged, flagged
+
+
+
+# ---- the inputs of the XOR: each unreadable or empty one is one FlowError line ----------
+
+def _one_line(exc, *names):
+    text = str(exc.value)
+    assert "\n" not in text, text
+    for name in names:
+        assert name in text, text
+
+
+def _small_gds(path, names=("sg13g2_x",)):
+    """A GDS of square Metal1 cells with these names."""
+    ly = db.Layout()
+    ly.dbu = xor.DBU
+    for name in names:
+        ly.create_cell(name).shapes(ly.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000))
+    ly.write(str(path))
+    return path
+
+
+def _damage(path, case):
+    good = path.read_bytes()
+    if case == "missing":
+        path.unlink()
+    elif case == "truncated":
+        path.write_bytes(good[:len(good) // 2])
+    else:
+        path.write_bytes(b"not a GDS" + good[9:])
+    return path
+
+
+@pytest.fixture
+def kit_gds(monkeypatch, tmp_path):
+    """kit.stdcell('gds') pointed at a file of the test's (the kit cells read again)."""
+    path = tmp_path / "kit.gds"
+    monkeypatch.setattr(kit, "stdcell", lambda view: path)
+    xor.kit_regions.cache_clear()
+    yield path
+    xor.kit_regions.cache_clear()
+
+
+@pytest.mark.parametrize("case", ["missing", "truncated", "garbled"])
+def test_unreadable_kit_gds_is_one_error_line(kit_gds, case):
+    _damage(_small_gds(kit_gds), case)
+    with pytest.raises(FlowError) as exc:
+        xor.kit_regions()
+    _one_line(exc, "kit GDS", str(kit_gds))
+
+
+def test_kit_gds_without_kit_cells_is_an_error(kit_gds):
+    _small_gds(kit_gds, ("other_cell",))
+    with pytest.raises(FlowError) as exc:
+        xor.kit_regions()
+    _one_line(exc, "no sg13g2_ cell", str(kit_gds))
+
+
+def test_kit_gds_with_kit_cells_reads(kit_gds):
+    _small_gds(kit_gds, ("sg13g2_a", "sg13g2_b"))
+    assert set(xor.kit_regions()) == {"sg13g2_a", "sg13g2_b"}
+
+
+@pytest.mark.parametrize("case", ["missing", "truncated", "garbled"])
+def test_unreadable_gds_of_ours_is_one_error_line(tmp_path, case):
+    path = _damage(_small_gds(tmp_path / "tl_x.gds", ("tl_x",)), case)
+    with pytest.raises(FlowError) as exc:
+        xor.copies({"tl_x": path})
+    _one_line(exc, str(path))
+
+
+def test_no_cell_of_ours_to_compare_is_an_error():
+    with pytest.raises(FlowError, match="no cell of ours"):
+        xor.copies({})
+
+
+def test_cell_of_ours_without_shapes_is_an_error(tmp_path):
+    ly = db.Layout()
+    ly.dbu = xor.DBU
+    ly.create_cell("tl_x").shapes(ly.layer(31, 0)).insert(db.Box(0, 0, 1000, 1000))
+    ly.write(str(tmp_path / "tl_x.gds"))
+    with pytest.raises(FlowError, match="no shape on Activ, GatPoly, Metal1"):
+        xor.copies({"tl_x": tmp_path / "tl_x.gds"})

@@ -48,12 +48,25 @@ def run(gds, name: str, run_dir, metal2: bool = False, tap: bool = False) -> dic
     layout.run_ruby(SCRIPT, defs)
     if not report.is_file():
         raise FlowError(f"template checks of {name} wrote no report {report}")
-    return drc.read_lyrdb([report])
+    return read(report, name)
+
+
+def read(report, name: str) -> dict:
+    """{rule: misses} of one cell's template check report, which must declare every rule
+    of the script (each rule's output makes its category) and no other."""
+    declared, counts = drc.read_report(report, top=name)
+    if declared != set(RULES):
+        raise FlowError(f"template check report {report} declares {', '.join(sorted(declared))}, "
+                        f"not the script's {', '.join(RULES)}")
+    return counts
 
 
 def check_cells(cell_list, gds_dir=GDS_DIR, run_dir=RUN_DIR, jobs: int = 1) -> dict:
     """{cell: {rule: misses}} for each cell's GDS in gds_dir."""
     from .jobs import pmap
+    cell_list = list(cell_list)
+    if not cell_list:
+        raise FlowError("template checks: no cell to check")
 
     def one(c):
         return c.name, run(Path(gds_dir) / f"{c.name}.gds", c.name, Path(run_dir) / c.name,

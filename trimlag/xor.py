@@ -40,10 +40,22 @@ def _regions(ly, cell) -> dict:
     return {k: db.Region(cell.begin_shapes_rec(ly.layer(*v))).merged() for k, v in LAYERS.items()}
 
 
+def _read(gds: Path, what: str) -> db.Layout:
+    """A GDS file read by KLayout; missing or unreadable is one FlowError line."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise FlowError(f"{what} {gds} is missing")
+    ly = db.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as exc:
+        raise FlowError(f"{what} {gds} is unreadable: {str(exc).splitlines()[0]}") from None
+    return ly
+
+
 def regions(gds: Path, name: str) -> dict:
     """{layer: merged Region} of one cell of a GDS file, flattened."""
-    ly = db.Layout()
-    ly.read(str(gds))
+    ly = _read(gds, "GDS")
     cell = ly.cell(name)
     if cell is None:
         raise FlowError(f"{gds} has no cell {name}")
@@ -62,10 +74,15 @@ def _normalised(regs, rot):
 @lru_cache
 def kit_regions() -> dict:
     """{kit cell: its normalised regions} for every sg13g2_stdcell cell."""
-    ly = db.Layout()
-    ly.read(str(kit.stdcell("gds")))
-    return {c.name: _normalised(_regions(ly, c), db.Trans.R0)
-            for c in ly.each_cell() if c.name.startswith("sg13g2_")}
+    path = kit.stdcell("gds")
+    ly = _read(path, "kit GDS")
+    out = {c.name: _normalised(_regions(ly, c), db.Trans.R0)
+           for c in ly.each_cell() if c.name.startswith("sg13g2_")}
+    if not out:
+        raise FlowError(f"kit GDS {path} has no sg13g2_ cell to compare with")
+    if all(r.is_empty() for regs in out.values() for r in regs.values()):
+        raise FlowError(f"kit GDS {path}: no kit cell has a shape on {', '.join(LAYERS)}")
+    return out
 
 
 def is_copy(mine: dict, theirs: dict, tol: int | None = None) -> bool:
@@ -85,7 +102,15 @@ def copies_of(regs: dict, tol: int | None = None) -> list:
 
 def copies(ours: dict) -> list:
     """[(our cell, kit cell)] where ours is a copy. ours: {name: gds path}."""
-    return sorted((name, k) for name, path in ours.items() for k in copies_of(regions(path, name)))
+    if not ours:
+        raise FlowError("XOR against the kit: no cell of ours to compare")
+    hits = []
+    for name, path in ours.items():
+        regs = regions(path, name)
+        if all(r.is_empty() for r in regs.values()):
+            raise FlowError(f"{path}: cell {name} has no shape on {', '.join(LAYERS)} to compare")
+        hits += [(name, k) for k in copies_of(regs)]
+    return sorted(hits)
 
 
 def main(argv=None):
