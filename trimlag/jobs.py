@@ -7,6 +7,7 @@ once than this process has cores, and each tool runs on one thread."""
 import heapq
 import itertools
 import os
+import signal
 import subprocess
 import threading
 import time
@@ -88,14 +89,73 @@ def _where(cmd, cwd) -> str:
     return str(cwd or next((a for a in args if "/build/" in a), next((a for a in args if "/" in a), "")))
 
 
+def _descendants(pid: int) -> list:
+    """Every process below pid (from each process's parent in /proc/<pid>/stat)."""
+    children = {}
+    for stat in os.listdir("/proc"):
+        if not stat.isdigit():
+            continue
+        try:
+            with open(f"/proc/{stat}/stat") as fh:
+                ppid = int(fh.read().rsplit(")", 1)[1].split()[1])
+        except (OSError, IndexError, ValueError):
+            continue
+        children.setdefault(ppid, []).append(int(stat))
+    out, todo = [], [pid]
+    while todo:
+        kids = children.get(todo.pop(), [])
+        out += kids
+        todo += kids
+    return out
+
+
+def _kill_tree(proc: subprocess.Popen):
+    """Kill a tool and every process it started (the kit's DRC runner starts KLayout
+    processes of its own, which would outlive it): each process of the tree is stopped
+    first, so that none starts another unseen, until a look finds no new one; then all
+    are killed."""
+    stopped = []
+    while True:
+        new = [p for p in [proc.pid] + _descendants(proc.pid) if p not in stopped]
+        if not new:
+            break
+        for pid in new:
+            stopped.append(pid)
+            try:
+                os.kill(pid, signal.SIGSTOP)
+            except (ProcessLookupError, PermissionError):
+                pass
+    for pid in stopped:
+        try:
+            os.kill(pid, signal.SIGKILL)
+        except (ProcessLookupError, PermissionError):
+            pass
+
+
+def _run(cmd, timeout=None, input=None, capture_output=False, **kwargs):
+    """subprocess.run without check, which on a time-out kills the tool's whole tree."""
+    if capture_output:
+        kwargs["stdout"] = kwargs["stderr"] = subprocess.PIPE
+    with subprocess.Popen(cmd, stdin=kwargs.pop("stdin", subprocess.PIPE if input is not None else None),
+                          **kwargs) as proc:
+        try:
+            out, err = proc.communicate(input, timeout=timeout)
+        except BaseException:            # the time-out, or an interrupt
+            _kill_tree(proc)
+            proc.communicate()
+            raise
+    return subprocess.CompletedProcess(proc.args, proc.returncode, out, err)
+
+
 def run(cmd, long: bool = False, **kwargs) -> subprocess.CompletedProcess:
     """subprocess.run(cmd, **kwargs) in one of the tool slots (a long run first); its time
-    is kept."""
+    is kept. A run past its timeout= (seconds) raises subprocess.TimeoutExpired, the tool
+    and every process it started killed."""
     slots = _semaphore()
     slots.acquire(long)
     start = time.monotonic()
     try:
-        return subprocess.run(cmd, **kwargs)
+        return _run(cmd, **kwargs)
     finally:
         slots.release()
         with _slots_lock:

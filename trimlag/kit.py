@@ -10,6 +10,9 @@ from . import jobs
 from .errors import FlowError
 
 KIT = "ihp-sg13g2"
+# A bound on one kit tool run through run_logged (the kit's DRC and LVS), not a
+# measurement: a cell's run takes under a minute, the routed blocks' a few minutes.
+TIMEOUT = 3600
 TOOLS = ("klayout", "magic", "ngspice", "openroad", "sta", "netgen")
 
 
@@ -27,21 +30,34 @@ def klayout_path() -> Path:
 
 def stdcell(view: str) -> Path:
     ref = root() / "libs.ref" / "sg13g2_stdcell"
-    return {"gds": ref / "gds" / "sg13g2_stdcell.gds",
+    views = {"gds": ref / "gds" / "sg13g2_stdcell.gds",
             "lef": ref / "lef" / "sg13g2_stdcell.lef",
             "techlef": ref / "lef" / "sg13g2_tech.lef",
             "cdl": ref / "cdl" / "sg13g2_stdcell.cdl",
             "spice": ref / "spice" / "sg13g2_stdcell.spice",
             "lib_typ": ref / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib",
             "lib_slow": ref / "lib" / "sg13g2_stdcell_slow_1p08V_125C.lib",
-            "lib_fast": ref / "lib" / "sg13g2_stdcell_fast_1p32V_m40C.lib"}[view]
+            "lib_fast": ref / "lib" / "sg13g2_stdcell_fast_1p32V_m40C.lib"}
+    if view not in views:
+        raise FlowError(f"no kit standard-cell view {view!r} (known: {', '.join(views)})")
+    return views[view]
 
 
 @lru_cache
 def rules() -> dict:
     """The kit's DRC rule values (um), as its own DRC deck reads them."""
     path = klayout_path() / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
-    return json.loads(path.read_text())["drc_rules"]
+    try:
+        rules = json.loads(path.read_text())["drc_rules"]
+    except OSError as exc:
+        raise FlowError(f"kit DRC rules unreadable: {path}: {exc.strerror}") from None
+    except json.JSONDecodeError as exc:
+        raise FlowError(f"kit DRC rules {path} are not JSON: {exc}") from None
+    except (KeyError, TypeError):
+        raise FlowError(f"kit DRC rules {path} have no 'drc_rules' table") from None
+    if not isinstance(rules, dict) or not rules:
+        raise FlowError(f"kit DRC rules {path}: 'drc_rules' is empty or not a table")
+    return rules
 
 
 def tool(name: str) -> str:
@@ -69,7 +85,7 @@ def env(extra: dict | None = None) -> dict:
     return e
 
 
-def run_logged(cmd: list, log: Path, cwd=None, timeout=None) -> subprocess.CompletedProcess:
+def run_logged(cmd: list, log: Path, cwd=None, timeout=TIMEOUT) -> subprocess.CompletedProcess:
     """Run a kit tool with the kit environment, its output going to `log`; a run that
     outlasts `timeout` seconds is a failure (FlowError), not a verdict."""
     log = Path(log)

@@ -3,6 +3,7 @@
     python3 -m trimlag.layout [--cell NAME[,NAME]] [--out build/cells]
 """
 import argparse
+import subprocess
 import tempfile
 from pathlib import Path
 
@@ -10,9 +11,12 @@ from . import BUILD, ROOT, cells, jobs, kit
 from .errors import FlowError, fail
 
 GDS_DIR = BUILD / "cells"
+# A bound on one `klayout -b` run, not a measurement: a cell's layout, a row's placement or
+# a cell's template checks take 2-10 s, the abutment array under a minute.
+TIMEOUT = 1800
 
 
-def run_ruby(script: Path, defs: dict):
+def run_ruby(script: Path, defs: dict, timeout=TIMEOUT):
     """klayout -b -r script -rd k=v ...; a failure is one FlowError line (the script's own
     `trimlag: ...` line if it gave one). Each run has a TMPDIR of its own: the kit's PCell
     library writes its preprocessed modules there under fixed names, so runs side by side
@@ -21,7 +25,12 @@ def run_ruby(script: Path, defs: dict):
     for k, v in defs.items():
         cmd += ["-rd", f"{k}={v}"]
     with tempfile.TemporaryDirectory(prefix="tl-klayout-") as tmp:
-        proc = jobs.run(cmd, env=kit.env({"TMPDIR": tmp}), capture_output=True, text=True)
+        try:
+            proc = jobs.run(cmd, env=kit.env({"TMPDIR": tmp}), capture_output=True, text=True,
+                            timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise FlowError(f"klayout {script.name} timed out after {timeout} s "
+                            f"({' '.join(f'{k}={v}' for k, v in defs.items())})") from None
     if proc.returncode != 0:
         lines = (proc.stderr.strip() or proc.stdout.strip() or "?").splitlines()
         msg = next((l.strip() for l in lines if l.startswith("trimlag: ")),
@@ -36,18 +45,24 @@ def gds(name: str, out_dir: Path = GDS_DIR) -> Path:
 def build_cell(cell: cells.Cell, out_dir: Path = GDS_DIR) -> Path:
     out = gds(cell.name, out_dir)
     out.parent.mkdir(parents=True, exist_ok=True)
+    out.unlink(missing_ok=True)           # never pass on a stale layout
     run_ruby(cell.rb, {"out": out})
-    if not out.exists():
-        raise FlowError(f"{cell.rb} wrote no GDS")
+    if not out.is_file() or not out.stat().st_size:
+        raise FlowError(f"{cell.rb} wrote no GDS {out}")
     return out
 
 
 def place(top: str, rows: list, out: Path, cells_dir: Path = GDS_DIR) -> Path:
     """rows: list of lists of cell names (':MY' suffix mirrors); odd rows flipped."""
     out = Path(out)
+    if not rows or not all(rows):
+        raise FlowError(f"{top}: no cells to place (rows {rows})")
     out.parent.mkdir(parents=True, exist_ok=True)
+    out.unlink(missing_ok=True)           # never pass on a stale placement
     run_ruby(ROOT / "ruby" / "place.rb",
              {"out": out, "top": top, "cells": cells_dir, "rows": ";".join(" ".join(r) for r in rows)})
+    if not out.is_file() or not out.stat().st_size:
+        raise FlowError(f"place.rb wrote no GDS {out}")
     return out
 
 
@@ -55,6 +70,8 @@ def _every_pair_once(variants: list) -> list:
     """A sequence in which every ordered pair of variants (a cell beside itself too) stands
     side by side exactly once: an Euler circuit of the complete directed graph with loops
     (Hierholzer), len(variants)**2 + 1 long."""
+    if not variants:
+        raise FlowError("no cells to stand side by side")
     left = {v: list(reversed(variants)) for v in variants}   # next neighbours still to use
     stack, seq = [variants[0]], []
     while stack:
@@ -76,6 +93,9 @@ def abutment_rows(names: list, widths: dict, tap: str, distance: float) -> list:
     pair too wide for `distance` then stands alone between two taps, each of its points
     within `distance` of one)."""
     variants = [v for n in names for v in (n, f"{n}:MY")]
+    unknown = sorted({n for n in names + [tap] if n not in widths})
+    if unknown:
+        raise FlowError(f"abutment rows: no width for {', '.join(unknown)}")
     base = {v: v.split(":")[0] for v in variants} | {tap: tap}
     row, run, prev = [tap], widths[tap], None      # run: from the last tap's left edge
     for v in _every_pair_once(variants):
@@ -100,6 +120,9 @@ def missing_pairs(rows: list, names: list, tap: str) -> list:
     """Ordered pairs of variants (neither a tap) that stand side by side in no row."""
     seen = {(a, b) for r in rows for a, b in zip(r, r[1:])}
     variants = [v for n in names if n != tap for v in (n, f"{n}:MY")]
+    if not variants or not seen:
+        raise FlowError(f"abutment check: nothing to check ({len(variants)} variant(s), "
+                        f"{len(rows)} row(s))")
     return [(a, b) for a in variants for b in variants if (a, b) not in seen]
 
 
