@@ -194,6 +194,20 @@ def test_damaged_copy_of_a_run_with_violations_is_one_error_line(violations_run,
     one_line(exc, *words)
 
 
+def test_a_run_that_writes_nothing_is_not_read_from_a_stale_folder(clean_run, gds, tmp_path, monkeypatch):
+    """The runner started (here: not at all) in the folder of an earlier whole run: that
+    run's reports and logs are removed first, so nothing of it reads as this run's."""
+    import subprocess
+    copy = tmp_path / "run"
+    shutil.copytree(clean_run[0], copy)
+    monkeypatch.setattr(drc.kit, "run_logged",
+                        lambda cmd, log, timeout=None: subprocess.CompletedProcess(cmd, 0))
+    with pytest.raises(FlowError) as exc:
+        drc.run(gds[TAP], copy, mp=1)
+    one_line(exc, drc.LOG)
+    assert not list(copy.glob("*.lyrdb")) and not list(copy.glob(f"{TAP}_{TAP}_*.log"))
+
+
 # ---- the report reader alone ----------------------------------------------------------
 
 LYRDB = """<?xml version="1.0" encoding="utf-8"?>

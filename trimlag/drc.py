@@ -234,8 +234,10 @@ def run(gds, run_dir=None, top=None, mp=1, density=False, threads=1, timeout=TIM
     top = top or top_cell(gds)
     run_dir = Path(run_dir or BUILD / f"drc_{top}").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    for old in [*run_dir.glob("*.lyrdb"), *run_dir.glob("*.log")]:  # never read a stale run
-        old.unlink()
+    stale = [*run_dir.glob("*.lyrdb"), *run_dir.glob(f"{gds.stem}_{top}_*.log"),
+             *run_dir.glob("drc_run_*.log"), run_dir / LOG]
+    for old in stale:                    # never read a stale run
+        old.unlink(missing_ok=True)
     cmd = [kit.python_exe(), str(deck), f"--path={gds}", f"--run_dir={run_dir}",
            f"--mp={int(mp)}", f"--density_thr={int(threads)}", f"--topcell={top}"]
     if not density:
