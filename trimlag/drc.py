@@ -245,6 +245,7 @@ def run(gds, run_dir=None, top=None, mp=1, density=False, threads=1, timeout=TIM
     proc = kit.run_logged(cmd, run_dir / LOG, timeout=timeout)
     return read_run(run_dir, gds.stem, top, deck_list, proc.returncode)
 
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m trimlag.drc", description=__doc__.splitlines()[0])
     ap.add_argument("gds")

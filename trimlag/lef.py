@@ -7,7 +7,8 @@ lib/tl_site.lef holds the library's SITE, lib/tl_tracks.tcl its routing tracks
 (both from template/template.tsv); lib/tl_cells.lef holds one MACRO a cell:
 pins are the whole Metal1 shapes that carry a pin label, everything else on
 Metal1 is OBS. The check proves every LEF pin rectangle lies on Metal1 of the
-net that carries that pin's label in the GDS.
+net that carries that pin's label in the GDS, every PIN has a rectangle and every
+GDS pin label a PIN (and, from the command line, every cell a MACRO).
 """
 import argparse
 import re
