@@ -18,13 +18,14 @@ arrival.  The SDC, derates, limits and scenes come from template/block.tsv
 (trimlag/blockspec.py).  Exit 0 = all clean, 1 = a check failed, 2 = flow error.
 """
 import argparse
+import math
 import re
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-from . import BUILD, CELLS, LIB, ROOT, blockspec, drc, extract, jobs, kit, lvs, spice, template
+from . import BUILD, CELLS, LIB, ROOT, blockspec, drc, extract, jobs, kit, lvs, spice, sta, template
 from .characterise import SLEW_HIGH, SLEW_LOW
 from .errors import FlowError, fail
 from .figures import fmt
@@ -37,6 +38,10 @@ REPORT = ROOT / "reports" / "block.md"
 STA_SPICE_TOL = 0.10     # STA a -> y delay against SPICE, relative (SPEC.md section 7, S14)
 ROUTE_SEED = 1           # detailed_route -or_seed: the one seed OpenROAD's steps take here
                          # (placement, global route and repair are deterministic)
+DROUTE_END_ITER = 64     # detailed_route -droute_end_iter: its last iteration (ORFS's default
+                         # DETAILED_ROUTE_END_ITERATION); the blocks route clean at the first
+OPENROAD_TIMEOUT = 3600  # s: OpenROAD as a whole has no step count to bound it by (a block
+                         # run takes seconds); a run past it is a failure
 SPICE_STEP_PS = 5        # largest ngspice step: 1 ps moves the a -> y arrivals by ~1 ps, at 4x the time
 CELLS_LEF = LIB / "tl_cells.lef"
 SITE_LEF = LIB / "tl_site.lef"
@@ -57,18 +62,35 @@ PIN_DT = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2),
 
 # ---------------------------------------------------------------- inputs
 def lef_macros(path=CELLS_LEF) -> dict:
-    """{macro: {"class": str, "pins": {pin: (direction, use)}, "size": (w, h)}} from a LEF file."""
+    """{macro: {"class": str, "pins": {pin: (direction, use)}, "size": (w, h)}} from a LEF file.
+    A macro without SIZE w BY h (numbers) or without its END line, no macro, or no END
+    LIBRARY as the last line, is one FlowError line."""
     if not Path(path).is_file():
         raise FlowError(f"missing {path} (run: python3 -m trimlag.lef write)")
-    out, macro, pin = {}, None, None
-    for line in Path(path).read_text().splitlines():
+    out, macro, pin, name, ended = {}, None, None, None, False
+    for n, line in enumerate(Path(path).read_text().splitlines(), 1):
         w = line.split()
         if not w:
             continue
-        if w[0] == "MACRO":
-            macro = {"class": "", "pins": {}, "size": (0.0, 0.0)}
-            out[w[1]] = macro
+        if ended:
+            raise FlowError(f"{path}: line {n} after END LIBRARY: {line.strip()!r}")
+        if w == ["END", "LIBRARY"] and name is None:
+            ended = True
+        elif w[0] == "MACRO":
+            if name is not None:
+                raise FlowError(f"{path}: line {n}: MACRO inside macro {name} (its END line missing)")
+            if len(w) != 2:
+                raise FlowError(f"{path}: line {n}: MACRO line not understood: {line.strip()!r}")
+            macro, name = {"class": "", "pins": {}, "size": None}, w[1]
+            out[name] = macro
+        elif macro is not None and w[0] == "END" and w[1:] == [name] and pin is None:
+            if macro["size"] is None:
+                raise FlowError(f"{path}: macro {name} has no SIZE")
+            macro, name = None, None
         elif macro is not None and w[0] == "SIZE" and pin is None:
+            if len(w) != 5 or w[2] != "BY" or w[4] != ";" \
+                    or not all(re.fullmatch(sta.NUM, x) for x in (w[1], w[3])):
+                raise FlowError(f"{path}: line {n}: SIZE of {name} not understood: {line.strip()!r}")
             macro["size"] = (float(w[1]), float(w[3]))
         elif macro is not None and w[0] == "CLASS" and pin is None:
             macro["class"] = " ".join(x for x in w[1:] if x != ";")
@@ -81,13 +103,22 @@ def lef_macros(path=CELLS_LEF) -> dict:
             macro["pins"][pin][1] = w[1]
         elif pin is not None and w[0] == "END" and len(w) > 1 and w[1] == pin:
             pin = None
+    if name is not None:
+        raise FlowError(f"{path}: macro {name} has no END line (file cut short?)")
+    if not out:
+        raise FlowError(f"{path}: no MACRO")
+    if not ended:
+        raise FlowError(f"{path}: no END LIBRARY line (file cut short?)")
     return out
 
 
 def liberty_cells(path=LIB_TYP) -> set:
     if not Path(path).is_file():
         raise FlowError(f"missing Liberty {path}")
-    return set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", Path(path).read_text(), re.M))
+    found = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", Path(path).read_text(), re.M))
+    if not found:
+        raise FlowError(f"{path}: no cell group")
+    return found
 
 
 def logic_pins(macro: dict):
@@ -178,11 +209,17 @@ def tcl_word(path) -> str:
 def floor_util(verilog: Path, macros: dict, util: float) -> float:
     """The utilisation for initialize_floorplan (square core): `util`, or less if the core
     would otherwise be too narrow for tapcell to put a tap in every row (its first tap
-    stands tap_distance from a row's start, its next 2 x tap_distance on)."""
+    stands tap_distance from a row's start, its next 2 x tap_distance on): the lesser of
+    the two. A netlist that does not read or holds no library instance is a FlowError."""
     t = template.load()
+    try:
+        text = Path(verilog).read_text()
+    except OSError as exc:
+        raise FlowError(f"netlist unreadable: {verilog}: {exc.strerror}") from None
     area = sum(macros[m]["size"][0] * macros[m]["size"][1]
-               for m in re.findall(r"^\s*(\w+)\s+\w+\s*\(", Path(verilog).read_text(), re.M)
-               if m in macros)
+               for m in re.findall(r"^\s*(\w+)\s+\w+\s*\(", text, re.M) if m in macros)
+    if not area > 0:
+        raise FlowError(f"{verilog}: no instance of a library cell")
     side = 2 * t.tap_distance + macros[TAP]["size"][0] + t.site_width
     return min(util, 100.0 * area / side ** 2)
 
@@ -223,14 +260,49 @@ def pr_params(run_dir: Path, threads: int, util: float, spec, fills: list, top: 
         "ring_width": 0.6, "ring_spacing": 0.6, "ring_offset": 0.6,
         "strap_width": STRAP_WIDTH, "strap_pitch": strap_pitch(lef_macros(), t.site_width),
         "strap_spacing": STRAP_SPACING,
-        "route_seed": ROUTE_SEED,
+        "route_seed": ROUTE_SEED, "droute_end_iter": DROUTE_END_ITER,
     }
 
 
-def openroad(run_dir: Path, params: dict, stale=()) -> dict:
+DRT_COUNT = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$", re.M)
+# one violation of detailed_route's -output_drc report: three lines
+DRC_RECORD = (re.compile(r"violation type: \S.*"), re.compile(r"\tsrcs:(?: \S+)+"),
+              re.compile(rf"\tbbox = \(({sta.NUM}), ({sta.NUM})\) - \(({sta.NUM}), ({sta.NUM})\) "
+                         r"on Layer \S+"))
+
+
+def droute_violations(rpt: Path, log_text: str, log: Path) -> int:
+    """The violations detailed routing left, from its report (-output_drc): three lines a
+    violation (its type; its sources; its box on a layer), an empty report none. The log's
+    last DRT-0199 line (the last iteration's count, -verbose 1) must give the same number.
+    A missing report, a line of another form, a report cut inside a violation or a count
+    that differs from the log's is one FlowError line."""
+    rpt = Path(rpt)
+    if not rpt.is_file():
+        raise FlowError(f"detailed routing wrote no report {rpt}")
+    text = rpt.read_text(errors="replace")
+    lines = text.split("\n")
+    if text and (lines.pop() != "" or len(lines) % len(DRC_RECORD)):
+        raise FlowError(f"{rpt}: {len(lines)} line(s), not whole violations of "
+                        f"{len(DRC_RECORD)} lines (cut short?)")
+    for n, line in enumerate(lines if text else []):
+        if not DRC_RECORD[n % len(DRC_RECORD)].fullmatch(line):
+            raise FlowError(f"{rpt}: line {n + 1} not understood: {line.strip()!r}")
+    found = len(lines) // len(DRC_RECORD) if text else 0
+    counts = DRT_COUNT.findall(log_text)
+    if not counts:
+        raise FlowError(f"{log}: no violation count of detailed routing (DRT-0199)")
+    if int(counts[-1]) != found:
+        raise FlowError(f"{rpt} lists {found} violation(s), {log} counts {counts[-1]} "
+                        "after the last iteration")
+    return found
+
+
+def openroad(run_dir: Path, params: dict, stale=(), timeout=OPENROAD_TIMEOUT) -> dict:
     """block.tcl with `params` (params.tcl) in run_dir: {"times": {step: s}, "log": path}, or one
-    FlowError line (an OpenROAD error, no "TL-STEP done", detailed-route violations).  The
-    outputs of an earlier run (and the `stale` file names) are removed first."""
+    FlowError line (an OpenROAD error, no "TL-STEP done", a run past `timeout` seconds,
+    detailed-route violations or a route report that does not read, droute_violations).
+    The outputs of an earlier run (and the `stale` file names) are removed first."""
     write_atomic(run_dir / "params.tcl",
                  "".join(f"set {k} {v}\n" for k, v in params.items()))
     for old in ("block.def", "block_routed.v", "block_routed_pwr.v", "droute_drc.rpt",
@@ -238,9 +310,12 @@ def openroad(run_dir: Path, params: dict, stale=()) -> dict:
         (run_dir / old).unlink(missing_ok=True)
     log = run_dir / "openroad.log"
     cmd = [kit.tool("openroad"), "-no_init", "-no_splash", "-exit", str(TCL)]
-    with open(log, "w") as fh:
-        proc = jobs.run(cmd, cwd=run_dir, stdout=fh, stderr=subprocess.STDOUT,
-                              env=kit.env({"TL_PARAMS": str((run_dir / "params.tcl").resolve())}))
+    try:
+        with open(log, "w") as fh:
+            proc = jobs.run(cmd, cwd=run_dir, stdout=fh, stderr=subprocess.STDOUT, timeout=timeout,
+                            env=kit.env({"TL_PARAMS": str((run_dir / "params.tcl").resolve())}))
+    except subprocess.TimeoutExpired:
+        raise FlowError(f"OpenROAD timed out after {timeout} s (see {log})") from None
     text = log.read_text(errors="replace")
     err = re.search(r"^\[ERROR [^\n]*|^Error:[^\n]*", text, re.M)
     if err or proc.returncode != 0 or "TL-STEP done" not in text:
@@ -249,7 +324,7 @@ def openroad(run_dir: Path, params: dict, stale=()) -> dict:
     steps = [(m.group(1), int(m.group(2))) for m in re.finditer(r"^TL-STEP (\w+) (\d+)", text, re.M)]
     times = {a: (tb - ta) / 1000 for (a, ta), (_, tb) in zip(steps, steps[1:])}
     rpt = run_dir / "droute_drc.rpt"
-    drvs = rpt.read_text().count("violation type") if rpt.is_file() else 0
+    drvs = droute_violations(rpt, text, log)
     if drvs:
         raise FlowError(f"detailed routing left {drvs} violation(s), see {rpt}")
     return {"times": times, "log": log}
@@ -261,29 +336,57 @@ def _section(text: str, name: str) -> str:
     return m.group(1) if m else ""
 
 
+def _statements(text: str, name: str, path) -> list:
+    """The statements (split at ';') of a DEF section that opens with its count; the
+    section missing or holding another number of '- ' statements than it declares is one
+    FlowError line."""
+    m = re.search(rf"^{name}\s+(\d+)\s*;(.*?)^END\s+{name}\b", text, re.M | re.S)
+    if not m:
+        raise FlowError(f"{path}: no {name} section (file cut short?)")
+    stmts = [st for st in m.group(2).split(";") if st.strip()]
+    if len(stmts) != int(m.group(1)) or any(st.split()[0] != "-" or len(st.split()) < 2
+                                           for st in stmts):
+        raise FlowError(f"{path}: {name} declares {m.group(1)}, holds {len(stmts)} statement(s) "
+                        "or one not opening with '-'")
+    return stmts
+
+
 def read_def(path: Path) -> dict:
-    text = path.read_text()
-    units = float(re.search(r"UNITS\s+DISTANCE\s+MICRONS\s+(\d+)", text).group(1))
-    die = [float(v) / units for v in
-           re.search(r"DIEAREA\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*\(\s*(-?\d+)\s+(-?\d+)\s*\)",
-                     text).groups()]
+    """The routed DEF's die, rows, components (each placed), pins and net connections; a
+    missing file, a DEF without END DESIGN, UNITS, DIEAREA or rows, a section whose
+    statements are not as many as it declares, or a component without a placement is one
+    FlowError line."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise FlowError(f"DEF unreadable: {path}: {exc.strerror}") from None
+    if not re.search(r"^END DESIGN\s*$", text, re.M):
+        raise FlowError(f"{path}: no END DESIGN (file cut short?)")
+    m_units = re.search(r"^UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;", text, re.M)
+    m_die = re.search(r"^DIEAREA\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*;",
+                      text, re.M)
+    if not m_units or not m_die:
+        raise FlowError(f"{path}: no {'UNITS DISTANCE MICRONS' if not m_units else 'DIEAREA'} line")
+    units = float(m_units.group(1))
+    die = [float(v) / units for v in m_die.groups()]
     comps, placements, where = {}, [], []
     rows = [(int(y) / units, int(x) / units, (int(x) + int(n) * int(step)) / units, orient)
             for x, y, orient, n, step in re.findall(r"^ROW\s+\S+\s+\S+\s+(-?\d+)\s+(-?\d+)\s+(\S+)\s+DO\s+"
                                                     r"(\d+)\s+BY\s+1\s+STEP\s+(\d+)", text, re.M)]
-    for stmt in _section(text, "COMPONENTS").split(";"):
+    if not rows or len(rows) != len(re.findall(r"^ROW\b", text, re.M)):
+        raise FlowError(f"{path}: {len(rows)} ROW line(s) understood of "
+                        f"{len(re.findall(r'^ROW', text, re.M))}")
+    for stmt in _statements(text, "COMPONENTS", path):
         w = stmt.split()
-        if len(w) >= 3 and w[0] == "-":
-            comps[w[1]] = w[2]
-            m = re.search(r"\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)", stmt)
-            if m:
-                placements.append((w[2], int(m.group(2)) / units))
-                where.append((w[2], int(m.group(1)) / units, int(m.group(2)) / units))
+        m = re.search(r"\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+[NSEWF]{1,2}\b", stmt)
+        if len(w) < 3 or not m:
+            raise FlowError(f"{path}: component not placed or not understood: {' '.join(w)!r}")
+        comps[w[1]] = w[2]
+        placements.append((w[2], int(m.group(2)) / units))
+        where.append((w[2], int(m.group(1)) / units, int(m.group(2)) / units))
     conns, port_nets = {}, {}  # inst -> {pin: net}; block port -> net
-    for stmt in _section(text, "NETS").split(";"):
+    for stmt in _statements(text, "NETS", path):
         w = stmt.split()
-        if len(w) < 2 or w[0] != "-":
-            continue
         net = w[1]
         head = stmt.split("+")[0]
         for inst, pin in re.findall(r"\(\s*(\S+)\s+(\S+)\s*\)", head):
@@ -291,11 +394,7 @@ def read_def(path: Path) -> dict:
                 conns.setdefault(inst, {})[pin] = net
             else:
                 port_nets[pin] = net
-    pins = []
-    for stmt in _section(text, "PINS").split(";"):
-        w = stmt.split()
-        if len(w) >= 2 and w[0] == "-":
-            pins.append(w[1])
+    pins = [stmt.split()[1] for stmt in _statements(text, "PINS", path)]
     return {"die": die, "comps": comps, "conns": conns, "port_nets": port_nets, "pins": pins,
             "placements": placements, "where": where, "rows": rows}
 
@@ -437,11 +536,17 @@ def _label_pins(ly, top, def_path: Path) -> dict:
 
 
 # ---------------------------------------------------------------- STA
-def _sta(run_dir: Path, tag: str, lines: list) -> str:
-    """Run an OpenSTA script in run_dir; its output (also in <tag>.log), or one FlowError line."""
+def _sta(run_dir: Path, tag: str, lines: list, timeout=None) -> str:
+    """Run an OpenSTA script in run_dir; its output (also in <tag>.log), or one FlowError line
+    (an error line, a warning of a name not found, a non-zero exit, a run past `timeout`
+    seconds, default sta.STA_TIMEOUT)."""
+    timeout = sta.STA_TIMEOUT if timeout is None else timeout
     tcl = write_atomic(run_dir / f"{tag}.tcl", "\n".join(lines) + "\n")
-    proc = jobs.run([kit.tool("sta"), "-no_init", "-no_splash", "-exit", str(tcl.resolve())],
-                          cwd=run_dir, capture_output=True, text=True)
+    try:
+        proc = jobs.run([kit.tool("sta"), "-no_init", "-no_splash", "-exit", str(tcl.resolve())],
+                        cwd=run_dir, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise FlowError(f"OpenSTA timed out after {timeout} s on {tcl}") from None
     out = proc.stdout + proc.stderr
     write_atomic(run_dir / f"{tag}.log", out)
     bad = [l for l in out.splitlines() if re.match(r"\s*(Error|\[ERROR)", l)
@@ -481,8 +586,22 @@ def sta_probe(scene: str, probe: tuple) -> list:
             f"report_net -scene {scene} -digits 9 {net}", 'puts "TL-SCENE-END"']
 
 
+def scene_reports(out: str, scenes, where) -> dict:
+    """{scene: worst-path report} from run_sta's output: each scene's TL-REPORT block once,
+    every path in it read (sta.paths), the one with the least slack (sta.worst_of)."""
+    found = re.findall(r"^TL-REPORT-BEGIN (\S+)\n(.*?)^TL-REPORT-END", out, re.M | re.S)
+    reports = {}
+    for s in scenes:
+        bodies = [body for scene, body in found if scene == s]
+        if len(bodies) != 1 or "data arrival time" not in bodies[0]:
+            raise FlowError(f"OpenSTA reported no path at scene {s} (see {where})")
+        reports[s] = sta.worst_of(sta.paths(bodies[0], f"{where}, scene {s}"), where)["text"]
+    return reports
+
+
 def run_sta(run_dir: Path, spec, probe: tuple) -> dict:
-    """Every scene of the spec in one OpenSTA session: {scene: worst-path report}.
+    """Every scene of the spec in one OpenSTA session: {scene: worst-path report}, the worst
+    of every path OpenSTA reports (sta.PATH_COUNT a group, one an endpoint).
 
     Also writes back what OpenSTA applied (sta_applied.sdc, and per scene in sta.log the
     operating point of the Liberty it times `probe` = (instance, from pin, to pin, net)
@@ -490,16 +609,13 @@ def run_sta(run_dir: Path, spec, probe: tuple) -> dict:
     lines = sta_read(run_dir, spec) + ["report_clock_properties"]
     for s in spec.scenes:
         lines += [f'puts "TL-REPORT-BEGIN {s}"',
-                  f"report_checks -path_delay max -scenes {s} -fields {{slew cap input_pins}} -digits 4",
+                  f"report_checks -path_delay max -scenes {s} -group_path_count {sta.PATH_COUNT} "
+                  "-endpoint_path_count 1 -fields {slew cap input_pins} -digits 4",
                   'puts "TL-REPORT-END"', *sta_probe(s, probe)]
     lines += ["report_check_types -max_slew -max_capacitance -max_fanout -verbose",
               "report_parasitic_annotation"]
     out = _sta(run_dir, "sta", lines)
-    reports = dict(re.findall(r"^TL-REPORT-BEGIN (\S+)\n(.*?)^TL-REPORT-END", out, re.M | re.S))
-    for s in spec.scenes:
-        if "data arrival time" not in reports.get(s, ""):
-            raise FlowError(f"OpenSTA reported no path at scene {s} (see {run_dir / 'sta.log'})")
-    return reports
+    return scene_reports(out, spec.scenes, run_dir / "sta.log")
 
 
 def path_arrivals(run_dir: Path, lib: Path, spef: Path, tag: str = "sta_path") -> dict:
@@ -512,7 +628,8 @@ def sta_paths(run_dir: Path, lib: Path, spef: Path, paths: list, tag: str = "sta
               top: str = TOP, path_delay: str = "max") -> dict:
     """{(in, out): {"rise"|"fall": arrival (ns) at out of the edge launched at in}}: OpenSTA
     on the routed netlist of run_dir with one Liberty and one SPEF, the SDC without its
-    derates (SPICE has none), the max or min path."""
+    derates (SPICE has none), the max or min path (the worst of every path OpenSTA reports,
+    path_arrival_table)."""
     lines = [f"read_liberty {tcl_word(lib)}",
              f"read_verilog {tcl_word(run_dir / 'block_routed.v')}", f"link_design {top}",
              f"read_sdc {tcl_word(run_dir / 'block.sdc')}", "unset_timing_derate",
@@ -521,29 +638,40 @@ def sta_paths(run_dir: Path, lib: Path, spef: Path, paths: list, tag: str = "sta
         for edge in ("rise", "fall"):
             lines += [f'puts "TL-PATH-BEGIN {inp} {out} {edge}"',
                       f"report_checks -{edge}_from [get_ports {inp}] -to [get_ports {out}] "
-                      f"-path_delay {path_delay} -fields {{slew cap}} -digits 6", 'puts "TL-PATH-END"']
+                      f"-path_delay {path_delay} -group_path_count {sta.PATH_COUNT} "
+                      f"-endpoint_path_count {sta.PATH_COUNT} -fields {{slew cap}} -digits 6",
+                      'puts "TL-PATH-END"']
     text = _sta(run_dir, tag, lines)
+    return path_arrival_table(text, paths, path_delay, run_dir / f"{tag}.log")
+
+
+def path_arrival_table(text: str, paths: list, path_delay: str, where) -> dict:
+    """{(in, out): {"rise"|"fall": arrival}} from sta_paths' output: each (in, out, edge)
+    block once, every path in it from `in` to `out` of type `path_delay` (sta.paths), the
+    arrival of the one with the least slack (the latest for max, the earliest for min)."""
+    found = re.findall(r"^TL-PATH-BEGIN (\S+) (\S+) (\w+)\n(.*?)^TL-PATH-END", text, re.M | re.S)
     got = {}
-    for inp, out, edge, body in re.findall(r"^TL-PATH-BEGIN (\S+) (\S+) (\w+)\n(.*?)^TL-PATH-END",
-                                           text, re.M | re.S):
-        m = re.search(r"^\s*([-\d.]+)\s+data arrival time", body, re.M)
-        if m:
-            got.setdefault((inp, out), {})[edge] = float(m.group(1))
     for inp, out in paths:
-        if set(got.get((inp, out), {})) != {"rise", "fall"}:
-            raise FlowError(f"OpenSTA reported no {inp} -> {out} path for each edge "
-                            f"(see {run_dir / f'{tag}.log'})")
+        for edge in ("rise", "fall"):
+            bodies = [b for i, o, e, b in found if (i, o, e) == (inp, out, edge)]
+            if len(bodies) != 1 or "data arrival time" not in bodies[0]:
+                raise FlowError(f"OpenSTA reported no {inp} -> {out} path for each edge (see {where})")
+            each = sta.paths(bodies[0], where)
+            if any((p["startpoint"], p["endpoint"], p["type"]) != (inp, out, path_delay) for p in each):
+                raise FlowError(f"{where}: a path of {inp} {edge} -> {out} is not a {path_delay} "
+                                f"path from {inp} to {out}")
+            got.setdefault((inp, out), {})[edge] = sta.worst_of(each, where)["arrival"]
     return got
 
 
 def summarise_path(report: str) -> str:
-    arr = re.search(r"^\s*([-\d.]+)\s+data arrival time", report, re.M)
-    slack = re.search(r"^\s*([-\d.]+)\s+slack \((\w+)\)", report, re.M)
-    sp = re.search(r"^Startpoint:\s*(\S+)", report, re.M)
-    ep = re.search(r"^Endpoint:\s*(\S+)", report, re.M)
-    return (f"{sp.group(1) if sp else '?'} -> {ep.group(1) if ep else '?'}: "
-            f"arrival {arr.group(1) if arr else '?'} ns, "
-            f"slack {slack.group(1) + ' ns (' + slack.group(2) + ')' if slack else '?'}")
+    """`start -> end: arrival A ns, slack S ns (MET)` of a one-path report."""
+    found = sta.paths(report, "STA worst-path report")
+    if len(found) != 1:
+        raise FlowError(f"STA worst-path report: {len(found)} paths, want one")
+    p = found[0]
+    return (f"{p['startpoint']} -> {p['endpoint']}: arrival {p['arrival']:.4f} ns, "
+            f"slack {p['slack']:.4f} ns ({p['status']})")
 
 
 # ---------------------------------------------------------------- after extraction
@@ -589,7 +717,8 @@ def spice_paths(netlist: Path, run_dir: Path, paths: list, timing: tuple, corner
              f"X1 {' '.join(nets[p] for p in ports)} {top}"]
     lines += [f"CL_{p} {nets[p]} 0 {load}p" for p in ports
               if p not in ("VDD", "VSS") and p not in driven]
-    lines += [".control", "set num_threads=1", f"tran {SPICE_STEP_PS}p {t0 + 2 * period:.3f}n"]
+    stop = t0 + 2 * period
+    lines += [".control", "set num_threads=1", f"tran {SPICE_STEP_PS}p {stop:.3f}n"]
     for k, (inp, out) in enumerate(paths):
         for edge, clk in edges.items():
             lines.append(f"meas tran p{k}_{edge} when v({nets[out]})={vdd / 2} cross=1 td={clk}n")
@@ -597,23 +726,59 @@ def spice_paths(netlist: Path, run_dir: Path, paths: list, timing: tuple, corner
     lines += [".endc", ".end", ""]
     (Path(run_dir) / "arrivals.txt").unlink(missing_ok=True)
     spice.run("\n".join(lines), run_dir, "path")
-    text = (Path(run_dir) / "arrivals.txt").read_text()
+    return spice_arrival_table(Path(run_dir) / "arrivals.txt", paths, edges, stop,
+                               Path(run_dir) / "path.log")
+
+
+def spice_arrival_table(path: Path, paths: list, edges: dict, stop: float, log) -> dict:
+    """{(in, out): {edge: arrival (ns) after the vclk edge}} from the arrivals.txt of
+    spice_paths: one whole line `in out edge seconds` for each path and edge, and no other
+    line; a missing file, a last line without its newline (cut short), a line of another
+    form, a path or edge missing or twice, or a crossing not between its vclk edge and the
+    end of the simulation (`stop`, ns) is one FlowError line."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise FlowError(f"ngspice wrote no arrivals: {path}: {exc.strerror} (see {log})") from None
+    if text and not text.endswith("\n"):
+        raise FlowError(f"{path}: last line not whole (cut short?)")
     got = {}
+    for n, line in enumerate(text.splitlines(), 1):
+        m = re.fullmatch(rf"(\S+) (\S+) (rise|fall)\s+({sta.NUM})\s*", line)
+        key = m and (m.group(1), m.group(2))
+        if not m or key not in paths:
+            raise FlowError(f"{path}: line {n} not understood: {line.strip()!r} (see {log})")
+        if m.group(3) in got.get(key, {}):
+            raise FlowError(f"{path}: {' -> '.join(key)} {m.group(3)} twice")
+        at = float(m.group(4)) * 1e9
+        arrival = at - edges[m.group(3)]
+        if not (arrival > 0 and at <= stop):
+            raise FlowError(f"{path}: {' -> '.join(key)} {m.group(3)} at {m.group(4)} s, not between "
+                            f"its vclk edge and the end of the simulation ({stop:g} ns)")
+        got.setdefault(key, {})[m.group(3)] = arrival
     for inp, out in paths:
-        for edge, clk in edges.items():
-            m = re.search(rf"^{inp} {out} {edge}\s+([-+\d.eE]+)\s*$", text, re.M)
-            if not m:
-                raise FlowError(f"ngspice found no {edge} edge at {out} (see {run_dir}/path.log)")
-            got.setdefault((inp, out), {})[edge] = float(m.group(1)) * 1e9 - clk
+        for edge in edges:
+            if edge not in got.get((inp, out), {}):
+                raise FlowError(f"ngspice found no {edge} edge at {out} ({path}; see {log})")
     return got
 
 
-def sta_vs_spice(sta: dict, sim: dict, input_delay: float, tol: float = STA_SPICE_TOL) -> dict:
+def sta_vs_spice(sta_at: dict, sim: dict, input_delay: float, tol: float = STA_SPICE_TOL) -> dict:
     """{edge: (STA delay, SPICE delay, relative difference, within tol)} of the path a -> y
-    (arrival minus input delay on both sides)."""
+    (arrival minus input delay on both sides). An edge missing on either side, a figure
+    that is not a finite number, or a SPICE delay not above zero is one FlowError line."""
     out = {}
     for edge in ("rise", "fall"):
-        d_sta, d_sim = sta[edge] - input_delay, sim[edge] - input_delay
+        if edge not in sta_at or edge not in sim:
+            raise FlowError(f"STA against SPICE: no {edge} arrival "
+                            f"({'STA' if edge not in sta_at else 'SPICE'})")
+        figs = (sta_at[edge], sim[edge], input_delay)
+        if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in figs):
+            raise FlowError(f"STA against SPICE: {edge} arrivals {figs[0]!r}, {figs[1]!r} and input "
+                            f"delay {figs[2]!r} are not all finite numbers")
+        d_sta, d_sim = sta_at[edge] - input_delay, sim[edge] - input_delay
+        if not d_sim > 0:
+            raise FlowError(f"STA against SPICE: SPICE {edge} delay {d_sim} ns is not above zero")
         rel = (d_sta - d_sim) / d_sim
         out[edge] = (d_sta, d_sim, rel, abs(rel) <= tol)
     return out
@@ -716,7 +881,7 @@ def report(res: dict) -> str:
     w, h = res["size"]
     counts = res["counts"]
     total = sum(counts.values())
-    ndrc = sum(res["drc"].values())
+    ndrc = drc_total(res["drc"])
     lines = [f"block: {w:.2f} x {h:.2f} um, {total} instances ("
              + ", ".join(f"{c} {k}" for c, k in sorted(counts.items())) + ")",
              f"cells in chain: {', '.join(res['cells'])}",
@@ -739,11 +904,34 @@ def report(res: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
+def drc_total(counts, what: str = "block DRC") -> int:
+    """The violations of a DRC result ({rule: count}, drc.run): their sum; a result that is
+    not a dict of rule names to whole counts >= 0 is one FlowError line."""
+    if not isinstance(counts, dict) or not all(
+            isinstance(r, str) and r and isinstance(k, int) and not isinstance(k, bool) and k >= 0
+            for r, k in counts.items()):
+        raise FlowError(f"{what}: result {counts!r} is not {{rule: count}}")
+    return sum(counts.values())
+
+
 def ok(res: dict) -> bool:
     """The block signs off: DRC clean, LVS match, constraints applied as stated, STA within
-    STA_SPICE_TOL of SPICE on both edges."""
-    return (not res["drc"] and res["lvs"] and not res["spec_diffs"]
-            and all(v[3] for v in res["sta_vs_spice"].values()))
+    STA_SPICE_TOL of SPICE on both edges. A result without one of these, or with one of
+    another form (DRC {rule: count}, LVS True or False, a list of differences, the STA
+    against SPICE figures of both edges), is one FlowError line, never a verdict."""
+    missing = [k for k in ("drc", "lvs", "spec_diffs", "sta_vs_spice") if k not in res]
+    if missing:
+        raise FlowError(f"block result without {', '.join(missing)}: no verdict")
+    if not isinstance(res["lvs"], bool):
+        raise FlowError(f"block result: LVS {res['lvs']!r} is not a match verdict")
+    if not isinstance(res["spec_diffs"], list):
+        raise FlowError(f"block result: constraint differences {res['spec_diffs']!r} not a list")
+    edges = res["sta_vs_spice"]
+    if not isinstance(edges, dict) or set(edges) != {"rise", "fall"} or not all(
+            isinstance(v, tuple) and len(v) == 4 and isinstance(v[3], bool) for v in edges.values()):
+        raise FlowError(f"block result: STA against SPICE {edges!r} is not both edges' figures")
+    return (drc_total(res["drc"]) == 0 and res["lvs"] and not res["spec_diffs"]
+            and all(v[3] and abs(v[2]) <= STA_SPICE_TOL for v in edges.values()))
 
 
 REPORT_HEAD = f"""# trim-lag test block: routed, checked, extracted, timed
@@ -776,7 +964,7 @@ def render(res: dict) -> str:
     w, h = res["size"]
     counts = res["counts"]
     rows = [("width um", w), ("height um", h), ("instances", sum(counts.values())),
-            *sorted(counts.items()), ("DRC violations", sum(res["drc"].values())),
+            *sorted(counts.items()), ("DRC violations", drc_total(res["drc"])),
             ("LVS mismatch", 0 if res["lvs"] else 1)]
     lines = [REPORT_HEAD, "## block: the routed block", "", "| figure | value |", "|---|---|"]
     lines += [f"| {k} | {v:g} |" for k, v in rows]
@@ -796,10 +984,8 @@ def render(res: dict) -> str:
     lines += ["", "## scenes: worst path, derated", "",
               "| scene | arrival ps | slack ps |", "|---|---|---|"]
     for s, report_text in res["sta_scenes"].items():
-        arr = re.search(r"^\s*([-\d.]+)\s+data arrival time", report_text, re.M)
-        slack = re.search(r"^\s*([-\d.]+)\s+slack", report_text, re.M)
-        lines.append(f"| {s} | {fmt(float(arr.group(1)) * 1e3)} | "
-                     f"{fmt(float(slack.group(1)) * 1e3)} |")
+        p = sta.paths(report_text, f"STA worst-path report, scene {s}")[0]
+        lines.append(f"| {s} | {fmt(p['arrival'] * 1e3)} | {fmt(p['slack'] * 1e3)} |")
     return "\n".join(lines) + "\n"
 
 

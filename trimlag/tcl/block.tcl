@@ -5,6 +5,7 @@
 #   verilog sdc top tracks out_dir site tap_cell fill_cells (a list) tap_distance util core_margin
 #   threads rail_width ring_width ring_spacing ring_offset strap_width strap_pitch
 #   strap_spacing route_seed (detailed_route's -or_seed, fixed in trimlag/block.py)
+#   droute_end_iter (detailed_route's last iteration: the router's count bound)
 # and, optional (the hold block, trimlag/holdblock.py): hooks (a Tcl file sourced first),
 #   after_place (a command run after detailed placement, before the fillers) and
 #   parasitics (a command that writes the SPEF files instead of the global-route estimate,
@@ -110,7 +111,10 @@ check_placement -verbose
 step groute
 global_route
 step droute
-detailed_route -output_drc $out_dir/droute_drc.rpt -verbose 0 -or_seed $route_seed
+# -verbose 1: the log gives each iteration's violation count (DRT-0199), which
+# trimlag/block.py checks against the violations the report lists
+detailed_route -output_drc $out_dir/droute_drc.rpt -verbose 1 -or_seed $route_seed \
+    -droute_end_iter $droute_end_iter
 
 step write
 # the DEF first: OpenRCX rewrites each routed wire and drops the router's min-area patches
