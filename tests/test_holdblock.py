@@ -294,11 +294,22 @@ def test_each_hold_readback_just_inside_and_just_past(hold):
 
 # ---------------------------------------------------------------- check(): each gate at its limit
 FIX = {"tl_hold1_1"}
+LIM = holdblock.STA_SPICE_TOL
+HOLD_PATHS = [(f"a{i}", f"y{i}") for i in range(len(holdblock.PATHS))]
+
+
+def sims(path=("a0", "y0"), edge="rise", rel=LIM) -> dict:
+    """STA against SPICE figures of every path and edge at the limit (+LIM rising, -LIM
+    falling), the relative difference of one path's edge set to `rel`."""
+    out = {p: {"rise": (1.1, 1.0, LIM, True), "fall": (0.9, 1.0, -LIM, True)} for p in HOLD_PATHS}
+    out[path] = {**out[path], edge: (1.0 + rel, 1.0, rel, abs(rel) <= LIM)}
+    return out
+
+
 GOOD = {"hold_slack": 0.0, "setup_slack": 0.0, "inserted": {"tl_hold1_1": 8}, "inserted_area": 100.0,
         "drc": {}, "lvs": True, "rows": [6.72, 10.08, 13.44], "rows_with_taps": [6.72, 10.08, 13.44],
         "spec_diffs": [], "buffer_only": {"hold_slack": 0.0, "inserted_area": 100.001},
-        "sta_vs_spice": {("a0", "y0"): {"rise": (1.1, 1.0, 0.1, True), "fall": (0.9, 1.0, -0.1, True)}}}
-LIM = holdblock.STA_SPICE_TOL
+        "sta_vs_spice": sims()}
 
 
 def test_check_passes_a_result_at_every_limit():
@@ -318,15 +329,36 @@ def test_check_passes_a_result_at_every_limit():
      {"buffer_only": {"hold_slack": -0.001, "inserted_area": 101.0}}),
     ("buffer-only area", {"buffer_only": {"hold_slack": 0.0, "inserted_area": 100.001}},
      {"buffer_only": {"hold_slack": 0.0, "inserted_area": 100.0}}),
-    ("STA against SPICE", {"sta_vs_spice": {("a0", "y0"): {"rise": (1, 1, 0.999 * LIM, True)}}},
-     {"sta_vs_spice": {("a0", "y0"): {"rise": (1, 1, 1.001 * LIM, True)}}}),
-    ("STA against SPICE", {"sta_vs_spice": {("a0", "y0"): {"fall": (1, 1, -0.999 * LIM, True)}}},
-     {"sta_vs_spice": {("a0", "y0"): {"fall": (1, 1, -1.001 * LIM, True)}}}),
+    ("STA against SPICE", {"sta_vs_spice": sims(("a0", "y0"), "rise", 0.999 * LIM)},
+     {"sta_vs_spice": sims(("a0", "y0"), "rise", 1.001 * LIM)}),
+    ("STA against SPICE", {"sta_vs_spice": sims(("a7", "y7"), "fall", -0.999 * LIM)},
+     {"sta_vs_spice": sims(("a7", "y7"), "fall", -1.001 * LIM)}),
 ])
 def test_each_gate_just_inside_passes_just_past_fails(gate, inside, past):
     assert holdblock.check({**GOOD, **inside}, FIX) == []
     bad = holdblock.check({**GOOD, **past}, FIX)
     assert gates(bad) == {gate}, bad
+
+
+@pytest.mark.parametrize("damage", ["path_missing", "edge_missing"])
+def test_sta_against_spice_without_a_path_or_an_edge_fails(damage):
+    """A path of PATHS left out of the comparison, or one edge of a path: the gate fails."""
+    paths = sims()
+    if damage == "path_missing":
+        del paths[("a3", "y3")]
+    else:
+        del paths[("a3", "y3")]["fall"]
+    assert gates(holdblock.check({**GOOD, "sta_vs_spice": paths}, FIX)) == {"STA against SPICE"}
+
+
+@pytest.mark.parametrize("res", [{"drc": {"M2.d": "1"}}, {"drc": ["M2.d"]},
+                                 {"sta_vs_spice": {**sims(), ("a0", "y0"): {"rise": (1.0, 1.0),
+                                                                             "fall": (1.0, 1.0, 0.0, True)}}}],
+                         ids=["drc_count_text", "drc_list", "figures_short"])
+def test_check_of_figures_of_another_form_is_one_flowerror_line(res):
+    with pytest.raises(FlowError) as err:
+        holdblock.check({**GOOD, **res}, FIX)
+    assert "\n" not in str(err.value)
 
 
 @pytest.mark.parametrize("key", ["hold_slack", "setup_slack", "drc", "lvs", "rows", "spec_diffs",

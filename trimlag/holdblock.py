@@ -25,11 +25,11 @@ import sys
 import time
 from pathlib import Path
 
-from . import BUILD, ROOT, blockspec, cells, drc, lvs
-from .block import (STA_SPICE_TOL, TAP, GDS_DIR, _sta, extract_block, fill_cells, floor_util,
-                    lef_macros, liberty_cells, logic_pins, lvs_copy, merge_gds, one_line_errors,
-                    openroad, pr_params, read_def, spef_of, spice_paths, sta_paths, sta_probe,
-                    sta_read, tcl_word, tie_cells, write_cdl)
+from . import BUILD, ROOT, blockspec, cells, drc, lvs, sta
+from .block import (STA_SPICE_TOL, TAP, GDS_DIR, _sta, drc_total, extract_block, fill_cells,
+                    floor_util, lef_macros, liberty_cells, logic_pins, lvs_copy, merge_gds,
+                    one_line_errors, openroad, pr_params, read_def, spef_of, spice_paths,
+                    sta_paths, sta_probe, sta_read, tcl_word, tie_cells, write_cdl)
 from .block import sta_vs_spice as block_sta_vs_spice
 from .errors import FlowError
 from .figures import fmt
@@ -87,11 +87,31 @@ def buffers(libcells: set) -> list:
 
 
 def instances(verilog: Path) -> set:
-    """Instance names of a structural Verilog file (OpenROAD's write_verilog)."""
-    text = Path(verilog).read_text()
-    return {name.lstrip("\\") for cell, name in
-            re.findall(r"^\s*([A-Za-z_]\w*)\s+(\\?\S+)\s*\(", text, re.M)
-            if cell not in ("module", "input", "output", "wire", "inout")}
+    """Instance names of a structural Verilog file (OpenROAD's write_verilog: one module,
+    its port declarations, wires and instances, each statement ending in ';'); a file that
+    does not read, is cut short (no endmodule), holds a statement of another form or no
+    instance is one FlowError line."""
+    try:
+        text = Path(verilog).read_text()
+    except OSError as exc:
+        raise FlowError(f"netlist unreadable: {verilog}: {exc.strerror}") from None
+    m = re.fullmatch(r"\s*module\s+\w+\s*\((.*?)\);(.*)\bendmodule\s*", text, re.S)
+    if not m:
+        raise FlowError(f"{verilog}: not one module ... endmodule (file cut short?)")
+    found = set()
+    for stmt in m.group(2).split(";")[:-1] if m.group(2).strip() else []:
+        words = stmt.split()
+        if words and words[0] in ("input", "output", "inout", "wire") and len(words) == 2:
+            continue
+        inst = re.fullmatch(r"\s*([A-Za-z_]\w*)\s+(\\?\S+)\s*\((.*)\)\s*", stmt, re.S)
+        if not inst:
+            raise FlowError(f"{verilog}: statement not understood: {' '.join(words)!r}")
+        found.add(inst.group(2).lstrip("\\"))
+    if m.group(2).split(";")[-1].strip():
+        raise FlowError(f"{verilog}: text after the last statement: {m.group(2).split(';')[-1].strip()!r}")
+    if not found:
+        raise FlowError(f"{verilog}: no instance")
+    return found
 
 
 def inserted(d: dict, before: set, macros: dict) -> dict:
@@ -99,6 +119,8 @@ def inserted(d: dict, before: set, macros: dict) -> dict:
     repair, taps and fillers (LEF CLASS CORE WELLTAP / CORE SPACER) left out."""
     out = {}
     for inst, master in d["comps"].items():
+        if master not in macros:
+            raise FlowError(f"instance {inst} of {master}, a cell the LEF does not hold")
         if inst.replace("\\", "") in before or macros[master]["class"] != "CORE":
             continue
         out[master] = out.get(master, 0) + 1
@@ -110,25 +132,54 @@ def area(counts: dict, macros: dict) -> float:
     return sum(k * macros[m]["size"][0] * macros[m]["size"][1] for m, k in counts.items())
 
 
-def slacks(text: str, tag: str) -> dict:
+def slacks(text: str, tag: str, where="log") -> dict:
     """{(scene, "hold"|"setup"): {endpoint: slack ns}} from the TL-SLACK blocks of a log
-    (report_checks -format end) written at step `tag`."""
+    (report_checks -format end) written at step `tag`: every line of each block read
+    (sta.end_slacks); a block of one scene and kind twice is a FlowError."""
     out = {}
-    pat = rf"^TL-SLACK-BEGIN {tag} (\S+) (\w+)\n(.*?)^TL-SLACK-END"
+    pat = rf"^TL-SLACK-BEGIN {re.escape(tag)} (\S+) (\w+)\n(.*?)^TL-SLACK-END$"
     for scene, kind, body in re.findall(pat, text, re.M | re.S):
-        out[(scene, kind)] = {e: float(v) for e, v in re.findall(
-            r"^(\S+) \([^)]*\)\s+-?[\d.]+\s+-?[\d.]+\s+(-?[\d.]+) \((?:MET|VIOLATED)\)", body, re.M)}
+        if (scene, kind) in out:
+            raise FlowError(f"{where}: two {tag} {kind} slack blocks of scene {scene}")
+        out[(scene, kind)] = sta.end_slacks(body, kind, f"{where}, {tag} {scene} {kind}")
     return out
 
 
-def buffer_report(log: str) -> list:
-    """The buffers OpenROAD's report_buffers lists (not dont_use), from its log."""
-    m = re.search(r"^Buffer Report:\n.*?^Cell\b.*?\n.*?\n-+\n(.*?)\n\s*\n", log, re.M | re.S)
-    return sorted(line.split()[0] for line in m.group(1).splitlines() if line.strip()) if m else []
+def endpoint_slacks(found: dict, scene: str, kind: str, tag: str, ends: set, where) -> dict:
+    """The {endpoint: slack} of one scene and kind of slacks(): there, and every endpoint
+    of `ends` in it and no other (a block cut short loses a row), or one FlowError line."""
+    if (scene, kind) not in found:
+        raise FlowError(f"{where}: no {tag} {kind} slacks at {scene} (TL-SLACK block)")
+    got = found[(scene, kind)]
+    if set(got) != set(ends):
+        raise FlowError(f"{where}: {tag} {kind} slacks at {scene} for {', '.join(sorted(got))}, "
+                        f"want {', '.join(sorted(ends))}")
+    return got
 
 
-def worst(ends: dict):
-    return min(ends.values()) if ends else None
+def buffer_report(log: str, where="log") -> list:
+    """The buffers OpenROAD's report_buffers lists (not dont_use), from its log: the report
+    once, as many table rows as its count line says, each row a cell name and its figures;
+    a report missing or of another form is one FlowError line."""
+    heads = re.findall(r"^Buffer Report:$", log, re.M)
+    m = re.search(r"^Buffer Report:\nThere are (\d+) buffers .*?\n-+\nCell\b[^\n]*\n[^\n]*\n-+\n(.*?)\n\s*\n",
+                  log, re.M | re.S)
+    if len(heads) != 1 or not m:
+        raise FlowError(f"{where}: {len(heads)} buffer report(s) (report_buffers), want one whole")
+    rows = m.group(2).splitlines()
+    row = re.compile(rf"(\w+)\s+(?:{sta.NUM}\s+){{4}}\S+\s+\S+")
+    bad = [r for r in rows if not row.fullmatch(r.strip())]
+    if bad or len(rows) != int(m.group(1)):
+        raise FlowError(f"{where}: buffer report of {m.group(1)} buffers has {len(rows)} row(s)"
+                        + (f", one not understood: {bad[0].strip()!r}" if bad else ""))
+    return sorted(r.split()[0] for r in rows)
+
+
+def worst(ends: dict, what: str = "slacks"):
+    """The least slack of {endpoint: slack}; none is a FlowError."""
+    if not ends:
+        raise FlowError(f"no endpoint in the {what}")
+    return min(ends.values())
 
 
 # ---------------------------------------------------------------- OpenROAD
@@ -201,15 +252,26 @@ def run(run_dir=None, repair: str = "all", signoff: bool = True, spec_path=block
     log = pr["log"].read_text(errors="replace")
     res["openroad_steps"] = pr["times"]
     chosen = CHOSEN.findall(log)
+    if repair != "none" and not chosen:
+        raise FlowError(f"{pr['log']}: the hold repair names no buffer chosen for hold fixing")
     res["hold_buffer"] = chosen[-1] if chosen else None
     res["hold_buffer_line"] = f"{chosen[-1]} is the buffer chosen for hold fixing" if chosen else None
-    res["buffers"] = buffer_report(log)
+    res["buffers"] = buffer_report(log, pr["log"]) if repair != "none" else []
     res["dont_use"] = dont_use
     res["repair_warnings"] = re.findall(r"^\[WARNING RSZ-\d+\].*", log, re.M)
-    placed = slacks(log, "placed")
-    res["placed_hold"] = placed.get((HOLD_SCENE, "hold"), {})
-    res["hold_slack_placed"] = worst(res["placed_hold"])
-    res["hold_slack_repaired"] = worst(slacks(log, "repaired").get((HOLD_SCENE, "hold"), {}))
+    ends = {f"y{i}" for i in range(len(PATHS))}
+    placed = slacks(log, "placed", pr["log"])
+    res["placed_hold"] = endpoint_slacks(placed, HOLD_SCENE, "hold", "placed", ends, pr["log"])
+    res["hold_slack_placed"] = worst(res["placed_hold"], f"placed hold slacks ({pr['log']})")
+    repaired = slacks(log, "repaired", pr["log"])
+    if repair != "none":
+        res["hold_slack_repaired"] = worst(
+            endpoint_slacks(repaired, HOLD_SCENE, "hold", "repaired", ends, pr["log"]),
+            f"repaired hold slacks ({pr['log']})")
+    elif repaired:
+        raise FlowError(f"{pr['log']}: repaired slacks in a run without the repair")
+    else:
+        res["hold_slack_repaired"] = None
 
     d = read_def(run_dir / "block.def")
     res["inserted"] = inserted(d, instances(run_dir / "pre_repair.v"), macros)
@@ -226,13 +288,12 @@ def run(run_dir=None, repair: str = "all", signoff: bool = True, spec_path=block
     t = time.time()
     pins_in, pins_out = logic_pins(macros[PATHS[1][0]])
     out = run_sta(run_dir, spec, ("u1_0", pins_in[0], pins_out[0], "n1_1"))
-    routed = slacks(out, "routed")
-    res["routed_hold"] = routed.get((HOLD_SCENE, "hold"), {})
-    res["routed_setup"] = routed.get((SETUP_SCENE, "setup"), {})
-    res["hold_slack"] = worst(res["routed_hold"])
-    res["setup_slack"] = worst(res["routed_setup"])
-    if res["hold_slack"] is None or res["setup_slack"] is None:
-        raise FlowError(f"OpenSTA reported no hold or setup path (see {run_dir / 'sta.log'})")
+    where = run_dir / "sta.log"
+    routed = slacks(out, "routed", where)
+    res["routed_hold"] = endpoint_slacks(routed, HOLD_SCENE, "hold", "routed", ends, where)
+    res["routed_setup"] = endpoint_slacks(routed, SETUP_SCENE, "setup", "routed", ends, where)
+    res["hold_slack"] = worst(res["routed_hold"], f"routed hold slacks ({where})")
+    res["setup_slack"] = worst(res["routed_setup"], f"routed setup slacks ({where})")
     res["applied"] = blockspec.hold_applied(run_dir)
     res["spec_diffs"] = blockspec.hold_diff(spec, res["applied"], run_dir)
     times["sta"] = time.time() - t
@@ -300,8 +361,9 @@ def check(res: dict, hold_fix=None) -> list:
     inserted cell a hold-fix cell (`hold_fix` set, default the cells' toml), kit DRC clean,
     deep LVS match, a tap in every row, the constraints applied as the table states them,
     every path's min delay at fast by OpenSTA within STA_SPICE_TOL of ngspice's on the
-    extracted block, each edge, and the buffer-only repair closing hold with more inserted
-    area."""
+    extracted block, each edge of every path of PATHS, and the buffer-only repair closing
+    hold with more inserted area. A figure missing is a miss; a DRC result or an STA
+    against SPICE figure of another form is one FlowError line."""
     hold_fix = hold_fix_cells() if hold_fix is None else set(hold_fix)
     bad = []
     if not (res.get("hold_slack") is not None and res["hold_slack"] >= 0):
@@ -312,7 +374,7 @@ def check(res: dict, hold_fix=None) -> list:
     if not any(m in hold_fix and k > 0 for m, k in ins.items()):
         bad.append(f"hold-fix cell: none inserted (inserted {ins or 'nothing'}; hold-fix cells "
                    f"{', '.join(sorted(hold_fix)) or 'none in the library'})")
-    if "drc" not in res or res["drc"]:
+    if "drc" not in res or drc_total(res["drc"], "hold block DRC"):
         bad.append(f"DRC: {res.get('drc', 'not run')}")
     if not res.get("lvs"):
         bad.append("LVS: " + ("not run" if "lvs" not in res else "mismatch"))
@@ -322,11 +384,22 @@ def check(res: dict, hold_fix=None) -> list:
     if res.get("spec_diffs", ["not read back"]):
         bad.append("constraints: " + "; ".join(res.get("spec_diffs", ["not read back"])))
     paths = res.get("sta_vs_spice")
+    want = [(f"a{i}", f"y{i}") for i in range(len(PATHS))]
     if not paths:
         bad.append("STA against SPICE: not run")
+    elif sorted(paths) != sorted(want):
+        bad.append(f"STA against SPICE: paths {sorted(paths)}, want {want}")
     else:
         for (inp, out), edges in sorted(paths.items()):
-            for edge, (d_sta, d_sim, rel, _) in sorted(edges.items()):
+            if sorted(edges) != ["fall", "rise"]:
+                bad.append(f"STA against SPICE: {inp} -> {out} edges {sorted(edges)}, want rise "
+                           "and fall")
+            for edge, figs in sorted(edges.items()):
+                if not (isinstance(figs, tuple) and len(figs) == 4
+                        and all(isinstance(x, (int, float)) for x in figs[:3])):
+                    raise FlowError(f"STA against SPICE: {inp} {edge} -> {out} figures {figs!r} "
+                                    "are not (STA, SPICE, relative, within)")
+                d_sta, d_sim, rel, _ = figs
                 if not abs(rel) <= STA_SPICE_TOL:
                     bad.append(f"STA against SPICE: {inp} {edge} -> {out} at {HOLD_SCENE}: STA "
                                f"{d_sta * 1e3:.1f} ps, SPICE {d_sim * 1e3:.1f} ps, {rel * 100:+.2f} % "
@@ -386,8 +459,8 @@ def render(res: dict) -> str:
              res.get("hold_slack_repaired")),
             ("instances", sum(res.get("counts", {}).values())),
             ("rows", len(res.get("rows", []))), ("rows with a tap", len(res.get("rows_with_taps", []))),
-            ("DRC violations", sum(res.get("drc", {}).values())),
-            ("LVS mismatch", 0 if res.get("lvs") else 1)]
+            ("DRC violations", drc_total(res["drc"], "hold block DRC") if "drc" in res else None),
+            ("LVS mismatch", (0 if res["lvs"] else 1) if "lvs" in res else None)]
     lines = [f"## {SECTION}: short paths repaired by OpenROAD with every trim-lag cell available",
              "", ABOUT, "", "| figure | value |", "|---|---|"]
     lines += [f"| {k} | {_fmt(v)} |" for k, v in rows]
