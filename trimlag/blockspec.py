@@ -19,6 +19,7 @@ from pathlib import Path
 
 from . import LIB, ROOT, kit, spice
 from .errors import FlowError, fail
+from .sta import NUM
 from .template import read_rows
 
 TABLE = ROOT / "template" / "block.tsv"
@@ -217,23 +218,31 @@ def rc_tcl(spec: Spec, corner_flag: bool = True) -> str:
 
 # ---------------------------------------------------------------- the table's sources
 def setrc_values(path=None) -> dict:
-    """{layer or via: (R, C or None)} and {"wire": (R, C)} from the kit platform's setRC.tcl."""
+    """{layer or via: (R, C or None)} and {"wire": (R, C)} from the kit platform's setRC.tcl.
+    A file missing, or a set_layer_rc / set_wire_rc line that is not option-value pairs
+    with its name and a resistance (and for a layer or the wire a capacitance) that are
+    numbers, is one FlowError line."""
     flow = os.environ.get("FLOW_HOME", "")
     path = Path(path) if path else Path(flow) / SETRC if flow else None
     if path is None or not path.is_file():
         raise FlowError(f"setRC.tcl not found (FLOW_HOME={flow!r})")
     out = {}
-    for line in path.read_text().splitlines():
+    for n, line in enumerate(path.read_text().splitlines(), 1):
         w = line.split("#")[0].split()
-        if not w:
+        if not w or w[0] not in ("set_layer_rc", "set_wire_rc"):
             continue
-        opts = dict(zip(w[1::2], w[2::2])) if w[0] == "set_layer_rc" else {}
+        rest = [x for x in w[1:] if x not in ("-signal", "-clock")]
+        opts = dict(zip(rest[0::2], rest[1::2]))
+        r, c = opts.get("-resistance"), opts.get("-capacitance")
+        name = opts.get("-layer") or opts.get("-via") if w[0] == "set_layer_rc" else "wire"
+        if (len(rest) % 2 or name is None or r is None or not re.fullmatch(NUM, r)
+                or (c is not None and not re.fullmatch(NUM, c))
+                or (c is None and (w[0] == "set_wire_rc" or "-layer" in opts))):
+            raise FlowError(f"{path}: line {n} not understood: {line.strip()!r}")
         if w[0] == "set_layer_rc":
-            name = opts.get("-layer") or opts.get("-via")
-            c = opts.get("-capacitance")
-            out[name] = (float(opts["-resistance"]), float(c) if c else None)
-        elif w[0] == "set_wire_rc" and "-signal" in w:
-            out["wire"] = (float(w[w.index("-resistance") + 1]), float(w[w.index("-capacitance") + 1]))
+            out[name] = (float(r), float(c) if c else None)
+        elif "-signal" in w:
+            out["wire"] = (float(r), float(c))
     return out
 
 
@@ -253,7 +262,7 @@ def _rcx(corner: str) -> dict:
         w = line.split()
         if len(w) >= 3 and w[0] == "Metal":
             section = (int(w[1]), w[2])
-        elif len(w) == 4 and section and all(re.fullmatch(r"[-+\d.eE]+", x) for x in w):
+        elif len(w) == 4 and section and all(re.fullmatch(NUM, x) for x in w):
             out.setdefault(section, []).append((float(w[1]) + float(w[2]), float(w[3])))
     return out
 
@@ -263,6 +272,11 @@ def openrcx_scales(corner: str, metals=(2, 3, 4)) -> tuple:
     table states them: R of the first metal's OVER rows; C the mean over the metals of
     the summed OVER-pattern capacitance."""
     nom, other = _rcx("nom"), _rcx(corner)
+    for name, rules in (("nom", nom), (corner, other)):
+        for m in metals:
+            rows = rules.get((m, "OVER"), [])
+            if not rows or not sum(x[0] for x in rows) > 0 or not sum(x[1] for x in rows) > 0:
+                raise FlowError(f"{rcx_path(name)}: no Metal {m} OVER rows with C and R above zero")
     rows = [(nom[(m, "OVER")], other[(m, "OVER")]) for m in metals]
     r = sum(x[1] for x in rows[0][1]) / sum(x[1] for x in rows[0][0])
     c = sum(sum(x[0] for x in b) / sum(x[0] for x in a) for a, b in rows) / len(rows)
@@ -311,28 +325,80 @@ HOLD_PATS = {"hold_clock_period": SDC_PATS["clock_period"],
 
 
 def _sdc_values(sdc: str, where: str, pats: dict = SDC_PATS) -> dict:
-    """SDC, derate and limit values from a write_sdc output."""
+    """SDC, derate and limit values from a write_sdc output: each once, a number (one
+    FlowError line otherwise)."""
     out = {}
     for key, pat in pats.items():
-        found = {float(x) for x in re.findall(pat, sdc, re.M)}
-        if len(found) != 1:
-            raise FlowError(f"{where}: {len(found)} value(s) of {key} in the written SDC")
-        out[key] = found.pop()
+        words = set(re.findall(pat, sdc, re.M))
+        if len(words) != 1:
+            raise FlowError(f"{where}: {len(words)} value(s) of {key} in the written SDC")
+        word = words.pop()
+        if not re.fullmatch(NUM, word):
+            raise FlowError(f"{where}: {key} {word!r} in the written SDC is not a number")
+        out[key] = float(word)
     return out
 
 
-def _scene_values(text: str) -> dict:
+def _scene_values(text: str, where: str = "sta.log") -> dict:
     """{(scene, "voltage"|"temperature"|"wire_cap"): value} from the TL-SCENE blocks of an
-    OpenSTA log: report_dcalc's operating point, report_net's wire capacitance."""
+    OpenSTA log: report_dcalc's operating point, report_net's wire capacitance. Every
+    block whole (as many ends as begins), each scene once with one operating point and
+    one wire capacitance, numbers; no block, or one not so, is one FlowError line."""
+    blocks = re.findall(r"^TL-SCENE-BEGIN (\S+)\n(.*?)^TL-SCENE-END$", text, re.M | re.S)
+    begins = len(re.findall(r"^TL-SCENE-BEGIN\b", text, re.M))
+    if not blocks or len(blocks) != begins:
+        raise FlowError(f"{where}: {len(blocks)} whole TL-SCENE block(s) of {begins} begun")
     out = {}
-    for scene, body in re.findall(r"^TL-SCENE-BEGIN (\S+)\n(.*?)^TL-SCENE-END", text, re.M | re.S):
-        op = re.search(r"\bV = ([-\d.eE+]+)\s+T = ([-\d.eE+]+)", body)
-        cap = re.search(r"^\s*Wire capacitance:\s*([-\d.eE+]+)", body, re.M)
-        if op:
-            out[(scene, "voltage")] = float(op.group(1))
-            out[(scene, "temperature")] = float(op.group(2))
-        if cap:
-            out[(scene, "wire_cap")] = float(re.split(r"(?<=\d)-", cap.group(1))[0])
+    for scene, body in blocks:
+        ops = re.findall(r"\bV = (\S+)\s+T = (\S+)", body)
+        caps = re.findall(r"^\s*Wire capacitance:\s*(\S+)$", body, re.M)
+        if (scene, "voltage") in out:
+            raise FlowError(f"{where}: scene {scene} twice")
+        if not ops or len(set(ops)) != 1 or len(caps) != 1:
+            raise FlowError(f"{where}: scene {scene}: {len(set(ops))} operating point(s), "
+                            f"{len(caps)} wire capacitance(s), want one each")
+        cap = re.fullmatch(rf"({NUM})(?:-({NUM}))?", caps[0])
+        if not all(re.fullmatch(NUM, x) for x in ops[0]) or not cap:
+            raise FlowError(f"{where}: scene {scene}: operating point {' '.join(ops[0])} or wire "
+                            f"capacitance {caps[0]} not a number")
+        out[(scene, "voltage")] = float(ops[0][0])
+        out[(scene, "temperature")] = float(ops[0][1])
+        out[(scene, "wire_cap")] = float(cap.group(1))
+    return out
+
+
+def _rc_values(text: str, where: str) -> dict:
+    """{(scene, layer, via or "wire"): (R, C or None)} from the TL-RC blocks of OpenROAD's
+    log: every block whole, each scene once, its TL-LAYER (R and C), TL-VIA (R) and one
+    TL-WIRE (R and C) lines numbers; no block or one not so is one FlowError line."""
+    blocks = re.findall(r"^TL-RC-BEGIN (\S+)\n(.*?)^TL-RC-END$", text, re.M | re.S)
+    begins = len(re.findall(r"^TL-RC-BEGIN\b", text, re.M))
+    if not blocks or len(blocks) != begins:
+        raise FlowError(f"{where}: {len(blocks)} whole TL-RC block(s) of {begins} begun")
+    out, seen = {}, set()
+    counts = {"TL-LAYER": 2, "TL-VIA": 1, "TL-WIRE": 2}
+    for scene, body in blocks:
+        if scene in seen:
+            raise FlowError(f"{where}: TL-RC block of scene {scene} twice")
+        seen.add(scene)
+        wires = 0
+        for line in body.splitlines():
+            w = line.split()
+            if not w or not w[0].startswith("TL-"):
+                continue
+            kind = w[0]
+            nums = w[1:] if kind == "TL-WIRE" else w[2:]
+            if kind not in counts or len(nums) != counts[kind] or len(w) < 2 \
+                    or not all(re.fullmatch(NUM, x) for x in nums):
+                raise FlowError(f"{where}: scene {scene}: line not understood: {line.strip()!r}")
+            vals = [float(x) for x in nums]
+            if kind == "TL-WIRE":
+                wires += 1
+                out[(scene, "wire")] = (vals[0], vals[1])
+            else:
+                out[(scene, w[1])] = (vals[0], vals[1] if len(vals) > 1 else None)
+        if wires != 1:
+            raise FlowError(f"{where}: scene {scene}: {wires} TL-WIRE lines, want one")
     return out
 
 
@@ -341,27 +407,22 @@ def applied(run_dir) -> dict:
     write_sdc of OpenROAD and of OpenSTA; OpenROAD's layer, via and wire RC of each scene
     (openroad.log, TL-RC blocks: the values report_layer_rc reads, at full precision);
     OpenSTA's operating point of the Liberty each scene times a cell with (report_dcalc)
-    and the wire capacitance of a net at each scene (report_net) (sta.log)."""
+    and the wire capacitance of a net at each scene (report_net) (sta.log). A file missing,
+    or one cut short or with a line of another form where these are read, is one
+    FlowError line."""
     run_dir = Path(run_dir)
     out = {}
     for tool, name in (("openroad", "openroad_applied.sdc"), ("sta", "sta_applied.sdc"),
                        ("openroad", "openroad.log"), ("sta", "sta.log")):
         if not (run_dir / name).is_file():
             raise FlowError(f"missing {run_dir / name} (run the block first)")
-        text = (run_dir / name).read_text()
+        text = (run_dir / name).read_text(errors="replace")
         if name.endswith(".sdc"):
             out.update({(tool, "sdc", k): v for k, v in _sdc_values(text, name).items()})
         elif tool == "openroad":
-            for scene, body in re.findall(r"^TL-RC-BEGIN (\S+)\n(.*?)^TL-RC-END", text, re.M | re.S):
-                for kind, name_, *nums in (l.split() for l in body.splitlines()
-                                           if l.startswith(("TL-LAYER", "TL-VIA"))):
-                    vals = [float(x) for x in nums]
-                    out[(tool, scene, name_)] = (vals[0], vals[1] if len(vals) > 1 else None)
-                wire = re.search(r"^TL-WIRE (\S+) (\S+)", body, re.M)
-                if wire:
-                    out[(tool, scene, "wire")] = (float(wire.group(1)), float(wire.group(2)))
+            out.update({(tool, *k): v for k, v in _rc_values(text, run_dir / name).items()})
         else:
-            out.update({(tool, *k): v for k, v in _scene_values(text).items()})
+            out.update({(tool, *k): v for k, v in _scene_values(text, run_dir / name).items()})
     return out
 
 
@@ -380,24 +441,35 @@ def expected(spec: Spec) -> dict:
     return want
 
 
-def _rcx_runs(log: str) -> dict:
+def _rcx_runs(log: str, where: str = "openroad.log") -> dict:
     """{scene: (kit rules file, SPEF)} of the hold block's OpenRCX runs in OpenROAD's log: each
     TL-RCX block names the scene and the SPEF it writes, and OpenRCX reports in it the model
-    file it read (RCX-0435)."""
+    file it read (RCX-0435). No TL-RCX block, or a scene twice, is one FlowError line."""
     out = {}
     for scene, spef, body in re.findall(r"^TL-RCX (\S+) \S+ (\S+)\n(.*?)(?=^TL-RCX |^TL-DIE|\Z)",
                                         log, re.M | re.S):
+        if scene in out:
+            raise FlowError(f"{where}: OpenRCX ran twice for scene {scene}")
         read = re.findall(r"Reading extraction model file (\S+)", body)
         out[scene] = (read[-1] if len(read) == 1 else None, spef)
+    if not out:
+        raise FlowError(f"{where}: no OpenRCX run (TL-RCX)")
     return out
 
 
 def spef_net_cap(spef, net: str):
-    """The total capacitance (pF; *C_UNIT 1 PF) of a net's *D_NET in a SPEF, or None."""
-    text = Path(spef).read_text()
+    """The total capacitance (pF; *C_UNIT 1 PF) of a net's *D_NET in a SPEF, or None if the
+    SPEF has no such net; a SPEF that does not read or whose figure is not a number is one
+    FlowError line."""
+    try:
+        text = Path(spef).read_text()
+    except OSError as exc:
+        raise FlowError(f"SPEF unreadable: {spef}: {exc.strerror}") from None
     ids = dict(re.findall(r"^(\*\d+)\s+(\S+)$", text.split("*PORTS")[0], re.M))
     names = {v: k for k, v in ids.items()}
     m = re.search(rf"^\*D_NET\s+{re.escape(names.get(net, net))}\s+(\S+)", text, re.M)
+    if m and not re.fullmatch(NUM, m.group(1)):
+        raise FlowError(f"{spef}: *D_NET {net} total capacitance {m.group(1)!r} is not a number")
     return float(m.group(1)) if m else None
 
 
@@ -416,9 +488,9 @@ def hold_applied(run_dir) -> dict:
     for tool in ("openroad", "sta"):
         name = f"{tool}_applied.sdc"
         out.update({(tool, "sdc", k): v for k, v in _sdc_values(text[name], name, HOLD_PATS).items()})
-    for scene, (rules, _) in _rcx_runs(text["openroad.log"]).items():
+    for scene, (rules, _) in _rcx_runs(text["openroad.log"], run_dir / "openroad.log").items():
         out[("openroad", scene, "rcx_rules")] = Path(rules).name if rules else None
-    out.update({("sta", *k): v for k, v in _scene_values(text["sta.log"]).items()})
+    out.update({("sta", *k): v for k, v in _scene_values(text["sta.log"], run_dir / "sta.log").items()})
     return out
 
 
@@ -430,7 +502,7 @@ def hold_expected(spec: Spec, run_dir) -> dict:
     run_dir = Path(run_dir)
     want = {(tool, "sdc", k): spec.values[k] for tool in ("openroad", "sta") for k in HOLD_PATS}
     log, sta = (run_dir / "openroad.log", run_dir / "sta.log")
-    runs = _rcx_runs(log.read_text(errors="replace")) if log.is_file() else {}
+    runs = _rcx_runs(log.read_text(errors="replace"), log) if log.is_file() else {}
     spefs = {Path(rules).name: spef for rules, spef in runs.values() if rules}
     net = re.search(r"^TL-SCENE-BEGIN.*?^Net (\S+)", sta.read_text(), re.M | re.S) \
         if sta.is_file() else None
@@ -467,9 +539,12 @@ def diff(spec: Spec, got: dict, tol: float = REL_TOL, want: dict | None = None) 
     capacitance of a scene is compared as its ratio to typ's, the RC set's C scale ratio).
     `want`: what to compare with (default expected(spec), the test block's)."""
     got = dict(got)
+    typ_cap = got.get(("sta", "typ", "wire_cap"))
+    if typ_cap is not None and not typ_cap > 0:
+        raise FlowError(f"OpenSTA's wire capacitance at typ {typ_cap} is not above zero")
     for (tool, scene, item), v in list(got.items()):
-        if item == "wire_cap" and ("sta", "typ", "wire_cap") in got:
-            got[(tool, scene, "wire_cap/typ")] = v / got[("sta", "typ", "wire_cap")]
+        if item == "wire_cap" and typ_cap is not None:
+            got[(tool, scene, "wire_cap/typ")] = v / typ_cap
     bad = []
     for key, want in (expected(spec) if want is None else want).items():
         if key not in got:
