@@ -73,10 +73,17 @@ def _table(group, i, j, what) -> float:
         raise FlowError(f"{what}: table has no values")
     if not isinstance(rows, (list, tuple)):
         rows = [rows]
-    try:
-        return _floats(_flat(rows[i]))[j]
-    except IndexError:
-        raise FlowError(f"{what}: malformed table (no point [{i}][{j}])") from None
+    table = []
+    for k, row in enumerate(rows):          # every row read, not only the one used
+        words = [w.strip().strip('"').strip() for w in _flat(row).split(",")]
+        if not all(re.fullmatch(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?", w) for w in words):
+            raise FlowError(f"{what}: table row {k} is not numbers: {_flat(row)!r}")
+        table.append(words)
+    if len({len(r) for r in table}) > 1:
+        raise FlowError(f"{what}: table rows of unequal length")
+    if i >= len(table) or j >= len(table[i]):
+        raise FlowError(f"{what}: malformed table (no point [{i}][{j}])")
+    return float(table[i][j])
 
 
 # One Liberty timing group at the specify table point: when is its `when` text, None
@@ -221,14 +228,25 @@ def _path(statement: str, cell: str, where: str):
 def specify_delays(verilog_file) -> dict:
     """{path key: (rise, fall)} from the specify blocks of a Verilog file: (cell, in, out)
     for a plain path, (cell, in, out, condition) for `if (condition)`, (cell, in, out,
-    "ifnone") for `ifnone` (path_key). A path given twice is a FlowError."""
+    "ifnone") for `ifnone` (path_key). A path given twice, a path statement not understood,
+    a module without endmodule or a specify block without endspecify (a file cut short),
+    or no module, is a FlowError."""
     try:
         text = Path(verilog_file).read_text()
     except OSError as exc:
         raise FlowError(f"Verilog file unreadable: {verilog_file}: {exc.strerror}") from None
     text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
+    modules = list(re.finditer(r"\bmodule\s+(\w+)(.*?)\bendmodule\b", text, re.S))
+    opened = len(re.findall(r"\bmodule\b", text))
+    if not modules or len(modules) != opened:
+        raise FlowError(f"{verilog_file}: {len(modules)} whole module(s) of {opened} opened "
+                        "(file cut short?)")
     delays = {}
-    for m in re.finditer(r"\bmodule\s+(\w+)(.*?)\bendmodule\b", text, re.S):
+    for m in modules:
+        blocks = len(re.findall(r"\bspecify\b", m.group(2)))
+        if blocks != len(re.findall(r"\bendspecify\b", m.group(2))):
+            raise FlowError(f"{verilog_file}: module {m.group(1)}: a specify block without "
+                            "endspecify")
         for spec in re.finditer(r"\bspecify\b(.*?)\bendspecify\b", m.group(2), re.S):
             for statement in spec.group(1).split(";"):
                 found = _path(statement, m.group(1), f"{verilog_file}: module {m.group(1)}")

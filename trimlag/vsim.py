@@ -26,6 +26,7 @@ import argparse
 import itertools
 import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -37,6 +38,10 @@ from .verilog import DIGITS, VERILOG, Arc, cells_of
 
 LIBERTY = LIB / f"{spice.corner('typ').library}.lib"
 TOP = "tl_vsim"
+# iverilog and vvp have no step count to bound a run by (the bench runs in about a second):
+# a run past this many seconds is a failure
+VSIM_TIMEOUT = 600
+CHECK = "checks = checks + 1;"      # one in the bench for each check it runs
 
 
 def _ps(ns: float) -> int:
@@ -72,11 +77,15 @@ def arc_in(arcs: list, state: dict, where: str) -> Arc:
     return holding[0]
 
 
+def settle_ns(delays_ps) -> int:
+    """The wait after each step (ns): twice the largest delay, rounded up, and 1 ns more."""
+    return math.ceil(2 * max(delays_ps, default=0) / 1000) + 1
+
+
 def testbench(lib_file) -> str:
     """Verilog text of the testbench for every cell of a Liberty file."""
     cells, (slew, load) = cells_of(lib_file)
-    delays = [_ps(d) for c in cells for a in c[3] for d in (a.rise, a.fall)]
-    settle = math.ceil(2 * max(delays, default=0) / 1000) + 1          # ns
+    settle = settle_ns([_ps(d) for c in cells for a in c[3] for d in (a.rise, a.fall)])
     head = [f"// trim-lag Verilog check, written by trimlag/vsim.py from {Path(lib_file).name}:",
             f"// function and specify delays (cell_rise/cell_fall at {slew:g} ns, {load:g} pF, 1 ps).",
             "`timescale 1ns/1ps", f"module {TOP};", "  integer errors = 0;", "  integer checks = 0;",
@@ -132,32 +141,58 @@ def testbench(lib_file) -> str:
 
 
 def _check(bad: str, message: str, value: str) -> str:
-    return (f"    checks = checks + 1; if ({bad}) begin errors = errors + 1; "
+    return (f"    {CHECK} if ({bad}) begin errors = errors + 1; "
             f'$display("FAIL {message}", {value}); end')
 
 
-def run(verilog_file, lib_file, run_dir) -> list:
+def results(output: str, checks: int, where) -> list:
+    """[problem line, ...] of the bench's output: FAIL lines, then `vsim: N checks, E
+    errors` once with N the bench's `checks` and E the FAIL lines, then vvp's `$finish
+    called` line and nothing more. Output of any other form (cut short, a line garbled) is
+    one FlowError line naming `where`."""
+    lines = output.splitlines()
+    done = [k for k, line in enumerate(lines) if re.fullmatch(r"vsim: \d+ checks, \d+ errors", line)]
+    if len(done) != 1:
+        raise FlowError(f"vvp did not finish the testbench: {len(done)} summary lines ({where})")
+    k = done[0]
+    tail = lines[k + 1:]
+    if len(tail) != 1 or not re.fullmatch(r"\S+:\d+: \$finish called at \d+ \(\w+\)", tail[0]):
+        raise FlowError(f"vvp output after the summary is not its $finish line ({where})")
+    bad = [line for line in lines[:k] if not line.startswith("FAIL ")]
+    if bad:
+        raise FlowError(f"vvp output line not understood: {bad[0].strip()!r} ({where})")
+    ran, errors = (int(x) for x in re.findall(r"\d+", lines[k]))
+    if ran != checks or errors != k:
+        raise FlowError(f"vvp output does not add up: {ran} checks of {checks}, {errors} errors, "
+                        f"{k} FAIL lines ({where})")
+    return [line[5:] for line in lines[:k]]
+
+
+def run(verilog_file, lib_file, run_dir, timeout=VSIM_TIMEOUT) -> list:
     """Compile the Verilog file with the testbench and simulate; [problem line, ...]."""
     require(verilog_file, lib_file)
-    run_dir = Path(run_dir)
+    run_dir = Path(run_dir).resolve()      # vvp runs in it: the paths it is given absolute
     tb = write_atomic(run_dir / f"{TOP}.v", testbench(lib_file))
     vvp = run_dir / f"{TOP}.vvp"
     vvp.unlink(missing_ok=True)
-    comp = jobs.run([kit.tool("iverilog"), "-gspecify", "-s", TOP, "-o", str(vvp),
-                           str(Path(verilog_file).resolve()), str(tb)], capture_output=True, text=True)
+    try:
+        comp = jobs.run([kit.tool("iverilog"), "-gspecify", "-s", TOP, "-o", str(vvp),
+                         str(Path(verilog_file).resolve()), str(tb)], capture_output=True,
+                        text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise FlowError(f"iverilog timed out after {timeout} s on {verilog_file}") from None
     if comp.returncode != 0:
         first = (comp.stderr.strip() or comp.stdout.strip() or "no message").splitlines()[0]
         raise FlowError(f"iverilog failed on {verilog_file}: {first}")
-    sim = jobs.run([kit.tool("vvp"), "-n", str(vvp)], capture_output=True, text=True,
-                         cwd=run_dir)
+    try:
+        sim = jobs.run([kit.tool("vvp"), "-n", str(vvp)], capture_output=True, text=True,
+                       cwd=run_dir, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise FlowError(f"vvp timed out after {timeout} s on {vvp}") from None
     (run_dir / "vsim.out").write_text(sim.stdout + sim.stderr)
-    done = re.search(r"^vsim: (\d+) checks, (\d+) errors", sim.stdout, re.M)
-    if sim.returncode != 0 or not done:
-        raise FlowError(f"vvp did not finish the testbench ({run_dir / 'vsim.out'})")
-    problems = [line[5:] for line in sim.stdout.splitlines() if line.startswith("FAIL ")]
-    if len(problems) != int(done.group(2)):
-        raise FlowError(f"vvp output does not add up ({run_dir / 'vsim.out'})")
-    return problems
+    if sim.returncode != 0:
+        raise FlowError(f"vvp exit {sim.returncode} ({run_dir / 'vsim.out'})")
+    return results(sim.stdout + sim.stderr, tb.read_text().count(CHECK), run_dir / "vsim.out")
 
 
 def main(argv=None):
