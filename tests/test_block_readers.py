@@ -178,6 +178,35 @@ def test_garbled_def_line_is_refused(tmp_path, old, new):
     one_line(err, bad)
 
 
+def label_layout():
+    import klayout.db as db
+    ly = db.Layout()
+    ly.dbu = 0.001
+    return ly, ly.create_cell("block")
+
+
+def test_pin_labels_of_the_routed_def_are_added_once():
+    """Each of the DEF's two pins gets its LVS label; a second pass finds them there."""
+    ly, top = label_layout()
+    assert block._label_pins(ly, top, RUN / "block.def") == {"labels_added": 2, "labels_present": 0}
+    assert block._label_pins(ly, top, RUN / "block.def") == {"labels_added": 0, "labels_present": 2}
+
+
+@pytest.mark.parametrize("damage", ["missing", "cut_short", "pin_without_layer", "pin_place_garbled"])
+def test_pin_labels_of_a_missing_cut_or_garbled_def_are_refused(tmp_path, damage):
+    hi = "        + LAYER Metal3 ( -360 -100 ) ( 360 100 )\n        + PLACED ( 50040 29190 ) N ;"
+    fns = {"cut_short": lambda t: t[:t.index("NETS 2")],
+           "pin_without_layer": lambda t: t.replace(hi, "        + PLACED ( 50040 29190 ) N ;"),
+           "pin_place_garbled": lambda t: t.replace("PLACED ( 50040 29190 )", "PLACED ( 5004O 29190 )")}
+    path = tmp_path / "block.def" if damage == "missing" else damaged(tmp_path, RUN / "block.def", fns[damage])
+    if damage != "missing":
+        assert path.read_text() != (RUN / "block.def").read_text()
+    ly, top = label_layout()
+    with pytest.raises(FlowError) as err:
+        block._label_pins(ly, top, path)
+    one_line(err, "block.def")
+
+
 # ---------------------------------------------------------------- LEF and Liberty
 def test_missing_lef_is_refused(tmp_path):
     with pytest.raises(FlowError) as err:

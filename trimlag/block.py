@@ -331,11 +331,6 @@ def openroad(run_dir: Path, params: dict, stale=(), timeout=OPENROAD_TIMEOUT) ->
 
 
 # ---------------------------------------------------------------- DEF
-def _section(text: str, name: str) -> str:
-    m = re.search(rf"^{name}\s+\d+\s*;(.*?)^END\s+{name}", text, re.M | re.S)
-    return m.group(1) if m else ""
-
-
 def _statements(text: str, name: str, path) -> list:
     """The statements (split at ';') of a DEF section that opens with its count; the
     section missing or holding another number of '- ' statements than it declares is one
@@ -493,18 +488,20 @@ def lvs_copy(gds: Path, out: Path, flatten: list, top: str = TOP) -> Path:
 
 
 def _label_pins(ly, top, def_path: Path) -> dict:
-    """Make sure every top-level DEF pin has a text on its layer's x/25 LVS label layer."""
+    """Make sure every top-level DEF pin has a text on its layer's x/25 LVS label layer:
+    {"labels_added", "labels_present"}. A DEF that does not read (read_def's checks), or a
+    pin without a placed shape on a routing layer (no label for it), is one FlowError line."""
     import klayout.db as db
 
-    text = def_path.read_text()
-    units = float(re.search(r"UNITS\s+DISTANCE\s+MICRONS\s+(\d+)", text).group(1))
+    read_def(def_path)
+    text = Path(def_path).read_text()
+    units = float(re.search(r"^UNITS\s+DISTANCE\s+MICRONS\s+(\d+)", text, re.M).group(1))
     scale = 1.0 / units / ly.dbu
     added, present = 0, 0
-    for stmt in _section(text, "PINS").split(";"):
+    for stmt in _statements(text, "PINS", def_path):
         w = stmt.split()
-        if len(w) < 2 or w[0] != "-":
-            continue
         name = _unescape(w[1])
+        before = added + present
         # each PORT: LAYER L ( x1 y1 ) ( x2 y2 ) ... PLACED|FIXED ( x y ) ORIENT
         for port in re.split(r"\+\s*PORT", stmt):
             for lm in re.finditer(r"LAYER\s+(\w+)\s+(?:MASK\s+\d+\s+)?\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*"
@@ -532,6 +529,9 @@ def _label_pins(ly, top, def_path: Path) -> dict:
                 else:
                     shapes.insert(db.Text(name, db.Trans(x, y)))
                     added += 1
+        if added + present == before:
+            raise FlowError(f"{def_path}: pin {name} has no placed shape on "
+                            f"{', '.join(LABEL)}: no LVS label for it")
     return {"labels_added": added, "labels_present": present}
 
 
