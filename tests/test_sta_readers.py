@@ -191,3 +191,11 @@ def test_opensta_past_its_time_out_is_one_flowerror_line(tmp_path, monkeypatch):
     with pytest.raises(FlowError) as err:
         sta.run_tcl([CASES / "tl_inv_1.typ.json"], netlist, "inv_chain", sdc, [], tmp_path)
     one_line(err, "timed out", f"{sta.STA_TIMEOUT} s", "run.tcl")
+
+
+@pytest.mark.parametrize("printed,ulp", [("0.3500", 1e-4), ("-1.5e-02", 1e-3), ("3.35E-01", 1e-3),
+                                         ("20", 1.0)])
+def test_rounding_unit_of_a_printed_figure(printed, ulp):
+    """The unit of the last digit a slack is checked within (twice the coarsest of the
+    figures it comes from): scientific notation counts its exponent."""
+    assert sta._ulp(printed) == pytest.approx(ulp)

@@ -119,7 +119,8 @@ def path_reports(libs, verilog, top: str, sdc, to: str, case=None, run_dir=None,
     """{(delay, edge): report} of the max and min paths rising and falling at output port
     `to` (report_checks -path_delay max|min -rise_to|-fall_to, fields slew and cap, 6
     digits), after `set_case_analysis` level on each input port of `case` ({port: 0|1}).
-    Each report must end at `to` and have one data arrival time (arrival, pin_figures)."""
+    Every path OpenSTA reports is read (paths) and must end at `to` with the type asked;
+    each report is the one path of least slack (arrival, pin_figures read it)."""
     run_dir = Path(run_dir or BUILD / "sta" / top)
     body = []
     for port, level in (case or {}).items():
@@ -150,16 +151,17 @@ def path_reports(libs, verilog, top: str, sdc, to: str, case=None, run_dir=None,
 
 
 # ---------------------------------------------------------------- reading reports
-def _decimals(text: str) -> int:
-    """Digits after the point of a printed figure (0 for none)."""
-    mant = re.split(r"[eE]", text)[0]
-    return len(mant.split(".")[1]) if "." in mant else 0
+def _ulp(text: str) -> float:
+    """One unit of the last digit of a printed figure (`0.3500`: 1e-4, `-1.5e-02`: 1e-3)."""
+    mant, _, exp = text.lower().partition("e")
+    decimals = len(mant.split(".")[1]) if "." in mant else 0
+    return 10.0 ** (int(exp or 0) - decimals)
 
 
 def _agree(a: float, b: float, printed: list) -> bool:
     """a and b equal within the rounding of the printed figures they come from (2 units
     of the last digit of the least precise one)."""
-    return abs(a - b) <= 2 * 10.0 ** -min(_decimals(p) for p in printed)
+    return abs(a - b) <= 2 * max(_ulp(p) for p in printed)
 
 
 def _status_agrees(slack: float, status: str) -> bool:
