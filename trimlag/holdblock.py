@@ -98,8 +98,11 @@ def instances(verilog: Path) -> set:
     m = re.fullmatch(r"\s*module\s+\w+\s*\((.*?)\);(.*)\bendmodule\s*", text, re.S)
     if not m:
         raise FlowError(f"{verilog}: not one module ... endmodule (file cut short?)")
+    *stmts, rest = m.group(2).split(";")
+    if rest.strip():
+        raise FlowError(f"{verilog}: text after the last statement: {rest.strip()!r}")
     found = set()
-    for stmt in m.group(2).split(";")[:-1] if m.group(2).strip() else []:
+    for stmt in stmts:
         words = stmt.split()
         if words and words[0] in ("input", "output", "inout", "wire") and len(words) == 2:
             continue
@@ -107,8 +110,6 @@ def instances(verilog: Path) -> set:
         if not inst:
             raise FlowError(f"{verilog}: statement not understood: {' '.join(words)!r}")
         found.add(inst.group(2).lstrip("\\"))
-    if m.group(2).split(";")[-1].strip():
-        raise FlowError(f"{verilog}: text after the last statement: {m.group(2).split(';')[-1].strip()!r}")
     if not found:
         raise FlowError(f"{verilog}: no instance")
     return found
