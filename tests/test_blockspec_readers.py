@@ -88,13 +88,35 @@ def test_hold_outputs_missing_cut_or_garbled_are_refused(tmp_path, name, fn):
     one_line(err, name)
 
 
+# the lines of an OpenRCX SPEF that spef_net_cap reads: the name map and one *D_NET header
+SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "hold"
+*C_UNIT 1 PF
+
+*NAME_MAP
+*10 lo
+*11 n1_1
+*12 n3_1
+
+*PORTS
+lo O
+
+*D_NET *11 0.000421726
+
+*CONN
+*I *3:X O
+*END
+"""
+
+
 def test_spef_net_capacitance_reads_and_refuses_what_does_not(tmp_path):
-    spef = HOLD / "block_fast.spef"
+    spef = tmp_path / "block_fast.spef"
+    spef.write_text(SPEF)
     assert blockspec.spef_net_cap(spef, "n1_1") == 0.000421726
     assert blockspec.spef_net_cap(spef, "no_such_net") is None
     with pytest.raises(FlowError) as err:
-        blockspec.spef_net_cap(tmp_path / "block_fast.spef", "n1_1")
-    one_line(err, "block_fast.spef")
+        blockspec.spef_net_cap(tmp_path / "absent.spef", "n1_1")
+    one_line(err, "absent.spef")
     bad = tmp_path / "garbled.spef"
     bad.write_text(spef.read_text().replace("*D_NET *11 0.000421726", "*D_NET *11 0.0004217x6"))
     with pytest.raises(FlowError) as err:
