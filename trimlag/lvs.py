@@ -2,13 +2,20 @@
 
     python3 -m trimlag.lvs X.gds X.cdl [--top CELL] [--run-dir D] [--deep]
 
-run_lvs.py exits 0 even when the netlists differ, so the verdict is read from
-its results, twice, and both must agree:
-  1. <run_dir>/<top>.lvsdb, loaded with klayout.db.LayoutVsSchematic: the
-     cross-reference must pair the top circuit, and every circuit pair must
-     have status Match (or MatchWithWarnings);
-  2. <run_dir>/<top>.log (the deck's log): "Congratulations! Netlists match."
-     versus "ERROR : Netlists don't match".
+run_lvs.py exits 0 on a match and on a mismatch alike (the deck only logs its verdict),
+and 1 (or KLayout's own code) when the run itself fails (an unreadable netlist, a top cell
+not in the GDS, a missing file). A non-zero exit is therefore a failed run (FlowError),
+never a verdict. The verdict is read from the run's results, twice, and both must agree:
+  1. <run_dir>/<top>.lvsdb, loaded with klayout.db.LayoutVsSchematic: the cross-reference
+     must pair the top circuit; every circuit, pin, net and subcircuit pair must have
+     status Match (or MatchWithWarning, an ambiguous net resolved), every device pair
+     Match (MatchWithWarning on a device = paired with other parameters or another class);
+     a pair that claims a match must account for every net, device, pin and subcircuit of
+     both circuits; the file's log entries must hold no error (E), which is where the
+     deck's top port check (flag_missing_ports) reports;
+  2. <run_dir>/<top>.log (the deck's log): exactly one of "Congratulations! Netlists
+     match." and "ERROR : Netlists don't match".
+Results that cannot be read, or that disagree, are a FlowError, never a verdict.
 Exit 0 = match, 1 = mismatch, 2 = bad input / failed run.
 """
 import argparse
@@ -21,37 +28,147 @@ from . import BUILD, kit
 from .errors import FlowError, fail
 
 OK_STATUS = {"Match", "MatchWithWarning", "MatchWithWarnings"}
+DEVICE_OK = {"Match"}
+MATCH_LINE = "Congratulations! Netlists match."
+MISMATCH_LINE = "ERROR : Netlists don't match"
+# Bounds on one run_lvs.py run, s. KLayout's LVS has no count bound on the whole run (its
+# comparer's max_depth/max_branch_complexity bound only the net matching), so a time-out
+# is the bound: a cell between taps takes about 6 s on one core (3 s of it KLayout's start),
+# the routed block's deep run about 8 s.
+TIMEOUT_S = {"flat": 600, "deep": 1800}
+_ERROR_ENTRY = re.compile(r"\bM\(E\b")
+_MESSAGE = re.compile(r"\bM\(E\b[^\n]*?\bB\((?:'((?:[^'\\]|\\.)*)'|([^)\s]+))\)")
+
+
+def _one_line(exc) -> str:
+    lines = str(exc).strip().splitlines()
+    return lines[0] if lines else type(exc).__name__
+
+
+def _fmt(value) -> str:
+    return f"{value:.12g}"
+
+
+def _params(d) -> str:
+    names = [p.name for p in d.device_class().parameter_definitions() if p.is_primary]
+    return ", ".join(f"{n} {_fmt(d.parameter(n))}" for n in names)
+
+
+def _reasons(layout, kind, fa, fb, status) -> list:
+    """One reason a bad pair (the first names both sides, as the cross-reference does); a
+    device paired with other parameters or classes says which; an unpaired device gets a
+    second line with its class and parameters."""
+    na, nb = (None if f is None else f.expanded_name() for f in (fa, fb))
+    if kind != "device":
+        return [f"{layout}: {kind} {na} vs {nb}: {status}"]
+    if fa is not None and fb is not None and status == "MatchWithWarning":
+        classes = {d.device_class().name for d in (fa, fb)}
+        params = [p.name for p in fa.device_class().parameter_definitions() if p.is_primary]
+        differ = [f"{p} {_fmt(fa.parameter(p))} vs {_fmt(fb.parameter(p))}" for p in params
+                  if fb.device_class().has_parameter(p) and fa.parameter(p) != fb.parameter(p)]
+        what = "classes differ" if len(classes) > 1 else "parameters differ"
+        return [f"{layout}: device {na} vs {nb}: {status}, {'/'.join(sorted(classes))} {what}: "
+                f"{', '.join(differ) or 'none printed'}"]
+    out = [f"{layout}: device {na} vs {nb}: {status}"]
+    if (fa is None) != (fb is None):
+        side, d = ("layout", fa) if fb is None else ("schematic", fb)
+        out.append(f"{layout}: unpaired {side} device {d.expanded_name()} ({d.device_class().name}): "
+                   f"{_params(d)}")
+    return out
+
+
+def _cross_reference(lvs, lvsdb) -> tuple:
+    """([circuit pair dicts], first problem or None) of a loaded LayoutVsSchematic. Every
+    KLayout object it takes from `lvs` is released on return, while `lvs` still lives (the
+    other order frees memory twice)."""
+    xref = lvs.xref()
+    if xref is None or lvs.netlist() is None or lvs.reference is None:
+        return [], f"{lvsdb} holds no cross-reference of layout and schematic (cut short?)"
+    out, seen_a, seen_b = [], set(), set()
+    for cp in xref.each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        seen_a.add(a.name if a else None)
+        seen_b.add(b.name if b else None)
+        status = str(cp.status())
+        layout = a.name if a else None
+        bad = []
+        for kind, pairs, each in (("pin", xref.each_pin_pair(cp), "each_pin"),
+                                  ("net", xref.each_net_pair(cp), "each_net"),
+                                  ("device", xref.each_device_pair(cp), "each_device"),
+                                  ("subcircuit", xref.each_subcircuit_pair(cp), "each_subcircuit")):
+            pairs = list(pairs)
+            ok = DEVICE_OK if kind == "device" else OK_STATUS
+            for p in pairs:
+                fa, fb = p.first(), p.second()
+                if fa is None or fb is None or str(p.status()) not in ok:
+                    bad += _reasons(layout, kind, fa, fb, str(p.status()))
+            if status in OK_STATUS and a is not None and b is not None:
+                got = (sum(p.first() is not None for p in pairs), sum(p.second() is not None for p in pairs))
+                # counted on the netlists' own (non-const) circuits: iterating the nets of
+                # the const circuit a pair hands out corrupts memory (klayout 0.30.12)
+                ca, cb = lvs.netlist().circuit_by_name(a.name), lvs.reference.circuit_by_name(b.name)
+                have = (sum(1 for _ in getattr(ca, each)()), sum(1 for _ in getattr(cb, each)()))
+                if got != have:
+                    return out, (f"{lvsdb}: circuit {a.name} vs {b.name} has status {status} but "
+                                 f"its cross-reference pairs {got[0]} of {have[0]} layout and "
+                                 f"{got[1]} of {have[1]} schematic {kind}s (file incomplete)")
+        out.append({"layout": layout, "schematic": b.name if b else None, "status": status, "bad": bad})
+    for side, netlist, seen in (("layout", lvs.netlist(), seen_a), ("schematic", lvs.reference, seen_b)):
+        missing = [c.name for c in netlist.each_circuit() if c.name not in seen]
+        if missing:
+            return out, f"{lvsdb}: {side} circuit {missing[0]} is in no cross-reference pair (file incomplete)"
+    return out, None
 
 
 def read_lvsdb(lvsdb) -> list:
-    """Circuit pairs of a .lvsdb: [{layout, schematic, status, bad: [unpaired/mismatched items]}]."""
+    """Circuit pairs of a .lvsdb: [{layout, schematic, status, bad: [reasons]}]; a file that
+    cannot be read, holds no cross-reference or leaves out part of a claimed match is a
+    FlowError."""
     import klayout.db as db
+    lvsdb = Path(lvsdb)
+    if not lvsdb.is_file():
+        raise FlowError(f"no LVS database {lvsdb}")
     lvs = db.LayoutVsSchematic()
     try:
         lvs.read(str(lvsdb))
     except RuntimeError as exc:
-        raise FlowError(f"cannot read {lvsdb}: {str(exc).splitlines()[0]}") from None
-    xref = lvs.xref()
-    out = []
-    for cp in xref.each_circuit_pair():
-        a, b = cp.first(), cp.second()
-        bad = []
-        for kind, it in (("pin", xref.each_pin_pair(cp)), ("net", xref.each_net_pair(cp)),
-                         ("device", xref.each_device_pair(cp))):
-            for p in it:
-                fa, fb = p.first(), p.second()
-                if fa is None or fb is None or str(p.status()) not in OK_STATUS:
-                    na, nb = (None if f is None else f.expanded_name() for f in (fa, fb))
-                    bad.append(f"{kind} {na} vs {nb}: {p.status()}")
-        out.append({"layout": a.name if a else None, "schematic": b.name if b else None,
-                    "status": str(cp.status()), "bad": bad})
-    return out
+        problem = f"cannot read {lvsdb}: {_one_line(exc)}"
+    else:
+        pairs, problem = _cross_reference(lvs, lvsdb)
+    del lvs
+    if problem:
+        raise FlowError(problem)
+    return pairs
+
+
+def lvsdb_errors(lvsdb) -> list:
+    """The messages of the error entries (M(E ...)) in a .lvsdb's log sections: the
+    comparer's and the deck's (flag_missing_ports: 'Port mismatch ...')."""
+    text = Path(lvsdb).read_text(errors="replace")
+    found = [(m.group(1) if m.group(1) is not None else m.group(2)) for m in _MESSAGE.finditer(text)]
+    if len(found) != len(_ERROR_ENTRY.findall(text)):
+        raise FlowError(f"{lvsdb}: an error entry (M(E ...)) without a readable message")
+    return [re.sub(r"\\(.)", r"\1", m) for m in found]
+
+
+def log_verdict(log) -> bool:
+    """The deck's verdict in its log: True = match, False = mismatch; no log, no verdict
+    line or both are a FlowError."""
+    log = Path(log)
+    if not log.is_file():
+        raise FlowError(f"no LVS log {log}")
+    text = log.read_text(errors="replace")
+    match, mismatch = MATCH_LINE in text, MISMATCH_LINE in text
+    if match == mismatch:
+        raise FlowError(f"LVS log {log} has {'both verdict lines' if match else 'no verdict line'}")
+    return match
 
 
 def diagnose(run_dir, top) -> list:
-    """Reasons for a mismatch (empty list = match), from the .lvsdb and the deck's log."""
+    """Reasons for a mismatch (empty list = match), from the .lvsdb and the deck's log,
+    which must agree."""
     run_dir = Path(run_dir)
-    lvsdb = run_dir / f"{top}.lvsdb"
+    lvsdb, log = run_dir / f"{top}.lvsdb", run_dir / f"{top}.log"
     if not lvsdb.is_file():
         raise FlowError(f"LVS wrote no {lvsdb.name} in {run_dir}")
     pairs = read_lvsdb(lvsdb)
@@ -61,16 +178,15 @@ def diagnose(run_dir, top) -> list:
     for p in pairs:
         if p["layout"] is None or p["schematic"] is None or p["status"] not in OK_STATUS:
             reasons.append(f"circuit {p['layout']} vs {p['schematic']}: {p['status']}")
-        reasons += [f"{p['layout']}: {b}" for b in p["bad"]]
-    # comparer errors (e.g. top port mismatch) are only in the lvsdb log section
-    reasons += [f"lvsdb error: {m}" for m in
-                re.findall(r"M\(E B\('((?:[^'\\]|\\.)*)'\)", lvsdb.read_text(errors="replace"))]
-    log = run_dir / f"{top}.log"
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    if "Netlists don't match" in text:
+        reasons += p["bad"]
+    reasons += [f"lvsdb error: {m}" for m in lvsdb_errors(lvsdb)]
+    said = log_verdict(log)
+    if said == bool(reasons):
+        raise FlowError(f"LVS results disagree in {run_dir}: {lvsdb.name} "
+                        f"{'has ' + reasons[0] if reasons else 'pairs everything'} but {log.name} "
+                        f"says {MATCH_LINE if said else MISMATCH_LINE}")
+    if not said:
         reasons.append(f"{log.name}: Netlists don't match")
-    elif "Netlists match" not in text:
-        raise FlowError(f"LVS log {log} has no verdict line")
     return reasons
 
 
@@ -80,12 +196,15 @@ def verdict(run_dir, top) -> bool:
 
 
 def run(gds, cdl, top=None, run_dir=None, deep=False, extra=()) -> bool:
-    """Run LVS; True = match.  top defaults to the GDS file stem."""
+    """Run LVS; True = match.  top defaults to the GDS file stem (the kit names its results
+    after the GDS, so the two must agree)."""
     gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
     for path in (gds, cdl):
         if not path.is_file():
             raise FlowError(f"no such file: {path}")
     top = top or gds.stem
+    if gds.name.split(".")[0] != top:
+        raise FlowError(f"{gds}: the kit names its LVS results after the GDS, so it must be {top}.gds")
     deck = kit.klayout_path() / "tech" / "lvs" / "run_lvs.py"
     if not deck.is_file():
         raise FlowError(f"nokit: missing {deck}")
@@ -93,13 +212,13 @@ def run(gds, cdl, top=None, run_dir=None, deep=False, extra=()) -> bool:
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in list(run_dir.glob("*.lvsdb")) + list(run_dir.glob(f"{top}.log")):
         old.unlink()  # never read a stale verdict
+    mode = "deep" if deep else "flat"
     cmd = [kit.python_exe(), str(deck), f"--layout={gds}", f"--netlist={cdl}",
-           f"--topcell={top}", f"--run_dir={run_dir}",
-           f"--run_mode={'deep' if deep else 'flat'}", *extra]
+           f"--topcell={top}", f"--run_dir={run_dir}", f"--run_mode={mode}", *extra]
     log = run_dir / "trimlag_lvs.log"
-    proc = kit.run_logged(cmd, log)
-    if not (run_dir / f"{top}.lvsdb").is_file():
-        raise FlowError(f"LVS failed (exit {proc.returncode}), no {top}.lvsdb; see {log}")
+    proc = kit.run_logged(cmd, log, cwd=run_dir, timeout=TIMEOUT_S[mode])
+    if proc.returncode != 0:
+        raise FlowError(f"LVS run failed (run_lvs.py exit {proc.returncode}) on {top}; see {log}")
     return verdict(run_dir, top)
 
 
@@ -112,9 +231,9 @@ def main(argv=None) -> int:
     ap.add_argument("--deep", action="store_true", help="hierarchical (deep) mode for routed blocks")
     args = ap.parse_args(argv)
     t0 = time.time()
+    top = args.top or Path(args.gds).stem
     try:
         ok = run(args.gds, args.cdl, args.top, args.run_dir, args.deep)
-        top = args.top or Path(args.gds).stem
         run_dir = Path(args.run_dir or BUILD / f"lvs_{top}")
         for reason in ([] if ok else diagnose(run_dir, top)):
             print(f"  {reason}")

@@ -5,6 +5,7 @@ cells' DC test, characterisation at each corner and the views written from it. T
 from pathlib import Path
 
 from . import cells, spice, template
+from .errors import FlowError
 from .jobs import pmap
 
 CI_CORNERS = ("typ", "slow")
@@ -87,9 +88,16 @@ def tie_dc_all(cell_list, netlists: dict, out: Path, jobs: int) -> dict:
 
 
 def _boundary(gds: Path, name: str):
+    """Width and height (um) of a cell's boundary shape; a GDS that cannot be read or a cell
+    without one is a FlowError, never a size of 0."""
     from . import lef
-    ly, c = lef.read_cell(gds, name)
+    try:
+        ly, c = lef.read_cell(gds, name)
+    except RuntimeError as exc:
+        raise FlowError(f"cannot read {gds}: {str(exc).strip().splitlines()[0]}") from None
     b = c.bbox_per_layer(ly.layer(*lef.BOUNDARY))
+    if b.empty() or b.width() <= 0 or b.height() <= 0:
+        raise FlowError(f"{gds}: cell {name} has no boundary shape (layer {lef.BOUNDARY[0]}/{lef.BOUNDARY[1]})")
     return b.width() * ly.dbu, b.height() * ly.dbu
 
 
@@ -104,14 +112,19 @@ def cell_area(gds: Path, name: str) -> float:
 
 def characterise_all(cell_list, gds: dict, netlists: dict, corners, out: Path, jobs: int) -> dict:
     """{corner: [result dict, ...]}: one ngspice session a corner holds every cell (the
-    corners side by side on `jobs` workers); logic cells from their extracted netlists, tap
-    and fill cells as area-only entries."""
+    corners side by side on `jobs` workers); logic cells from their extracted netlists (a
+    logic cell without one is a FlowError, not its schematic simulated instead), tap and
+    fill cells as area-only entries."""
     from . import characterise
     specs = []
     for c in cell_list:
         kind = "logic" if c.is_logic else ("tap" if c.meta["class"] == "welltap" else "fill")
         functions = {c.meta["output"]: c.meta["function"]} if c.is_logic else None
-        netlist = netlists.get(c.name) or c.cdl
+        if c.is_logic and not netlists.get(c.name):
+            raise FlowError(f"no extracted netlist of {c.name} to characterise")
+        if c.name not in gds:
+            raise FlowError(f"no GDS of {c.name} to take its area from")
+        netlist = netlists.get(c.name) or c.cdl     # tap and fill cells: their CDL
         pins = {p: {"I": "input", "O": "output"}[d] for p, d in c.directions.items() if d in "IO"}
         specs.append(characterise.make_spec(c.name, netlist, cell_area(gds[c.name], c.name),
                                             functions, pins=pins, kind=kind,
