@@ -2,9 +2,10 @@
 
 The long fixtures are independent of each other once the layouts and the extracted
 netlists exist: characterisation (one ngspice session a corner), the kit comparison,
-the independent bench, the datasheets, DRC and LVS of the rows, the routed blocks. Before
-the first test, when the collected tests use any of them, the layouts are built and every
-long fixture those tests use is started, side by side on threads; each fixture then waits
+the independent bench, the datasheets, DRC and LVS of the rows, LVS of the damaged CDL
+copies (tests/lvs_damage.py), the routed blocks. Before the first test, when the
+collected tests use any of them, the layouts are built and every long fixture those
+tests use is started, side by side on threads; each fixture then waits
 for its own. The tests run in the order the long fixtures they wait for are ready (those
 waiting for none first), so that their own tool runs share the cores with the long
 fixtures. Tool processes are bounded by the tool slots (trimlag/jobs.py: one a core, a
@@ -25,8 +26,9 @@ STARTED = pytest.StashKey[dict]()
 
 
 # the long fixtures, in the order they are expected to be ready
-READY = ("row_gds", "netlists", "pdly_bench", "lvs_rows", "drc_counts", "routed", "hold_norepair",
-         "hold_buf", "hold", "results", "views", "datasheets", "verified", "hold_bench", "kit_report")
+READY = ("row_gds", "netlists", "pdly_bench", "lvs_rows", "drc_counts", "lvs_damage", "routed",
+         "hold_norepair", "hold_buf", "hold", "results", "views", "datasheets", "verified",
+         "hold_bench", "kit_report")
 
 
 def pytest_collection_modifyitems(session, config, items):
@@ -92,6 +94,27 @@ def _steps(out, gds, all_cells):
         rows["abutment"] = signoff.abutment_array(all_cells, out)
         return rows
 
+    def damaged_lvs(rows):
+        """Every damaged CDL copy of tests/lvs_damage.py run as sign-off runs LVS, each in its
+        own folder out/lvs_damage/<cell>/<case>: {(cell, case): what was done, with "match"
+        replaced by LVS's verdict and "why" its reasons, or "error" the run's FlowError}."""
+        import lvs_damage
+        from trimlag import lvs
+        from trimlag.errors import FlowError
+
+        def one(args):
+            c, case = args
+            run, top = out / "lvs_damage" / c.name / case, f"{c.name}_in_row"
+            bad, did = lvs_damage.make(c, case, run / "cell")
+            did = {**did, "want": did.pop("match"), "cdl": bad.cdl, "run": run / "lvs"}
+            try:
+                match = lvs.run(rows[c.name], signoff.row_cdl(bad, run), top=top, run_dir=run / "lvs")
+                return (c.name, case), {**did, "match": match, "error": None,
+                                        "why": [] if match else lvs.diagnose(run / "lvs", top)}
+            except FlowError as exc:
+                return (c.name, case), {**did, "error": str(exc)}
+        return dict(jobs.pmap(one, [(c, k) for c in logic for k in lvs_damage.CASES], JOBS))
+
     return {
         "netlists": ((), lambda: signoff.extract_all(logic, gds, out, JOBS)),
         "row_gds": ((), row_gds),
@@ -107,6 +130,7 @@ def _steps(out, gds, all_cells):
         "pdly_bench": (("netlists",), pdly_bench),
         "drc_counts": (("row_gds",), lambda rows: signoff.drc_all(list(rows.values()), out, JOBS)),
         "lvs_rows": (("row_gds",), lambda rows: signoff.lvs_rows(logic, out, JOBS)),
+        "lvs_damage": (("row_gds",), damaged_lvs),
     }
 
 
@@ -188,6 +212,14 @@ def drc_counts(side_by_side):
 def lvs_rows(side_by_side):
     """Each logic cell between two taps against the cells' own CDL: {cell: matched}."""
     return side_by_side["lvs_rows"].result()
+
+
+@pytest.fixture(scope="session")
+def lvs_damage(side_by_side):
+    """Every logic cell's damaged CDL copies (tests/lvs_damage.py: the first MOS device's W
+    and L just inside and just past KLayout's tolerance, two ports of the .SUBCKT line
+    exchanged), each run through the kit LVS between taps as sign-off runs it."""
+    return side_by_side["lvs_damage"].result()
 
 
 @pytest.fixture(scope="session")

@@ -2,10 +2,14 @@
 simulation, Liberty, Verilog, LEF (the XOR against the kit is in test_xor.py). Each is a
 failure on a miss."""
 import re
+import shutil
+import subprocess
 
 import pytest
 
-from trimlag import LIB, block, cells, extract, layout, lef, liberty, spice, template, tiedc, verilog
+from trimlag import LIB, block, cells, extract, jobs, layout, lef, liberty, lvs, signoff, spice
+from trimlag import template, tiedc, verilog
+from trimlag.errors import FlowError
 
 CORNERS = ("typ", "slow")
 
@@ -117,6 +121,241 @@ def test_lvs_cells_between_taps(lvs_rows, logic_cells):
     tie the wells, so a broken tie shows as floating bulks."""
     assert set(lvs_rows) == {c.name for c in logic_cells}
     assert all(lvs_rows.values()), lvs_rows
+
+
+# ---- 4b. LVS results read fail-closed -----------------------------------------------
+# On copies of real runs: tl_inv_1's sign-off run (lvs_rows, a match) and its damaged
+# copies' runs (lvs_damage: W just past the tolerance, ports exchanged; mismatches).
+
+ROW = "tl_inv_1_in_row"
+
+
+def one_line(fn, *args) -> str:
+    with pytest.raises(FlowError) as exc:
+        fn(*args)
+    msg = str(exc.value)
+    assert msg and "\n" not in msg, msg
+    return msg
+
+
+def run_copy(src, tmp_path):
+    dst = tmp_path / "run"
+    shutil.copytree(src, dst)
+    return dst
+
+
+@pytest.fixture
+def good_run(out, lvs_rows, tmp_path):
+    assert lvs_rows["tl_inv_1"]
+    return run_copy(out / "lvs" / "tl_inv_1", tmp_path)
+
+
+def _lines_before(path, marker):
+    lines = path.read_text().splitlines(keepends=True)
+    return "".join(lines[:next(i for i, l in enumerate(lines) if l.startswith(marker))])
+
+
+def _drop_a_cross_reference_line(path):
+    lines = path.read_text().splitlines(keepends=True)
+    z = next(i for i, l in enumerate(lines) if l.startswith("Z("))
+    k = next(i for i in range(z, len(lines)) if lines[i].strip().startswith("N("))
+    return "".join(lines[:k] + lines[k + 1:])
+
+
+def _garble_a_line(path):
+    lines = path.read_text().splitlines(keepends=True)
+    k = next(i for i, l in enumerate(lines) if l.strip().startswith("U("))
+    lines[k] = lines[k].replace("(", "[", 1)
+    return "".join(lines)
+
+
+LVSDB_DAMAGE = {
+    "removed": (None, f"LVS wrote no {ROW}.lvsdb"),
+    "emptied": (lambda p: "", "holds no cross-reference"),
+    "cut_before_its_cross_reference": (lambda p: _lines_before(p, "Z("), "holds no cross-reference"),
+    "cut_in_half": (lambda p: "".join(p.read_text().splitlines(keepends=True)[:len(p.read_text().splitlines()) // 2]),
+                    "cannot read"),
+    "a_line_garbled": (_garble_a_line, "cannot read"),
+    "a_cross_reference_line_lost": (_drop_a_cross_reference_line, "file incomplete"),
+}
+
+
+@pytest.mark.parametrize("fn", [lvs.diagnose, lvs.verdict], ids=["diagnose", "verdict"])
+@pytest.mark.parametrize("damage", list(LVSDB_DAMAGE))
+def test_damaged_lvsdb_is_a_flow_error_not_a_verdict(good_run, fn, damage):
+    make, says = LVSDB_DAMAGE[damage]
+    lvsdb = good_run / f"{ROW}.lvsdb"
+    if make is None:
+        lvsdb.unlink()
+    else:
+        lvsdb.write_text(make(lvsdb))
+    msg = one_line(fn, good_run, ROW)
+    assert says in msg and f"{ROW}.lvsdb" in msg, msg
+
+
+def _verdict_line(path):
+    lines = path.read_text().splitlines(keepends=True)
+    return lines, next(i for i, l in enumerate(lines) if lvs.MATCH_LINE in l)
+
+
+def _log_cut(path):
+    lines, k = _verdict_line(path)
+    return "".join(lines[:k])
+
+
+def _log_garbled(path):
+    lines, k = _verdict_line(path)
+    lines[k] = lines[k].replace("Netlists match.", "Netlists m@tch.")
+    return "".join(lines)
+
+
+LOG_DAMAGE = {
+    "removed": (None, f"no LVS log"),
+    "cut_before_its_verdict": (_log_cut, "no verdict line"),
+    "its_verdict_line_garbled": (_log_garbled, "no verdict line"),
+    "both_verdict_lines": (lambda p: p.read_text() + f"{lvs.MISMATCH_LINE}\n", "both verdict lines"),
+}
+
+
+@pytest.mark.parametrize("fn", [lvs.diagnose, lvs.verdict], ids=["diagnose", "verdict"])
+@pytest.mark.parametrize("damage", list(LOG_DAMAGE))
+def test_damaged_lvs_log_is_a_flow_error_not_a_verdict(good_run, fn, damage):
+    make, says = LOG_DAMAGE[damage]
+    log = good_run / f"{ROW}.log"
+    if make is None:
+        log.unlink()
+    else:
+        log.write_text(make(log))
+    msg = one_line(fn, good_run, ROW)
+    assert says in msg and f"{ROW}.log" in msg, msg
+
+
+def _swap_verdict(log, old, new):
+    text = log.read_text()
+    assert text.count(old) == 1, log
+    log.write_text(text.replace(old, new))
+
+
+@pytest.mark.parametrize("fn", [lvs.diagnose, lvs.verdict], ids=["diagnose", "verdict"])
+def test_lvsdb_match_with_log_mismatch_is_a_flow_error(good_run, fn):
+    _swap_verdict(good_run / f"{ROW}.log", lvs.MATCH_LINE, lvs.MISMATCH_LINE)
+    msg = one_line(fn, good_run, ROW)
+    assert "disagree" in msg and f"{ROW}.lvsdb pairs everything" in msg, msg
+
+
+@pytest.mark.parametrize("case", ["w_past", "ports_swapped"])
+@pytest.mark.parametrize("fn", [lvs.diagnose, lvs.verdict], ids=["diagnose", "verdict"])
+def test_lvsdb_mismatch_with_log_match_is_a_flow_error(lvs_damage, tmp_path, fn, case):
+    """A real mismatch (the W case: a device pair; the ports case: the deck's port check,
+    an error entry in the .lvsdb) with its log's verdict line turned into the match line."""
+    run = run_copy(lvs_damage[("tl_inv_1", case)]["run"], tmp_path)
+    assert lvs.diagnose(run, ROW)
+    _swap_verdict(run / f"{ROW}.log", lvs.MISMATCH_LINE, lvs.MATCH_LINE)
+    msg = one_line(fn, run, ROW)
+    assert "disagree" in msg and f"{ROW}.lvsdb has " in msg, msg
+
+
+def test_port_check_errors_removed_from_the_lvsdb_disagree_with_the_log(lvs_damage, tmp_path):
+    """The ports case's .lvsdb without its error entries (its circuit pair is Match; only the
+    deck's port check said otherwise) against its log's mismatch line."""
+    run = run_copy(lvs_damage[("tl_inv_1", "ports_swapped")]["run"], tmp_path)
+    lvsdb = run / f"{ROW}.lvsdb"
+    kept = [l for l in lvsdb.read_text().splitlines(keepends=True) if "M(E " not in l]
+    lvsdb.write_text("".join(kept))
+    msg = one_line(lvs.diagnose, run, ROW)
+    assert "disagree" in msg and "pairs everything" in msg, msg
+
+
+def test_garbled_error_entry_of_the_lvsdb_is_a_flow_error(lvs_damage, tmp_path):
+    """The ports case's .lvsdb with its first error entry's message garbled."""
+    run = run_copy(lvs_damage[("tl_inv_1", "ports_swapped")]["run"], tmp_path)
+    lvsdb = run / f"{ROW}.lvsdb"
+    text = lvsdb.read_text()
+    assert "M(E B('Port mismatch" in text
+    lvsdb.write_text(text.replace("M(E B('Port mismatch", "M(E B(('Port mismatch", 1))
+    assert f"{ROW}.lvsdb" in one_line(lvs.diagnose, run, ROW)
+
+
+def _inputs(tmp_path, name="tl_x"):
+    gds, cdl = tmp_path / f"{name}.gds", tmp_path / f"{name}.cdl"
+    gds.write_bytes(b"")
+    cdl.write_text("")
+    return gds, cdl
+
+
+@pytest.mark.parametrize("deep", [False, True], ids=["flat", "deep"])
+def test_lvs_time_out_is_one_line_flow_error(monkeypatch, tmp_path, deep):
+    seen = {}
+
+    def timed_out(cmd, long=False, **kwargs):
+        seen.update(kwargs)
+        raise subprocess.TimeoutExpired(cmd, kwargs.get("timeout"))
+    monkeypatch.setattr(jobs, "run", timed_out)
+    msg = one_line(lvs.run, *_inputs(tmp_path), None, tmp_path / "run", deep)
+    assert msg.startswith("run_lvs.py timed out after") and "trimlag_lvs.log" in msg, msg
+    assert seen["timeout"] == lvs.TIMEOUT_S["deep" if deep else "flat"]
+
+
+def test_lvs_nonzero_exit_is_a_failed_run_even_beside_a_verdict(monkeypatch, tmp_path, out, lvs_rows):
+    """run_lvs.py exits 0 on a match and on a mismatch; a non-zero exit is a failed run,
+    even when the run folder holds a readable match (here a copy of a real one)."""
+    def failed(cmd, long=False, **kwargs):
+        run_dir = next(a.split("=", 1)[1] for a in cmd if str(a).startswith("--run_dir="))
+        for name in (f"{ROW}.lvsdb", f"{ROW}.log"):
+            shutil.copy(out / "lvs" / "tl_inv_1" / name, run_dir)
+        return subprocess.CompletedProcess(cmd, 1)
+    monkeypatch.setattr(jobs, "run", failed)
+    gds, cdl = _inputs(tmp_path, ROW)
+    msg = one_line(lvs.run, gds, cdl, ROW, tmp_path / "run")
+    assert "LVS run failed (run_lvs.py exit 1)" in msg, msg
+
+
+def test_lvs_run_lvs_cannot_read_is_a_flow_error(out, row_gds, tmp_path):
+    """A real failed run: the row CDL with a line KLayout's reader refuses; run_lvs.py exits 1."""
+    good = signoff.row_cdl(cells.load("tl_inv_1"), out).read_text()
+    cdl = tmp_path / "garbled.cdl"
+    line = next(l for l in good.splitlines() if l.startswith("XC0 "))
+    cdl.write_text(good.replace(line, f"{line} garbage=(", 1))
+    msg = one_line(lvs.run, row_gds["tl_inv_1"], cdl, ROW, tmp_path / "run")
+    assert "LVS run failed (run_lvs.py exit 1)" in msg, msg
+
+
+def test_lvs_refuses_a_gds_named_otherwise_than_its_top(tmp_path):
+    gds, cdl = _inputs(tmp_path, "other")
+    assert "must be tl_x.gds" in one_line(lvs.run, gds, cdl, "tl_x", tmp_path / "run")
+
+
+# ---- 4c. cell size read from the GDS -------------------------------------------------
+
+def _gds_copy(gds, tmp_path, damage):
+    path = tmp_path / gds.name
+    data = gds.read_bytes()
+    if damage == "removed":
+        return path
+    if damage == "truncated":
+        path.write_bytes(data[:len(data) // 2])
+    elif damage == "boundary_layer_garbled":
+        import klayout.db as db
+        ly = db.Layout()
+        ly.read(str(gds))
+        src, dst = ly.layer(*lef.BOUNDARY), ly.layer(lef.BOUNDARY[0], lef.BOUNDARY[1] + 1)
+        for c in ly.each_cell():
+            c.move(src, dst)
+        ly.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("damage", ["removed", "truncated", "boundary_layer_garbled"])
+def test_cell_size_from_a_damaged_gds_is_a_flow_error_not_zero(gds, tmp_path, damage):
+    path = _gds_copy(gds["tl_inv_1"], tmp_path, damage)
+    for fn in (signoff.cell_width, signoff.cell_area):
+        msg = one_line(fn, path, "tl_inv_1")
+        assert "tl_inv_1.gds" in msg, msg
+
+
+def test_logic_cell_without_extracted_netlist_is_not_characterised(tmp_path):
+    msg = one_line(signoff.characterise_all, [cells.load("tl_inv_1")], {}, {}, ("typ",), tmp_path, 1)
+    assert msg == "no extracted netlist of tl_inv_1 to characterise"
 
 
 # ---- 5. extraction and simulation ---------------------------------------------
