@@ -13,7 +13,57 @@ The rules and their tolerances are `SPEC.md` section 7's; this is how each is ru
   it and the taps within reach, and finds a pair left out.
 - Kit LVS on each logic cell (LEF class CORE, CORE TIEHIGH, CORE TIELOW) between two
   taps against the cells' own CDL. A tapless cell alone has floating bulks, so it is
-  checked as it sits in a row.
+  checked as it sits in a row. The row's CDL instances the cell in the port order of its
+  `.toml` `pins` list, not its CDL header, which `cells.header_problems` checks on its own
+  (the flow's first step). KLayout compares MOS W and L with its default tolerance: a
+  relative 1e-6 of the two values' mean, no absolute part (KLayout source
+  `src/db/db/dbDeviceClass.cc`: `default_relative_tolerance = 1e-6`, which
+  `EqualDeviceParameters` applies to every primary parameter when a device class sets no
+  comparer; W and L are the primary parameters of `DeviceClassMOS4Transistor`, per
+  `src/db/db/dbNetlistDeviceClasses.cc`; the absolute/relative pair is described in the API
+  reference, *Class EqualDeviceParameters*), plus a floating-point guard of 1e-10 of the
+  value. The kit deck (`tech/lvs/sg13g2.lvs` and its `rule_decks/`) sets no tolerance for
+  MOS devices (only 5 % for inductors and 1 % for diodes, `custom_devices.lvs`), reads the
+  CDL's MOS lines into KLayout's own `DeviceClassMOS4Transistor` (`custom_reader.lvs`: W =
+  w x m, `ng` ignored) and simplifies both netlists before comparing (`simplify`:
+  KLayout's `Netlist::simplify`, which combines parallel devices with the same gate, bulk
+  and source/drain pair and L within 1e-6 um, W summed; `--combine_devices` is left off),
+  so a device of `ng` fingers is compared as one of its total W. Run on `tl_inv_1`'s MN0
+  (KLayout 0.30.8): W 0.5 um matches at w = 0.50000050004u and not at 0.50000050006u
+  (the bound 1e-6 x 0.50000025 + 5e-11 um = 5.00050e-7 um), also below (0.4999995u matches,
+  0.4999994996u not); L 0.13 um matches moved by 0.98 x 1e-6 and not by 1.02 x 1e-6.
+- `run_lvs.py` exits 0 on a match and on a mismatch alike (run: a good row, a row with two
+  ports exchanged) and 1 when the run fails (run: a CDL line its reader refuses, a missing
+  CDL, a top cell not in the GDS). `trimlag/lvs.py` makes a non-zero exit a failure, never
+  a verdict, and reads the verdict twice: from the `.lvsdb` (every circuit, pin, net and
+  subcircuit pair Match or an ambiguous net's MatchWithWarning, every device pair Match, a
+  device's MatchWithWarning being a pair whose parameters or classes differ; a pair that
+  claims a match accounting for every net, device, pin and subcircuit of both circuits; no
+  error entry, where the deck's top port check `flag_missing_ports` reports) and from the
+  deck's log (exactly one of its two verdict lines). An unreadable, cut or garbled `.lvsdb`
+  or log, and a `.lvsdb` and log that disagree, are failures with one line. KLayout's LVS
+  has no count bound on a whole run (the comparer's `max_depth` and
+  `max_branch_complexity` bound only its net matching), so each run has a time-out:
+  600 s for a cell (which takes about 7 s, 3 s of it starting KLayout), 1800 s for a
+  block's deep run (about 8 s today).
+- Damaged CDL copies, run by CI every time for every logic cell (`tests/lvs_damage.py`,
+  the session step `lvs_damage`, `tests/test_lvs_damage.py`), each run as sign-off runs
+  LVS (`signoff.row_cdl` on the copy, `lvs.run` on the cell's between-taps GDS): the first
+  MOS line of the cell's `.SUBCKT` with its W moved up by 1.02 x the tolerance fails, and
+  `lvs.diagnose` reports that device alone on the schematic side, with its moved W (named
+  `C0.N0` for `MN0`: KLayout drops the element letter and the row's instance `XC0` puts
+  `C0.` in front; paired with its layout device, W is the one parameter that differs;
+  `tl_tielo`'s is left unpaired instead and its own line gives its parameters); moved by
+  0.98 x it matches; the same for L. The move is relative to what the comparer compares:
+  W moves the device's w by the fraction of 1e-6 of the W of its parallel group (w x m
+  summed over the CDL devices that combine with it), L moves the L of the whole group.
+  And two ports exchanged in the `.SUBCKT` line, the body untouched: the cell's first
+  input and its output, the pair most likely written in the wrong order (a tie cell, which
+  has no input: its output and the rail it ties to, VDD for `tl_tiehi`, VSS for
+  `tl_tielo`, the two ends of its output device). Any such exchange leaves the flattened
+  row the same graph with two top-level net names exchanged, so only the comparison of
+  port names can find it: it fails for all 14 cells, caught by the deck's top port check
+  ("Port mismatch 'A' vs. 'Y'"). 70 runs, 489 s of tool time (about 4 min on 2 cores).
 - Magic extraction with parasitic C; ngspice at typical (mos_tt, 1.20 V, 27 C) and slow
   (mos_ss, 1.08 V, 125 C), one session per corner holding every cell, one thread
   (`characterise.characterise_many`: per cell a DC deck of its input states and a deck of
