@@ -611,7 +611,7 @@ def _finish(spec: CellSpec, corner: spice.Corner, out_dir: Path, seconds: float)
     result = _result(spec, corner)
     for out, text in spec.functions.items():
         result["pins"][out]["function"] = Function(text).text
-        result["pins"][out]["max_capacitance"] = INDEX_2[-1]
+        result["pins"][out]["max_capacitance"] = max(INDEX_2)
     arcs, states = arcs_of(spec), states_of(spec)
     run_dir = out_dir / spec.name
     leak, _ = read_results(run_dir / "leak.txt", spec, [], states)
@@ -705,7 +705,7 @@ def _finish(spec: CellSpec, corner: spice.Corner, out_dir: Path, seconds: float)
                      fall_capacitance=sig(fall),
                      rise_capacitance_range=[sig(min(c["rise"])), sig(max(c["rise"]))],
                      fall_capacitance_range=[sig(min(c["fall"])), sig(max(c["fall"]))],
-                     max_transition=INDEX_1[-1])
+                     max_transition=max(INDEX_1))
     result["seconds"] = seconds
     write_atomic(json_path, json.dumps(result, indent=1) + "\n")
     return json_path
