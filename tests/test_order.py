@@ -3,6 +3,7 @@ tl_dly6_1 on both edges at every corner, in lib/ at every table point of cell_ri
 cell_fall and in reports/kit_compare.md at both of its points. A copy with two gates
 swapped fails; at the limit (strictly below its neighbour) a figure moved onto its
 neighbour's value fails and one just short of it passes, on either side."""
+import re
 import subprocess
 import sys
 
@@ -117,3 +118,103 @@ def test_cli_exit_codes(tmp_path):
     missing = subprocess.run([sys.executable, "-m", "trimlag.order", str(tmp_path / "none.lib")],
                              cwd=ROOT, capture_output=True, text=True)
     assert missing.returncode == 2 and missing.stderr.strip().count("\n") == 0
+
+
+# ---- what the check cannot read is no pass ---------------------------------------
+
+def one_line(err, *needles):
+    text = str(err.value)
+    assert "\n" not in text, text
+    for needle in needles:
+        assert needle in text, (needle, text)
+
+
+def renamed(text: str, *gates) -> str:
+    """The text with each named gate renamed to a cell that is no delay gate."""
+    for g in gates:
+        text = text.replace(g, g.replace("tl_dly", "tl_xly"))
+    return text
+
+
+def first_values_row_of(text: str, gate: str) -> re.Match:
+    start = text.index(f"cell ({gate})")
+    return re.compile(r'^            "([^"]*)"', re.M).search(text, start)
+
+
+LIB_DAMAGE = {
+    "truncated": (lambda t: t[: len(t) // 2], "does not parse"),
+    "not-a-number": (lambda t: t.replace(first_values_row_of(t, "tl_dly4_1").group(1),
+                                         "0.3x1, " + first_values_row_of(t, "tl_dly4_1").group(1).split(", ", 1)[1], 1),
+                     "'0.3x1' is not a number"),
+    "row-short": (lambda t: t.replace(first_values_row_of(t, "tl_dly4_1").group(1),
+                                      first_values_row_of(t, "tl_dly4_1").group(1).rsplit(", ", 1)[0], 1),
+                  "holds 6 values, its index has 7"),
+    "one-gate": (lambda t: renamed(t, "tl_dly2_1", "tl_dly6_1"), "1 delay gate (tl_dly4_1), at least two"),
+    "no-gate": (lambda t: renamed(t, "tl_dly2_1", "tl_dly4_1", "tl_dly6_1"), "0 delay gates (none), at least two"),
+}
+
+
+@pytest.mark.parametrize("case", LIB_DAMAGE)
+def test_liberty_that_cannot_be_checked_is_one_line(tmp_path, case):
+    """Truncated, a figure that is not a number, a row short, one delay gate or none: no
+    pair to put in order is a FlowError naming the file, not an empty list."""
+    edit, needle = LIB_DAMAGE[case]
+    bad = tmp_path / lib_of("typ").name
+    bad.write_text(edit(lib_of("typ").read_text()))
+    with pytest.raises(FlowError) as err:
+        order.liberty(bad)
+    one_line(err, str(bad), needle)
+
+
+def test_removed_liberty_is_one_line(tmp_path):
+    with pytest.raises(FlowError) as err:
+        order.liberty(tmp_path / "none.lib")
+    one_line(err, "none.lib")
+
+
+def test_gates_on_other_indices_are_one_line(tmp_path):
+    """tl_dly4_1's cell_rise on an index_1 of its own: its [i][j] is not the others' point."""
+    text = lib_of("typ").read_text()
+    start = text.index("cell (tl_dly4_1)")
+    at = text.index("cell_rise (delay_7x7) {\n", start) + len("cell_rise (delay_7x7) {\n")
+    bad = tmp_path / lib_of("typ").name
+    bad.write_text(text[:at] + '          index_1 ("0.01, 0.02, 0.04, 0.08, 0.2, 0.5, 2");\n' + text[at:])
+    with pytest.raises(FlowError) as err:
+        order.liberty(bad)
+    one_line(err, "tl_dly4_1", "cell_rise on other indices")
+
+
+def report_text() -> str:
+    return compare.REPORT.read_text()
+
+
+def last_section_dropped(text: str) -> str:
+    return text[:text.index("\n## fast:")] + "\n"
+
+
+REPORT_DAMAGE = {
+    "truncated-mid-line": (lambda t: t[: t.index("| tl_dly6_1 |", t.index("## slow:")) + 20],
+                           "cells, the table has"),
+    "section-dropped": (last_section_dropped, "no fast section"),
+    "not-a-number": (lambda t: figures.with_word(t, ("typ", "tl_dly4_1", "A tplh ps"), lambda w: "9x1.7"),
+                     "typ tl_dly4_1 A tplh ps is 9x1.7, not a number"),
+    "figure-missing": (lambda t: figures.with_word(t, ("slow", "tl_dly2_1", "B tphl ps"), lambda w: "—"),
+                       "slow tl_dly2_1 B tphl ps is missing, not a number"),
+    "one-gate": (lambda t: renamed(t, "tl_dly2_1", "tl_dly6_1"), "1 delay gate (tl_dly4_1), at least two"),
+}
+
+
+@pytest.mark.parametrize("case", REPORT_DAMAGE)
+def test_report_that_cannot_be_checked_is_one_line(tmp_path, case):
+    edit, needle = REPORT_DAMAGE[case]
+    bad = tmp_path / "kit_compare.md"
+    bad.write_text(edit(report_text()))
+    with pytest.raises(FlowError) as err:
+        order.report(bad)
+    one_line(err, str(bad), needle)
+
+
+def test_removed_report_is_one_line(tmp_path):
+    with pytest.raises(FlowError) as err:
+        order.report(tmp_path / "none.md")
+    one_line(err, "none.md")

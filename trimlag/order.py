@@ -7,7 +7,9 @@ slower than every gate with fewer stages, on both edges and at every corner:
   - in a Liberty file, cell_rise and cell_fall at every table point (index_1 x index_2);
   - in the kit comparison report, tplh and tphl at both of its points (A and B).
 liberty() and report() list every neighbouring pair that is not strictly in order
-([] when all are); a file holding fewer than two delay gates has no pair to check.
+([] when all are); a file holding fewer than two delay gates has no pair to check, and
+that is a FlowError (one line), as is a report without a corner of compare.CORNERS, a
+figure missing or not a number.
 """
 import argparse
 import re
@@ -38,6 +40,14 @@ def in_order(names) -> list:
     return [n for _, n in gates]
 
 
+def _enough(names: list, where) -> list:
+    """The gates of in_order(), at least two of them (else no pair is checked: FlowError)."""
+    if len(names) < 2:
+        raise FlowError(f"{where}: {len(names)} delay gate{'' if len(names) == 1 else 's'} "
+                        f"({', '.join(names) or 'none'}), at least two to put in order")
+    return names
+
+
 def _pairs(values: dict, where: str) -> list:
     """Problems of {gate: figure} for one table point, the gates fewest stages first."""
     bad = []
@@ -49,9 +59,12 @@ def _pairs(values: dict, where: str) -> list:
 
 
 def tables(lib_path) -> dict:
-    """{gate: {table: rows}} of the delay gates in a Liberty file (one timing arc each)."""
-    from .liberty import parse
-    library = parse(lib_path)
+    """{gate: {table: rows}} of the delay gates in a Liberty file (one timing arc each, every
+    gate's table on the same indices)."""
+    from .liberty import read, table_axes, templates_of
+    library = read(lib_path)
+    templates = templates_of(library)
+    axes = {}
     found = {}
     for cell in library.get_groups("cell"):
         name = str(cell.args[0]).strip('"')
@@ -64,8 +77,13 @@ def tables(lib_path) -> dict:
         for table in TABLES:
             groups = arcs[0].get_groups(table)
             if len(groups) != 1:
-                raise FlowError(f"{lib_path}: delay gate {name} has no {table} table")
+                raise FlowError(f"{lib_path}: delay gate {name} has {len(groups)} {table} "
+                                "tables, not one")
             rows[table] = groups[0].get_array("values").tolist()
+            here = table_axes(groups[0], templates, f"{lib_path}: {name} {table}")
+            if axes.setdefault(table, (name, here))[1] != here:
+                raise FlowError(f"{lib_path}: delay gates {axes[table][0]} and {name}: "
+                                f"{table} on other indices")
         found[name] = rows
     return found
 
@@ -73,12 +91,13 @@ def tables(lib_path) -> dict:
 def liberty(lib_path) -> list:
     """Every table point of cell_rise and cell_fall where the delay gates are out of order."""
     found = tables(lib_path)
-    names = in_order(found)
+    names = _enough(in_order(found), lib_path)
     bad = []
     for table in TABLES:
-        if len({(len(found[n][table]), len(found[n][table][0])) for n in names}) > 1:
+        if len({(len(found[n][table]), tuple(len(r) for r in found[n][table]))
+                for n in names}) > 1:
             raise FlowError(f"{lib_path}: the delay gates' {table} tables differ in size")
-        for i, row in enumerate(found[names[0]][table] if names else []):
+        for i, row in enumerate(found[names[0]][table]):
             for j in range(len(row)):
                 values = {n: found[n][table][i][j] for n in names}
                 bad += _pairs(values, f"{Path(lib_path).name} {table}[{i}][{j}]")
@@ -87,19 +106,26 @@ def liberty(lib_path) -> list:
 
 def report(report_path) -> list:
     """Every corner, point and edge of the kit comparison where the gates are out of order."""
-    from .compare import POINTS
+    from .compare import CORNERS, POINTS
     from .figures import parse
     figs = parse(report_path)
     bad = []
-    for corner in sorted({c for c, _, _ in figs}):
-        names = in_order({row for c, row, _ in figs if c == corner})
+    sections = {c for c, _, _ in figs}
+    missing = [c for c in CORNERS if c not in sections]
+    if missing:
+        raise FlowError(f"{report_path}: no {missing[0]} section")
+    for corner in sorted(sections):
+        names = _enough(in_order({row for c, row, _ in figs if c == corner}),
+                        f"{report_path} {corner}")
         for point in POINTS:
             for fig in REPORT_FIGURES:
                 col = f"{point} {fig}"
                 values = {n: figs.get((corner, n, col)) for n in names}
-                missing = [n for n, v in values.items() if v is None]
-                if missing:
-                    raise FlowError(f"{report_path}: {corner} {missing[0]} has no {col}")
+                wrong = [n for n, v in values.items() if not isinstance(v, float)]
+                if wrong:
+                    raise FlowError(f"{report_path}: {corner} {wrong[0]} {col} is "
+                                    f"{values[wrong[0]] if values[wrong[0]] is not None else 'missing'}, "
+                                    "not a number")
                 bad += _pairs(values, f"{corner} {col}")
     return bad
 
