@@ -31,7 +31,6 @@ figures within 1 % or 0.5 ps, text exact), missing (every cell of lib/ has one) 
 pdf_pages (one page).
 """
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
@@ -82,24 +81,32 @@ def arc_label(related: str, pin: str, when: str = "") -> str:
 def read_liberty(path) -> dict:
     """{cell: {"area", "leakage": {"cell" | when: nW}, "caps": {input: pF},
     "functions": {output: text}, "arcs": [{"arc", "sense", "tables": {table: {(tr, cl): ns}}}]}}
-    with each table read at the datasheet's points (the sweep's and LOADS)."""
+    with each table read at the datasheet's points (the sweep's and LOADS). The file is
+    liberty.read(); a figure missing or not a number (cell_leakage_power too) is a
+    FlowError line."""
     from .verify import lookup
-    library = liberty.parse(path)
-    templates = {_name(t.args[0]): t for kind in ("lu_table_template", "power_lut_template")
-                 for t in library.get_groups(kind)}
+    library = liberty.read(path)
+    templates = liberty.templates_of(library)
     points = [(characterise.INDEX_1[POINT[0]], characterise.INDEX_2[j])
               for j in sorted({*LOADS, POINT[1]})]
     out = {}
     for cell in library.get_groups("cell"):
         name = _name(cell.args[0])
-        leakage = {"cell": float(cell.get("cell_leakage_power") or 0.0)}
+        where = f"{path}: {name}"
+        leakage = {"cell": liberty.number(cell.get("cell_leakage_power"),
+                                          f"{where} cell_leakage_power")}
         for g in cell.get_groups("leakage_power"):
-            leakage[_name(g.get("when"))] = float(g.get("value"))
+            when = _name(g.get("when") or "")
+            if not when or when in leakage:
+                raise FlowError(f"{where}: a leakage_power group with when {when!r} "
+                                f"{'twice' if when else 'missing'}")
+            leakage[when] = liberty.number(g.get("value"), f"{where} leakage when {when}")
         caps, functions, arcs = {}, {}, []
         for pin in cell.get_groups("pin"):
             pname, direction = _name(pin.args[0]), _name(pin.get("direction"))
             if direction == "input":
-                caps[pname] = float(pin.get("capacitance"))
+                caps[pname] = liberty.number(pin.get("capacitance"),
+                                             f"{where} pin {pname} capacitance")
             if pin.get("function") is not None:
                 functions[pname] = _name(pin.get("function"))
             for t in pin.get_groups("timing"):
@@ -110,15 +117,19 @@ def read_liberty(path) -> dict:
                         raise FlowError(f"{path}: {name}.{pname} has {len(groups)} {table} tables")
                     tables[table] = {p: lookup(groups[0], templates, *p) for p in points}
                 when = t.get("when")
-                arcs.append({"arc": arc_label(_name(t.get("related_pin")), pname,
+                related, sense = t.get("related_pin"), t.get("timing_sense")
+                if related is None or sense is None:
+                    raise FlowError(f"{where}.{pname}: a timing group without "
+                                    f"{'related_pin' if related is None else 'timing_sense'}")
+                arcs.append({"arc": arc_label(_name(related), pname,
                                               _name(when) if when is not None else ""),
-                             "sense": _name(t.get("timing_sense")), "tables": tables,
+                             "sense": _name(sense), "tables": tables,
                              "when": _name(when) if when is not None else ""})
         for a in arcs:      # the unconditioned arc of a programmable cell: its slowest code
             a["unconditioned"] = not a["when"] and any(
                 b["when"] and b["arc"].startswith(a["arc"] + " when ") for b in arcs)
-        out[name] = {"area": float(cell.get("area")), "leakage": leakage, "caps": caps,
-                     "functions": functions, "arcs": arcs}
+        out[name] = {"area": liberty.number(cell.get("area"), f"{where} area"),
+                     "leakage": leakage, "caps": caps, "functions": functions, "arcs": arcs}
     return out
 
 
@@ -216,11 +227,17 @@ def facts(name: str, libs: dict, lef_file, sweeps=None) -> dict:
                 point = (characterise.INDEX_1[POINT[0]], characterise.INDEX_2[j])
                 rows[(k, j)] = {t: match[0]["tables"][t][point] * 1e3 for t in TABLES}
         arcs.append({"arc": a["arc"], "sense": a["sense"], "rows": rows})
+    for k in CORNERS:
+        for what in ("caps", "leakage"):
+            if set(libs[k][name][what]) != set(typ[what]):
+                raise FlowError(f"{name}: the {k} Liberty's {what} figures are for "
+                                f"{sorted(libs[k][name][what])}, the typ Liberty's for "
+                                f"{sorted(typ[what])}")
     return {"cell": name, "what": describe(cell), "class": macros[name]["class"],
             "functions": typ["functions"], "pins": pins, "area": area,
             "liberty_area": typ["area"],
             "caps": {p: {k: libs[k][name]["caps"][p] * 1e3 for k in CORNERS} for p in typ["caps"]},
-            "leakage": {s: {k: libs[k][name]["leakage"].get(s, math.nan) * 1e3 for k in CORNERS}
+            "leakage": {s: {k: libs[k][name]["leakage"][s] * 1e3 for k in CORNERS}
                         for s in typ["leakage"]},
             "arcs": arcs, "sweeps": sweeps if sweeps is not None else []}
 
@@ -239,10 +256,21 @@ def _rounded(x: float) -> float:
 
 def spread(temps: dict, table: str, span=SPREAD) -> tuple:
     """(min, max, max - min, (max - min) / the 27 C figure in %) of one table over
-    span, from the figures as the datasheet prints them."""
-    values = [_rounded(v[table]) for t, v in temps.items() if span[0] <= t <= span[1]]
+    span, from the figures as the datasheet prints them; min and max by value, wherever
+    they stand. A temperature of the span without the figure, no 27 C figure, or none
+    in the span is a FlowError."""
+    values = []
+    for t, v in temps.items():
+        if span[0] <= t <= span[1]:
+            if not isinstance(v.get(table), (int, float)):
+                raise FlowError(f"spread: no {table} figure at {t:g} C")
+            values.append(_rounded(v[table]))
+    ref = temps.get(27.0, {}).get(table)
+    if not values or not isinstance(ref, (int, float)) or not _rounded(ref):
+        raise FlowError(f"spread: no {table} figures from {span[0]:g} to {span[1]:g} C "
+                        "with a 27 C one to divide by")
     lo, hi = min(values), max(values)
-    return lo, hi, hi - lo, (hi - lo) / _rounded(temps[27.0][table]) * 100
+    return lo, hi, hi - lo, (hi - lo) / _rounded(ref) * 100
 
 
 def corner_text(k: str) -> str:
@@ -326,8 +354,8 @@ def liberty_diffs(md, libs: dict, lef_file) -> list:
     diffs += [f"{name} {' '.join(k)}: not a Liberty figure" for k in sorted(set(got) - set(want))]
     for key in sorted(set(want) & set(got)):
         x, y = want[key], got[key]
-        if (x is None) != (y is None) or (x is not None and
-                                          not abs(y - x) <= max(LIB_REL * abs(x), liberty.ABS_FLOOR)):
+        if (x is None) != (y is None) or (x is not None and (
+                not isinstance(y, float) or not abs(y - x) <= max(LIB_REL * abs(x), liberty.ABS_FLOOR))):
             diffs.append(f"{name} {' '.join(key)}: {fmt(y)}, the Liberty {fmt(x)}")
     ours = f["area"]["ours"][3]
     if abs(f["liberty_area"] - ours) > LIB_REL * ours:
@@ -367,25 +395,38 @@ def sweep_diffs(md, libs: dict) -> list:
         for t in TABLES:
             lib, sim = a["tables"][t][point] * 1e3, temps[_temp(27.0)].get(f"{t} ps")
             limit = max(SWEEP_REL * abs(lib), SWEEP_ABS_PS)
-            if sim is None or abs(sim - lib) > limit:
+            if not isinstance(sim, float) or not abs(sim - lib) <= limit:
                 diffs.append(f"{name} {a['arc']} {t} at 27 C: sweep {fmt(sim)} ps, "
                              f"{SWEEP_CORNER} Liberty {fmt(lib)} ps (limit {limit:.3g} ps)")
     return diffs
 
 
 def derived_diffs(md) -> list:
-    """The spread rows that do not follow from the temperature table beside them."""
+    """The spread rows that do not follow from the temperature table beside them (a row
+    that is no temperature, a figure missing or not a number: they do not follow)."""
     md = Path(md)
     figs = figures.parse(md)
     diffs = []
     for arc, rows in sweep_rows(md).items():
-        temps = {float(r.split()[0]): {c.removesuffix(" ps"): v for c, v in cols.items()}
-                 for r, cols in rows.items()}
+        temps, bad = {}, []
+        for r, cols in rows.items():
+            try:
+                t = float(r.removesuffix(" C"))
+            except ValueError:
+                bad.append(f"{md.stem} temperature {arc}: row {r!r} is not a temperature")
+                continue
+            temps[t] = {c.removesuffix(" ps"): v for c, v in cols.items()}
+        diffs += bad
         for table in TABLES[:2]:
-            want = spread(temps, table) if 27.0 in temps else (None,) * 4
+            try:
+                want = spread(temps, table)
+            except FlowError as exc:
+                want = (None,) * 4
+                diffs.append(f"{md.stem} temperature {arc}: {exc}")
             for col, w in zip(("min ps", "max ps", "max - min ps", "spread %"), want):
                 got = figs.get((f"spread {arc}", table, col))
-                if got is None or w is None or abs(got - w) > figures.DERIVED_TOL * abs(w) + 1e-9:
+                if not isinstance(got, float) or w is None or \
+                        not abs(got - w) <= figures.DERIVED_TOL * abs(w) + 1e-9:
                     diffs.append(f"{md.stem} spread {arc} {table} {col}: {fmt(got)} "
                                  f"does not follow from the temperature table ({fmt(w)})")
     return diffs
@@ -406,7 +447,10 @@ def regenerated_diffs(committed, regenerated) -> list:
 
 
 def compare_text(path: Path) -> str:
-    return liberty.NUMBER.sub("#", Path(path).read_text())
+    try:
+        return liberty.NUMBER.sub("#", Path(path).read_text())
+    except OSError as exc:
+        raise FlowError(f"datasheet unreadable: {path}: {exc.strerror}") from None
 
 
 def missing(md_dir=MD_DIR, lib_dir=LIB) -> list:
@@ -418,10 +462,16 @@ def missing(md_dir=MD_DIR, lib_dir=LIB) -> list:
 
 
 def pdf_pages(path) -> int:
-    """Pages of a PDF (its /Type /Page objects)."""
-    data = Path(path).read_bytes()
+    """Pages of a PDF (its /Type /Page objects); a file missing, not a PDF or cut short
+    (no %%EOF at its end) is a FlowError."""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as exc:
+        raise FlowError(f"PDF unreadable: {path}: {exc.strerror}") from None
     if not data.startswith(b"%PDF"):
         raise FlowError(f"{path} is not a PDF")
+    if not data.rstrip().endswith(b"%%EOF"):
+        raise FlowError(f"{path} is cut short (no %%EOF at its end)")
     return len(re.findall(rb"/Type\s*/Page(?![a-zA-Z])", data))
 
 

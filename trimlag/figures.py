@@ -36,7 +36,10 @@ WHOLE = re.compile(r"^[-+]?\d+$")
 
 
 def fmt(x) -> str:
-    """4 significant digits ('—' for a figure that does not apply)."""
+    """4 significant digits ('—' for a figure that does not apply; text, such as a figure
+    that is not a number, as it stands)."""
+    if isinstance(x, str):
+        return x
     return "—" if x is None else f"{x:#.4g}".rstrip(".")
 
 

@@ -252,35 +252,41 @@ def _name(x) -> str:
 
 def lookup(group, templates: dict, transition: float, load: float) -> float:
     """A table's value at (input transition, output load): bilinear in its own indices,
-    extrapolated linearly beyond them, variables as its template names them."""
-    template = templates.get(_name(group.args[0])) if group.args else None
-    if template is None:
-        raise FlowError(f"table {group.group_name} names no known template")
-
-    def index(n):
-        src = group if f"index_{n}" in group else template
-        return [float(x) for x in src.get_array(f"index_{n}").flatten()]
-
-    axes = (index(1), index(2))
-    wanted = []
-    for n in (1, 2):
-        var = _name(template[f"variable_{n}"])
+    extrapolated linearly beyond them, variables as its template names them. The indices
+    are taken in order of their figures, whatever order the file gives them in (their rows
+    and columns with them); a figure given twice is a FlowError."""
+    from .liberty import table_axes, table_values
+    where = f"table {group.group_name}"
+    axes = table_axes(group, templates, where)
+    if len(axes) != 2:
+        raise FlowError(f"{where}: {len(axes)} variables, not a transition and a load")
+    values = table_values(group, templates, where)
+    kinds = []
+    for var, _ in axes:
         if var in ("input_net_transition", "input_transition_time"):
-            wanted.append(transition)
+            kinds.append("transition")
         elif var == "total_output_net_capacitance":
-            wanted.append(load)
+            kinds.append("load")
         else:
-            raise FlowError(f"template {_name(template.args[0])}: unknown variable {var}")
-    values = group.get_array("values").tolist()
-    if len(values) != len(axes[0]) or any(len(r) != len(axes[1]) for r in values):
-        raise FlowError(f"table {group.group_name}: values do not match its indices")
+            raise FlowError(f"{where}: unknown variable {var}")
+    if sorted(kinds) != ["load", "transition"]:
+        raise FlowError(f"{where}: variables {' and '.join(kinds)}, not a transition and a load")
+    wanted = [transition if k == "transition" else load for k in kinds]
+    order = [sorted(range(len(index)), key=index.__getitem__) for _, index in axes]
+    (a0, a1) = ([index[k] for k in o] for (_, index), o in zip(axes, order))
+    for n, axis in enumerate((a0, a1), 1):
+        if any(b <= a for a, b in zip(axis, axis[1:])):
+            raise FlowError(f"{where}: index_{n} gives a figure twice")
+    values = [[values[i][j] for j in order[1]] for i in order[0]]
 
     def bracket(axis, x):
+        if len(axis) == 1:
+            return 0, 0, 0.0
         k = max(1, min(len(axis) - 1, next((i for i, a in enumerate(axis) if a >= x), len(axis) - 1)))
         return k - 1, k, (x - axis[k - 1]) / (axis[k] - axis[k - 1])
 
-    i0, i1, fx = bracket(axes[0], wanted[0])
-    j0, j1, fy = bracket(axes[1], wanted[1])
+    i0, i1, fx = bracket(a0, wanted[0])
+    j0, j1, fy = bracket(a1, wanted[1])
     low = values[i0][j0] + (values[i0][j1] - values[i0][j0]) * fy
     high = values[i1][j0] + (values[i1][j1] - values[i1][j0]) * fy
     return low + (high - low) * fx
