@@ -171,6 +171,15 @@ def peer_cells(cell_list) -> list:
     return [c for c in cell_list if c.meta.get("kit_peer")]
 
 
+def settle_times(chosen) -> dict:
+    """{kit peer: settle ns}: one settle time for a cell and its peer, the longest (by
+    value, in whatever order the cells come) of SETTLE_NS and the settle_ns of the cells
+    that share the peer."""
+    return {peer: max([SETTLE_NS] + [float(c.meta.get("settle_ns", SETTLE_NS)) for c in chosen
+                                     if c.meta["kit_peer"] == peer])
+            for peer in sorted({c.meta["kit_peer"] for c in chosen})}
+
+
 def pairs_for(cell_list, gds: dict, netlists: dict, out, jobs: int = 1) -> list:
     """A Pair for every cell of cell_list with a kit_peer; our netlists from `netlists`
     (extracted here by signoff.extract_all if missing), the peers extracted into <out>/kit."""
@@ -184,9 +193,7 @@ def pairs_for(cell_list, gds: dict, netlists: dict, out, jobs: int = 1) -> list:
     netlists = {**netlists, **(extract_all(missing, gds, Path(out), jobs) if missing else {})}
     peers = dict(pmap(lambda p: (p, kit_side(p, out)),
                            sorted({c.meta["kit_peer"] for c in chosen}), jobs))
-    # one settle time for a cell and its peer: the longest of the cells that share the peer
-    settle = {peer: max([SETTLE_NS] + [c.meta.get("settle_ns", SETTLE_NS) for c in chosen
-                                       if c.meta["kit_peer"] == peer]) for peer in peers}
+    settle = settle_times(chosen)
     result = []
     for c in chosen:
         output = c.meta.get("output") or c.outputs[0]
@@ -262,6 +269,15 @@ def side_index(pr, kit: bool, sides: list) -> int:
     return next(j for j, (s, spec, m, k) in enumerate(sides) if _how(s, spec, m, k) == how)
 
 
+def side_states(spec, pinmap) -> list:
+    """The input states a side is simulated in at DC: our cell's every state, a kit peer's
+    those with no select pin high (it has none)."""
+    states = states_of(spec)
+    if pinmap is not None:
+        states = [s for s in states if not any(s.get(p) for p in spec.select)]
+    return states
+
+
 def build_decks(pairs: list, corner: spice.Corner) -> tuple:
     """(DC deck, [transient decks]): the DC one holds the leakage instances (one per input
     state) and the tie cells' loaded outputs, solved once ('op', to dc.txt); one transient
@@ -279,9 +295,7 @@ def build_decks(pairs: list, corner: spice.Corner) -> tuple:
     windows = sorted({spec.settle_ns for _, spec, _, _ in sides})
     trans = {w: ([], [], 0.0) for w in windows}     # settle -> (lines, control, tend)
     for j, (side, spec, pinmap, code) in enumerate(sides):
-        arcs, states = arcs_of(spec), states_of(spec)
-        if pinmap is not None:      # a kit peer: its own input states, no select pins
-            states = [s for s in states if not any(s.get(p) for p in spec.select)]
+        arcs, states = arcs_of(spec), side_states(spec, pinmap)
         arcs = [a for a in arcs if a.get("code") == code] if spec.select else arcs
         names = pinmap or {p: p for p in spec.pins}
         back = {v: p for p, v in names.items()}
@@ -355,22 +369,43 @@ def build_decks(pairs: list, corner: spice.Corner) -> tuple:
 
 
 def _read(path: Path) -> dict:
-    if not path.is_file():
-        raise FlowError(f"ngspice wrote no results: {path}")
+    """{key: figures} of one results file of the decks: `L side 0 value` (one line an input
+    state, their values in a list), `V side 0 value` and `P side 0 point` and one value a
+    MEASURES name; the file must end with DONE. A line of another kind, of the wrong
+    length or not numbers, a V or P key given twice, no DONE: one FlowError line."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError:
+        raise FlowError(f"ngspice wrote no results: {path}") from None
     got, done = {}, False
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         words = line.split()
+        if not words:
+            continue
+        if done:
+            raise FlowError(f"{path}: a line after DONE: {line.strip()}")
         if words == ["DONE"]:
             done = True
-        elif words:
-            try:
-                key = (words[0], int(words[1]), int(words[2]))
-                if words[0] == "P":
-                    got[key + (words[3],)] = [float(w) for w in words[4:]]
-                else:
-                    got.setdefault(key, []).append(float(words[3]))
-            except (ValueError, IndexError):
-                raise FlowError(f"{path}: unreadable result line: {line.strip()}") from None
+            continue
+        size = {"L": 4, "V": 4, "P": 4 + len(MEASURES)}.get(words[0])
+        try:
+            if len(words) != size:
+                raise ValueError
+            key = (words[0], int(words[1]), int(words[2]))
+            if words[0] == "P":
+                key += (words[3],)
+                values = [float(w) for w in words[4:]]
+            else:
+                values = [float(words[3])]
+        except ValueError:
+            raise FlowError(f"{path}: unreadable result line: {line.strip()}") from None
+        if words[0] == "L":
+            got.setdefault(key, []).extend(values)
+        elif key in got:
+            raise FlowError(f"{path}: {' '.join(map(str, key))} given twice")
+        else:
+            got[key] = values
     if not done:
         raise FlowError(f"ngspice stopped before the end of the run: {path}")
     return got
@@ -397,11 +432,13 @@ def simulate(pairs: list, corner_name: str, run_dir) -> list:
             k = side_index(pr, bool(s), sides)
             where = f"{side.name} at {corner.name}"
             leaks = got.get(("L", k, 0))
-            if not leaks:
-                raise FlowError(f"no leakage result for {where} (see {run_dir}/compare.log)")
+            want = len(side_states(*sides[k][1:3]))
+            if not leaks or len(leaks) != want:
+                raise FlowError(f"{len(leaks or ())} leakage results for {where}, "
+                                f"{want} input states (see {run_dir}/compare.log)")
             fig = {"area": side.area, "leak": sum(leaks) / len(leaks) * vdd * 1e9}
             if not arcs:
-                vout = got.get(("V", k, 0), [None])[0]
+                vout = (got.get(("V", k, 0)) or [None])[0]
                 if vout is None:
                     raise FlowError(f"no output voltage for {where}")
                 check_level(vout, Function(pr.spec.functions[pr.spec.outputs[0]])({}), vdd,
@@ -473,8 +510,10 @@ def _derived(figs: dict, where) -> list:
             continue
         a, b = figs.get((corner, row, "A tplh ps")), figs.get((corner, row, "A tphl ps"))
         area = figs.get((corner, row, "area um2"))
-        want = (a + b) / 2 / area if None not in (a, b) and area else None
-        if want is None or abs(value - want) > DERIVED_TOL * abs(want):
+        want = (a + b) / 2 / area if all(isinstance(x, float) for x in (a, b, area)) and area \
+            else None
+        if want is None or not isinstance(value, float) or \
+                not abs(value - want) <= DERIVED_TOL * abs(want):
             bad.append(f"{corner} {row} {col}: {fmt(value)} does not follow from its "
                        f"figures ({fmt(want)}) in {where}")
     return bad
