@@ -24,6 +24,7 @@ state. A Liberty figure passes within max(5 %, 2 ps) of the bench for delays and
 transitions, 10 % for capacitance, power and leakage (relative to the bench).
 """
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -44,18 +45,35 @@ UNITS = {"time_unit": "1ns", "leakage_power_unit": "1nW", "capacitive_load_unit"
 
 
 # ---------------------------------------------------------------- waveforms
-def read_wrdata(path) -> dict:
-    """{vector name: [values]} from an ngspice `wrdata` file (wr_singlescale, wr_vecnames)."""
+def read_wrdata(path, vectors=(), rows=None, until=None) -> dict:
+    """{vector name: [values]} from an ngspice `wrdata` file (wr_singlescale, wr_vecnames).
+    vectors: the names that must be in it; rows: how many rows it must hold (None: one
+    or more); until: the time (s) its last row must reach (a run cut short stops before).
+    A file missing, empty, with a row of another length or a figure that is not a finite
+    number, a vector missing, a row count or end time short: one FlowError line."""
     path = Path(path)
-    if not path.is_file():
-        raise FlowError(f"ngspice wrote no waveforms: {path}")
-    lines = path.read_text().split("\n")
+    try:
+        lines = path.read_text().split("\n")
+    except OSError:
+        raise FlowError(f"ngspice wrote no waveforms: {path}") from None
     names = lines[0].split()
-    rows = [[float(x) for x in line.split()] for line in lines[1:] if line.strip()]
-    if not rows or any(len(r) != len(names) for r in rows):
+    try:
+        data_rows = [[float(x) for x in line.split()] for line in lines[1:] if line.strip()]
+    except ValueError:
+        raise FlowError(f"malformed waveform file (a figure that is not a number): {path}") from None
+    if not names or not data_rows or any(len(r) != len(names) for r in data_rows) or \
+            not all(math.isfinite(x) for r in data_rows for x in r):
         raise FlowError(f"malformed waveform file: {path}")
-    data = {n.lower(): [r[k] for r in rows] for k, n in enumerate(names)}
-    data["scale"] = [r[0] for r in rows]
+    data = {n.lower(): [r[k] for r in data_rows] for k, n in enumerate(names)}
+    missing = [v for v in vectors if v.lower() not in data]
+    if missing:
+        raise FlowError(f"waveform file {path} has no {missing[0]}")
+    if rows is not None and len(data_rows) != rows:
+        raise FlowError(f"waveform file {path}: {len(data_rows)} rows, not {rows}")
+    data["scale"] = [r[0] for r in data_rows]
+    if until is not None and not data["scale"][-1] >= until * (1 - 1e-6):
+        raise FlowError(f"waveform file {path} ends at {data['scale'][-1]:.6g} s, before "
+                        f"{until:.6g} s: the run stopped short")
     return data
 
 
@@ -136,7 +154,7 @@ def dc(spec, corner, run_dir) -> list:
     spice.run("\n".join(lines), run_dir, "dc")
     vdd, out = corner.vdd, []
     for s, state in enumerate(states):
-        w = {k: v[0] for k, v in read_wrdata(run_dir / f"dc{s}.txt").items()}
+        w = {k: v[0] for k, v in read_wrdata(run_dir / f"dc{s}.txt", vecs, rows=1).items()}
         # power delivered by each source: -V * I (ngspice: current into the + node)
         power = -vdd * w["i(vdd)"] - sum(vdd * w[f"i(v_{p.lower()})"] for p, v in state.items() if v)
         out.append({"state": state, "power": power, "supply": -vdd * w["i(vdd)"],
@@ -168,13 +186,14 @@ def arc_runs(spec, corner, arc, run_dir, points=POINTS, grid=(INDEX_1, INDEX_2))
         lines += [f"alterparam tr={tr}n", f"alterparam cl={cl}p", f"alterparam v0={v0}",
                   f"alterparam v1={v1}", "reset", f"tran {tmax / 2:.6g}n {end:.6g}n 0 {tmax:.6g}n",
                   f"wrdata r{n}.txt {vecs}", "destroy all"]
-        names[(kind, tr, cl, edge)] = f"r{n}.txt"
+        names[(kind, tr, cl, edge)] = (f"r{n}.txt", ["time", *vecs.split()], end * 1e-9)
     lines += [".endc", ".end", ""]
     run_dir = Path(run_dir)
     for f in run_dir.glob("r*.txt"):
         f.unlink()
     spice.run("\n".join(lines), run_dir, "arc")
-    return {key: read_wrdata(run_dir / name) for key, name in names.items()}
+    return {key: read_wrdata(run_dir / name, vecs, until=end)
+            for key, (name, vecs, end) in names.items()}
 
 
 # ---------------------------------------------------------------- figures
@@ -186,7 +205,7 @@ def measure(spec, corner_name: str, run_dir, points=POINTS, grid=(INDEX_1, INDEX
     vdd, run_dir = corner.vdd, Path(run_dir)
     states = dc(spec, corner, run_dir / "dc")
     result = {"cell": spec.name, "corner": corner.name, "vdd": vdd, "dc": states,
-              "arcs": [], "pins": {}}
+              "arcs": [], "pins": {}, "timing": timing}
     static = {tuple(sorted(s["state"].items())): s["static"] for s in states}
     result["select"] = list(spec.select)
     capped = set()
@@ -305,9 +324,12 @@ def _check(misses, key, lib, sim, rel, floor=0.0):
 
 
 def compare(measured: list, lib_path) -> list:
-    """Every figure of every measured cell against the Liberty file: [] when all agree."""
-    from .liberty import parse
-    library = parse(lib_path)
+    """Every figure of every measured cell against the Liberty file (liberty.read): [] when
+    all agree. A Liberty entry of a measured cell the bench has no figure for (a timing or
+    internal_power group, an input pin; with timing measured) and a bench figure missing
+    at a point it simulated are misses too ("not on the bench", "not simulated")."""
+    from .liberty import read
+    library = read(lib_path)
     misses = []
     for attr, want in UNITS.items():
         got = library.get(attr)
@@ -332,6 +354,37 @@ def compare(measured: list, lib_path) -> list:
             misses += _arc(arc, pins.get(arc["pin"]), templates,
                            f"{key} {arc['related_pin']}->{arc['pin']}" + (f" at {where}" if where else ""))
         misses += _unconditioned(m, pins, templates, key)
+        misses += _unmeasured(m, cell, key)
+    return misses
+
+
+def _unmeasured(m: dict, cell, key: str) -> list:
+    """The Liberty entries of a measured cell the bench did not measure: each input pin
+    without bench charges, each timing and internal_power group no measured arc stands for
+    (a group with `when`: an arc at select levels where it holds; without: any arc of its
+    pins, a programmable cell's being its slowest code). None when only the DC states were
+    measured (timing=False)."""
+    if not m.get("timing", True):
+        return []
+    misses = []
+    for pin in cell.get_groups("pin"):
+        name = _name(pin.args[0])
+        if _name(pin.get("direction")) == "input" and name not in m["pins"]:
+            misses.append(f"{key} pin {name}: not on the bench")
+        for kind in ("timing", "internal_power"):
+            for g in pin.get_groups(kind):
+                related = _name(g.get("related_pin") or "")
+                arcs = [a for a in m["arcs"] if (a["related_pin"], a["pin"]) == (related, name)]
+                when = g.get("when")
+                try:
+                    ok = bool(arcs) if when is None else \
+                        any(a.get("levels") and _holds(g, a["levels"]) for a in arcs)
+                except FlowError:
+                    ok = False
+                if not ok:
+                    misses.append(f"{key} {kind} {related}->{name}"
+                                  f"{f' when {_name(when)}' if when is not None else ''}: "
+                                  "not on the bench")
     return misses
 
 
@@ -373,6 +426,8 @@ def _unconditioned(m: dict, pins: dict, templates: dict, key: str) -> list:
 def _leakage(m, cell, key) -> list:
     misses = []
     states = m["dc"]
+    if not states:
+        return [f"{key} leakage: no DC state simulated"]
     mean = sum(s["power"] for s in states) / len(states) * 1e9            # nW
     _check(misses, f"{key} cell_leakage_power", cell.get("cell_leakage_power"), mean, REL)
     groups = cell.get_groups("leakage_power")
@@ -393,12 +448,15 @@ def _leakage(m, cell, key) -> list:
 def _capacitance(caps, pin, key) -> list:
     if pin is None:
         return [f"{key}: missing in the Liberty"]
+    if set(caps) != {"rise", "fall"} or not all(caps.values()):
+        return [f"{key} capacitance: not simulated at every point and edge"]
     misses = []
     mean = {e: sum(v) / len(v) for e, v in caps.items()}
     _check(misses, f"{key} capacitance", pin.get("capacitance"), (mean["rise"] + mean["fall"]) / 2, REL)
     for edge, values in caps.items():
         _check(misses, f"{key} {edge}_capacitance", pin.get(f"{edge}_capacitance"), mean[edge], REL)
-        rng = pin.get(f"{edge}_capacitance_range") or [None, None]
+        rng = pin.get(f"{edge}_capacitance_range")
+        rng = rng if isinstance(rng, (list, tuple)) and len(rng) == 2 else [None, None]
         _check(misses, f"{key} {edge}_capacitance_range min", rng[0], min(values), REL)
         _check(misses, f"{key} {edge}_capacitance_range max", rng[1], max(values), REL)
     return misses
@@ -416,6 +474,11 @@ def _arc(arc, pin, templates, key) -> list:
     if len(timing) != 1 or len(power) != 1:
         return [f"{key}: {len(timing)} timing and {len(power)} internal_power groups, not one each"]
     misses = []
+    points = sorted({(tr, cl) for tr, cl, _ in arc["figures"]})
+    if not points:
+        misses.append(f"{key}: no figure simulated")
+    misses += [f"{key} {table} ({tr}, {cl}): not simulated" for tr, cl in points
+               for table in TIME_TABLES + POWER_TABLES if (tr, cl, table) not in arc["figures"]]
     sense = _name(timing[0].get("timing_sense"))
     if sense != arc["timing_sense"]:
         misses.append(f"{key} timing_sense: Liberty {sense} vs bench {arc['timing_sense']}")
