@@ -76,6 +76,12 @@ def fake_row(name, minimum, area=8.064, at=(40.0, 5.0), group=hold.HOLD) -> hold
                     {e: minimum * 5 for e in hold.EDGES})
 
 
+def fake_cell(name):
+    """A hold-fix cell of the registry made up for a test (tl_dly4_1's .toml, renamed)."""
+    dly = cells.load("tl_dly4_1")
+    return replace(dly, name=name, meta={**dly.meta, "hold_fix": True})
+
+
 def bench_of(row: hold.Row) -> dict:
     """verify.measure's figures (ns) for a made-up row, agreeing with it everywhere."""
     figs = {(row.at[0] / 1e3, row.at[1] / 1e3, row.edge): row.minimum / 1e3,
@@ -409,11 +415,12 @@ def test_bench_gate_on_a_made_up_cell_floor_and_percent(tmp_path, minimum, sign)
     row = fake_row("tl_hold9_1", minimum)
     measured = bench_of(row)
     text = hold.render([row])
-    assert hold.bench_diffs(hold.parse(saved(tmp_path, text)), measured) == []
+    made_up = [fake_cell("tl_hold9_1")]
+    assert hold.bench_diffs(hold.parse(saved(tmp_path, text)), measured, made_up) == []
     limit = max(verify.TIME_REL * minimum, verify.TIME_ABS * 1e3)
     for k, ok in ((0.99, True), (1.01, False)):
         figs = hold.parse(saved(tmp_path, edit(text, "tl_hold9_1", "min ps",
                                                lambda v: minimum + sign * k * limit)))
-        misses = hold.bench_diffs(figs, measured)
+        misses = hold.bench_diffs(figs, measured, made_up)
         assert (misses == []) if ok else (misses and all(m.startswith("tl_hold9_1 min")
                                                          for m in misses)), (k, misses)

@@ -91,7 +91,8 @@ def _unit(value) -> str:
 
 def _grid(table, templates: dict, where: str) -> dict:
     """{(input transition ps, load fF): ps} of a delay table, its indices its own or its
-    template's, whichever variable comes first; the index order kept (first = lightest)."""
+    template's, whichever variable comes first (the points as the file orders them: which
+    is lightest is found by value, row_of)."""
     template = templates.get(_name(table.args[0])) if table.args else None
     axes, kinds = [], []
     for n in (1, 2):
@@ -146,18 +147,26 @@ def read_tables(path, names) -> tuple:
                            f"{where} {e}") for e in EDGES}
         if cell.get("area") is None:
             raise FlowError(f"{path.name}: {name} has no area")
-        out[name] = {"area": float(cell.get("area")), "tables": tables}
+        out[name] = {"area": liberty.number(cell.get("area"), f"{where} area"), "tables": tables}
     return _name(library.args[0]), out
 
 
 def row_of(group: str, library: str, name: str, entry: dict, choose=min) -> Row:
-    """One report row from read_tables' entry; `choose` picks the minimum (min)."""
+    """One report row from read_tables' entry; `choose` picks the minimum (min). The light
+    point is the least input transition and the least load, the heavy one the greatest of
+    each, by value, whatever order the indices are in."""
     tables = entry["tables"]
+    if not tables[EDGES[0]]:
+        raise FlowError(f"{name}: no table point")
     value, edge, at = choose((v, e, p) for e in EDGES for p, v in tables[e].items())
-    points = list(tables[EDGES[0]])
-    if any(list(tables[e]) != points for e in EDGES):
+    points = set(tables[EDGES[0]])
+    if any(set(tables[e]) != points for e in EDGES):
         raise FlowError(f"{name}: cell_rise and cell_fall are on different points")
-    light, heavy = points[0], points[-1]
+    trs, loads = {p[0] for p in points}, {p[1] for p in points}
+    light, heavy = (min(trs), min(loads)), (max(trs), max(loads))
+    if light not in points or heavy not in points:
+        raise FlowError(f"{name}: the tables hold no point at the least or the greatest "
+                        "transition and load")
     return Row(group, library, name, entry["area"], value, edge, at, light, heavy,
                {e: tables[e][light] for e in EDGES}, {e: tables[e][heavy] for e in EDGES})
 
@@ -356,14 +365,24 @@ def at_point(figures: dict, tr_ps: float, cl_ff: float, edge: str):
                  and math.isclose(tr * 1e3, tr_ps) and math.isclose(cl * 1e3, cl_ff)), None)
 
 
-def bench_diffs(figs: dict, measured: dict) -> list:
+def bench_diffs(figs: dict, measured: dict, cell_list=None) -> list:
     """Each figure of our cells in a parsed report against the bench (verify.within: 5 %
     or 2 ps of the bench): the minimum at its edge and point, light and heavy rise and fall;
-    and no minimum more than that above the smallest delay the bench found for the cell."""
+    and no minimum more than that above the smallest delay the bench found for the cell.
+    Every hold-fix cell and delay gate of `cell_list` (default: cells/) must have a row; a
+    row, a figure or a point missing or not a number, a cell not on the bench with one arc
+    and a figure the bench did not simulate are misses."""
     misses = []
+    want = our_cells(cell_list)
     for group in (HOLD, DELAY):
         points = [figs.get((POINTS, group, c)) for c in POINT_COLUMNS[1:]]
-        for name in sorted({row for s, row, _ in figs if s == group}):
+        names = sorted({row for s, row, _ in figs if s == group})
+        misses += [f"{name}: no row in the {group} section" for name in want[group]
+                   if name not in names]
+        if names and not all(isinstance(x, float) for x in points):
+            misses.append(f"{group}: the light and heavy points are not in `{POINTS}`")
+            points = [None] * 4
+        for name in names:
             m = measured.get(name)
             if m is None or len(m["arcs"]) != 1:
                 misses.append(f"{name}: not on the bench with one arc")
@@ -374,7 +393,8 @@ def bench_diffs(figs: dict, measured: dict) -> list:
             checks += [(f"{w} {e[5:]}", f[f"{w} {e[5:]} ps"], e, *points[k:k + 2])
                        for w, k in (("light", 0), ("heavy", 2)) for e in EDGES]
             for what, value, edge, tr, cl in checks:
-                sim = at_point(got, tr, cl, edge) if edge in EDGES else None
+                sim = at_point(got, tr, cl, edge) \
+                    if edge in EDGES and isinstance(tr, float) and isinstance(cl, float) else None
                 if sim is None or not isinstance(value, float):
                     misses.append(f"{name} {what}: {value} ps, {edge} at {tr} ps, {cl} fF: "
                                   "not simulated")
