@@ -158,7 +158,8 @@ def test_goal_at_36_is_met_just_below_is_not(tmp_path, dpa, met):
             fake_row("tl_dly9_1", 10 * 8.064, group=hold.DELAY)]
     figs = hold.parse(saved(tmp_path, hold.render(rows)))
     assert figs[(hold.HOLD, "tl_hold9_1", hold.DPA)] == dpa
-    assert hold.unmet(figs) == ([] if met else [f"tl_hold9_1: {dpa:.2f} ps/um2 < 36"])
+    assert hold.unmet(figs, [fake_cell("tl_hold9_1")]) == \
+        ([] if met else [f"tl_hold9_1: {dpa:.2f} ps/um2 < 36"])
 
 
 # ---- the comparison: each gate just inside and just past --------------------------

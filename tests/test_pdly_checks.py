@@ -272,7 +272,7 @@ def test_dnl_goal_met_just_under_half_an_lsb_missed_at_and_over(tmp_path, first_
     figs = pdly.parse(path)
     assert figs[("typ", f"{CELL} code 1", pdly.DNL["cell_rise"])] == pytest.approx(
         first_step / 100 - 1, abs=1e-4)
-    got = pdly.unmet(figs)
+    got = pdly.unmet(figs, corners=("typ",))
     assert got == [] if met else (len(got) == 2 and all("at typ" in g for g in got))
 
 

@@ -317,11 +317,15 @@ def compare(reference, candidate, sections=None) -> list:
     return diffs + derived_diffs(a, reference) + derived_diffs(b, candidate)
 
 
-def unmet(figs: dict) -> list:
-    """The hold-fix cells of a parsed report below GOAL ps/um2 at fast: one line each."""
-    return [f"{row}: {fmt(value)} ps/um2 < {GOAL:g}" for (section, row, col), value
-            in sorted(figs.items()) if section == HOLD and col == DPA
-            and not (isinstance(value, float) and value >= GOAL)]
+def unmet(figs: dict, cell_list=None) -> list:
+    """The hold-fix cells of a parsed report below GOAL ps/um2 at fast: one line each; a
+    hold-fix cell of cell_list (default cells/) without a figure is one too."""
+    have = {row for (section, row, col) in figs if section == HOLD and col == DPA}
+    return [f"{row}: no {DPA} in the {HOLD} section" for row in our_cells(cell_list)[HOLD]
+            if row not in have] + \
+        [f"{row}: {fmt(value)} ps/um2 < {GOAL:g}" for (section, row, col), value
+         in sorted(figs.items()) if section == HOLD and col == DPA
+         and not (isinstance(value, float) and value >= GOAL)]
 
 
 # ---------------------------------------------------------------- the bench

@@ -238,7 +238,8 @@ def read_codes(path, cell: str, select) -> Codes:
     return Codes(path, _name(library.args[0]), cell, related, out, select,
                  {k: _name(g.get("when")) for k, g in sorted(by_code.items())}, tables,
                  _tables(plain, templates, f"{where} unconditioned"),
-                 report_point(library, path.name), float(found[0].get("area")))
+                 report_point(library, path.name), liberty.number(found[0].get("area"),
+                                                                  f"{where} area"))
 
 
 # ---------------------------------------------------------------- the monotonic check
@@ -458,17 +459,19 @@ def glitch(netlist, cell, corner_name: str, run_dir) -> list:
     out = cell.meta["output"].lower()
     results = []
     for level in (0, 1):
-        w = verify.read_wrdata(run_dir / f"g{level}.txt")
+        w = verify.read_wrdata(run_dir / f"g{level}.txt", ["time", f"v({out})"],
+                               until=stop * 1e-9)
         t, v = [x * 1e9 for x in w["time"]], w[f"v({out})"]
-        if t[-1] < stop * (1 - 1e-6):
-            raise FlowError(f"{cell.name} at {corner.name}: the glitch run stopped at "
-                            f"{t[-1]:.4g} ns, before {stop:.4g} ns")
         rail = corner.vdd * fn({data: level})
         worst_of = {}
         for i, (a, b) in enumerate(zip(walk, walk[1:])):
             pin = cell.select[len(cell.select) - (a ^ b).bit_length()]   # the bit that changes
             end = times[i + 1] if i + 1 < len(times) else stop
-            dev, at = max((abs(x - rail), tt) for tt, x in zip(t, v) if times[i] <= tt <= end)
+            window = [(abs(x - rail), tt) for tt, x in zip(t, v) if times[i] <= tt <= end]
+            if not window:
+                raise FlowError(f"{cell.name} at {corner.name}: no waveform point from "
+                                f"{times[i]:.4g} to {end:.4g} ns ({run_dir}/g{level}.txt)")
+            dev, at = max(window)
             held = {p: x for p, x in code_levels(cell.select, a).items() if p != pin}
             if pin not in worst_of or dev > worst_of[pin]["excursion"]:
                 worst_of[pin] = {"excursion": dev, "at_ns": at, "held": held,
@@ -755,11 +758,20 @@ def compare(reference, candidate, sections=None) -> list:
     return diffs + derived_diffs(a, reference) + derived_diffs(b, candidate)
 
 
-def unmet(figs: dict) -> list:
+def _absent(figs: dict, corners, cell_list) -> list:
+    """A line for each programmable cell of cell_list (default cells/) with no code rows in
+    a corner section of a parsed report."""
+    names = sorted(programmable(cell_list))
+    return [f"{cell} at {corner}: no code rows in the report" for corner in corners
+            for cell in names if cell not in code_rows(figs, corner)]
+
+
+def unmet(figs: dict, corners=CORNERS, cell_list=None) -> list:
     """The DNL goal's misses of a parsed report (|DNL| >= 0.5 LSB at some corner, or a
-    DNL that is not a number): one line a code and edge."""
-    misses = []
-    for section in CORNERS:
+    DNL that is not a number): one line a code and edge; a programmable cell of cell_list
+    (default cells/) without rows at a corner is a miss too."""
+    misses = _absent(figs, corners, cell_list)
+    for section in corners:
         for cell, rows in code_rows(figs, section).items():
             for k, r in rows[1:]:
                 for e in EDGES:
@@ -833,10 +845,11 @@ def bench(figs: dict, netlists: dict, run_dir, corners=CORNERS, jobs: int = 1) -
     return dict(pmap(one, todo, jobs))
 
 
-def bench_diffs(figs: dict, measured: dict, corners=CORNERS) -> list:
+def bench_diffs(figs: dict, measured: dict, corners=CORNERS, cell_list=None) -> list:
     """Each code's rise and fall of a parsed report against the bench (verify.within: 5 %
-    or 2 ps of the bench, SPEC.md section 7, S11); a code not simulated is a miss."""
-    misses = []
+    or 2 ps of the bench, SPEC.md section 7, S11); a code not simulated is a miss, and so
+    is a programmable cell of cell_list (default cells/) with no rows at a corner."""
+    misses = _absent(figs, corners, cell_list)
     for corner in corners:
         for cell, codes in code_rows(figs, corner).items():
             for k, r in codes:
