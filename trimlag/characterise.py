@@ -480,25 +480,46 @@ def sig(x: float, digits: int = 6) -> float:
     return float(f"{x:.{digits}g}")
 
 
+MEASURES = 12                # figures of a P line (d1 d2 s1 s2 e1 e2 g1 g2 q1 q2 v1 v2)
+
+
 def read_results(path: Path, spec, arcs, states):
-    if not path.is_file():
-        raise FlowError(f"ngspice wrote no results: {path}")
+    """({state: [leak, static, output levels]}, {(arc, i, j) or ("C", run, i, j): figures})
+    of a results file build_deck's echo lines write, which must end with DONE. A line of
+    another kind or length (L: 2 figures and one an output of `spec`; P: MEASURES; C: 2),
+    a figure that is not a number, a key given twice, a line after DONE, no DONE, or no
+    file: one FlowError line. (`arcs`, `states`: what the deck ran, for the caller.)"""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError:
+        raise FlowError(f"ngspice wrote no results: {path}") from None
+    sizes = {"L": 2 + 2 + len(spec.outputs), "P": 4 + MEASURES, "C": 4 + 2}
     leak, points, done = {}, {}, False
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         words = line.split()
         if not words:
             continue
+        if done:
+            raise FlowError(f"{path}: a line after DONE: {line.strip()}")
+        if words == ["DONE"]:
+            done = True
+            continue
         try:
+            if len(words) != sizes.get(words[0]):
+                raise ValueError
             if words[0] == "L":
-                leak[int(words[1])] = [float(w) for w in words[2:]]
-            elif words[0] == "P":
-                points[tuple(int(w) for w in words[1:4])] = [float(w) for w in words[4:]]
-            elif words[0] == "C":
-                points[("C",) + tuple(int(w) for w in words[1:4])] = [float(w) for w in words[4:]]
-            elif words[0] == "DONE":
-                done = True
+                key, where, values = int(words[1]), leak, [float(w) for w in words[2:]]
+            else:
+                key = tuple(int(w) for w in words[1:4])
+                key, where, values = (("C",) + key if words[0] == "C" else key), points, \
+                    [float(w) for w in words[4:]]
         except ValueError:
             raise FlowError(f"{path}: unreadable result line: {line.strip()}") from None
+        if key in where:
+            raise FlowError(f"{path}: {words[0]} {' '.join(words[1:4 if words[0] != 'L' else 2])} "
+                            "given twice")
+        where[key] = values
     if not done:
         raise FlowError(f"ngspice stopped before the end of the run: {path}")
     return leak, points
@@ -730,23 +751,81 @@ def logic_mismatches(spec: CellSpec, corner_name: str, run_dir, functions: dict)
     return wrong
 
 
-def load_result(path) -> dict:
-    path = Path(path)
-    data = read_json(path, "characterisation result")
-    for key in ("cell", "corner", "area", "pins", "arcs", "index_1", "index_2"):
-        if key not in data:
-            raise FlowError(f"characterisation result {path}: '{key}' is missing")
+TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
+               "fall_power")
+
+
+def _finite(x) -> bool:
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
+def result_problems(data) -> list:
+    """What a characterisation result (the JSON _finish writes) must hold for
+    trimlag/liberty.py to render it, one line a miss: its keys; area, cell_leakage_power
+    and every leakage value finite numbers, each leakage a `when`; index_1 and index_2
+    lists of distinct finite numbers; every pin a direction, an input pin a capacitance,
+    an output pin a function and max_capacitance; every arc its pins, timing sense and six
+    tables of index_1 rows of index_2 finite numbers."""
+    if not isinstance(data, dict):
+        return ["not a JSON object"]
+    keys = ("cell", "corner", "area", "kind", "pins", "arcs", "index_1", "index_2",
+            "thresholds", "leakage", "cell_leakage_power")
+    missing = [k for k in keys if k not in data]
+    if missing:
+        return [f"'{missing[0]}' is missing"]
+    bad = []
+    for k in ("area", "cell_leakage_power"):
+        if not _finite(data[k]):
+            bad.append(f"'{k}' is not a number: {data[k]!r}")
+    for k in ("index_1", "index_2"):
+        index = data[k]
+        if not isinstance(index, list) or not index or not all(_finite(x) for x in index) \
+                or len(set(index)) != len(index):
+            bad.append(f"'{k}' is not a list of distinct numbers")
+    th = data["thresholds"]
+    if not isinstance(th, dict) or not all(_finite(th.get(k)) for k in ("delay", "slew_low", "slew_high")):
+        bad.append("'thresholds' lacks delay, slew_low or slew_high")
+    if not isinstance(data["leakage"], list) or any(
+            not isinstance(x, dict) or not isinstance(x.get("when"), str) or not _finite(x.get("value"))
+            for x in data["leakage"]):
+        bad.append("'leakage' is not a list of {when, value}")
+    pins = data["pins"]
+    if not isinstance(pins, dict):
+        return bad + ["'pins' is not an object"]
+    for name, pin in pins.items():
+        d = pin.get("direction") if isinstance(pin, dict) else None
+        if d not in ("input", "output", "power", "ground"):
+            bad.append(f"pin {name}: direction {d!r}")
+        elif d == "input" and not _finite(pin.get("capacitance")):
+            bad.append(f"pin {name}: no capacitance")
+        elif d == "output" and (not isinstance(pin.get("function"), str)
+                                or not _finite(pin.get("max_capacitance"))):
+            bad.append(f"pin {name}: no function or max_capacitance")
+    if bad or not isinstance(data["arcs"], list):
+        return bad or ["'arcs' is not a list"]
     n1, n2 = len(data["index_1"]), len(data["index_2"])
     for arc in data["arcs"]:
-        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                     "rise_power", "fall_power"):
+        if not isinstance(arc, dict) or any(not isinstance(arc.get(k), str)
+                                            for k in ("pin", "related_pin", "timing_sense")):
+            bad.append("an arc without pin, related_pin or timing_sense")
+            continue
+        for name in TABLE_NAMES:
             table = arc.get(name)
             if (not isinstance(table, list) or len(table) != n1
                     or any(not isinstance(r, list) or len(r) != n2 for r in table)
-                    or any(not isinstance(v, (int, float)) or math.isnan(v)
-                           for r in table for v in r)):
-                raise FlowError(f"characterisation result {path}: malformed table {name} "
-                                f"of arc {arc.get('related_pin')}->{arc.get('pin')}")
+                    or any(not _finite(v) for r in table for v in r)):
+                bad.append(f"malformed table {name} of arc {arc['related_pin']}->{arc['pin']}")
+    return bad
+
+
+def load_result(path) -> dict:
+    """A characterisation result read back; anything result_problems() finds is one
+    FlowError line naming the file."""
+    path = Path(path)
+    data = read_json(path, "characterisation result")
+    bad = result_problems(data)
+    if bad:
+        raise FlowError(f"characterisation result {path}: {bad[0]}")
     return data
 
 
