@@ -16,6 +16,7 @@ to a reference:
 Derived figures (ratios, per-area figures) are left to the report's own module, which
 checks them against the figures beside them (DERIVED_TOL).
 """
+import math
 import re
 from pathlib import Path
 
@@ -44,12 +45,15 @@ def fmt(x) -> str:
 
 
 def _value(word: str):
+    """A figure as written: None ('—'), a finite number, or else the text ('nan' and 'inf'
+    stay text: no figure)."""
     if word in NONE:
         return None
     try:
-        return float(word)
+        x = float(word)
     except ValueError:
         return word
+    return x if math.isfinite(x) else word
 
 
 def _lines(path, text):

@@ -97,8 +97,10 @@ def status(row: dict, root: Path = ROOT) -> tuple:
     if evidence == "lib":
         from .block import lef_macros, liberty_cells
         name = row.get("cell", "")
-        have = {f: read(root / f) if (root / f).is_file() else set()
-                for f, read in ((TYP_LIB, liberty_cells), (CELLS_LEF, lef_macros))}
+        for f in (TYP_LIB, CELLS_LEF):
+            if not (root / f).is_file():
+                raise FlowError(f"{row['id']}: evidence lib: {root / f} not found")
+        have = {f: read(root / f) for f, read in ((TYP_LIB, liberty_cells), (CELLS_LEF, lef_macros))}
         missing = [f for f in (TYP_LIB, CELLS_LEF) if name not in have[f]]
         return not missing, f"{name} not in {' and '.join(missing)}" if missing else ""
     m = re.match(r"^(tests/\w+\.py)::(\w+)$", evidence)
@@ -119,7 +121,12 @@ def status(row: dict, root: Path = ROOT) -> tuple:
         limit = LIMIT.match(row.get("limit", ""))
         if not limit:
             raise FlowError(f"{row['id']}: limit {row.get('limit')!r} is not '>= n' or '<= n'")
-        value = figures.parse(report).get(key) if report.is_file() else None
+        if not report.is_file():
+            raise FlowError(f"{row['id']}: evidence report {report} not found")
+        value = figures.parse(report).get(key)
+        if isinstance(value, str):
+            raise FlowError(f"{row['id']}: {' / '.join(key)} in {m.group(1).strip()} is "
+                            f"{value!r}, not a number")
         if not isinstance(value, float):
             return False, f"no figure {' / '.join(key)} in {m.group(1).strip()}"
         bound = float(limit.group(2))

@@ -36,14 +36,16 @@ class Template:
 
 
 def read_rows(text: str, source: str) -> dict:
-    """{name: value} of a name<TAB>value<TAB>meaning table; '#' lines are comments."""
+    """{name: value} of a name<TAB>value<TAB>meaning table; '#' lines are comments. A row
+    of another number of columns, an empty column or a name of more than one word (a line
+    cut short, a tab lost) is a FlowError naming the line."""
     fields = {}
     for lineno, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if not line or line.startswith("#"):
             continue
         parts = raw.split("\t")
-        if len(parts) < 2 or not parts[0].strip() or not parts[1].strip():
+        if len(parts) != 3 or not all(p.strip() for p in parts) or len(parts[0].split()) != 1:
             raise FlowError(f"{source}:{lineno}: malformed row (want name<TAB>value<TAB>meaning)")
         name = parts[0].strip()
         if name in fields:
@@ -58,6 +60,9 @@ def parse(text: str, source: str = "template") -> Template:
     for name in want:
         if name not in fields:
             raise FlowError(f"{source}: field '{name}' is missing")
+    unknown = [name for name in fields if name not in want]
+    if unknown:
+        raise FlowError(f"{source}: field '{unknown[0]}' is not a field of the template")
     values = {"library": fields["library"], "site_name": fields["site_name"]}
     for name in NUMBERS:
         try:
@@ -78,6 +83,8 @@ def parse(text: str, source: str = "template") -> Template:
         raise FlowError(f"{source}: field 'row_height' has {t.tracks} tracks, more than {MAX_TRACKS}")
     if not t.pin_tracks or min(t.pin_tracks) < 1 or max(t.pin_tracks) >= t.tracks:
         raise FlowError(f"{source}: field 'pin_tracks' must lie strictly between the rails")
+    if len(set(t.pin_tracks)) != len(t.pin_tracks):
+        raise FlowError(f"{source}: field 'pin_tracks' names a track twice")
     if not 0 < t.nwell_y < t.row_height:
         raise FlowError(f"{source}: field 'nwell_y' must lie inside the row")
     if not 0 < t.psd_y < t.row_height:
