@@ -97,3 +97,17 @@ def test_a_figure_written_nan_or_inf_is_text(tmp_path, word):
     assert figures.parse(bad)[key] == word
     diffs = hold.compare(path, bad)
     assert any(d.startswith("hold-fix tl_hold1_1 min ps:") for d in diffs), diffs
+
+
+@pytest.mark.parametrize("path, key", [
+    (ROOT / "reports" / "kit_compare.md", ("typ", "tl_inv_1/sg13g2_inv_1", "A tplh ps")),
+    (ROOT / "lib" / "datasheets" / "tl_inv_1.md", ("area", "tl_inv_1/sg13g2_inv_1", "area um2")),
+])
+def test_a_ratio_written_as_text_does_not_follow(tmp_path, path, key):
+    """A ratio row is left out of the comparison figure by figure and held to its own
+    rows: text there (a garbled figure) is a miss, not skipped."""
+    bad = tmp_path / path.name
+    bad.write_text(figures.with_word(path.read_text(), key, lambda w: "1x1"))
+    assert figures.ratio_diffs(figures.parse(path), path) == []
+    assert figures.ratio_diffs(figures.parse(bad), bad) == [
+        f"{' '.join(key)}: 1x1 is not a ratio in {bad}"]

@@ -169,10 +169,13 @@ def prose(path, sections=None, text: str | None = None) -> list:
 
 def ratio_diffs(figs: dict, where) -> list:
     """Ratio rows ('ours/theirs') of parsed figures that do not follow from the two rows
-    they are named for, within DERIVED_TOL."""
+    they are named for, within DERIVED_TOL (a ratio written as text does not)."""
     bad = []
     for (section, row, col), value in sorted(figs.items(), key=lambda kv: kv[0]):
-        if "/" not in row or isinstance(value, str):
+        if "/" not in row:
+            continue
+        if isinstance(value, str):
+            bad.append(f"{section} {row} {col}: {value} is not a ratio in {where}")
             continue
         ours, theirs = row.split("/", 1)
         a, b = figs.get((section, ours, col)), figs.get((section, theirs, col))
