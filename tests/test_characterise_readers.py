@@ -160,3 +160,33 @@ def test_every_committed_case_reads(tmp_path):
     for path in sorted(CASES.glob("*.typ.json")):
         shutil.copy(path, tmp_path / path.name)
         assert characterise.load_result(tmp_path / path.name)["cell"] == path.name.split(".")[0]
+
+
+def test_logic_check_on_the_cdl_finds_no_mismatch(tmp_path, spec):
+    fns = {"Y": characterise.Function("!A")}
+    assert characterise.logic_mismatches(spec, "typ", tmp_path, fns) == []
+    assert characterise.logic_mismatches(spec, "typ", tmp_path, {"Y": characterise.Function("A")})
+
+
+@pytest.mark.parametrize("edit, needle", [
+    (lambda ls: ls[1:], "no DC result for state 0 of tl_inv_1"),
+    (lambda ls: ls[:-1], "stopped before the end"),
+    (lambda ls: [ls[0].replace("E", "x", 1)] + ls[1:], "unreadable result line"),
+    (lambda ls: None, "ngspice wrote no results"),
+], ids=["state-missing", "no-done", "garbled", "removed"])
+def test_logic_check_on_a_damaged_result_is_one_line(tmp_path, monkeypatch, spec, edit, needle):
+    """The DC run as it is, then its results.txt edited: no mismatch list, one line."""
+    real = characterise.spice.run
+
+    def run_then_damage(deck, run_dir, log):
+        out = real(deck, run_dir, log)
+        path = run_dir / "results.txt"
+        got = edit(path.read_text().splitlines(keepends=True))
+        path.unlink()
+        if got is not None:
+            path.write_text("".join(got))
+        return out
+    monkeypatch.setattr(characterise.spice, "run", run_then_damage)
+    with pytest.raises(FlowError) as err:
+        characterise.logic_mismatches(spec, "typ", tmp_path, {"Y": characterise.Function("!A")})
+    one_line(err, needle)

@@ -743,6 +743,8 @@ def logic_mismatches(spec: CellSpec, corner_name: str, run_dir, functions: dict)
     leak, _ = read_results(run_dir / "results.txt", spec, [], states)
     wrong = []
     for s, state in enumerate(states):
+        if s not in leak:
+            raise FlowError(f"no DC result for state {s} of {spec.name} ({run_dir}/results.txt)")
         for out, level in zip(spec.outputs, leak[s][2:]):
             want = functions[out](state) * corner.vdd
             if abs(level - want) > 0.1 * corner.vdd:
