@@ -39,19 +39,23 @@ def copy_with(tmp_path, source, edit, name=None):
 
 # ---- read_tables -----------------------------------------------------------------------
 
-def first_row_of(text, cell):
-    start = text.index(f"cell ({cell})")
-    at = text.index('            "', start) + len('            "')
-    return at
+def first_row(cell, edit):
+    """A text edit: the first values row of `cell` (the whole line) replaced by
+    edit(the line)."""
+    def apply(text):
+        start = text.index("\n            \"", text.index(f"cell ({cell})")) + 1
+        end = text.index("\n", start) + 1
+        return text[:start] + edit(text[start:end]) + text[end:]
+    return apply
 
 
 LIB_DAMAGE = {
     "truncated": (lambda t: t[: len(t) // 2], "does not parse"),
-    "figure-garbled": (lambda t: t[:first_row_of(t, "tl_dly4_1")] + "0.2x" + t[first_row_of(t, "tl_dly4_1") + 4:],
+    "figure-garbled": (first_row("tl_dly4_1", lambda line: line.replace('"', '"0.2x', 1)),
                        "is not a number"),
-    "row-removed": (lambda t: t[:first_row_of(t, "tl_dly4_1") - 13] + t[t.index("\n", first_row_of(t, "tl_dly4_1")) + 1:],
-                    "6 rows of values, its index has 7"),
-    "area-garbled": (lambda t: t.replace("  cell (tl_dly4_1) {\n    area : ", "  cell (tl_dly4_1) {\n    area : x"),
+    "row-removed": (first_row("tl_dly4_1", lambda line: ""), "6 rows of values, its index has 7"),
+    "area-garbled": (lambda t: t.replace("  cell (tl_dly4_1) {\n    area : ",
+                                         "  cell (tl_dly4_1) {\n    area : x"),
                      "area is not a number"),
 }
 

@@ -136,21 +136,24 @@ def renamed(text: str, *gates) -> str:
     return text
 
 
-def first_values_row_of(text: str, gate: str) -> re.Match:
-    start = text.index(f"cell ({gate})")
-    return re.compile(r'^            "([^"]*)"', re.M).search(text, start)
+def with_first_row_of(gate: str, edit):
+    """A text edit: the first values row of `gate` replaced by edit(its figures)."""
+    def apply(text: str) -> str:
+        m = re.compile(r'^            "([^"]*)"', re.M).search(text, text.index(f"cell ({gate})"))
+        return text[:m.start(1)] + edit(m.group(1).split(", ")) + text[m.end(1):]
+    return apply
 
 
 LIB_DAMAGE = {
     "truncated": (lambda t: t[: len(t) // 2], "does not parse"),
-    "not-a-number": (lambda t: t.replace(first_values_row_of(t, "tl_dly4_1").group(1),
-                                         "0.3x1, " + first_values_row_of(t, "tl_dly4_1").group(1).split(", ", 1)[1], 1),
+    "not-a-number": (with_first_row_of("tl_dly4_1", lambda xs: ", ".join(["0.3x1"] + xs[1:])),
                      "'0.3x1' is not a number"),
-    "row-short": (lambda t: t.replace(first_values_row_of(t, "tl_dly4_1").group(1),
-                                      first_values_row_of(t, "tl_dly4_1").group(1).rsplit(", ", 1)[0], 1),
+    "row-short": (with_first_row_of("tl_dly4_1", lambda xs: ", ".join(xs[:-1])),
                   "holds 6 values, its index has 7"),
-    "one-gate": (lambda t: renamed(t, "tl_dly2_1", "tl_dly6_1"), "1 delay gate (tl_dly4_1), at least two"),
-    "no-gate": (lambda t: renamed(t, "tl_dly2_1", "tl_dly4_1", "tl_dly6_1"), "0 delay gates (none), at least two"),
+    "one-gate": (lambda t: renamed(t, "tl_dly2_1", "tl_dly6_1"),
+                 "1 delay gate (tl_dly4_1), at least two"),
+    "no-gate": (lambda t: renamed(t, "tl_dly2_1", "tl_dly4_1", "tl_dly6_1"),
+                "0 delay gates (none), at least two"),
 }
 
 

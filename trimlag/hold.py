@@ -9,10 +9,10 @@ A hold fix is weakest where a cell is fastest, so the figure it is sized by is t
 smallest delay of the fast Liberty (mos_ff, 1.32 V, -40 C). For every hold-fix cell
 (`hold_fix = true` in its .toml) and every delay gate (name starting `tl_dly`) the
 report gives, from the fast Liberty: the minimum of cell_rise and cell_fall over every
-table point (which table and which point), both tables at the lightest point (first
-index_1, first index_2) and the heaviest (last, last), the area, and the minimum per
-area against GOAL; the kit's delay gates (KIT_GATES) the same from the kit's own fast
-Liberty. Every cell must have one timing arc.
+table point (which table and which point), both tables at the lightest point (least
+index_1, least index_2, by value) and the heaviest (greatest, greatest), the area, and
+the minimum per area against GOAL; the kit's delay gates (KIT_GATES) the same from the
+kit's own fast Liberty. Every cell must have one timing arc.
 
 render() takes a further Markdown section (`block_section`, written by another module)
 and appends it; parse() reads every `## name: ...` section's tables (trimlag/figures.py).
@@ -66,8 +66,8 @@ class Row:
     minimum: float          # ps
     edge: str               # cell_rise or cell_fall: the table the minimum is in
     at: tuple               # (input transition ps, load fF) of the minimum
-    light_point: tuple      # first index_1, first index_2 (ps, fF)
-    heavy_point: tuple      # last index_1, last index_2
+    light_point: tuple      # least index_1, least index_2 (ps, fF)
+    heavy_point: tuple      # greatest index_1, greatest index_2
     light: dict             # {edge: ps} at light_point
     heavy: dict
 
