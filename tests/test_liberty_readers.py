@@ -351,3 +351,18 @@ def test_capacitance_range_not_holding_its_mean_is_a_problem(tmp_path):
     with pytest.raises(FlowError) as err:
         liberty.write([res], tmp_path / TYP.name)
     one_line(err, "rise_capacitance_range", "around its mean")
+
+
+def test_cli_check_holds_the_limits(tmp_path):
+    import subprocess
+    import sys
+    from trimlag import ROOT
+    ok = subprocess.run([sys.executable, "-m", "trimlag.liberty", "check", str(TYP)], cwd=ROOT,
+                        capture_output=True, text=True)
+    assert ok.returncode == 0 and "limits the greatest index figures" in ok.stdout, ok.stderr
+    bad = tmp_path / TYP.name
+    bad.write_text(TYP.read_text().replace("default_max_transition : 1.5;", "default_max_transition : 0.5;"))
+    proc = subprocess.run([sys.executable, "-m", "trimlag.liberty", "check", str(bad)], cwd=ROOT,
+                          capture_output=True, text=True)
+    lines = proc.stderr.strip().splitlines()
+    assert proc.returncode == 2 and len(lines) == 1 and "default_max_transition 0.5" in lines[0], proc.stderr

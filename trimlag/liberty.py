@@ -470,7 +470,7 @@ def main(argv=None):
     w.add_argument("--corner", required=True, help=f"one of {', '.join(spice.CORNERS)}")
     w.add_argument("json", nargs="*", help="result files (default build/char/<corner>/*.json)")
     w.add_argument("--out", help="output file (default lib/<library>.lib)")
-    c = sub.add_parser("check", help="parse a Liberty file back")
+    c = sub.add_parser("check", help="parse a Liberty file back and check what it holds")
     c.add_argument("lib")
     d = sub.add_parser("compare", help="compare two Liberty files figure by figure")
     d.add_argument("reference")
@@ -490,8 +490,11 @@ def main(argv=None):
             print(write(results, args.out))
         elif args.cmd == "check":
             library = read(args.lib)
+            bad = problems(library, limits=True)
+            if bad:
+                raise FlowError(f"Liberty file {args.lib}: {bad[0]}")
             print(f"{args.lib}: {len(library.get_groups('cell'))} cells, parses and holds "
-                  "what it must")
+                  "what it must, its limits the greatest index figures")
         else:
             require(args.reference, args.candidate)
             return report(compare(args.reference, args.candidate), "figures", "all figures agree")
