@@ -48,6 +48,18 @@ def run(tmp_path_factory):
     return spec, arc, folder
 
 
+def test_every_point_of_the_bench_reads_to_its_end(tmp_path):
+    """Each timing point of POINTS and a charge point: the run's end as the deck writes it
+    (6 digits: 0.05 + 0.5/0.6 + 1 + 0.4 ns is 2.28333 ns) is the end the reader holds the
+    file to."""
+    spec = verify.spec_for(cells.load("tl_inv_1"), INV)
+    arc = characterise.arcs_of(spec)[0]
+    waves = verify.arc_runs(spec, spice.corner("typ"), arc, tmp_path, verify.POINTS,
+                            grid=((0.5,), (0.005,)))
+    assert len(waves) == 2 * len(verify.POINTS) + 2
+    assert waves[("t", 0.5, 0.005, "rise")]["time"][-1] == pytest.approx(2.28333e-9, rel=1e-9)
+
+
 def cut_at_a_line(text):
     lines = text.splitlines(keepends=True)
     return "".join(lines[: len(lines) // 2])

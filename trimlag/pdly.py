@@ -460,7 +460,7 @@ def glitch(netlist, cell, corner_name: str, run_dir) -> list:
     results = []
     for level in (0, 1):
         w = verify.read_wrdata(run_dir / f"g{level}.txt", ["time", f"v({out})"],
-                               until=stop * 1e-9)
+                               until=float(f"{stop:.6g}") * 1e-9)   # the deck's stop, 6 digits
         t, v = [x * 1e9 for x in w["time"]], w[f"v({out})"]
         rail = corner.vdd * fn({data: level})
         worst_of = {}

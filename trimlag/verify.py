@@ -183,10 +183,11 @@ def arc_runs(spec, corner, arc, run_dir, points=POINTS, grid=(INDEX_1, INDEX_2))
         tmax = max(min(ramp / (50 if kind == "t" else 100), 0.005), 0.0002)
         v0, v1 = (0, vdd) if edge == "rise" else (vdd, 0)
         vecs = f"v({inp.lower()}) i(V_{inp})" + (f" v({out.lower()}) i(VDD) i(VSS)" if kind == "t" else "")
+        stop = f"{end:.6g}"         # the run's end as the deck gives it to ngspice
         lines += [f"alterparam tr={tr}n", f"alterparam cl={cl}p", f"alterparam v0={v0}",
-                  f"alterparam v1={v1}", "reset", f"tran {tmax / 2:.6g}n {end:.6g}n 0 {tmax:.6g}n",
+                  f"alterparam v1={v1}", "reset", f"tran {tmax / 2:.6g}n {stop}n 0 {tmax:.6g}n",
                   f"wrdata r{n}.txt {vecs}", "destroy all"]
-        names[(kind, tr, cl, edge)] = (f"r{n}.txt", ["time", *vecs.split()], end * 1e-9)
+        names[(kind, tr, cl, edge)] = (f"r{n}.txt", ["time", *vecs.split()], float(stop) * 1e-9)
     lines += [".endc", ".end", ""]
     run_dir = Path(run_dir)
     for f in run_dir.glob("r*.txt"):
