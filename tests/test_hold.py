@@ -76,6 +76,12 @@ def fake_row(name, minimum, area=8.064, at=(40.0, 5.0), group=hold.HOLD) -> hold
                     {e: minimum * 5 for e in hold.EDGES})
 
 
+def fake_cell(name):
+    """A hold-fix cell of the registry made up for a test (tl_dly4_1's .toml, renamed)."""
+    dly = cells.load("tl_dly4_1")
+    return replace(dly, name=name, meta={**dly.meta, "hold_fix": True})
+
+
 def bench_of(row: hold.Row) -> dict:
     """verify.measure's figures (ns) for a made-up row, agreeing with it everywhere."""
     figs = {(row.at[0] / 1e3, row.at[1] / 1e3, row.edge): row.minimum / 1e3,
@@ -152,7 +158,8 @@ def test_goal_at_36_is_met_just_below_is_not(tmp_path, dpa, met):
             fake_row("tl_dly9_1", 10 * 8.064, group=hold.DELAY)]
     figs = hold.parse(saved(tmp_path, hold.render(rows)))
     assert figs[(hold.HOLD, "tl_hold9_1", hold.DPA)] == dpa
-    assert hold.unmet(figs) == ([] if met else [f"tl_hold9_1: {dpa:.2f} ps/um2 < 36"])
+    assert hold.unmet(figs, [fake_cell("tl_hold9_1")]) == \
+        ([] if met else [f"tl_hold9_1: {dpa:.2f} ps/um2 < 36"])
 
 
 # ---- the comparison: each gate just inside and just past --------------------------
@@ -409,11 +416,12 @@ def test_bench_gate_on_a_made_up_cell_floor_and_percent(tmp_path, minimum, sign)
     row = fake_row("tl_hold9_1", minimum)
     measured = bench_of(row)
     text = hold.render([row])
-    assert hold.bench_diffs(hold.parse(saved(tmp_path, text)), measured) == []
+    made_up = [fake_cell("tl_hold9_1")]
+    assert hold.bench_diffs(hold.parse(saved(tmp_path, text)), measured, made_up) == []
     limit = max(verify.TIME_REL * minimum, verify.TIME_ABS * 1e3)
     for k, ok in ((0.99, True), (1.01, False)):
         figs = hold.parse(saved(tmp_path, edit(text, "tl_hold9_1", "min ps",
                                                lambda v: minimum + sign * k * limit)))
-        misses = hold.bench_diffs(figs, measured)
+        misses = hold.bench_diffs(figs, measured, made_up)
         assert (misses == []) if ok else (misses and all(m.startswith("tl_hold9_1 min")
                                                          for m in misses)), (k, misses)

@@ -16,6 +16,7 @@ to a reference:
 Derived figures (ratios, per-area figures) are left to the report's own module, which
 checks them against the figures beside them (DERIVED_TOL).
 """
+import math
 import re
 from pathlib import Path
 
@@ -36,17 +37,23 @@ WHOLE = re.compile(r"^[-+]?\d+$")
 
 
 def fmt(x) -> str:
-    """4 significant digits ('—' for a figure that does not apply)."""
+    """4 significant digits ('—' for a figure that does not apply; text, such as a figure
+    that is not a number, as it stands)."""
+    if isinstance(x, str):
+        return x
     return "—" if x is None else f"{x:#.4g}".rstrip(".")
 
 
 def _value(word: str):
+    """A figure as written: None ('—'), a finite number, or else the text ('nan' and 'inf'
+    stay text: no figure)."""
     if word in NONE:
         return None
     try:
-        return float(word)
+        x = float(word)
     except ValueError:
         return word
+    return x if math.isfinite(x) else word
 
 
 def _lines(path, text):
@@ -162,10 +169,13 @@ def prose(path, sections=None, text: str | None = None) -> list:
 
 def ratio_diffs(figs: dict, where) -> list:
     """Ratio rows ('ours/theirs') of parsed figures that do not follow from the two rows
-    they are named for, within DERIVED_TOL."""
+    they are named for, within DERIVED_TOL (a ratio written as text does not)."""
     bad = []
     for (section, row, col), value in sorted(figs.items(), key=lambda kv: kv[0]):
-        if "/" not in row or isinstance(value, str):
+        if "/" not in row:
+            continue
+        if isinstance(value, str):
+            bad.append(f"{section} {row} {col}: {value} is not a ratio in {where}")
             continue
         ours, theirs = row.split("/", 1)
         a, b = figs.get((section, ours, col)), figs.get((section, theirs, col))
