@@ -71,7 +71,8 @@ def test_a_cell_removed_from_the_liberty_fails_alone(tree):
 
 def test_a_cell_missing_from_the_lef_fails_alone(tree):
     lef = tree / spec.CELLS_LEF
-    lef.write_text(lef.read_text().replace("MACRO tl_buf_4", "MACRO tl_gone_4"))
+    lef.write_text(lef.read_text().replace("MACRO tl_buf_4", "MACRO tl_gone_4")
+                   .replace("END tl_buf_4", "END tl_gone_4"))
     problems = check(tree)
     assert len(problems) == 1 and problems[0].startswith("C13 "), problems
 

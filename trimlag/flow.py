@@ -103,12 +103,15 @@ def main(argv=None):
         if problems:
             raise FlowError(f"tie DC test failed: {problems[0]}")
         from . import compare, order
+        # the delay gates are put in order when the run builds two or more of them (a --cell run
+        # of fewer has no pair; the order readers refuse fewer than two)
+        ordered = len(order.in_order(build)) >= 2
         if compare.peer_cells(cell_list) and not args.liberty_only:
             step("comparison with the kit peers")
             report = Path(args.report) if args.report else \
                 out / "kit_compare.md" if args.cell else compare.REPORT
             print(f"  {compare.run(cell_list, gds, netlists, out, report, args.jobs)}")
-            bad = order.report(report)
+            bad = order.report(report) if ordered else []
             if bad:
                 raise FlowError(f"delay gates out of order in {report}: {bad[0]}")
         step(f"characterisation at {args.corners}")
@@ -120,7 +123,7 @@ def main(argv=None):
         for p in write_views(by_corner, out / "cells", views, args.liberty_only,
                              None if not args.cell else list(build.values())):
             print(f"  {p}")
-            bad = order.liberty(p) if p.suffix == ".lib" else []
+            bad = order.liberty(p) if p.suffix == ".lib" and ordered else []
             if bad:
                 raise FlowError(f"delay gates out of order in {p}: {bad[0]}")
             bad = [line for c in selects for line in pdly.monotonic_diffs(p, c.name, c.select)] \

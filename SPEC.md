@@ -113,6 +113,8 @@ now fails.
 | F6 | two inputs of an asymmetric cell swapped or an inner node cut | tests/test_faults.py::test_dly4_node_between_stages_2_and_3_cut |
 | F7 | a LEF pin moved off its shape | tests/test_faults.py::test_lef_pin_exactly_on_its_shape_passes_one_grid_step_off_fails |
 | F8 | a Liberty delay halved | tests/test_faults.py::test_liberty_delay_halved |
+| F9 | in each logic cell's CDL, one device's W and then its L moved just past the LVS setup's tolerance (KLayout's default for MOS W and L, relative 1e-6; the kit's deck sets none): kit LVS fails and names the device; moved just inside: it matches | tests/test_lvs_damage.py::test_mos_just_past_tolerance_fails_and_the_diagnosis_names_the_device |
+| F10 | in each logic cell's CDL, two ports of its `.SUBCKT` line exchanged, the body untouched: kit LVS fails | tests/test_lvs_damage.py::test_two_ports_exchanged_in_the_subckt_line_fail |
 
 ## 7. Sign-off rules
 
@@ -145,6 +147,8 @@ What CI applies to every cell and block, with its tolerance.
 | S23 | CI (`.ci/run` on a fresh clone, empty HOME) within 60 minutes, on two cores too; the job count from the CPU affinity | 60 min | tests/test_machine.py::test_job_count_follows_the_cpu_affinity |
 | S24 | a programmable delay with A steady: each select input switched up and down, A low and A high, typical and slow, on the extracted netlist; X does not move | within 10 % of VDD of its rail | tests/test_pdly.py::test_select_change_with_a_steady_does_not_move_x |
 | S25 | a programmable delay's codes in the views: one Liberty A->X group a code (`when`, `sdf_cond`) and one without a condition equal to the slowest; state-dependent specify paths simulated per code in Icarus Verilog; OpenSTA with case analysis on the select pins finds each code's figure, without it the max path is the slowest code and the min path the fastest | 0.5 ps | tests/test_sta.py::test_case_analysis_times_each_code_at_its_liberty_figure |
+| S26 | each cell's CDL `.SUBCKT` line names the ports of its `.toml` `pins` list in order, each with a `*.PININFO` direction; every instance line of a row, the abutment array and a block takes the `.toml` order | exact | tests/test_lvs_damage.py::test_every_cell_header_agrees_with_its_pins |
+| S27 | a gate's input removed, cut short or with a line garbled, a tool that exits with a failure, or a tool run past its bound (an iteration count where the tool has one, else a time-out): one error line and a failed run, never a verdict, a zero or a skip | | tests/test_tool_bounds.py::test_kit_drc_past_its_bound_fails |
 
 ## 8. Goals
 
