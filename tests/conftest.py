@@ -12,6 +12,7 @@ fixtures. Tool processes are bounded by the tool slots (trimlag/jobs.py: one a c
 whole corner's ngspice session first), so the cores stay busy without running more tools
 than there are cores."""
 import shutil
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -22,6 +23,9 @@ from trimlag import BUILD, cells, jobs, signoff
 OUT = BUILD / "ci"
 JOBS = jobs.default()
 NEEDED = pytest.StashKey[set]()
+# the long steps run on threads of this name (and the workers they start on threads named
+# after them, trimlag/jobs.py); a test's own patches must not reach them
+SESSION_THREADS = "ci-session"
 STARTED = pytest.StashKey[dict]()
 
 
@@ -155,7 +159,7 @@ def side_by_side(request, out, gds, all_cells):
         more = {d for s in wanted for d in steps[s][0]} - wanted
         wanted |= more
         changed = bool(more)
-    pool = ThreadPoolExecutor(max_workers=len(steps), thread_name_prefix="ci")
+    pool = ThreadPoolExecutor(max_workers=len(steps), thread_name_prefix=SESSION_THREADS)
     futures = {}
     for name, (deps, fn) in steps.items():
         if name in wanted:
@@ -340,3 +344,31 @@ def hold_norepair(side_by_side):
     """The hold block with its repair step left out (build/ci/hold_norepair), routed,
     extracted and timed like the main run."""
     return side_by_side["hold_norepair"].result()
+
+
+@pytest.fixture
+def patch_here(monkeypatch):
+    """monkeypatch.setattr(target, name, fake) for the test's own work alone: the session's
+    long steps, running on their own threads meanwhile, keep calling the original."""
+    def patch(target, name, fake):
+        original = getattr(target, name)
+
+        def dispatch(*args, **kwargs):
+            mine = not threading.current_thread().name.startswith(SESSION_THREADS)
+            return (fake if mine else original)(*args, **kwargs)
+        monkeypatch.setattr(target, name, dispatch)
+    return patch
+
+
+@pytest.fixture
+def path_here(patch_here):
+    """Set PATH for the test's own work alone (the tools it finds and the environment its
+    kit tools run with), as patch_here does: path_here(new PATH)."""
+    from trimlag import kit
+
+    def set_path(value):
+        which = shutil.which
+        patch_here(kit.shutil, "which", lambda name, *a, **k: which(name, *a, path=value))
+        env = kit.env
+        patch_here(kit, "env", lambda extra=None: {**env(extra), "PATH": value})
+    return set_path

@@ -22,7 +22,9 @@ from trimlag import cells
 
 TOLERANCE = 1e-6                     # KLayout's default relative tolerance on W and L
 INSIDE, PAST = 0.98, 1.02            # fractions of the tolerance
-CASES = ("w_inside", "w_past", "l_inside", "l_past", "ports_swapped")
+SIDES = ("up", "down")
+CASES = tuple(f"{p}_{w}_{side}" for p in ("w", "l") for w in ("inside", "past") for side in SIDES) \
+    + ("ports_swapped",)
 _SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "mil": 25.4e-6, "m": 1e-3,
           "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 _NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*$", re.I)
@@ -116,8 +118,9 @@ def _copy(cell: cells.Cell, text: str, folder: Path) -> cells.Cell:
 
 
 def move_w(cell: cells.Cell, fraction: float, folder: Path) -> tuple:
-    """The first MOS device's w moved up so that the W the comparer sees (its parallel
-    group's) grows by `fraction` x the tolerance: (damaged Cell, device name)."""
+    """The first MOS device's w moved so that the W the comparer sees (its parallel
+    group's) grows by `fraction` x the tolerance (shrinks for a negative fraction):
+    (damaged Cell, device name)."""
     text = cell.cdl.read_text()
     devices = mos_devices(text, cell.name)
     dev = devices[0]
@@ -129,7 +132,8 @@ def move_w(cell: cells.Cell, fraction: float, folder: Path) -> tuple:
 
 def move_l(cell: cells.Cell, fraction: float, folder: Path) -> tuple:
     """The first MOS device's L (and that of every device of its parallel group, which
-    share one L) moved up by `fraction` x the tolerance: (damaged Cell, device name)."""
+    share one L) moved by `fraction` x the tolerance, up or (negative) down: (damaged
+    Cell, device name)."""
     text = cell.cdl.read_text()
     devices = mos_devices(text, cell.name)
     dev = devices[0]
@@ -180,7 +184,7 @@ def make(cell: cells.Cell, case: str, folder: Path) -> tuple:
     if case == "ports_swapped":
         pair = swap_pair(cell)
         return swap_ports(cell, *pair, folder), {"ports": pair, "match": False}
-    what, where = case.split("_")
-    fraction = {"inside": INSIDE, "past": PAST}[where]
+    what, where, side = case.split("_")
+    fraction = {"inside": INSIDE, "past": PAST}[where] * {"up": 1, "down": -1}[side]
     bad, device = (move_w if what == "w" else move_l)(cell, fraction, folder)
     return bad, {"device": device, "param": what.upper(), "match": where == "inside"}

@@ -83,7 +83,7 @@ def test_route_report_without_the_logs_count_is_refused(log):
     one_line(err, "openroad.log")
 
 
-def fake_openroad(tmp_path, monkeypatch, rpt=None):
+def fake_openroad(tmp_path, patch_here, rpt=None):
     """jobs.run standing in for OpenROAD: it writes the clean route's log (and `rpt` as the
     report, if given) as a whole run's."""
     def run(cmd, **kw):
@@ -92,24 +92,24 @@ def fake_openroad(tmp_path, monkeypatch, rpt=None):
         if rpt is not None:
             (tmp_path / "droute_drc.rpt").write_text(rpt.read_text())
         return subprocess.CompletedProcess(cmd, 0)
-    monkeypatch.setattr(block.jobs, "run", run)
+    patch_here(block.jobs, "run", run)
 
 
-def test_openroad_run_without_its_route_report_is_refused(tmp_path, monkeypatch):
-    fake_openroad(tmp_path, monkeypatch)
+def test_openroad_run_without_its_route_report_is_refused(tmp_path, patch_here):
+    fake_openroad(tmp_path, patch_here)
     with pytest.raises(FlowError) as err:
         block.openroad(tmp_path, {"x": 1})
     one_line(err, "droute_drc.rpt")
 
 
-def test_openroad_run_reads_its_clean_route_report(tmp_path, monkeypatch):
-    fake_openroad(tmp_path, monkeypatch, DROUTE / "clean.rpt")
+def test_openroad_run_reads_its_clean_route_report(tmp_path, patch_here):
+    fake_openroad(tmp_path, patch_here, DROUTE / "clean.rpt")
     assert block.openroad(tmp_path, {"x": 1})["log"] == tmp_path / "openroad.log"
 
 
-def test_openroad_run_with_violations_fails(tmp_path, monkeypatch):
+def test_openroad_run_with_violations_fails(tmp_path, patch_here):
     """The violations report beside a log whose count is 0: refused as not adding up."""
-    fake_openroad(tmp_path, monkeypatch, DROUTE / "violations.rpt")
+    fake_openroad(tmp_path, patch_here, DROUTE / "violations.rpt")
     with pytest.raises(FlowError) as err:
         block.openroad(tmp_path, {"x": 1})
     one_line(err, "droute_drc.rpt", "4 violation")
@@ -119,15 +119,15 @@ def expire(cmd, **kw):
     raise subprocess.TimeoutExpired(cmd, kw.get("timeout"))
 
 
-def test_openroad_past_its_time_out_is_one_flowerror_line(tmp_path, monkeypatch):
-    monkeypatch.setattr(block.jobs, "run", expire)
+def test_openroad_past_its_time_out_is_one_flowerror_line(tmp_path, patch_here):
+    patch_here(block.jobs, "run", expire)
     with pytest.raises(FlowError) as err:
         block.openroad(tmp_path, {"x": 1})
     one_line(err, "OpenROAD timed out", f"{block.OPENROAD_TIMEOUT} s", "openroad.log")
 
 
-def test_opensta_of_the_block_past_its_time_out_is_one_flowerror_line(tmp_path, monkeypatch):
-    monkeypatch.setattr(block.jobs, "run", expire)
+def test_opensta_of_the_block_past_its_time_out_is_one_flowerror_line(tmp_path, patch_here):
+    patch_here(block.jobs, "run", expire)
     with pytest.raises(FlowError) as err:
         block._sta(tmp_path, "sta", ["exit"])
     one_line(err, "OpenSTA timed out", f"{sta.STA_TIMEOUT} s", "sta.tcl")

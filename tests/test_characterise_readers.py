@@ -174,7 +174,7 @@ def test_logic_check_on_the_cdl_finds_no_mismatch(tmp_path, spec):
     (lambda ls: [ls[0].replace("E", "x", 1)] + ls[1:], "unreadable result line"),
     (lambda ls: None, "ngspice wrote no results"),
 ], ids=["state-missing", "no-done", "garbled", "removed"])
-def test_logic_check_on_a_damaged_result_is_one_line(tmp_path, monkeypatch, spec, edit, needle):
+def test_logic_check_on_a_damaged_result_is_one_line(tmp_path, patch_here, spec, edit, needle):
     """The DC run as it is, then its results.txt edited: no mismatch list, one line."""
     real = characterise.spice.run
 
@@ -186,7 +186,7 @@ def test_logic_check_on_a_damaged_result_is_one_line(tmp_path, monkeypatch, spec
         if got is not None:
             path.write_text("".join(got))
         return out
-    monkeypatch.setattr(characterise.spice, "run", run_then_damage)
+    patch_here(characterise.spice, "run", run_then_damage)
     with pytest.raises(FlowError) as err:
         characterise.logic_mismatches(spec, "typ", tmp_path, {"Y": characterise.Function("!A")})
     one_line(err, needle)

@@ -37,12 +37,12 @@ def results_of(decks) -> dict:
     return out
 
 
-def simulated(monkeypatch, tmp_path, edit=lambda files: files):
+def simulated(patch_here, tmp_path, edit=lambda files: files):
     def session(decks, run_dir, log):
         for name, text in edit(results_of(decks)).items():
             if text is not None:
                 (run_dir / name).write_text(text)
-    monkeypatch.setattr(compare.spice, "session", session)
+    patch_here(compare.spice, "session", session)
     tmp_path.mkdir(parents=True, exist_ok=True)
     return compare.simulate([inv_pair()], "typ", tmp_path)
 
@@ -54,8 +54,8 @@ def one_line(err, *needles):
         assert needle in text, (needle, text)
 
 
-def test_the_written_results_read_back(monkeypatch, tmp_path):
-    ((ours, theirs),) = simulated(monkeypatch, tmp_path)
+def test_the_written_results_read_back(patch_here, tmp_path):
+    ((ours, theirs),) = simulated(patch_here, tmp_path)
     for fig in (ours, theirs):
         assert fig["leak"] == pytest.approx(FIGURES["lk"] * 1.2 * 1e9)
         assert fig["Atphl"] == pytest.approx(FIGURES["d1"] * 1e12)    # an inverter: rise in, fall out
@@ -74,11 +74,11 @@ def dc_lines(edit_lines):
     (dc_lines(lambda ls: [x for x in ls if not x.startswith("L 1 ")]),
      "0 leakage results for sg13g2_inv_1 at typ, 2 input states"),
 ], ids=["one-state-short", "one-state-over", "peer-without"])
-def test_leakage_lines_not_one_an_input_state_are_one_line(monkeypatch, tmp_path, edit, needle):
+def test_leakage_lines_not_one_an_input_state_are_one_line(patch_here, tmp_path, edit, needle):
     """The mean of however many lines ngspice wrote is no leakage: a side's lines must be
     one an input state."""
     with pytest.raises(FlowError) as err:
-        simulated(monkeypatch, tmp_path, edit)
+        simulated(patch_here, tmp_path, edit)
     one_line(err, needle)
 
 
@@ -103,9 +103,9 @@ def garbled(name, fn):
 ], ids=["dc-removed", "transient-removed", "dc-no-done", "transient-cut-mid-line",
         "transient-cut-at-a-line", "figure-garbled", "line-short", "unknown-kind",
         "point-short", "point-twice", "after-done"])
-def test_result_file_that_cannot_be_read_is_one_line(monkeypatch, tmp_path, edit, needle):
+def test_result_file_that_cannot_be_read_is_one_line(patch_here, tmp_path, edit, needle):
     with pytest.raises(FlowError) as err:
-        simulated(monkeypatch, tmp_path, edit)
+        simulated(patch_here, tmp_path, edit)
     one_line(err, needle)
 
 

@@ -72,13 +72,13 @@ exec {klayout} "$@"
 """
 
 
-def test_deck_failing_under_mp_2_fails_the_run(gds, tmp_path, monkeypatch):
+def test_deck_failing_under_mp_2_fails_the_run(gds, tmp_path, path_here):
     real = shutil.which("klayout")
     fake = tmp_path / "bin" / "klayout"
     fake.parent.mkdir()
     fake.write_text(REFUSE.format(klayout=real))
     fake.chmod(fake.stat().st_mode | stat.S_IXUSR)
-    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    path_here(f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(FlowError) as exc:
         drc.run(gds[TAP], tmp_path / "drc", mp=2)
     one_line(exc, "metal1 generated an exception", "trimlag_drc.log")
@@ -194,13 +194,13 @@ def test_damaged_copy_of_a_run_with_violations_is_one_error_line(violations_run,
     one_line(exc, *words)
 
 
-def test_a_run_that_writes_nothing_is_not_read_from_a_stale_folder(clean_run, gds, tmp_path, monkeypatch):
+def test_a_run_that_writes_nothing_is_not_read_from_a_stale_folder(clean_run, gds, tmp_path, patch_here):
     """The runner started (here: not at all) in the folder of an earlier whole run: that
     run's reports and logs are removed first, so nothing of it reads as this run's."""
     import subprocess
     copy = tmp_path / "run"
     shutil.copytree(clean_run[0], copy)
-    monkeypatch.setattr(drc.kit, "run_logged",
+    patch_here(drc.kit, "run_logged",
                         lambda cmd, log, timeout=None: subprocess.CompletedProcess(cmd, 0))
     with pytest.raises(FlowError) as exc:
         drc.run(gds[TAP], copy, mp=1)

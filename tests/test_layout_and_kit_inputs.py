@@ -16,10 +16,10 @@ def one_line(exc, *names):
 
 
 @pytest.mark.parametrize("step", ["cell", "row"])
-def test_layout_not_written_is_an_error_even_beside_a_stale_one(tmp_path, monkeypatch, step):
+def test_layout_not_written_is_an_error_even_beside_a_stale_one(tmp_path, patch_here, step):
     """The script ran (here: not at all) and wrote nothing: the file of an earlier run in its
     place is removed first, so it is not taken for the result."""
-    monkeypatch.setattr(layout, "run_ruby", lambda script, defs, timeout=None: None)
+    patch_here(layout, "run_ruby", lambda script, defs, timeout=None: None)
     out = tmp_path / ("tl_inv_1.gds" if step == "cell" else "row.gds")
     out.write_bytes(b"an earlier run's GDS")
     with pytest.raises(FlowError) as exc:
@@ -52,14 +52,14 @@ def test_abutment_rows_of_no_cell_or_without_a_width_are_an_error():
 
 
 @pytest.fixture
-def rule_table(tmp_path, monkeypatch):
+def rule_table(tmp_path, patch_here):
     """kit.klayout_path() pointed at a folder of the test's, holding a copy of the kit's DRC
     rule table (the table read again)."""
     real = kit.klayout_path() / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
     path = tmp_path / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
     path.parent.mkdir(parents=True)
     path.write_text(real.read_text())
-    monkeypatch.setattr(kit, "klayout_path", lambda: tmp_path)
+    patch_here(kit, "klayout_path", lambda: tmp_path)
     kit.rules.cache_clear()
     yield path
     kit.rules.cache_clear()

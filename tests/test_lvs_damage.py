@@ -62,14 +62,15 @@ def schematic_values(why: list, top: str) -> dict:
 
 @pytest.mark.parametrize("cell", LOGIC)
 @pytest.mark.parametrize("param", ["W", "L"])
-def test_mos_just_past_tolerance_fails_and_the_diagnosis_names_the_device(lvs_damage, cell, param):
-    """The first MOS device's W (or L) moved 1.02 x KLayout's tolerance: LVS says mismatch,
+@pytest.mark.parametrize("side", damage.SIDES)
+def test_mos_just_past_tolerance_fails_and_the_diagnosis_names_the_device(lvs_damage, cell, param, side):
+    """The first MOS device's W (or L) moved 1.02 x KLayout's tolerance, up and down: LVS says mismatch,
     and the only schematic device lvs.diagnose reports is that one, with the parameter at
     the value the damaged CDL gives the comparer (W: summed over the device's parallel
     group). Paired with its layout device, the moved parameter is the only one that
     differs; the comparer may also leave it unpaired (tl_tielo), then its line gives its
     parameters."""
-    r = result(lvs_damage, cell, f"{param.lower()}_past")
+    r = result(lvs_damage, cell, f"{param.lower()}_past_{side}")
     assert r["match"] is False, r
     top = f"{cell}_in_row"
     found = schematic_values(r["why"], top)
@@ -86,9 +87,10 @@ def test_mos_just_past_tolerance_fails_and_the_diagnosis_names_the_device(lvs_da
 
 @pytest.mark.parametrize("cell", LOGIC)
 @pytest.mark.parametrize("param", ["W", "L"])
-def test_mos_just_inside_tolerance_matches(lvs_damage, cell, param):
-    """The same device's W (or L) moved 0.98 x the tolerance: LVS matches."""
-    r = result(lvs_damage, cell, f"{param.lower()}_inside")
+@pytest.mark.parametrize("side", damage.SIDES)
+def test_mos_just_inside_tolerance_matches(lvs_damage, cell, param, side):
+    """The same device's W (or L) moved 0.98 x the tolerance, up and down: LVS matches."""
+    r = result(lvs_damage, cell, f"{param.lower()}_inside_{side}")
     assert r["match"] is True and r["why"] == [], r
 
 
@@ -125,7 +127,7 @@ def test_damaged_copy_differs_from_the_cell_only_where_it_says(cell, case, tmp_p
     assert mos_old[0].name == did["device"]
     group = damage.parallel_group(mos_old, mos_old[0])
     assert changed == ([d.line for d in group] if case.startswith("l") else [mos_old[0].line])
-    fraction = damage.PAST if case.endswith("past") else damage.INSIDE
+    fraction = (damage.PAST if "_past_" in case else damage.INSIDE) * (-1 if case.endswith("_down") else 1)
     if case.startswith("w"):
         before = damage.compared_w(group)
         after = damage.compared_w(damage.parallel_group(mos_new, mos_new[0]))

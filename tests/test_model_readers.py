@@ -55,7 +55,7 @@ def test_garbled_output_line_is_refused(old, new):
 
 
 @pytest.mark.parametrize("tool", ["iverilog", "vvp"])
-def test_simulator_past_its_time_out_is_one_flowerror_line(tmp_path, monkeypatch, tool):
+def test_simulator_past_its_time_out_is_one_flowerror_line(tmp_path, patch_here, tool):
     """iverilog (the first run) or vvp (the second) outlasting VSIM_TIMEOUT; the other
     runs for real."""
     real = vsim.jobs.run
@@ -64,7 +64,7 @@ def test_simulator_past_its_time_out_is_one_flowerror_line(tmp_path, monkeypatch
         if Path(cmd[0]).name == tool:
             raise subprocess.TimeoutExpired(cmd, kw.get("timeout"))
         return real(cmd, **kw)
-    monkeypatch.setattr(vsim.jobs, "run", run)
+    patch_here(vsim.jobs, "run", run)
     with pytest.raises(FlowError) as err:
         vsim.run(VERILOG, LIBERTY, tmp_path)
     one_line(err, f"{tool} timed out", f"{vsim.VSIM_TIMEOUT} s")
@@ -122,7 +122,7 @@ def test_garbled_liberty_table_value_is_refused(tmp_path):
     bad.write_text(text[:row] + text[row:row + 4] + "x" + text[row + 5:])
     with pytest.raises(FlowError) as err:
         verilog.check(VERILOG, bad)
-    one_line(err, "garbled.lib", "not numbers")
+    one_line(err, "garbled.lib", "not a number")
 
 
 @pytest.mark.parametrize("values", [[0.005, 0.04, 0.2], [0.2, 0.04, 0.005]])

@@ -86,12 +86,12 @@ def waveform(level: int, bumps: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
-def glitch_with(monkeypatch, tmp_path, files):
+def glitch_with(patch_here, tmp_path, files):
     def run(deck, run_dir, log):
         for name, text in files.items():
             if text is not None:
                 (run_dir / name).write_text(text)
-    monkeypatch.setattr(pdly.spice, "run", run)
+    patch_here(pdly.spice, "run", run)
     tmp_path.mkdir(parents=True, exist_ok=True)
     cell = cells.load(CELL)
     return pdly.glitch(cell.cdl, cell, "typ", tmp_path)
@@ -101,8 +101,8 @@ def good(bumps0=None, bumps1=None):
     return {"g0.txt": waveform(0, bumps0 or {}), "g1.txt": waveform(1, bumps1 or {})}
 
 
-def test_the_written_waveforms_read_back(monkeypatch, tmp_path):
-    got = glitch_with(monkeypatch, tmp_path, good())
+def test_the_written_waveforms_read_back(patch_here, tmp_path):
+    got = glitch_with(patch_here, tmp_path, good())
     assert len(got) == 4 and all(r["excursion"] == pytest.approx(0.0, abs=1e-12) for r in got)
 
 
@@ -114,22 +114,22 @@ def test_the_written_waveforms_read_back(monkeypatch, tmp_path):
     (lambda f: {**f, "g1.txt": f["g1.txt"].replace("e-09", "x-09", 1)}, "not a number"),
     (lambda f: {**f, "g0.txt": f["g0.txt"].replace("v(x)", "v(y)", 1)}, "has no v(x)"),
 ], ids=["removed", "cut-at-a-line", "cut-mid-line", "figure-garbled", "vector-missing"])
-def test_damaged_glitch_waveform_is_one_line(monkeypatch, tmp_path, edit, needle):
+def test_damaged_glitch_waveform_is_one_line(patch_here, tmp_path, edit, needle):
     with pytest.raises(FlowError) as err:
-        glitch_with(monkeypatch, tmp_path, edit(good()))
+        glitch_with(patch_here, tmp_path, edit(good()))
     one_line(err, needle)
 
 
 @pytest.mark.parametrize("place", [0, 1, -1], ids=["first-edge", "middle-edge", "last-edge"])
 @pytest.mark.parametrize("pin", SELECT)
-def test_largest_excursion_found_on_whichever_edge_holds_it(monkeypatch, tmp_path, pin, place):
+def test_largest_excursion_found_on_whichever_edge_holds_it(patch_here, tmp_path, pin, place):
     """Three edges of one select input moved 10, 40 and 20 mV off the rail, the 40 mV one
     placed first, in the middle or last: that is the pin's excursion, at its edge."""
     steps = edges_of(pin)
     big = steps[place]
     small = [s for s in steps if s != big]
     bumps = {big: 0.040, small[0]: 0.010, small[-1]: 0.020}
-    got = glitch_with(monkeypatch, tmp_path, good(bumps, bumps))
+    got = glitch_with(patch_here, tmp_path, good(bumps, bumps))
     for r in got:
         want = 0.040 if r["pin"] == pin else 0.0
         assert r["excursion"] == pytest.approx(want, abs=1e-9), r

@@ -284,19 +284,19 @@ def _inputs(tmp_path, name="tl_x"):
 
 
 @pytest.mark.parametrize("deep", [False, True], ids=["flat", "deep"])
-def test_lvs_time_out_is_one_line_flow_error(monkeypatch, tmp_path, deep):
+def test_lvs_time_out_is_one_line_flow_error(patch_here, tmp_path, deep):
     seen = {}
 
     def timed_out(cmd, long=False, **kwargs):
         seen.update(kwargs)
         raise subprocess.TimeoutExpired(cmd, kwargs.get("timeout"))
-    monkeypatch.setattr(jobs, "run", timed_out)
+    patch_here(jobs, "run", timed_out)
     msg = one_line(lvs.run, *_inputs(tmp_path), None, tmp_path / "run", deep)
     assert msg.startswith("run_lvs.py timed out after") and "trimlag_lvs.log" in msg, msg
     assert seen["timeout"] == lvs.TIMEOUT_S["deep" if deep else "flat"]
 
 
-def test_lvs_nonzero_exit_is_a_failed_run_even_beside_a_verdict(monkeypatch, tmp_path, out, lvs_rows):
+def test_lvs_nonzero_exit_is_a_failed_run_even_beside_a_verdict(patch_here, tmp_path, out, lvs_rows):
     """run_lvs.py exits 0 on a match and on a mismatch; a non-zero exit is a failed run,
     even when the run folder holds a readable match (here a copy of a real one)."""
     def failed(cmd, long=False, **kwargs):
@@ -304,7 +304,7 @@ def test_lvs_nonzero_exit_is_a_failed_run_even_beside_a_verdict(monkeypatch, tmp
         for name in (f"{ROW}.lvsdb", f"{ROW}.log"):
             shutil.copy(out / "lvs" / "tl_inv_1" / name, run_dir)
         return subprocess.CompletedProcess(cmd, 1)
-    monkeypatch.setattr(jobs, "run", failed)
+    patch_here(jobs, "run", failed)
     gds, cdl = _inputs(tmp_path, ROW)
     msg = one_line(lvs.run, gds, cdl, ROW, tmp_path / "run")
     assert "LVS run failed (run_lvs.py exit 1)" in msg, msg

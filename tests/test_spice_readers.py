@@ -66,9 +66,9 @@ def test_damaged_tie_drop_is_one_error_line(tie, tmp_path, case, edit, words):
     one_line(exc, str(path), *words)
 
 
-def test_tie_run_that_writes_no_result_is_one_error_line(tie, tmp_path, monkeypatch):
+def test_tie_run_that_writes_no_result_is_one_error_line(tie, tmp_path, patch_here):
     """ngspice ran (here: not at all) and left no drop.txt: one line, not FileNotFoundError."""
-    monkeypatch.setattr(spice, "run", lambda *a, **k: tmp_path / "tiedc.log")
+    patch_here(spice, "run", lambda *a, **k: tmp_path / "tiedc.log")
     with pytest.raises(FlowError) as exc:
         tiedc.drop(tie[0], TIE, "H", 1, "typ", tmp_path)
     one_line(exc, str(tmp_path / "drop.txt"))
@@ -81,9 +81,9 @@ def test_tie_check_of_no_corner_is_an_error(tie, tmp_path):
 
 # ---- ngspice logs -------------------------------------------------------------------
 
-def _fake_ngspice(monkeypatch, text, code=0):
+def _fake_ngspice(patch_here, text, code=0):
     """jobs.run answering as ngspice did, with `text` as its output."""
-    monkeypatch.setattr(jobs, "run", lambda cmd, **kw: subprocess.CompletedProcess(cmd, code, text, None))
+    patch_here(jobs, "run", lambda cmd, **kw: subprocess.CompletedProcess(cmd, code, text, None))
 
 
 @pytest.mark.parametrize("case, edit, code, words", [
@@ -93,8 +93,8 @@ def _fake_ngspice(monkeypatch, text, code=0):
     ("error_line", lambda t: t.replace("Circuit:", "Error: unknown subckt: x1 a b c\nCircuit:"), 0,
      ("unknown subckt",)),
 ])
-def test_damaged_ngspice_log_is_one_error_line(tie, tmp_path, monkeypatch, case, edit, code, words):
-    _fake_ngspice(monkeypatch, edit((tie[1] / "tiedc.log").read_text()), code)
+def test_damaged_ngspice_log_is_one_error_line(tie, tmp_path, patch_here, case, edit, code, words):
+    _fake_ngspice(patch_here, edit((tie[1] / "tiedc.log").read_text()), code)
     with pytest.raises(FlowError) as exc:
         spice.run(DECK, tmp_path, "deck")
     one_line(exc, str(tmp_path / "deck.sp"), *words)
@@ -105,9 +105,9 @@ def test_damaged_ngspice_log_is_one_error_line(tie, tmp_path, monkeypatch, case,
     ("truncated", lambda t: t[:t.index("TL-SESSION-END")], ("before the end of the session",)),
     ("deck_line_garbled", lambda t: t.replace("TL-DECK ", "TL-DEKC ", 1), ("ran 1 of 2 decks",)),
 ])
-def test_damaged_session_log_is_one_error_line(session_log, tmp_path, monkeypatch, case, edit, words):
+def test_damaged_session_log_is_one_error_line(session_log, tmp_path, patch_here, case, edit, words):
     out, text = session_log
-    _fake_ngspice(monkeypatch, edit(text))
+    _fake_ngspice(patch_here, edit(text))
     with pytest.raises(FlowError) as exc:
         spice.session([(out / "a", "a.sp", DECK), (out / "b", "b.sp", DECK)], tmp_path)
     one_line(exc, "session", *words)
@@ -118,20 +118,20 @@ def test_session_of_no_deck_is_an_error(tmp_path):
         spice.session([], tmp_path)
 
 
-def test_missing_kit_spiceinit_is_one_error_line(tmp_path, monkeypatch):
-    monkeypatch.setattr(kit, "root", lambda: tmp_path)
+def test_missing_kit_spiceinit_is_one_error_line(tmp_path, patch_here):
+    patch_here(kit, "root", lambda: tmp_path)
     with pytest.raises(FlowError) as exc:
         spice.run(DECK, tmp_path / "run")
     one_line(exc, "nokit", ".spiceinit")
 
 
 @pytest.mark.parametrize("case", ["no_library", "no_subckt"])
-def test_kit_models_without_subckts_are_an_error(tmp_path, monkeypatch, case):
+def test_kit_models_without_subckts_are_an_error(tmp_path, patch_here, case):
     models = tmp_path / "libs.tech" / "ngspice" / "models"
     models.mkdir(parents=True)
     if case == "no_subckt":
         (models / "x.lib").write_text(".lib tt\n.endl\n")
-    monkeypatch.setattr(kit, "root", lambda: tmp_path)
+    patch_here(kit, "root", lambda: tmp_path)
     with pytest.raises(FlowError) as exc:
         spice.kit_subckts()
     one_line(exc, str(models))

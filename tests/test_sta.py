@@ -122,9 +122,9 @@ def test_code_groups_left_out_move_the_min_path(tmp_path, left_out, failed):
 
 
 # ---------------------------------------------------------------- fail-closed
-def test_missing_sta_is_one_flowerror_line(tmp_path, monkeypatch):
+def test_missing_sta_is_one_flowerror_line(tmp_path, path_here):
     lib = pdly_lib.write(pdly_lib.result(), tmp_path / "pdly.lib")
-    monkeypatch.setenv("PATH", str(tmp_path))
+    path_here(str(tmp_path))
     with pytest.raises(FlowError, match=r"^missing tool: sta is not on PATH$"):
         sta.path_reports([lib], *PDLY, "x", None, tmp_path / "sta")
 

@@ -183,10 +183,10 @@ def test_garbled_end_table_line_is_one_flowerror_line(old, new):
 
 
 # ---------------------------------------------------------------- the runner
-def test_opensta_past_its_time_out_is_one_flowerror_line(tmp_path, monkeypatch):
+def test_opensta_past_its_time_out_is_one_flowerror_line(tmp_path, patch_here):
     def expire(cmd, **kw):
         raise subprocess.TimeoutExpired(cmd, kw.get("timeout"))
-    monkeypatch.setattr(sta.jobs, "run", expire)
+    patch_here(sta.jobs, "run", expire)
     netlist, sdc = CASES / "inv_chain.v", CASES / "inv_chain.sdc"
     with pytest.raises(FlowError) as err:
         sta.run_tcl([CASES / "tl_inv_1.typ.json"], netlist, "inv_chain", sdc, [], tmp_path)

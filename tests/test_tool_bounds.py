@@ -21,14 +21,14 @@ def one_line(exc, *names):
 
 
 @pytest.fixture
-def timeouts(monkeypatch):
+def timeouts(patch_here):
     """jobs.run raising TimeoutExpired; the timeout= each run was given, in order."""
     given = []
 
     def run(cmd, **kwargs):
         given.append(kwargs.get("timeout"))
         raise subprocess.TimeoutExpired(cmd, kwargs.get("timeout"))
-    monkeypatch.setattr(jobs, "run", run)
+    patch_here(jobs, "run", run)
     return given
 
 
@@ -92,7 +92,7 @@ def test_klayout_past_its_bound_fails(timeouts, small_gds, tmp_path, step):
     assert timeouts == [layout.TIMEOUT]
 
 
-def test_a_tool_past_its_time_out_is_killed_with_what_it_started(monkeypatch):
+def test_a_tool_past_its_time_out_is_killed_with_what_it_started(patch_here):
     """jobs.run: when the wait for a tool ends in TimeoutExpired, the tool and the process it
     started are killed (the second wait, with no time-out, returns) and the TimeoutExpired
     goes on to the caller."""
@@ -104,7 +104,7 @@ def test_a_tool_past_its_time_out_is_killed_with_what_it_started(monkeypatch):
         if len(calls) == 1:
             raise subprocess.TimeoutExpired(self.args, timeout)
         return real(self, input)
-    monkeypatch.setattr(subprocess.Popen, "communicate", communicate)
+    patch_here(subprocess.Popen, "communicate", communicate)
     with pytest.raises(subprocess.TimeoutExpired):
         # the shell waits on a child of its own, which holds the output pipe open
         jobs.run(["sh", "-c", "sleep 600 & wait"], timeout=5, capture_output=True, text=True)

@@ -120,7 +120,7 @@ def test_damaged_dc_file_is_one_line(tmp_path, run, case):
     one_line(err, str(path), needle)
 
 
-def damaging_run(monkeypatch, name, edit):
+def damaging_run(patch_here, name, edit):
     """spice.run as it is, then `name` in the run folder edited (None: removed)."""
     real = verify.spice.run
 
@@ -132,16 +132,16 @@ def damaging_run(monkeypatch, name, edit):
         else:
             path.write_text(edit(path.read_text()))
         return out
-    monkeypatch.setattr(verify.spice, "run", run_then_damage)
+    patch_here(verify.spice, "run", run_then_damage)
 
 
 @pytest.mark.parametrize("edit, needle", [(None, "ngspice wrote no waveforms"),
                                           (cut_at_a_line, "the run stopped short"),
                                           (DAMAGE["figure-garbled"][0], "not a number")],
                          ids=["removed", "cut-at-a-line", "figure-garbled"])
-def test_arc_runs_on_a_damaged_output_is_one_line(tmp_path, monkeypatch, run, edit, needle):
+def test_arc_runs_on_a_damaged_output_is_one_line(tmp_path, patch_here, run, edit, needle):
     spec, arc, _ = run
-    damaging_run(monkeypatch, "r1.txt", edit)
+    damaging_run(patch_here, "r1.txt", edit)
     with pytest.raises(FlowError) as err:
         verify.arc_runs(spec, spice.corner("typ"), arc, tmp_path, [POINT], grid=((), ()))
     one_line(err, "r1.txt", needle)
@@ -151,9 +151,9 @@ def test_arc_runs_on_a_damaged_output_is_one_line(tmp_path, monkeypatch, run, ed
                                           (lambda t: t + t.splitlines(keepends=True)[1], "2 rows, not 1"),
                                           (DAMAGE["vector-missing"][0], "has no v(y)")],
                          ids=["removed", "two-rows", "vector-missing"])
-def test_dc_on_a_damaged_output_is_one_line(tmp_path, monkeypatch, run, edit, needle):
+def test_dc_on_a_damaged_output_is_one_line(tmp_path, patch_here, run, edit, needle):
     spec, _, _ = run
-    damaging_run(monkeypatch, "dc1.txt", edit)
+    damaging_run(patch_here, "dc1.txt", edit)
     with pytest.raises(FlowError) as err:
         verify.dc(spec, spice.corner("typ"), tmp_path)
     one_line(err, "dc1.txt", needle)

@@ -123,10 +123,10 @@ def _damage(path, case):
 
 
 @pytest.fixture
-def kit_gds(monkeypatch, tmp_path):
+def kit_gds(patch_here, tmp_path):
     """kit.stdcell('gds') pointed at a file of the test's (the kit cells read again)."""
     path = tmp_path / "kit.gds"
-    monkeypatch.setattr(kit, "stdcell", lambda view: path)
+    patch_here(kit, "stdcell", lambda view: path)
     xor.kit_regions.cache_clear()
     yield path
     xor.kit_regions.cache_clear()

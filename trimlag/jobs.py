@@ -38,7 +38,9 @@ def pmap(fn, items, jobs):
     items = list(items)
     if jobs <= 1 or len(items) <= 1:
         return [fn(x) for x in items]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    # the workers named after the caller's thread, so that a thread tells whose work it does
+    with ThreadPoolExecutor(max_workers=jobs,
+                            thread_name_prefix=f"{threading.current_thread().name}/") as pool:
         return list(pool.map(fn, items))
 
 
@@ -132,8 +134,8 @@ def _kill_tree(proc: subprocess.Popen):
             pass
 
 
-def _run(cmd, timeout=None, input=None, capture_output=False, **kwargs):
-    """subprocess.run without check, which on a time-out kills the tool's whole tree."""
+def _run(cmd, timeout=None, input=None, capture_output=False, check=False, **kwargs):
+    """subprocess.run, which on a time-out kills the tool's whole tree."""
     if capture_output:
         kwargs["stdout"] = kwargs["stderr"] = subprocess.PIPE
     with subprocess.Popen(cmd, stdin=kwargs.pop("stdin", subprocess.PIPE if input is not None else None),
@@ -144,6 +146,8 @@ def _run(cmd, timeout=None, input=None, capture_output=False, **kwargs):
             _kill_tree(proc)
             proc.communicate()
             raise
+    if check and proc.returncode:
+        raise subprocess.CalledProcessError(proc.returncode, proc.args, out, err)
     return subprocess.CompletedProcess(proc.args, proc.returncode, out, err)
 
 

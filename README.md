@@ -117,7 +117,7 @@ each (the figures `make test` prints at its end). *CI on a new machine* gives th
 |---|---|
 | `template/template.tsv` | the row template: height, site, rails, pin tracks, NWell and pSD edges (the tap's too), tap distance |
 | `template/block.tsv` | the test blocks' stated spec: SDC, derates, limits, corner pairs (Liberty corner with RC set), RC sets; the hold block's clock and min/max delays (`hold_` rows) |
-| `cells/<name>/` | `<name>.cdl` (the cell's own schematic, not derived from its layout), `<name>.rb` (KLayout Ruby layout), `<name>.toml` (class, function) |
+| `cells/<name>/` | `<name>.cdl` (the cell's own schematic, not derived from its layout), `<name>.rb` (KLayout Ruby layout), `<name>.toml` (class, pins in port order, function) |
 | `ruby/tl.rb`, `ruby/place.rb` | shared layout code (template, kit rules and layers, drawing helpers), row placement |
 | `trimlag/` | Python drivers: jobs (workers and tool slots), figures (reading and comparing the reports), signoff (the per-cell steps), layout, drc, lvs, extract, characterise, verify, liberty, lef, verilog, vsim, xor, compare, order, pdly, block, blockspec, hold, holdblock, faults, datasheet; flow on top, imported by nothing (`tests/test_imports.py`: no import circle) |
 | `lib/` | committed views: `tl_cells.lef`, `tl_site.lef`, `tl_tracks.tcl`, Liberty per corner (typ, slow, fast from `make`; hot from `make hot`), `tl_cells.v` |
@@ -143,4 +143,5 @@ each (the figures `make test` prints at its end). *CI on a new machine* gives th
 | *The hold block* (`docs/hold-block.md`) | the block that shows the hold-fix cells closing hold |
 | *Sign-off, as CI runs it* (`docs/signoff.md`) | each rule of `SPEC.md` section 7 as it is run |
 | *Each gate at its limit* (`docs/gates.md`) | every numeric gate's case just inside and just past its limit |
+| *Readers that fail closed* (`docs/readers.md`) | each reader's missing, cut and garbled inputs, each least and greatest value in every order, the tools' bounds |
 | *CI on a new machine* (`docs/ci.md`) | what `.ci/run` checks and installs, workers and tool slots, the steps side by side, one ngspice session a corner, where the time goes |

@@ -5,6 +5,10 @@ the gate has (tests named for what they prove). Inside, the check passes and pas
 fails, except for the XOR, whose limit is a tolerance: inside it a cell is a copy (the
 check fails), past it not.
 
+What each gate does with an input it cannot read (removed, cut short, a line garbled), the
+least and greatest values in every order and the tools' bounds are in *Readers that fail
+closed*.
+
 | gate | limit | just inside the limit | just past it | tests |
 |---|---|---|---|---|
 | Liberty regenerated vs `lib/`, delay and transition (`liberty.compare`) | 0.5 ps or 1 %, the larger | passes: cell_rise, cell_fall, rise_transition, fall_transition: the table's smallest figure (1 % < 0.5 ps) moved up and down by 0.99 x 0.5 ps; its largest (1 % > 0.5 ps) by 0.99 % | fails: the same moves at 1.01 x the limit: that figure is the one difference | `test_liberty.py::test_time_figure_just_inside_passes_just_past_fails` |
@@ -25,7 +29,7 @@ check fails), past it not.
 | Hold report regenerated vs committed (`hold.compare`) | times 1 % or 0.5 ps (ps or ns, the unit in the label), others 1 %, text exact | passes: a delay over and one on the 0.5 ps floor, a kit figure, an area, a slack in ns and one in ps, a count and an area of the hold block, each moved up and down by 0.99 x its limit | fails: 1.01 x: the one difference; a count moved by one, text changed, a row missing or extra | `test_hold.py::test_figure_moved_just_inside_its_limit_passes_just_past_fails` |
 | Hold report vs the independent bench at fast (`hold.bench_diffs`) | 5 % or 2 ps, the larger; no minimum above a delay the bench finds | passes: each cell's minimum set 0.99 x the limit above and below the bench; a made-up cell on the 2 ps floor | fails: 1.01 x; rise and fall swapped, delays halved, the maximum given as the minimum | `test_hold.py::test_bench_gate_just_inside_passes_just_past_fails` |
 | Hold-fix goal (`hold.unmet`) | 36 ps/um2 at fast, one-sided | met: 36.00 and 36.01 | not met: 35.99, and then UNMET.md must hold the row | `test_hold.py::test_goal_at_36_is_met_just_below_is_not` |
-| Hold block (`holdblock.check`) | hold slack at fast >= 0, setup slack at slow >= 0 (after routing, OpenRCX), a hold-fix cell inserted, DRC 0, LVS match, a tap in every row, constraints as stated, each path's STA within 10 % of SPICE at fast, buffer-only closes hold with more area | passes: each slack exactly 0, one hold-fix cell among the inserted, STA 9.99 % above or below SPICE, buffer-only area 0.001 um2 more | fails: each slack -0.001 ns, only `tl_buf_1` inserted or nothing, one DRC error, a mismatch, a row without a tap, one constraint off, STA 10.01 % off, buffer-only area equal; a figure missing; the copy without repair (hold); the routed DEF with the hold cells renamed; a fast Liberty scaled by 1.15 or 0.85 (STA against SPICE) | `test_holdblock.py::test_each_gate_just_inside_passes_just_past_fails` |
+| Hold block (`holdblock.check`) | hold slack at fast >= 0, setup slack at slow >= 0 (after routing, OpenRCX), a hold-fix cell inserted, DRC 0, LVS match, a tap in every row, constraints as stated, each path's STA within 10 % of SPICE at fast (every path and edge present), buffer-only closes hold with more area | passes: each slack exactly 0, one hold-fix cell among the inserted, STA 9.99 % above or below SPICE, buffer-only area 0.001 um2 more | fails: each slack -0.001 ns, only `tl_buf_1` inserted or nothing, one DRC error, a mismatch, a row without a tap, one constraint off, STA 10.01 % off, buffer-only area equal; a figure missing; the copy without repair (hold); the routed DEF with the hold cells renamed; a fast Liberty scaled by 1.15 or 0.85 (STA against SPICE) | `test_holdblock.py::test_each_gate_just_inside_passes_just_past_fails` |
 | Hold block constraints read back (`blockspec.hold_diff`) | 1e-4 of the table; each scene's SPEF from its RC set's kit rules | passes: every value at 0.9 x the limit up and down | fails: 1.1 x; a min delay 1 % off, min and max swapped, two scenes' RC swapped | `test_holdblock.py::test_each_hold_readback_just_inside_and_just_past` |
 | Programmable delay codes in order (`pdly.monotonic_diffs`) | at every table point and corner, each edge of code k+1 strictly slower than code k; the slower edge of code k faster than the faster edge of code k+1; the unconditioned group equal to the slowest code | passes: one point of one code, each corner, edge and pair of neighbouring codes, set one step of the file's digits slower than its neighbour below (and the overlap case likewise) | fails: the same point equal to its neighbour or one step faster: that point is the one miss (the overlap check names it too); two codes' tables swapped; the unconditioned group one step off | `test_pdly_checks.py` |
 | Select glitch (`pdly.glitch_diffs`) | X within 10 % of VDD of its rail while a select input moves with A steady (`SPEC.md` section 7, S24) | passes: an excursion of exactly 10 % | fails: 10.01 %; a (corner, data level, select pin) without a result; the schematic with one PMOS switch moved across the whole pull-up stack | `test_pdly_checks.py`, `test_pdly.py::test_select_change_with_a_steady_does_not_move_x` |
@@ -34,5 +38,10 @@ check fails), past it not.
 | OpenSTA per code (`sta.path_reports` with case analysis) | each code's A->X arrival within 0.5 ps of its Liberty figure | passes: the figure moved 0.49 ps up or down | fails: 0.51 ps; two codes' tables swapped (those codes miss); without case analysis, a code's group left out moves the min path | `test_sta.py` |
 | XOR against the kit (`xor.copies`) | XOR pieces up to 20 nm wide ignored | a copy, caught: every kit cell with its largest Activ, GatPoly or Metal1 shape moved 1 or 4 grid steps left or right; a renamed kit cell; a near copy mirrored and renamed in a GDS | not a copy: the same shape moved 5 grid steps; a kit cell with one transistor's Activ and gate removed (each kit cell with a transistor); none of our cells | `test_xor.py` |
 | Reports regenerated: counts and text (`figures.compare`) | a count (a whole number whose row, column and section labels carry no unit: instances, cells of a master, DRC and LVS figures, inserted cells, rows) and the text between the figures, exactly | passes: each committed report against itself | fails: every count of `reports/block.md` and `reports/hold.md` moved by one, up and down, each the one difference (and 1000 moved to 1001 or 999, which 1 % would let through); a word of each report's prose; a heading; a row name; a text figure | `test_figures.py` |
+| Kit LVS, MOS W and L (`lvs.run` on each row, `SPEC.md` section 6, F9) | KLayout's default relative tolerance, 1e-6 of the two values' mean (the kit's deck sets none) | matches: each logic cell's first MOS device's W, then its L, moved 0.98 x the tolerance up and down (W relative to its parallel group's sum) | fails: 1.02 x, up and down, with that device alone named in the diagnosis and the moved figure the one that differs; two ports of the `.SUBCKT` line exchanged (F10) | `test_lvs_damage.py` |
+| CDL header against the `.toml` pins (`cells.header_problems`, S26) | the same ports in the same order, each with a `*.PININFO` direction | passes: every cell | fails: two ports exchanged (each logic cell), a port's `*.PININFO` entry removed; the flow stops at its first step | `test_lvs_damage.py` |
+| Route report against OpenROAD's count (`block.droute_violations`) | the report's violations equal the count the log gives for the last routing iteration; 0 for a clean route | passes: a clean route's empty report with its count 0; a report of 4 violations with its count 4 | fails: the report emptied or cut inside a violation, a line garbled, the count missing or another | `test_block_readers.py` |
+| Liberty limits (`liberty.write`, `python3 -m trimlag.liberty check`) | `max_capacitance`, `max_transition`, `default_max_transition` equal to the greatest index figure; each capacitance range around its mean | passes: the limits at the greatest figure with the index in four orders | fails: a limit at the last figure where it is not the greatest, a limit off the greatest figure, a range that does not hold its mean | `test_liberty_readers.py` |
+| Kit comparison result files (`compare._read`) | one leakage line an input state, each line of its kind and length, nothing after DONE | passes: the files as written | fails: a leakage line fewer or more, a line of another kind or length, a key twice, a line after DONE | `test_compare_readers.py` |
 | `UNMET.md` against `SPEC.md` (`spec.check`) | a row for every requirement whose evidence fails, none for one whose evidence holds | passes: the tree; a goal figure exactly at its limit (53.00 ps/um2, 36.00 ps/um2) | fails, each alone: a cell removed from the typ Liberty or from the LEF, a fault test renamed, a goal 0.01 below its limit with no row, a met goal still listed, a row removed, an id the specification lacks, a template value changed | `test_spec.py` |
 | README cell table (`test_readme.table_diffs`) | the kit report's figures as written | passes: the committed README | fails: a delay or a kit area moved by one in its last digit | `test_readme.py` |

@@ -15,7 +15,10 @@ The rules and their tolerances are `SPEC.md` section 7's; this is how each is ru
   taps against the cells' own CDL. A tapless cell alone has floating bulks, so it is
   checked as it sits in a row. The row's CDL instances the cell in the port order of its
   `.toml` `pins` list, not its CDL header, which `cells.header_problems` checks on its own
-  (the flow's first step). KLayout compares MOS W and L with its default tolerance: a
+  (the flow's first step). The `.toml` rather than another view: the LEF is written from
+  the layout's labels and the Liberty's pins from the characterisation, which reads the
+  cell's ports, so neither is a source of its own beside the build it would check, and a
+  LEF gives no port order; the `.toml` is declared once, beside the schematic. KLayout compares MOS W and L with its default tolerance: a
   relative 1e-6 of the two values' mean, no absolute part (KLayout source
   `src/db/db/dbDeviceClass.cc`: `default_relative_tolerance = 1e-6`, which
   `EqualDeviceParameters` applies to every primary parameter when a device class sets no
@@ -49,12 +52,13 @@ The rules and their tolerances are `SPEC.md` section 7's; this is how each is ru
 - Damaged CDL copies, run by CI every time for every logic cell (`tests/lvs_damage.py`,
   the session step `lvs_damage`, `tests/test_lvs_damage.py`), each run as sign-off runs
   LVS (`signoff.row_cdl` on the copy, `lvs.run` on the cell's between-taps GDS): the first
-  MOS line of the cell's `.SUBCKT` with its W moved up by 1.02 x the tolerance fails, and
+  MOS line of the cell's `.SUBCKT` with its W moved up, and then down, by 1.02 x the
+  tolerance fails, and
   `lvs.diagnose` reports that device alone on the schematic side, with its moved W (named
   `C0.N0` for `MN0`: KLayout drops the element letter and the row's instance `XC0` puts
   `C0.` in front; paired with its layout device, W is the one parameter that differs;
   `tl_tielo`'s is left unpaired instead and its own line gives its parameters); moved by
-  0.98 x it matches; the same for L. The move is relative to what the comparer compares:
+  0.98 x it matches, up and down; the same for L. The move is relative to what the comparer compares:
   W moves the device's w by the fraction of 1e-6 of the W of its parallel group (w x m
   summed over the CDL devices that combine with it), L moves the L of the whole group.
   And two ports exchanged in the `.SUBCKT` line, the body untouched: the cell's first
@@ -63,7 +67,8 @@ The rules and their tolerances are `SPEC.md` section 7's; this is how each is ru
   `tl_tielo`, the two ends of its output device). Any such exchange leaves the flattened
   row the same graph with two top-level net names exchanged, so only the comparison of
   port names can find it: it fails for all 14 cells, caught by the deck's top port check
-  ("Port mismatch 'A' vs. 'Y'"). 70 runs, 489 s of tool time (about 4 min on 2 cores).
+  ("Port mismatch 'A' vs. 'Y'"). Nine runs a cell (W and L each inside and past, up and down; the
+  ports), 126 for the 14 logic cells.
 - Magic extraction with parasitic C; ngspice at typical (mos_tt, 1.20 V, 27 C) and slow
   (mos_ss, 1.08 V, 125 C), one session per corner holding every cell, one thread
   (`characterise.characterise_many`: per cell a DC deck of its input states and a deck of
