@@ -14,15 +14,11 @@ import pytest
 
 from trimlag import block, sta, template
 from trimlag.errors import FlowError
+from oneline import one_line
 
 CASES = Path(__file__).parent / "cases"
 DROUTE = CASES / "droute"
 RUN = CASES / "block_run"
-
-
-def one_line(err, *names):
-    text = str(err.value)
-    assert "\n" not in text and all(str(n) in text for n in names), text
 
 
 def damaged(tmp_path, src: Path, fn, name=None) -> Path:

@@ -9,15 +9,11 @@ import pytest
 
 from trimlag import blockspec
 from trimlag.errors import FlowError
+from oneline import one_line
 
 CASES = Path(__file__).parent / "cases"
 RUN, HOLD = CASES / "block_run", CASES / "hold_run"
 FILES = ("openroad_applied.sdc", "sta_applied.sdc", "openroad.log", "sta.log")
-
-
-def one_line(err, *names):
-    text = str(err.value)
-    assert "\n" not in text and all(str(n) in text for n in names), text
 
 
 def copy_run(tmp_path, src=RUN, name=None, fn=None) -> Path:

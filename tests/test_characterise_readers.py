@@ -15,16 +15,10 @@ import pytest
 
 from trimlag import characterise, spice
 from trimlag.errors import FlowError
+from oneline import one_line
 
 CASES = Path(__file__).parent / "cases"
 RESULTS, LEAK = CASES / "tl_inv_1.typ.results.txt", CASES / "tl_inv_1.typ.leak.txt"
-
-
-def one_line(err, *needles):
-    text = str(err.value)
-    assert "\n" not in text, text
-    for needle in needles:
-        assert needle in text, (needle, text)
 
 
 @pytest.fixture

@@ -15,6 +15,7 @@ import pytest
 
 from trimlag import ROOT, cells, compare, figures, kit, spice
 from trimlag.errors import FlowError
+from oneline import one_line
 
 INV = ROOT / "cells" / "tl_inv_1" / "tl_inv_1.cdl"
 FIGURES = {"lk": 1e-11, "vo": 1.2, "d1": 4e-11, "d2": 4.2e-11, "s1": 2e-11, "s2": 2.1e-11,
@@ -45,13 +46,6 @@ def simulated(patch_here, tmp_path, edit=lambda files: files):
     patch_here(compare.spice, "session", session)
     tmp_path.mkdir(parents=True, exist_ok=True)
     return compare.simulate([inv_pair()], "typ", tmp_path)
-
-
-def one_line(err, *needles):
-    text = str(err.value)
-    assert "\n" not in text, text
-    for needle in needles:
-        assert needle in text, (needle, text)
 
 
 def test_the_written_results_read_back(patch_here, tmp_path):

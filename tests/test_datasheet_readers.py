@@ -11,6 +11,7 @@ import pytest
 
 from trimlag import LIB, datasheet, figures, spice
 from trimlag.errors import FlowError
+from oneline import one_line
 
 MD = datasheet.MD_DIR
 LEF = LIB / "tl_cells.lef"
@@ -21,13 +22,6 @@ HOT = datasheet.lib_path("hot")
 @pytest.fixture(scope="module")
 def libs():
     return datasheet.read_libraries()
-
-
-def one_line(err, *needles):
-    text = str(err.value)
-    assert "\n" not in text, text
-    for needle in needles:
-        assert needle in text, (needle, text)
 
 
 def copy_with(tmp_path, source, edit, name=None):

@@ -12,16 +12,9 @@ import pytest
 
 from trimlag import cells, drc, layout
 from trimlag.errors import FlowError
+from oneline import one_line
 
 TAP, INV = "tl_tap", "tl_inv_1"
-
-
-def one_line(exc, *names):
-    text = str(exc.value)
-    assert "\n" not in text, text
-    for name in names:
-        assert name in text, text
-    return text
 
 
 @pytest.fixture(scope="module")

@@ -10,16 +10,9 @@ import pytest
 
 from trimlag import cells, extract, layout
 from trimlag.errors import FlowError
+from oneline import one_line
 
 INV, TAP = "tl_inv_1", "tl_tap"
-
-
-def one_line(exc, *names):
-    text = str(exc.value)
-    assert "\n" not in text, text
-    for name in names:
-        assert name in text, text
-    return text
 
 
 @pytest.fixture(scope="module")

@@ -9,6 +9,7 @@ import pytest
 
 from trimlag import holdblock
 from trimlag.errors import FlowError
+from oneline import one_line
 
 CASES = Path(__file__).parent / "cases"
 HOLD_END = (CASES / "sta" / "placed_fast_hold.end").read_text()
@@ -17,11 +18,6 @@ BUFFERS = (CASES / "sta" / "buffer_report.log").read_text()
 PRE = CASES / "hold_run" / "pre_repair.v"
 ENDS = {f"y{i}" for i in range(8)}
 ROW = "{end} (output)                             0.3500    {act}    {slack} ({status})\n"
-
-
-def one_line(err, *names):
-    text = str(err.value)
-    assert "\n" not in text and all(str(n) in text for n in names), text
 
 
 def log(*blocks) -> str:

@@ -17,15 +17,9 @@ import pytest
 
 from trimlag import cells, figures, hold
 from trimlag.errors import FlowError
+from oneline import one_line
 
 REPORT = hold.REPORT
-
-
-def one_line(err, *needles):
-    text = str(err.value)
-    assert "\n" not in text, text
-    for needle in needles:
-        assert needle in text, (needle, text)
 
 
 def copy_with(tmp_path, source, edit, name=None):

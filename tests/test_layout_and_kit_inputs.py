@@ -6,13 +6,7 @@ import pytest
 
 from trimlag import cells, kit, layout
 from trimlag.errors import FlowError
-
-
-def one_line(exc, *names):
-    text = str(exc.value)
-    assert "\n" not in text, text
-    for name in names:
-        assert name in text, text
+from oneline import one_line
 
 
 @pytest.mark.parametrize("step", ["cell", "row"])

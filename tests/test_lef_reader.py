@@ -8,16 +8,9 @@ import pytest
 
 from trimlag import cells, layout, lef
 from trimlag.errors import FlowError
+from oneline import one_line
 
 INV = "tl_inv_1"
-
-
-def one_line(exc, *names):
-    text = str(exc.value)
-    assert "\n" not in text, text
-    for name in names:
-        assert name in text, text
-    return text
 
 
 @pytest.fixture(scope="module")

@@ -10,16 +10,12 @@ import pytest
 
 from trimlag import LIB, verilog, vsim
 from trimlag.errors import FlowError
+from oneline import one_line
 
 CASES = Path(__file__).parent / "cases"
 FAILED = (CASES / "vsim" / "one_fail.out").read_text()
 VERILOG = LIB / "tl_cells.v"
 LIBERTY = vsim.LIBERTY
-
-
-def one_line(err, *names):
-    text = str(err.value)
-    assert "\n" not in text and all(str(n) in text for n in names), text
 
 
 # ---------------------------------------------------------------- vvp's output

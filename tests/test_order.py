@@ -12,6 +12,7 @@ from liberty.types import EscapedString
 
 from trimlag import LIB, ROOT, compare, figures, liberty, order, spice
 from trimlag.errors import FlowError
+from oneline import one_line
 
 GATES = ["tl_dly2_1", "tl_dly4_1", "tl_dly6_1"]
 CORNERS = ("typ", "slow", "fast")
@@ -121,12 +122,6 @@ def test_cli_exit_codes(tmp_path):
 
 
 # ---- what the check cannot read is no pass ---------------------------------------
-
-def one_line(err, *needles):
-    text = str(err.value)
-    assert "\n" not in text, text
-    for needle in needles:
-        assert needle in text, (needle, text)
 
 
 def renamed(text: str, *gates) -> str:

@@ -19,16 +19,10 @@ import pytest
 import pdly_lib
 from trimlag import cells, figures, pdly, spice
 from trimlag.errors import FlowError
+from oneline import one_line
 
 CELL = "tl_pdly2_1"
 SELECT = ("S1", "S0")
-
-
-def one_line(err, *needles):
-    text = str(err.value)
-    assert "\n" not in text, text
-    for needle in needles:
-        assert needle in text, (needle, text)
 
 
 @pytest.fixture(scope="module")

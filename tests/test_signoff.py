@@ -243,7 +243,7 @@ def test_lvsdb_match_with_log_mismatch_is_a_flow_error(good_run, fn):
     assert "disagree" in msg and f"{ROW}.lvsdb pairs everything" in msg, msg
 
 
-@pytest.mark.parametrize("case", ["w_past", "ports_swapped"])
+@pytest.mark.parametrize("case", ["w_past_up", "ports_swapped"])
 @pytest.mark.parametrize("fn", [lvs.diagnose, lvs.verdict], ids=["diagnose", "verdict"])
 def test_lvsdb_mismatch_with_log_match_is_a_flow_error(lvs_damage, tmp_path, fn, case):
     """A real mismatch (the W case: a device pair; the ports case: the deck's port check,

@@ -6,39 +6,12 @@ figure garbled: one FlowError line (a missing file is no requirement "not built"
 garbled figure no requirement "not met" that UNMET.md could list). figures.parse(): a
 figure written nan or inf is text, not a number, so it is a difference and no limit
 holds for it."""
-import shutil
-
 import pytest
 
 from trimlag import ROOT, figures, hold, spec
 from trimlag.errors import FlowError
-
-
-@pytest.fixture
-def tree(tmp_path):
-    """What the specification's evidence reads, copied: lib/ (typ Liberty, LEF), tests/,
-    template/, reports/, SPEC.md and UNMET.md."""
-    root = tmp_path / "tree"
-    (root / "lib").mkdir(parents=True)
-    for f in (spec.TYP_LIB, spec.CELLS_LEF):
-        shutil.copy(ROOT / f, root / f)
-    for folder in ("tests", "template", "reports"):
-        shutil.copytree(ROOT / folder, root / folder,
-                        ignore=shutil.ignore_patterns("__pycache__", "cases", "fixtures"))
-    for f in ("SPEC.md", "UNMET.md"):
-        shutil.copy(ROOT / f, root / f)
-    return root
-
-
-def check(root):
-    return spec.check(root / "SPEC.md", root / "UNMET.md", root)
-
-
-def one_line(err, *needles):
-    text = str(err.value)
-    assert "\n" not in text, text
-    for needle in needles:
-        assert needle in text, (needle, text)
+from oneline import one_line
+from test_spec import check, tree  # noqa: F401 (tree: the fixture, a copy of what the evidence reads)
 
 
 def test_the_copy_agrees(tree):

@@ -9,17 +9,10 @@ import pytest
 
 from trimlag import cells, extract, jobs, kit, layout, spice, tiedc
 from trimlag.errors import FlowError
+from oneline import one_line
 
 TIE, INV = "tl_tiehi", "tl_inv_1"
 DECK = "* a divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
-
-
-def one_line(exc, *names):
-    text = str(exc.value)
-    assert "\n" not in text, text
-    for name in names:
-        assert name in text, text
-    return text
 
 
 @pytest.fixture(scope="module")

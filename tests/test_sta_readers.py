@@ -12,16 +12,12 @@ import pytest
 from trimlag import liberty, sta
 from trimlag.characterise import load_result
 from trimlag.errors import FlowError
+from oneline import one_line
 
 CASES = Path(__file__).parent / "cases"
 PATHS = (CASES / "sta" / "hold_fast_min_paths.rpt").read_text()
 HOLD_END = (CASES / "sta" / "placed_fast_hold.end").read_text()
 SETUP_END = (CASES / "sta" / "routed_slow_setup.end").read_text()
-
-
-def one_line(err, *names):
-    text = str(err.value)
-    assert "\n" not in text and all(str(n) in text for n in names), text
 
 
 def split(report: str) -> list:

@@ -7,13 +7,7 @@ import pytest
 
 from trimlag import template
 from trimlag.errors import FlowError
-
-
-def one_line(err, *needles):
-    text = str(err.value)
-    assert "\n" not in text, text
-    for needle in needles:
-        assert needle in text, (needle, text)
+from oneline import one_line
 
 
 def with_field(name, value, text=None):

@@ -10,14 +10,7 @@ import pytest
 
 from trimlag import cells, drc, extract, jobs, kit, layout, spice, tplcheck
 from trimlag.errors import FlowError
-
-
-def one_line(exc, *names):
-    text = str(exc.value)
-    assert "\n" not in text, text
-    for name in names:
-        assert name in text, text
-    return text
+from oneline import one_line
 
 
 @pytest.fixture

@@ -23,16 +23,10 @@ from liberty.parser import parse_liberty
 import pdly_lib
 from trimlag import ROOT, cells, characterise, liberty, spice, verify
 from trimlag.errors import FlowError
+from oneline import one_line
 
 INV = ROOT / "cells" / "tl_inv_1" / "tl_inv_1.cdl"
 POINT = (0.04, 0.005)
-
-
-def one_line(err, *needles):
-    text = str(err.value)
-    assert "\n" not in text, text
-    for needle in needles:
-        assert needle in text, (needle, text)
 
 
 # ---- wrdata files of a real run ----------------------------------------------------
