@@ -104,12 +104,12 @@ floorplan with these (`UNMET.md`: the hybrid rows of a real block are to come).
 the long steps run side by side (*CI on a new machine*).
 
 On fresh clones with an empty, read-only HOME (`CI=true bash .ci/run`, no standard input),
-`.ci/run` passed 825 tests in 12.3 minutes on six cores (`taskset -c 2-7`, commit 5ef24b0)
-and in 31.6 minutes on two (`taskset -c 0,1`, commit d47b39b, beside a six-core run on the
+`.ci/run` passed 1876 tests at commit 78528ea in 15.9 minutes on six cores (`taskset -c 2-7`)
+and in 35.9 minutes on two (`taskset -c 0,1`, beside the six-core run and other work on the
 other cores), within the 60 minutes of `SPEC.md` section 7 (S23). In the two-core run the
-tools took 3531 s: characterisation 914 s (one ngspice session a corner), the rows' kit DRC
-and LVS 728 s, the kit comparison 654 s, the independent bench 441 s, the rest under 140 s
-each (the figures `make test` prints at its end). *CI on a new machine* gives the method.
+tools took 4100 s: characterisation 809 s (one ngspice session a corner), the damaged-CDL
+LVS runs 734 s, the rows' kit DRC and LVS 619 s, the kit comparison 535 s, the independent
+bench 392 s, the rest under 250 s each (the figures `make test` prints at its end). *CI on a new machine* gives the method.
 
 ## Layout of the repository
 
