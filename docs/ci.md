@@ -41,6 +41,13 @@ each ran in; `build/ci/tool_times.tsv` has every run).
 | 2 (`taskset -c 0,1`) | 1519 s (25.3 min) | 681 passed in 1484 s | 2913 s |
 | 2, again, beside another six-core run | 1705 s (28.4 min) | 681 passed in 1666 s | 3248 s |
 
+Later, with the reader tests and the damaged-CDL LVS runs (commit 78528ea, 1876 tests):
+
+| cores | `.ci/run` | tests | tool time, all steps |
+|---|---|---|---|
+| 6 (`taskset -c 2-7`, beside the two-core run) | 953 s (15.9 min) | 1876 passed in 921 s | |
+| 2 (`taskset -c 0,1`) | 2155 s (35.9 min) | 1876 passed in 2126 s | 4100 s (`lvs_damage` 734 s of it) |
+
 The same work took 2913 and 3248 tool seconds on two cores in two runs: the runs beside
 them on the other cores share the machine's memory and caches, so a figure moves by some
 ten percent from run to run.
