@@ -8,7 +8,8 @@ import re
 
 import pytest
 
-from trimlag import block, cells, extract, faults, figures, template
+from trimlag import block, cells, extract, figures, template
+import faults
 from trimlag.errors import FlowError
 
 

@@ -2,7 +2,8 @@
 limit passes."""
 import pytest
 
-from trimlag import LIB, cells, characterise, drc, extract, faults, kit, lef, liberty, lvs
+from trimlag import LIB, cells, characterise, drc, extract, kit, lef, liberty, lvs
+import faults
 from trimlag import signoff, tiedc, verilog, xor
 
 
