@@ -8,8 +8,7 @@ import re
 
 import pytest
 
-from trimlag import block, cells, extract, figures, template
-import faults
+from trimlag import block, cells, extract, faults, figures, template
 from trimlag.errors import FlowError
 
 

@@ -2,8 +2,7 @@
 limit passes."""
 import pytest
 
-from trimlag import LIB, cells, characterise, drc, extract, kit, lef, liberty, lvs
-import faults
+from trimlag import LIB, cells, characterise, drc, extract, faults, kit, lef, liberty, lvs
 from trimlag import signoff, tiedc, verilog, xor
 
 

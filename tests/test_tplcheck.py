@@ -9,8 +9,7 @@ import sys
 
 import pytest
 
-from trimlag import ROOT, cells, jobs, kit, template, tplcheck
-import faults
+from trimlag import ROOT, cells, faults, jobs, kit, template, tplcheck
 from trimlag.errors import FlowError
 
 INV = "tl_inv_1"

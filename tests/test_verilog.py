@@ -6,8 +6,7 @@ from pathlib import Path
 import pytest
 
 import pdly_lib
-from trimlag import liberty, verilog
-import faults
+from trimlag import faults, liberty, verilog
 from trimlag.characterise import load_result
 from trimlag.errors import FlowError
 

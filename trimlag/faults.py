@@ -1,5 +1,4 @@
-"""Deliberate test faults, for the tests alone: damaged copies that the matching check must
-catch.
+"""Planted faults: damaged copies that the matching check must catch.
 
 Each function reads a good view and writes a damaged copy; it never touches
 the original. The tests run the check on the copy and assert that it fails.
@@ -9,9 +8,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from trimlag import kit, template
-from trimlag.errors import FlowError
-from trimlag.liberty import NUMBER
+from . import kit, template
+from .errors import FlowError
+from .liberty import NUMBER
 
 M1, CONT, POLY = (8, 0), (6, 0), (5, 0)
 M1_PIN, M1_TEXT, NWELL, PSD, METAL2, BOUNDARY = (8, 2), (8, 25), (31, 0), (14, 0), (10, 0), (189, 4)

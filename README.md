@@ -119,7 +119,7 @@ bench 392 s, the rest under 250 s each (the figures `make test` prints at its en
 | `template/block.tsv` | the test blocks' stated spec: SDC, derates, limits, corner pairs (Liberty corner with RC set), RC sets; the hold block's clock and min/max delays (`hold_` rows) |
 | `cells/<name>/` | `<name>.cdl` (the cell's own schematic, not derived from its layout), `<name>.rb` (KLayout Ruby layout), `<name>.toml` (class, pins in port order, function) |
 | `ruby/tl.rb`, `ruby/place.rb` | shared layout code (template, kit rules and layers, drawing helpers), row placement |
-| `trimlag/` | Python drivers: jobs (workers and tool slots), figures (reading and comparing the reports), signoff (the per-cell steps), layout, drc, lvs, extract, characterise, verify, liberty, lef, verilog, vsim, xor, compare, order, pdly, block, blockspec, hold, holdblock, datasheet; flow on top, imported by nothing (`tests/test_imports.py`: no import circle) |
+| `trimlag/` | Python drivers: jobs (workers and tool slots), figures (reading and comparing the reports), signoff (the per-cell steps), layout, drc, lvs, extract, characterise, verify, liberty, lef, verilog, vsim, xor, compare, order, pdly, block, blockspec, hold, holdblock, faults, datasheet; flow on top, imported by nothing (`tests/test_imports.py`: no import circle) |
 | `lib/` | committed views: `tl_cells.lef`, `tl_site.lef`, `tl_tracks.tcl`, Liberty per corner (typ, slow, fast from `make`; hot from `make hot`), `tl_cells.v` |
 | `lib/datasheets/<cell>.md` | each cell's datasheet as tables (`make datasheets`); the one-page PDF is `build/datasheets/<cell>.pdf`, not committed |
 | `reports/kit_compare.md` | each cell beside its kit peer (`kit_peer` in its `.toml`) after extraction, typ/slow/fast |
