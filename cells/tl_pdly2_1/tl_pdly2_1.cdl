@@ -1,46 +1,50 @@
 * tl_pdly2_1: programmable delay, 2-bit binary select (X = A; S1 S0 the code, S1 the more
-* significant; each code one step slower than the one below). The cell's own schematic,
-* not derived from its layout.
-* Stage 1 (n0): a small inverter, so A's input capacitance is small; its PMOS (0.4 um)
-* puts its switching point near VDD/2, so that at slow input edges the rise and fall
-* delays stay together and neighbouring codes do not overlap.
-* Stage 2 (n1): a starved inverter. Its pull-down and its pull-up are each a stack of four
-* fingers, all gated by n0 (NMOS 0.15/0.9 um, PMOS 0.15/0.25 um): three unit fingers from
-* the rail and the input finger next to n1. A short switch across each unit finger shorts
-* it out: the middle unit's switch is S0's, the two outer units' are S1's, so S1 adds two
-* units and S0 one (the outer units weigh about as much together as two middle ones).
-* Code 0 has every switch on (the shortest stack), code 3 none. The PMOS switches take S0
-* and S1 (on when low), the NMOS switches their inverses s0b and s1b.
-* Stages 3 to 6: inverters that square the slow edge of n1 up again, the last one the
-* output.
+* significant; each code one step slower than the one below). The cell's own schematic, not
+* derived from its layout.
+* The stages of tl_pdly3_1 with two select fingers a stack (S0's from VDD, then S1's, then
+* the input finger):
+* - n0, na: two inverters (na = A). n0's PMOS (0.45 um) puts its switching point near VDD/2.
+* - Stage A (n1): a PMOS stack from VDD, all fingers gated by na; a minimum NMOS pulls n1
+*   down. A short PMOS switch across each select finger, gated by its bit, shorts the finger
+*   when the bit is 0; a reset PMOS from each inner node (a1, a2) to VDD, gated by n0, holds
+*   the nodes at VDD while the stack is cut off. A rising delays the rise of n1.
+* - n2, n3: two inverters (n3 = not A, squared up).
+* - Stage B (n4): the same stack gated by n3, its resets gated by n2: A falling delays the
+*   rise of n4.
+* - n5 to n7 and X: four inverters that square n4 up (X = A).
+* Finger lengths (S0 0.486, S1 1.134, input 0.2 um) give steps of 1 and 2 units.
 .SUBCKT tl_pdly2_1 A S0 S1 X VDD VSS
 *.PININFO A:I S0:I S1:I X:O VDD:B VSS:B
 MN0 n0 A VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
-MP0 n0 A VDD VDD sg13_lv_pmos m=1 w=0.4u l=0.13u ng=1
-MN1 s0b S0 VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
-MP1 s0b S0 VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.13u ng=1
-MN2 s1b S1 VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
-MP2 s1b S1 VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.13u ng=1
-MN3 nc1 n0 VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.9u ng=1
-MN4 nc2 n0 nc1 VSS sg13_lv_nmos m=1 w=0.15u l=0.9u ng=1
-MN5 nc3 n0 nc2 VSS sg13_lv_nmos m=1 w=0.15u l=0.9u ng=1
-MN6 n1 n0 nc3 VSS sg13_lv_nmos m=1 w=0.15u l=0.9u ng=1
-MN7 nc1 s1b VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MN8 nc2 s0b nc1 VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MN9 nc3 s1b nc2 VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MP3 pc1 n0 VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.25u ng=1
-MP4 pc2 n0 pc1 VDD sg13_lv_pmos m=1 w=0.15u l=0.25u ng=1
-MP5 pc3 n0 pc2 VDD sg13_lv_pmos m=1 w=0.15u l=0.25u ng=1
-MP6 n1 n0 pc3 VDD sg13_lv_pmos m=1 w=0.15u l=0.25u ng=1
-MP7 pc1 S1 VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MP8 pc2 S0 pc1 VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MP9 pc3 S1 pc2 VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MN10 n2 n1 VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
-MP10 n2 n1 VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MN11 n3 n2 VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MP11 n3 n2 VDD VDD sg13_lv_pmos m=1 w=0.6u l=0.13u ng=1
-MN12 n4 n3 VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MP12 n4 n3 VDD VDD sg13_lv_pmos m=1 w=0.6u l=0.13u ng=1
-MN13 X n4 VSS VSS sg13_lv_nmos m=1 w=0.63u l=0.13u ng=1
-MP13 X n4 VDD VDD sg13_lv_pmos m=1 w=1.47u l=0.13u ng=1
+MP0 n0 A VDD VDD sg13_lv_pmos m=1 w=0.45u l=0.13u ng=1
+MN1 na n0 VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
+MP1 na n0 VDD VDD sg13_lv_pmos m=1 w=0.4u l=0.13u ng=1
+MPA0 a1 na VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.486u ng=1
+MPA1 a2 na a1 VDD sg13_lv_pmos m=1 w=0.15u l=1.134u ng=1
+MPA3 n1 na a2 VDD sg13_lv_pmos m=1 w=0.15u l=0.2u ng=1
+MPA4 a1 S0 VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MPA5 a2 S1 a1 VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MPA7 a1 n0 VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.13u ng=1
+MPA8 a2 n0 VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.13u ng=1
+MNA n1 na VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
+MN2 n2 n1 VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
+MP2 n2 n1 VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MN3 n3 n2 VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
+MP3 n3 n2 VDD VDD sg13_lv_pmos m=1 w=0.4u l=0.13u ng=1
+MPB0 b1 n3 VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.486u ng=1
+MPB1 b2 n3 b1 VDD sg13_lv_pmos m=1 w=0.15u l=1.134u ng=1
+MPB3 n4 n3 b2 VDD sg13_lv_pmos m=1 w=0.15u l=0.2u ng=1
+MPB4 b1 S0 VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MPB5 b2 S1 b1 VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MPB7 b1 n2 VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.13u ng=1
+MPB8 b2 n2 VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.13u ng=1
+MNB n4 n3 VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
+MN5 n5 n4 VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
+MP5 n5 n4 VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MN6 n6 n5 VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
+MP6 n6 n5 VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MN7 n7 n6 VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MP7 n7 n6 VDD VDD sg13_lv_pmos m=1 w=0.6u l=0.13u ng=1
+MN8 X n7 VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=2
+MP8 X n7 VDD VDD sg13_lv_pmos m=1 w=1.47u l=0.13u ng=1
 .ENDS
