@@ -380,15 +380,16 @@ module TL
   end
 
   # The four stages of a hold-fix cell (TL::Cell#chain): a minimum inverter (small input
-  # capacitance); a narrow inverter of length l (NMOS a dogbone, PMOS w2p wide, so its
-  # rise is about as slow as the NMOS's fall) that slowly drives the long, wide gate of
-  # the third, of length l too; a wide short output inverter. Widths: the narrowest Activ
-  # (0.15 um) and the row's NMOS and PMOS heights (0.63, 1.47 um), as the cells' CDL says.
-  def self.hold_stages(l:, w2p:)
+  # capacitance); a narrow inverter of length l (NMOS w2n wide, a dogbone at the narrowest
+  # Activ, PMOS w2p wide, so its rise is about as slow as the NMOS's fall) that slowly
+  # drives the long, wide gate of the third, of length l3 (l unless given), NMOS w3n and
+  # PMOS w3p wide (the row's NMOS and PMOS heights, 0.63 and 1.47 um, unless given); a wide
+  # short output inverter at the row's heights. Every width as the cells' CDL says.
+  def self.hold_stages(l:, w2p:, w2n: nil, l3: nil, w3n: nil, w3p: nil)
     w_min = rule("Act_a")
     w_n, w_p = (N_TOP - N_BOTTOM).round(3), (P_TOP - P_BOTTOM).round(3)
-    [{ wn: w_min, wp: w_min, l: GATE_L }, { wn: w_min, wp: w2p, l: l },
-     { wn: w_n, wp: w_p, l: l }, { wn: w_n, wp: w_p, l: GATE_L }]
+    [{ wn: w_min, wp: w_min, l: GATE_L }, { wn: w2n || w_min, wp: w2p, l: l },
+     { wn: w3n || w_n, wp: w3p || w_p, l: l3 || l }, { wn: w_n, wp: w_p, l: GATE_L }]
   end
 
   # Build a layout holding one cell; yields TL::Cell; writes GDS to $out (from -rd out=...).
