@@ -152,6 +152,11 @@ module TL
       @li = {}
     end
 
+    # The width in sites, for a cell whose width follows from its drawing (set before frame).
+    def sites=(n)
+      @width = n * SITE_W
+    end
+
     def layer(name)
       @li[name] ||= begin
         l, d = name == "prBoundary" ? PR_BOUNDARY : TL.lay(name)

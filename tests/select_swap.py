@@ -3,9 +3,9 @@ source with the wiring of two select pins exchanged, the pin labels where they w
 
 The cell's .rb decides its select wiring in one line, `SELECT_LINE = { bit => pin, ... }`;
 the copy exchanges the pins of two bits there and nothing else, so the copy draws pin `a`'s
-landing wired to bit `b`'s switches and select inverter and pin `b`'s to bit `a`'s. The copy
-sits in a folder of its own with its CDL and .toml; its `require_relative` of the shared
-Ruby is made absolute, since the copy no longer sits under cells/."""
+landing wired to bit `b`'s switches and pin `b`'s to bit `a`'s. The copy sits in a folder of
+its own with its CDL and .toml; its `require_relative`s of the shared Ruby are made absolute,
+since the copy no longer sits under cells/."""
 import dataclasses
 import re
 import shutil
@@ -16,7 +16,7 @@ from trimlag.errors import FlowError
 
 LINE = re.compile(r'^SELECT_LINE = \{(?P<body>[^}]*)\}', re.M)
 PAIR = re.compile(r'"(\w+)"\s*=>\s*"(\w+)"')
-REQUIRE = 'require_relative "../../ruby/tl"'
+REQUIRE = re.compile(r'^require_relative "\.\./\.\./ruby/(?P<lib>\w+)"$', re.M)
 
 
 def select_line(text: str, where) -> dict:
@@ -37,9 +37,9 @@ def make(cell: cells.Cell, folder: Path, a: str = "S0", b: str = "S1") -> cells.
     swapped = {**line, a: line[b], b: line[a]}
     body = ", ".join(f'"{k}" => "{v}"' for k, v in swapped.items())
     damaged = LINE.sub(f"SELECT_LINE = {{ {body} }}", text, count=1)
-    if REQUIRE not in damaged:
-        raise FlowError(f"{cell.rb}: no `{REQUIRE}` line")
-    damaged = damaged.replace(REQUIRE, f'require "{ROOT / "ruby" / "tl"}"', 1)
+    if not REQUIRE.search(damaged):
+        raise FlowError(f'{cell.rb}: no `require_relative "../../ruby/..."` line')
+    damaged = REQUIRE.sub(lambda m: f'require "{ROOT / "ruby" / m.group("lib")}"', damaged)
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)

@@ -16,7 +16,7 @@
 * - Stage B (n4): the same stack gated by n3, its resets gated by n2: A falling delays the
 *   rise of n4.
 * - n5 to n7 and X: four inverters that square n4 up (X = A).
-* Finger lengths (S0 0.36, S1 0.82, S2 1.787, input 0.2 um) give steps of 1, 2 and 4 units.
+* Finger lengths (S0 0.36, S1 0.82, S2 1.785, input 0.2 um) give steps of 1, 2 and 4 units.
 .SUBCKT tl_pdly3_1 A S0 S1 S2 X VDD VSS
 *.PININFO A:I S0:I S1:I S2:I X:O VDD:B VSS:B
 MN0 n0 A VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
@@ -25,7 +25,7 @@ MN1 na n0 VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
 MP1 na n0 VDD VDD sg13_lv_pmos m=1 w=0.4u l=0.13u ng=1
 MPA0 a1 na VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.36u ng=1
 MPA1 a2 na a1 VDD sg13_lv_pmos m=1 w=0.15u l=0.82u ng=1
-MPA2 a3 na a2 VDD sg13_lv_pmos m=1 w=0.15u l=1.787u ng=1
+MPA2 a3 na a2 VDD sg13_lv_pmos m=1 w=0.15u l=1.785u ng=1
 MPA3 n1 na a3 VDD sg13_lv_pmos m=1 w=0.15u l=0.2u ng=1
 MPA4 a1 S0 VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
 MPA5 a2 S1 a1 VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
@@ -40,7 +40,7 @@ MN3 n3 n2 VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
 MP3 n3 n2 VDD VDD sg13_lv_pmos m=1 w=0.4u l=0.13u ng=1
 MPB0 b1 n3 VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.36u ng=1
 MPB1 b2 n3 b1 VDD sg13_lv_pmos m=1 w=0.15u l=0.82u ng=1
-MPB2 b3 n3 b2 VDD sg13_lv_pmos m=1 w=0.15u l=1.787u ng=1
+MPB2 b3 n3 b2 VDD sg13_lv_pmos m=1 w=0.15u l=1.785u ng=1
 MPB3 n4 n3 b3 VDD sg13_lv_pmos m=1 w=0.15u l=0.2u ng=1
 MPB4 b1 S0 VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
 MPB5 b2 S1 b1 VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
