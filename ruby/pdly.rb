@@ -5,12 +5,14 @@
 #
 # The stages. Upper PMOS tier: both stacks in one Activ strip, mirrored about their shared
 # VDD column in the middle: n1, stack A's input finger, its select fingers (the most
-# significant bit's outermost), VDD, then stack B the other way round to n4. Each stack's
-# gates are joined by a GatPoly strap under the VDD rail, reached at its outer end (na on
-# the left, n3 on the right) by a contact beside the n1 / n4 head.
+# significant bit's outermost), VDD, then stack B the other way round to n4; where short
+# fingers leave the lower tier too little room, each input finger a strip of its own, apart
+# from the select fingers. Each stack's gates are joined by a GatPoly strap under the VDD
+# rail, reached at its outer end (na on the left, n3 on the right) by a contact beside the
+# n1 / n4 head.
 # Lower PMOS tier: each stack's switches and resets, one chain of single-finger devices a
 # half, mirrored about the middle. Each chain column that needs it reaches the stack column
-# of its node (or, for VDD, the middle column or a riser over the longest select finger) by
+# of its node (or, for VDD, the middle column or a riser over a select finger to the rail) by
 # a Metal1 jog between the tiers; the two columns a chain needs twice are joined by Metal1
 # arcs under the tier. Each bit's two switch gates meet in a GatPoly U under the arcs, the
 # U's nested about the middle, the least significant bit's innermost; pins S0 and S1 are
@@ -268,24 +270,36 @@ module TL
     end
 
     # ---- the input block ---------------------------------------------------------------------
-    # Upper tier, right to left: na's PMOS beside the strap contact, n0's, n2's (each alone:
-    # PMOS of unequal widths do not share a column). NMOS at the head of their region (the
-    # crossing lane runs under them): n2's and n0's sharing VSS, na's; stage A's pull-down on
-    # the other side of n1's column, under the stage.
+    # PMOS, right to left: na's under the strap contact (lowered below it), n0's, n2's (each
+    # alone: PMOS of unequal widths do not share a column). NMOS at the head of their region
+    # (the crossing lane runs under them): n2's and n0's sharing VSS, na's (as near n0's
+    # PMOS drain as the pull-down allows); stage A's pull-down on the other side of n1's
+    # column, under the stage.
     # n1 reaches n2's gate in GatPoly on a line between the NMOS and PMOS (y_n1); na reaches
-    # the pull-down's gate in GatPoly under n1's column; n0 reaches na's NMOS gate and, by a
-    # contact under it, na's PMOS gate (where the stage's reset lane ends); A's two gates are
-    # joined in Metal1 (the pin), clear of n1's line; n2 drops to the crossing lane.
+    # the pull-down's gate in GatPoly under n1's column; n0 reaches na's NMOS gate by a
+    # contact left of it, and the reset lane by a contact beside its drain column, the lane
+    # passing under na's PMOS and taking its gate; A's two gates are joined in Metal1 (the
+    # pin), clear of n1's line; n2 drops to the crossing lane.
     # The input block's devices for n1's column at x1 (na's PMOS moved g further from the
     # strap contact); with @dry their geometry only.
     def input_devices(x1, g)
       xc = x1 - @head / 2 - CE - HC
-      p_na = hang(xc - HC - CE - g - span("pmos", W_P[:na]), W_P[:na])   # V | n0 | na
+      # na's PMOS under the strap contact (its drain column just left of it, its gate a
+      # GatPoly space from the contact's pad), an Activ space from n1's head
+      y_c = TL::H - TL::RAIL_HALF - MS - HC - ME
+      gr = probe("pmos", "GatPoly.drawing", w: W_P[:na])[2]
+      h = probe("pmos", "Activ.drawing", w: W_P[:na])[3]
+      xa = [x1 - @head / 2 - TL::ACT_SP - span("pmos", W_P[:na]), xc - E - PS - gr].min
+      p_na = dev("pmos", (xa / 0.005 + EPS).floor * 0.005 - g,
+                 [TL::P_TOP, y_c - HC - CE, y_c - E - GD].min - h, W_P[:na])          # V | n0 | na
       p_n0 = hang(p_na[:x0] - TL::ACT_SP - span("pmos", W_P[:n0]), W_P[:n0])  # V | A | n0
       p_n2 = hang(p_n0[:x0] - TL::ACT_SP - span("pmos", W_P[:n2]), W_P[:n2])  # n2 | n1 | V
       n0c = p_n0[:cols][1]
+      # NMOS: n0's under n0's PMOS drain, or left of it as far as na's NMOS needs to clear
+      # the pull-down
       wp = pitch("nmos", w: W_N[:n2]) + pitch("nmos", w: W_N[:n0]) + @head
-      n_n2, n_n0 = nfet_pair(n0c + @col0 - wp, W_N[:n2], W_N[:n0], raised: true)  # n2 | VSS | n0
+      xp = [n0c + @col0, x1 - @col0 - 2 * TL::ACT_SP - span("nmos", W_N[:na])].min - wp
+      n_n2, n_n0 = nfet_pair(grid(xp), W_N[:n2], W_N[:n0], raised: true)      # n2 | VSS | n0
       n_na = nfet(n_n0[:x1] + TL::ACT_SP, W_N[:na], raised: true)           # VSS | n0 | na
       n_pa = nfet(x1 - @col0, W_PULL, raised: true)                        # n1 | na | VSS
       die("input block: n1's pull-down off its column") unless (n_pa[:cols][0] - x1).abs < EPS
@@ -320,6 +334,7 @@ module TL
       # na: strap contact, PMOS drain, NMOS drain, pull-down's gate under n1's column
       na_p, na_n = p_na[:cols][1], n_na[:cols][1]
       pcont(xc, y_c)
+      vm(na_p, mid(p_na), y_c)
       poly(xc - E, y_c - E, xc + E, @strap_t)
       m1(na_p - HW, y_c - HC - ME, xc + HC, y_c + HC + ME)
       drain(n_na, na_n, p_na, na_p)
@@ -329,26 +344,32 @@ module TL
       ga = n_pa[:gates][0]
       poly(xa, @y_mh - PW / 2, ga[1], @y_mh + PW / 2)
       poly(ga[0], n_pa[:g_top] - 0.01, ga[1], @y_mh + PW / 2)
-      # n0: drain column, over to na's NMOS gate, up to na's PMOS gate and the reset lane
+      # n0: drain column, over to na's NMOS gate; a contact beside the drain column on the
+      # reset lane, which takes na's PMOS gate (passing under that PMOS where it hangs low)
       drain(n_n0, n_n0[:cols][1], p_n0, n0c)
-      xn = [na_p, na_n].min - HW - MS - HW
-      gp, gn = p_na[:gates][0], n_na[:gates][0]
-      die("input block: n0's contacts off na's gates") if xn + E < [gp[0], gn[0]].max + PW / 2 ||
-                                                         xn - E > [gp[1], gn[1]].min
-      y_u = under(p_na)
+      gn = n_na[:gates][0]
+      xn = [[na_p, na_n].min - HW - MS - HW, gn[0] + PW / 2 - E + 0.005].min
+      die("input block: n0's contact off na's NMOS gate") if xn + E < gn[0] + PW / 2 || xn - E > gn[1]
       @c.poly_contact(xn, y_m)
       poly(gn[0], n_na[:g_top] - 0.01, gn[1], y_m)
-      @c.poly_contact(xn, y_u)
-      poly(gp[0], y_u, gp[1], p_na[:g_bot] + 0.01)
-      m1(xn - HW, y_m - HC - ME, xn + HW, y_u + HC + ME)
+      m1(xn - HW, y_m - HC - ME, xn + HW, y_m + HC + ME)
       hm(n0c, xn, y_m)
-      @lane_a_left = xn - E
+      xk = p_na[:x0] - GD - E
+      yk = @y_n1 + PW / 2 + PS + E
+      yt = [p_na[:y0] - GD, @lane_t].min
+      die("input block: n0's lane contact off the lane") if yk - E > yt || yk + E < yt - PW
+      pcont(xk, yk)
+      hm(n0c, xk, yk)
+      @lane_a_left = xk - E
+      @lane_a_dip = [p_na[:x1] + GD, yt]
       # A: the pin joins n0's two gates in Metal1
       gp, gn = p_n0[:gates][0], n_n0[:gates][0]
       xg = [gp[0], gn[0]].max + PW / 2 - E + 0.005
       xg = [xg, n0c - HW - MS - HW].min
       die("input block: A's contacts off n0's gates") if xg + E < [gp[0], gn[0]].max + PW / 2
       y_ua = under(p_n0)
+      dx, dy = xk - xg - 2 * E, (yk - y_ua).abs - 2 * E
+      die("input block: A's contact on n0's lane contact") if dx < PS - EPS && (dy < 0 || dx * dx + dy * dy < PS * PS)
       @c.poly_contact(xg, y_m)
       poly(gn[0], n_n0[:g_top] - 0.01, gn[1], y_m)
       @c.poly_contact(xg, y_ua)
@@ -398,7 +419,8 @@ module TL
     # (at the head of the region: the crossing lane runs under them), n5's and n6's sharing
     # VSS, n7's, X's two fingers. Devices of unequal widths do not share a column.
     # n3's gates take n2 from its two lanes (the reset lane into the PMOS gate, the crossing
-    # lane into the NMOS gate); n3 reaches the pull-down's gate in GatPoly under n4's column;
+    # lane into the NMOS gate), the two halves of its gate (n4's line runs between them)
+    # joined in Metal1 beside it; n3 reaches the pull-down's gate in GatPoly under n4's column;
     # n4 reaches n5's gates in GatPoly on the line y_n1, under n5's drain column; each next
     # stage on pin track 3 over the VDD/VSS columns between.
     def output_block(x4)
@@ -486,7 +508,7 @@ module TL
       t = TL.metal2_xs(@c.width + 100).find { |v| v >= cx.min - EPS }
       land = TL.landing(t, TL.track_y(5))
       @c.pin("X", cx.min - HW, mid(n_x), cx.max + HW, mid(p_x))
-      @c.pin("X", cx.min - HW, land[1], [land[2], cx.max + HW].max, land[3], label: false)
+      @c.pin("X", [land[0], cx.min - HW].min, land[1], [land[2], cx.max + HW].max, land[3], label: false)
       [n_x[:x1] + TL::ACT_SP / 2, p_x[:x1] + TL::ACT_SP / 2, land[2] + MS / 2].max
     end
 
@@ -499,14 +521,6 @@ module TL
       @c.poly_contact(x, y)
       m1(col.max, y - HC, x + HW, y + HC)
       m1(x - HW, y - HC - ME, x + HW, y + HC + ME)
-    end
-
-    # an NMOS gate and a PMOS gate of unequal x joined through a jog at y
-    def join_jog(n, p, y)
-      gn, gp = n[:gates][0], p[:gates][0]
-      poly(gn[0], gtop(n) - 0.01, gn[1], y + PW / 2)
-      poly(gp[0], y - PW / 2, gp[1], gbot(p) + 0.01)
-      poly([gn[0], gp[0]].min, y - PW / 2, [gn[1], gp[1]].max, y + PW / 2)
     end
 
     # ---- the stages ------------------------------------------------------------------------
@@ -591,47 +605,94 @@ module TL
       specs.sum { |s| pitch(kind, w: s[:w], l: s[:l] || TL::GATE_L) }
     end
 
-    # The stacks' VDD column x_v (the lower tier's middle too) and the site boundary x_bars
-    # (the pin bars sit on the Metal2 tracks about it): draws both stages, returns the
-    # columns the blocks meet.
-    def stages(x_v, x_bars)
-      x_lc = x_v
+    # The stages, n1's column at x1: both stacks in one strip in the upper tier, sharing their
+    # VDD column in the middle (x_v), or, where the lower tier needs more room than the stacks
+    # span, each input finger a strip of its own apart from the select fingers (its inner
+    # node's two columns joined in Metal1); the lower tier's halves about the middle too, the
+    # pin bars on the Metal2 tracks about the site boundary nearest it. Draws both stages,
+    # returns the columns the blocks meet.
+    def stages(x1)
       n = @bits
       cols, devs = chain_spec
-      # ---- upper tier: both stacks --------------------------------------------------------
-      lens = [@lin] + @ls.reverse + @ls + [@lin]
-      specs = lens.map { |l| { w: W_STACK, l: l } }
-      first = x_v - strip_span(specs.first(n + 1))
-      up = abut("pmos", first - @col0, @y_up, specs)
-      ucol = up[:cols]                                    # n1, a_n .. a_1, V, b_1 .. b_n, n4
-      die("stack columns misplaced") unless (ucol[n + 1] - x_v).abs < EPS
-      @x1, @x4 = ucol[0], ucol[-1]
-      uA = ->(k) { ucol[n + 1 - k] }                      # stack A's column of node a_k
-      uB = ->(k) { ucol[n + 1 + k] }
-      @c.to_vdd(up[:devs][n], x_v)
-      # straps under the VDD rail, one a stack, and the contacts beside n1 and n4
-      ga = up[:gates]
-      @strap_xa = [ga[0][0], ga[n][1]]
-      @strap_xb = [ga[n + 1][0], ga[-1][1]]
-      # ---- lower tier: the two chains, and the jogs between the tiers ------------------------
+      specs_a = ([@lin] + @ls.reverse).map { |l| { w: W_STACK, l: l } }   # n1 .. VDD
+      specs_b = specs_a.reverse                                          # VDD .. n4
+      offs_a = [0.0] + specs_a.each_index.map { |i| strip_span(specs_a[0..i]) }
+      # ---- where the lower tier's halves and the jogs between the tiers fit -------------------
       # The halves end about the middle (VDD each) far enough apart for the pin bars; farther
-      # apart if the jogs need it.
+      # apart if the jogs need it; the input fingers apart if that is not enough.
       pitches = devs.map { |d| dev_pitch(d) }
       inner = cols.each_index.select { |i| cols[i][1] == :arc || arc_target?(cols, i) }.max
-      bar_clear = TL::SITE_W / 2 + @bar_hw + MS + HW + (x_bars - x_lc).abs
-      u_min = ceil5([(@head + TL::ACT_SP) / 2, bar_clear - pitches[inner..].sum].max)
       offs = [0.0] + pitches.each_index.map { |i| pitches[0..i].sum }   # columns from the first
-      rects = u = nil
-      (0..120).each do |i|
-        u = u_min + i * 0.005
-        xa = offs.map { |o| x_lc - u - pitches.sum + o }
-        xb = xa.map { |v| 2 * x_lc - v }
-        rects = route_jogs(jog_list(cols, xa, xb, uA, uB, x_v), band_fixed)
-        break if rects
+      apart = ceil5(@head + TL::ACT_SP)
+      # the lower tier's outer ends clear of n1's column and its contact on the line y_n1,
+      # the switches' gates (down to their U's) clear of the pull-down beside n1's column
+      # (the legs with a pin on B's side: its contact and Metal1 to a Metal2 track clear of the
+      # pull-down's VSS column); B's the mirror image
+      end_clear = [E + GD, HW + MS + HW - @col0].max
+      leg_clear = span("nmos", W_PULL) - @col0 + GD + PW / 2
+      pin_clear = [span("nmos", W_PULL) - @col0 + CE + HC,
+                   pitch("nmos", w: W_PULL) + HW + MS + TL::SITE_W / 2 + @bar_hw].max
+      sw = devs.each_index.select { |i| devs[i][0] == :sw }
+      clear = lambda do |xa|
+        xa[0] - @col0 >= x1 + end_clear - EPS &&
+          sw.all? do |i|
+            c = (xa[i] + xa[i + 1]) / 2
+            c >= x1 + (devs[i][1] >= 2 ? [leg_clear, pin_clear].max : leg_clear) - EPS
+          end
       end
-      die("no way to join the lower tier to the stacks between the tiers") unless rects
-      xa, ga_lo = place_half(devs, grid(x_lc - u - pitches.sum))
-      xb_r, gb_r = place_half(devs.reverse, grid(x_lc + u))
+      found = nil
+      ([0.0] + (0..400).map { |i| apart + i * 0.005 }).each do |gi|
+        ua = offs_a.each_with_index.map { |o, i| x1 + o + (i.zero? ? 0 : gi) }  # n1, a_n .. a_1, VDD
+        x_v = ua[-1]
+        ub = ua.reverse.map { |v| 2 * x_v - v }           # VDD, b_1 .. b_n, n4
+        @x1, @x4 = ua[0], ub[-1]
+        uA = ->(k) { ua[n + 1 - k] }                      # stack A's column of node a_k
+        uB = ->(k) { ub[k] }
+        x_bars = (x_v / TL::SITE_W).round * TL::SITE_W
+        bar_clear = TL::SITE_W / 2 + @bar_hw + MS + HW + (x_bars - x_v).abs
+        u_min = ceil5([(@head + TL::ACT_SP) / 2, bar_clear - pitches[inner..].sum].max)
+        (0..120).each do |i|
+          u = u_min + i * 0.005
+          xa = offs.map { |o| x_v - u - pitches.sum + o }
+          break unless clear.call(xa)
+          xb = xa.map { |v| 2 * x_v - v }
+          rects = route_jogs(jog_list(cols, xa, xb, uA, uB), band_fixed)
+          next unless rects
+          found = { gi: gi, x_v: x_v, x_bars: x_bars, u: u, rects: rects, ua: ua, ub: ub }
+          break
+        end
+        break if found
+      end
+      die("no way to join the lower tier to the stacks between the tiers") unless found
+      gi, x_v, x_bars, u, rects, ua, ub = found.values_at(:gi, :x_v, :x_bars, :u, :rects, :ua, :ub)
+      # ---- upper tier: both stacks --------------------------------------------------------
+      strips = if gi.zero?
+                 [[ua[0], specs_a + specs_b, ua + ub.drop(1)]]
+               else
+                 ain, bin = ua[1] - gi, ub[-2] + gi             # the input fingers' inner columns
+                 [[ua[0], specs_a.first(1), [ua[0], ain]],
+                  [ua[1], specs_a.drop(1) + specs_b.first(n), ua.drop(1) + ub.drop(1)[0...-1]],
+                  [bin, specs_b.last(1), [bin, ub[-1]]]]
+               end
+      ups = strips.map do |x, sps, want|
+        up = abut("pmos", x - @col0, @y_up, sps)
+        die("stack columns misplaced") unless up[:cols].size == want.size &&
+                                               up[:cols].zip(want).all? { |a, b| (a - b).abs < EPS }
+        up
+      end
+      vup = ups.find { |up| up[:cols].any? { |c| (c - x_v).abs < EPS } }
+      @c.to_vdd(vup[:devs].find { |d| d[:cols].any? { |c| (c - x_v).abs < EPS } }, x_v)
+      unless gi.zero?
+        m1(ain - HW, @mid_up - HW, ua[1] + HW, @mid_up + HW)
+        m1(ub[-2] - HW, @mid_up - HW, bin + HW, @mid_up + HW)
+      end
+      # straps under the VDD rail, one a stack, and the contacts beside n1 and n4
+      gates = ups.flat_map { |up| up[:gates] }
+      @strap_xa = [gates[0][0], gates[n][1]]
+      @strap_xb = [gates[n + 1][0], gates[-1][1]]
+      # ---- lower tier: the two chains, and the jogs between the tiers ------------------------
+      xa, ga_lo = place_half(devs, grid(x_v - u - pitches.sum))
+      xb_r, gb_r = place_half(devs.reverse, grid(x_v + u))
       xb = xb_r.reverse                                   # B's columns in A's order
       gb_lo = gb_r.reverse                                # B's devices' gates in A's order
       rects.each { |r| m1(*r) }
@@ -679,18 +740,18 @@ module TL
         @c.pin(pin, x - @bar_hw, @bar_y0, x + @bar_hw, @bar_y1)
       end
       (2...n).each { |k| leg_pin(k, legs[k].max) }
-      { x1: @x1, x4: @x4, up: up }
+      { x1: @x1, x4: @x4 }
     end
 
     # the jogs of both halves (see route_jogs)
-    def jog_list(cols, xa, xb, ua, ub, x_v)
+    def jog_list(cols, xa, xb, ua, ub)
       n = @bits
       jogs = []
       [[xa, ua, "a"], [xb, ub, "b"]].each do |xs, u, node|
         cols.each_with_index do |(k, role, _), i|
           case role
           when :up then jogs << { net: "#{node}#{k}", xl: xs[i], xu: [u.call(k)], top: @mid_up }
-          when :mid then jogs << { net: "VDD", xl: xs[i], xu: [x_v], top: @mid_up }
+          when :mid then jogs << { net: "VDD", xl: xs[i], xu: [u.call(0)], top: @mid_up }
           when :esc
             f = cols[i][2]
             lo_w, hi_w = [u.call(f + 1), u.call(f)].sort
@@ -821,10 +882,7 @@ module TL
       y_m = @y_m
       @y_n1 = y_m + 2 * E + PS
       # n1's column as near the left edge as the input block and pin A's landing allow (na's
-      # PMOS moving away from the strap contact by up to a site for the landing); the lower
-      # tier's middle on the site boundary nearest the stacks' VDD column (the pin bars on
-      # the Metal2 tracks about it)
-      half = strip_span(([@lin] + @ls.reverse).map { |l| { w: W_STACK, l: l } })
+      # PMOS moving away from the strap contact by up to a site for the landing)
       y_a = [y_m - HC - ME, TL::P_TOP - W_P[:n0] - [CE + HC, MS + HC + ME].max + HC + ME]
       @dry = true
       x1 = g = nil
@@ -836,15 +894,15 @@ module TL
       end
       @dry = false
       die("no place for pin A's landing") unless x1
-      x_v = x1 + half
-      x_bars = (x_v / TL::SITE_W).round * TL::SITE_W
-      $stderr.puts("pdly: x1 #{x1.round(3)} gap #{g.round(3)} x_v #{x_v.round(3)} bars #{x_bars.round(3)}") if ENV["PDLY_DEBUG"]
       left = input_block(x1, g)
       die("input block off the cell (#{left.round(3)})") if left < -EPS
-      st = stages(x_v, x_bars)
+      st = stages(x1)
       right = output_block(st[:x4])
       # the lanes and straps that join the blocks to the stages
-      poly(@lane_a_left, @lane_b, @rs_gates[0].map { |g| g[1] }.max, @lane_t)
+      xd, yt = @lane_a_dip
+      poly(@lane_a_left, yt - PW, xd + PW, yt)
+      poly(xd, yt - PW, xd + PW, @lane_t)
+      poly(xd, @lane_b, @rs_gates[0].map { |g| g[1] }.max, @lane_t)
       poly(@rs_gates[1].map { |g| g[0] }.min, @lane_b, @lane_b_right, @lane_t)
       poly(@cross_left, @cross_b, @cross_right, @cross_t)
       poly(st[:x1] - @head / 2 - CE - HC - E, @strap_b, @strap_xa[1], @strap_t)

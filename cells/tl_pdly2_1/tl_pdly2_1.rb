@@ -1,4 +1,4 @@
-# tl_pdly2_1: programmable delay, 2-bit select, 33 sites.
+# tl_pdly2_1: programmable delay, 2-bit select, 32 sites.
 # Left to right: the input block (n0, na and n2's inverters, stage A's pull-down), the two
 # starved stages, the output block (stage B's pull-down, n3's inverter, n5 to X's).
 # Upper PMOS tier: one Activ strip, n1 | input | S1 | S0 | V | S0 | S1 | input | n4, the
