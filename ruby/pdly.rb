@@ -28,7 +28,7 @@ module TL
     W_RESET = TL.rule("Act_a")
     W_SWITCH = 0.3                    # the switches (the schematics)
     # the inverters' widths (the schematics): PMOS and NMOS of n0, na, n2, n3, n5, n6, n7, X
-    W_P = { n0: 0.45, na: 0.4, n2: 0.3, n3: 0.4, n5: 0.3, n6: 0.3, n7: 0.6, x: 1.47 }.freeze
+    W_P = { n0: 0.45, na: 0.4, n2: 0.3, n3: 0.4, n5: 0.6, n6: 0.6, n7: 0.6, x: 1.47 }.freeze
     W_N = { n0: W_STACK, na: W_STACK, n2: W_STACK, n3: W_STACK, n5: W_STACK, n6: W_STACK,
             n7: 0.3, x: 0.8 }.freeze
     W_PULL = W_STACK                  # the two stages' pull-downs

@@ -12,15 +12,17 @@
 * - Stage B (n4): the same stack gated by n3, its resets gated by n2: A falling delays the
 *   rise of n4.
 * - n5 to n7 and X: four inverters that square n4 up (X = A).
-* Finger lengths (S0 0.485, S1 1.135, input 0.2 um) give steps of 1 and 2 units.
+* Finger lengths (S0 0.375, S1 0.69, input 0.2 um) give steps of 1 and 2 units of about 150 ps
+* at typical on the extracted layout; n5's PMOS (0.6 um) loads n4 as n1 is loaded, so that both
+* stacks take the same step.
 .SUBCKT tl_pdly2_1 A S0 S1 X VDD VSS
 *.PININFO A:I S0:I S1:I X:O VDD:B VSS:B
 MN0 n0 A VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
 MP0 n0 A VDD VDD sg13_lv_pmos m=1 w=0.45u l=0.13u ng=1
 MN1 na n0 VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
 MP1 na n0 VDD VDD sg13_lv_pmos m=1 w=0.4u l=0.13u ng=1
-MPA0 a1 na VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.485u ng=1
-MPA1 a2 na a1 VDD sg13_lv_pmos m=1 w=0.15u l=1.135u ng=1
+MPA0 a1 na VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.375u ng=1
+MPA1 a2 na a1 VDD sg13_lv_pmos m=1 w=0.15u l=0.69u ng=1
 MPA3 n1 na a2 VDD sg13_lv_pmos m=1 w=0.15u l=0.2u ng=1
 MPA4 a1 S0 VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
 MPA5 a2 S1 a1 VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
@@ -31,8 +33,8 @@ MN2 n2 n1 VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
 MP2 n2 n1 VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
 MN3 n3 n2 VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
 MP3 n3 n2 VDD VDD sg13_lv_pmos m=1 w=0.4u l=0.13u ng=1
-MPB0 b1 n3 VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.485u ng=1
-MPB1 b2 n3 b1 VDD sg13_lv_pmos m=1 w=0.15u l=1.135u ng=1
+MPB0 b1 n3 VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.375u ng=1
+MPB1 b2 n3 b1 VDD sg13_lv_pmos m=1 w=0.15u l=0.69u ng=1
 MPB3 n4 n3 b2 VDD sg13_lv_pmos m=1 w=0.15u l=0.2u ng=1
 MPB4 b1 S0 VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
 MPB5 b2 S1 b1 VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
@@ -40,9 +42,9 @@ MPB7 b1 n2 VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.13u ng=1
 MPB8 b2 n2 VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.13u ng=1
 MNB n4 n3 VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
 MN5 n5 n4 VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
-MP5 n5 n4 VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MP5 n5 n4 VDD VDD sg13_lv_pmos m=1 w=0.6u l=0.13u ng=1
 MN6 n6 n5 VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
-MP6 n6 n5 VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MP6 n6 n5 VDD VDD sg13_lv_pmos m=1 w=0.6u l=0.13u ng=1
 MN7 n7 n6 VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 MP7 n7 n6 VDD VDD sg13_lv_pmos m=1 w=0.6u l=0.13u ng=1
 MN8 X n7 VSS VSS sg13_lv_nmos m=1 w=0.8u l=0.13u ng=2

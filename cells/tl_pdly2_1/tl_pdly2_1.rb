@@ -16,7 +16,7 @@
 require_relative "../../ruby/pdly"
 
 SELECT_LINE = { "S0" => "S0", "S1" => "S1" } # bit => the select pin that drives that bit
-L_S0, L_S1 = 0.485, 1.135 # the select fingers' lengths (um), bit 0's next to VDD (the CDL)
+L_S0, L_S1 = 0.375, 0.69 # the select fingers' lengths (um), bit 0's next to VDD (the CDL)
 L_IN = 0.2                # the input finger's, next to the output (the CDL)
 
 TL.pdly("tl_pdly2_1", select_lengths: [L_S0, L_S1], input_length: L_IN, select_line: SELECT_LINE)

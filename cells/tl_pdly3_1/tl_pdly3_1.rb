@@ -19,7 +19,7 @@ require_relative "../../ruby/pdly"
 SELECT_LINE = { "S0" => "S0", "S1" => "S1", "S2" => "S2" } # bit => the select pin that drives it
 # finger lengths (um) of the cell's schematic: the select fingers from VDD (bit 0's first),
 # the input finger next to the output
-L_SELECT = [0.36, 0.82, 1.785]
+L_SELECT = [0.355, 0.73, 1.27]
 L_INPUT = 0.2
 
 TL.pdly("tl_pdly3_1", select_lengths: L_SELECT, input_length: L_INPUT, select_line: SELECT_LINE)

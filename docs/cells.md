@@ -116,168 +116,108 @@ capacitance, the least over the scenes, i.e. at fast), or a smaller one within 5
 ## Programmable delays
 
 `tl_pdly2_1` (X = A; S1 S0 a binary code, S1 the more significant; `select = ["S1", "S0"]`
-in its `.toml`) is one step slower a code, code 0 the shortest. Its delays, step, DNL and
-INL at typical, slow and fast are in `reports/pdly.md`; beside the kit's delay gate at codes
-0 and 3 in `reports/kit_compare.md`.
+in its `.toml`) and `tl_pdly3_1` (S2 S1 S0, S2 the most significant) are one step slower a
+code, code 0 the shortest. Their delays, step, DNL and INL at typical, slow and fast are in
+`reports/pdly.md`; their delays after a held input in `reports/history.md`; beside the kit's
+delay gate at the first and the last code in `reports/kit_compare.md`.
 
-The structure is a starved inverter whose pull-down and pull-up are each a stack of four
-fingers gated together by n0 (a small inverter of A): three unit fingers from the rail and
-the input finger next to n1; a short switch across each unit finger shorts it out, S0's
-across the middle unit and S1's across the two outer ones. Four inverters after n1 square
-its slow edge up again. The other structures considered:
+### Two starved stages of one kind, their inner nodes reset
 
-- a tapped chain into a 4:1 selector is monotonic by construction, but the selector alone
-  (with two select inverters, about 16 devices more) is about the size of the kit's
-  `sg13g2_mux4_1`, and with three delay taps besides it the cell would be about twice the
-  area of this one;
-- binary-weighted stages with bypasses need a 2:1 selector a bit and bypass paths matched
-  to the stages' own fixed delay;
-- a capacitive load switched onto a node by the select inputs is small and linear, but the
-  load keeps the charge of the level it was cut off at, so a change of code with A steady
-  shares it with the node and moves X (`SPEC.md` section 7, S24).
+Each edge of A is delayed by its own starved inverter, and both are starved in the
+pull-up by the same PMOS stack:
 
-A stack moves no charge when the code changes: with A steady the stack that conducts holds
-every node of it at its rail, and the other is cut off by its input finger, next to n1
-(the glitch bench: `reports/pdly.md`). The fingers are gated together so that the stack
-acts as one long device whose length grows with the code, which keeps the steps even;
-gated by a constant, the series fingers act as resistors beside a saturated input device
-and the schematic sweeps gave steps that grew and shrank with the code. A finger nearer the
-rail weighs more than one nearer n1, so a unit's weight depends on where it stands: with
-S0's switch across the middle unit and S1's across the two outer ones, the outer pair weighs
-about as much as two middle units. The switches are short (0.3/0.13 um): switches as long
-as the fingers left a third or more of a unit's weight in the shorted finger and made the
-steps uneven. Fingers: NMOS 0.15/0.9 um, PMOS 0.15/0.25 um (the NMOS is the stronger, so
-its fingers are longer for a step of the same size).
+- n0, na: two inverters (na = A). n0's PMOS (0.45 um against its NMOS's 0.15) puts its
+  switching point near VDD/2, so that at the slowest input edge of the tables (1.5 ns) the
+  rise and fall delays stay together.
+- stage A (n1): a PMOS stack from VDD, every finger gated by na: one select finger a bit
+  (bit 0's next to VDD, the most significant bit's last), then the input finger (0.2 um)
+  next to n1; a minimum NMOS pulls n1 down. A short PMOS switch across each select finger
+  (0.3/0.13 um), gated by its bit, shorts the finger when the bit is 0. A reset PMOS from
+  each inner node to VDD (0.15/0.13 um), gated by n0, holds the nodes at VDD while the
+  stack is cut off and lets go before na falls. A falling delays the rise of n1.
+- n2, n3: two inverters (n3 = not A, squared up).
+- stage B (n4): the same stack gated by n3, its resets gated by n2: A rising delays the rise
+  of n4.
+- n5, n6, n7 and X: four inverters that square n4 up; X's NMOS is two fingers (0.8 um).
 
-n0's PMOS is 0.4 um against its NMOS's 0.15, which puts its switching point near VDD/2:
-with minimum devices on both sides, at the slowest input edge of the tables (1.5 ns) the
-rise and fall delays drifted apart by more than a step and neighbouring codes overlapped
-(SPEC.md section 5, A1). Two squaring inverters after n1 left an output edge slower than
-the kit gate's at code 3; four keep it near the other delay cells' edge.
+So every step is the channel of PMOS fingers, on both edges and at every corner, and no
+node of a cut-off stack floats: whatever A did before, each edge starts from the same state
+(the inner nodes at VDD). A select change with A steady moves no charge either: a stack
+that conducts holds every node of it at VDD, and a cut-off one has its resets on (the
+glitch bench: `reports/pdly.md`).
 
-When an NMOS finger turns off, its channel charge pushes the inner nodes of a cut-off stack
-below VSS, and they take far longer than a clock period to settle: the fall delay of a
-code whose unit fingers are in the stack depends on how long A has been high. The
-characterisation simulates each edge from the DC state before it (*What the Liberty
-figures mean*), the slower case, as the independent bench does; after a short high time the
-cell is somewhat faster on that edge. The area, 48.4 um2 against the 27 um2 goal, is missed
-(`UNMET.md`): the NMOS devices alone fill about 28 sites of the one NMOS row; the PMOS
-switches sit in a second tier under the PMOS stack, and the stacks' nodes reach their
-switches by Metal1 arcs; n0 runs to the stack gates in GatPoly.
+Finger lengths (the cells' schematics): `tl_pdly3_1` S0 0.355, S1 0.73, S2 1.27 um;
+`tl_pdly2_1` S0 0.375, S1 0.69 um; input fingers 0.2 um. They were set on the extracted
+netlists (design runs outside the flow, `python3 -m trimlag.flow --cell
+tl_pdly3_1,tl_pdly2_1 --no-block` for the netlists; the same 40 ps, 5 fF, 50 % points as the
+report point): each bit's weight taken as the mean delay of the codes with it less the mean
+of those without, each finger scaled until its bit weighed 1, 2 or 4 units of 150 ps. On the
+cells' extracted netlists (these design runs; the cells' own figures are those of the
+reports):
 
-`tl_pdly3_1` (X = A; S2 S1 S0 a binary code, S2 the most significant) has the same stages:
-n0, a starved inverter whose pull-down and pull-up are each a stack of four fingers gated
-by n0, and four squaring inverters. Each of its three select fingers has one switch,
-gated by its own bit; from the rail the fingers are S1's, S0's and S2's, then the input
-finger next to n1. With one finger a bit, a finger's length sets its bit's weight and its
-place in the stack moves it: a finger nearer the rail weighs more for its length. Fingers
-of 1, 2 and 4 unit lengths in the order S0, S1, S2 from the rail gave steps that grew and
-shrank with the code; the lengths were set instead by simulating the cell at typical,
-40 ps, 5 fF and scaling each finger until its step was 1, 2 or 4 units, the order S1, S0,
-S2 being the one of the six whose steps stayed even at slow and fast as well. Sized on the
-schematic alone, the extracted layout's rise steps came out larger than its fall steps and
-its code 3 to 4 rise step more than half a unit too large (codes 4 and 5 overlapping): the
-wiring and junctions of the PMOS stack's inner nodes weigh more than a bare schematic shows,
-so the lengths in the CDL (NMOS 0.83, 0.47, 2.815 um; PMOS 0.235, 0.16, 0.72 um) are
-set on the extracted netlist: the NMOS ones for even fall steps at typical, 40 ps, 5 fF, the
-PMOS ones for rise steps equal to the fall steps at fast with the slowest input edge and the
-heaviest load of the tables (1.5 ns, 100 fF), where the two edges drift apart the most and
-neighbouring codes came nearest to overlapping. These sweeps were design runs outside
-the flow; the cell's figures are those of `reports/pdly.md`. Splitting S2's and S1's weight
-into several unit fingers placed apart (seven units and five switches a side) also evens
-the steps, at 12 devices more and about twice the width.
+| cell | corner | LSB rise / fall ps | worst DNL rise / fall |
+|---|---|---|---|
+| `tl_pdly3_1` | typ | 152.5 / 151.5 | 0.261 / 0.251 |
+| `tl_pdly3_1` | fast | 97.6 / 92.7 | 0.290 / 0.275 |
+| `tl_pdly2_1` | typ | 149.2 / 151.4 | 0.024 / 0.040 |
+| `tl_pdly2_1` | fast | 92.5 / 89.8 | 0.013 / 0.047 |
 
-Its layout is `tl_pdly2_1`'s arrangement with fingers of unequal length (single-finger
-PCells sharing their S/D columns), three separate switch gate lines a side and a third
-select inverter. The select wiring is decided in one line of the layout source,
-`SELECT_LINE` (each bit's select pin); the planted fault F1 (`SPEC.md` section 6) is a copy
-of the source with S0's and S1's entries exchanged (`tests/select_swap.py`).
+On the extracted layout n1 (stage A's output) carries more wiring and junction than n4, and
+with equal inverters after the two stages the fall step came out 1.24 times the rise step
+(207 against 167 ps at typical, lengths as sized on the schematic), and neighbouring codes
+overlapped. A stage's step grows with its output node's load (n4's capacitance 1.5 times:
+the rise step 167 -> 200 ps), so n5's PMOS is 0.6 um: n4 is then loaded as n1 is and the
+two steps agree within 1 % at typical (n6's PMOS is 0.6 um too, so that the two share one
+Activ strip). At the table's four corner points and the report point (10 ps and 1.5 ns input,
+0.5 and 100 fF; 40 ps, 5 fF), each corner, on the cells' extracted netlists, the slower edge
+of each code stayed faster than the faster edge of the next by at least 55 ps at fast, 111
+at typical and 138 at slow (`tl_pdly3_1`; `tl_pdly2_1` 70, 125, 216), and the worst DNL was
+0.30 LSB (`tl_pdly2_1` 0.062).
 
-### History of the starved stage, and the reset that removes it
+Sizing on the schematic alone (a script outside the tree, typ, 40 ps, 5 fF): of the six
+orders of the three select fingers, bit 0's next to VDD then bit 1's then bit 2's gave the
+smallest DNL once each finger was scaled to its weight (0.27 to 0.33 LSB at the three
+corners; the worst order 0.58); the bits do not add exactly (a finger's step depends on the
+others in the stack), which sets the DNL that is left.
 
-When a stack of the starved stage is cut off, the inner nodes of its fingers (nc1 to nc3,
-pc1 to pc3) float: the charge that the fingers' channels and their gate coupling leave on
-them decays over far more than a clock period, so a code's delay depends on how long A held
-before its edge. Code 0 (every switch on, every inner node on the rail) has no memory. The
-history bench used for the design (a script outside the tree, run at commit 2a226bc on
-the extracted netlists: 37.5 ps 20-80 % input, 5 fF, 50 % points; the tree's own history
-bench, `python3 -m trimlag.history`, gives the built cells' figures in `reports/history.md`) simulates A rising, holding, falling, holding, each hold k times the
-code's own delay from rest (k = 10, 3, 2, 1.5), and "from rest" from the DC state before the
-edge; the periodic runs hold every code for twice the slowest code's delay from rest, one
-period for all codes, and take the tenth period. The cells as built, rise / fall in ps:
+Alternatives that were simulated and left:
 
-| cell corner | code | from rest | after a 2x hold | change % |
-|---|---|---|---|---|
-| `tl_pdly3_1` typ | 0 / 3 / 7 | 563.9 / 533.8, 936.6 / 933.4, 1464 / 1474 | 563.9 / 538.3, 897.5 / 820.0, 1411 / 1315 | 0.0 / +0.8, -4.2 / -12.2, -3.6 / -10.8 |
-| `tl_pdly3_1` slow | 0 / 3 / 7 | 955.0 / 908.0, 1627 / 1674, 2619 / 2664 | 955.1 / 912.6, 1542 / 1434, 2497 / 2326 | 0.0 / +0.5, -5.2 / -14.3, -4.6 / -12.7 |
-| `tl_pdly3_1` fast | 0 / 3 / 7 | 334.0 / 306.7, 530.8 / 536.0, 813.0 / 865.7 | 333.9 / 310.0, 514.6 / 484.2, 792.1 / 799.7 | 0.0 / +1.1, -3.0 / -9.7, -2.6 / -7.6 |
-| `tl_pdly2_1` typ | 0 / 3 | 543.9 / 536.5, 1030 / 1052 | 543.8 / 539.2, 982.1 / 929.4 | 0.0 / +0.5, -4.7 / -11.6 |
-| `tl_pdly2_1` slow | 0 / 3 | 925.0 / 920.2, 1800 / 1908 | 925.0 / 921.7, 1697 / 1649 | 0.0 / +0.2, -5.7 / -13.6 |
-| `tl_pdly2_1` fast | 0 / 3 | 319.9 / 306.5, 581.2 / 606.6 | 319.8 / 308.6, 562.1 / 552.7 | 0.0 / +0.7, -3.3 / -8.9 |
+- one stack a side (an NMOS pull-down stack and a PMOS pull-up stack, both gated by n0), as
+  the cells were first built: a cut-off stack's inner nodes float, and the charge its
+  fingers' channels leave on them decays over far more than a clock period, so every code
+  but 0 was faster after a short hold: up to 15.5 % on the fall at slow after a hold of
+  twice its own delay, the periodic DNL 0.80 LSB (`reports/history.md` as it stood at
+  fd4fe2b). A reset on each inner node removed the memory (within 0.8 % after a 2x hold),
+  but then the NMOS steps (fall) and the PMOS steps (rise) scaled apart over the corners,
+  rise LSB over fall LSB 1.17 at slow and 0.91 at fast, and neighbouring codes overlapped at
+  slow and fast whatever the lengths; built into `tl_pdly3_1` that cell also took 46 sites.
+- the select fingers gated by a constant (always on, as resistors) and only the input
+  finger switching: no node floats, but a finger's channel, held at VDD, is a store of
+  charge that the output takes at once when the input finger turns on; the step of a finger
+  stopped growing past about 1 um (29, 55 and 133 ps at most in the three places of the
+  stack), far short of seven steps of 100 ps.
+- switches 0.15 um wide gave a DNL 0.04 LSB smaller on the schematic and 0.5 um ones 0.1
+  larger; the switches are 0.3 um as laid out.
+- structures with a selector (a tapped chain into a 4:1 or 8:1 selector, binary-weighted
+  stages with bypasses) are monotonic by construction, but the selector alone is about the
+  size of the kit's `sg13g2_mux4_1`.
 
-The periodic worst DNL of `tl_pdly3_1` (rise / fall, LSB) is 0.289 / 0.595 at typical,
-0.428 / 0.579 slow and 0.216 / 0.573 fast, the fall past 0.5; its periodic fall LSB is 111 ps
-against 134 from rest. `tl_pdly2_1`'s periodic DNL stays under 0.21 (its two units a bit
-weigh alike), with the same loss of step (fall LSB 130 ps against 172 from rest).
+`tl_pdly3_1` is 40 sites (64.51 um2, within G10's 65 um2); a cell wider than 41 sites
+breaks LU.a at a row's start in the abutment array. `tl_pdly2_1` is 32 sites (51.61 um2,
+against G9's 27 um2: `UNMET.md`): its 32 devices' PMOS fill two tiers of the NWell from
+end to end.
 
-A reset device on each inner node restores one state every cycle: an NMOS from each NMOS
-inner node to VSS and a PMOS from each PMOS inner node to VDD, both on while their stack is
-off. What gates them decides whether they also cut into the edge:
+### Layout
 
-- gated by an inverter of n0 (the node that drives the stack's gates), the resets turn off
-  only after the stack conducts: n0 drives the fingers' long gates and moves slowly, the
-  small inverter switches near its middle, and for that time each reset shorts the fingers
-  under its node. The history goes (falls within 1 %), but so does most of the step: with
-  the built lengths, `tl_pdly3_1` code 7 falls in 907 ps (1474 before) and the LSB is
-  55 ps, with DNL up to 2.2 at typical;
-- gated one stage earlier, they turn off first: A drives n0 (the same small inverter, now with a
-  lighter load; A's input capacitance not yet characterised), n0 drives m (an inverter, 0.15/0.3 um), m drives g
-  (an inverter, 0.15/0.4 um, as n0's driver was) and the six resets (0.15/0.13 um), and g
-  drives every stack finger. m, lightly loaded, switches well before g, whose load is the
-  fingers' gates, so each reset is off before its stack conducts and on while it is cut off.
-  Two inverters and six resets, ten devices more; code 0 is two inverter delays slower.
-
-With the resets on the nodes, a finger's step is its channel alone (before, a code's step
-also held the charging of the floating nodes that the rest state left half-discharged), so
-the fingers were lengthened again on the extracted netlist at typical (one finger a bit, the
-weight of each bit taken as the mean delay of the codes with it less the mean of those
-without): NMOS from the rail S1 0.995, S0 0.565, S2 3.13, input 0.6 um; PMOS S1 0.595, S0
-0.325, S2 1.28, input 0.2 um. `tl_pdly3_1` with the resets, on its extracted netlist with the
-ten devices and these lengths written into it (their own wiring not yet extracted):
-
-| corner | LSB rise / fall ps | worst DNL rise / fall | worst INL rise / fall | periodic worst DNL rise / fall | largest change after a 2x hold % | after 1.5x to 10x % |
-|---|---|---|---|---|---|---|
-| typ | 125.3 / 125.8 | +0.161 / +0.238 | +0.122 / +0.238 | +0.151 / +0.259 | -0.50 (code 7 rise) / +0.63 (code 0 fall) | -1.27 / -1.06 |
-| slow | 233.9 / 230.9 | -0.147 / +0.283 | +0.147 / +0.283 | -0.169 / +0.301 | -0.56 / -0.49 | -1.55 / -1.47 |
-| fast | 68.4 / 76.3 | +0.218 / +0.166 | -0.169 / +0.158 | +0.206 / -0.171 | -0.76 (code 3 rise) / +0.77 (code 0 fall) | -1.77 / -1.17 |
-
-Rise / fall from rest and after a 2x hold, ps:
-
-| corner | code 0 | code 3 | code 4 | code 7 |
-|---|---|---|---|---|
-| typ | 665.2 / 615.1, 665.2 / 618.9 | 1030 / 994.7, 1026 / 997.0 | 1157 / 1127, 1154 / 1127 | 1542 / 1496, 1535 / 1492 |
-| slow | 1119 / 1039, 1119 / 1043 | 1802 / 1758, 1794 / 1758 | 2062 / 1986, 2055 / 1982 | 2756 / 2656, 2741 / 2643 |
-| fast | 390.5 / 354.8, 390.5 / 357.5 | 586.0 / 574.6, 581.5 / 573.6 | 652.4 / 663.5, 649.8 / 661.3 | 869.0 / 889.0, 863.3 / 883.9 |
-
-Every code is monotonic at every corner and within 0.8 % of its delay from rest after a 2x
-hold (1.8 % at the shortest hold, 1.5x); the step at typical is 125 ps each edge. The same
-ten devices on `tl_pdly2_1` (its built lengths) hold every code within 0.9 % after a 2x hold
-and its periodic DNL under 0.21 at every corner, its fall LSB 129 ps at typical; its rise LSB
-falls to 79 ps with the built PMOS fingers (0.25 um), which must be lengthened as
-`tl_pdly3_1`'s were, to about 0.5 um. The cells' own schematics and layouts still hold the
-stage without the resets: the ten devices take about seven sites more in `tl_pdly3_1`'s row
-plan (the fingers 0.6 um longer on the NMOS row, three reset fingers and two inverters),
-past the 40 sites of G10 (`SPEC.md` section 8) unless the stage's layout is packed anew.
-
-Built into `tl_pdly3_1`'s own schematic and layout (the ten devices, m's PMOS 0.4 um to share
-a two-finger PCell with g's; the resets reach the stack nodes over short Metal2 jumpers), the
-cell passed the template checks, kit DRC between taps and in the abutment array, kit LVS and
-extraction, but took 46 sites (74.19 um2, past G10's 65 um2; and a cell wider than 41 sites
-breaks LU.a at a row's start in the abutment array) and its codes overlapped at slow and fast
-(`python3 -m trimlag.flow --cell tl_pdly3_1 --no-block`: at slow, 10 ps, 0.5 fF, code 4's
-slower edge 2210 ps against code 5's faster edge 2202 ps). With every inner node reset, a step
-is the fingers' channel resistance alone, and the PMOS and NMOS steps scale apart over the
-corners (rise LSB over fall LSB 1.17 at slow, 0.91 at fast), more than the seven steps' one-LSB
-margin takes; lengths and widths tuned on the extracted netlist fixed one corner and broke the
-other. The cells stay as built above (without the resets) until a stage whose rise and fall
-steps follow each other over the corners is found; `UNMET.md` holds their history figures.
+Both cells are drawn by one generator, `ruby/pdly.rb` (`TL.pdly`), from their bit count and
+finger lengths; each cell's `.rb` holds its lengths and its `SELECT_LINE` (each bit's select
+pin) and calls it. Left to right: the input block (n0, na and n2's inverters, stage A's
+pull-down), the two stages, the output block (stage B's pull-down, n3's inverter, n5 to X).
+The upper PMOS tier holds both stacks in one Activ strip mirrored about their shared VDD
+column, each stack's gates joined by a GatPoly strap under the VDD rail; the lower tier under
+each stack holds its switches and resets as chains of single-finger PMOS, each column joined
+to its stack column by a Metal1 jog between the tiers, the resets' gates on a GatPoly lane
+between the tiers. Each bit's two switch gates meet in a GatPoly U under the lower tier; the
+pins S0 and S1 are Metal1 bars across the two inner U's, each with its contact on the U of
+the bit `SELECT_LINE` gives it. The planted fault F1 (`SPEC.md` section 6) is a copy of
+`tl_pdly3_1`'s source with S0's and S1's entries exchanged (`tests/select_swap.py`).
