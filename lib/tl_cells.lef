@@ -533,7 +533,7 @@ MACRO tl_hold2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN tl_hold2_1 0 0 ;
-  SIZE 6.72 BY 3.36 ;
+  SIZE 7.2 BY 3.36 ;
   SYMMETRY X Y ;
   SITE tl_site ;
   PIN A
@@ -552,9 +552,9 @@ MACRO tl_hold2_1
     ANTENNADIFFAREA 0.714 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.375 0.32 6.535 1.995 ;
-        RECT 6.335 1.995 6.625 2.205 ;
-        RECT 6.375 2.205 6.535 3.04 ;
+        RECT 6.855 0.32 7.015 1.995 ;
+        RECT 6.815 1.995 7.105 2.205 ;
+        RECT 6.855 2.205 7.015 3.04 ;
     END
   END X
   PIN VDD
@@ -563,11 +563,11 @@ MACRO tl_hold2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 3.595 1.57 3.755 3.22 ;
-        RECT 5.865 1.57 6.025 3.22 ;
-        RECT 1.325 2.59 1.485 3.22 ;
+        RECT 6.345 1.57 6.505 3.22 ;
+        RECT 4.535 1.68 4.695 3.22 ;
+        RECT 1.325 2.34 1.485 3.22 ;
         RECT 0.185 2.76 0.345 3.22 ;
-        RECT 0 3.22 6.72 3.5 ;
+        RECT 0 3.22 7.2 3.5 ;
     END
   END VDD
   PIN VSS
@@ -576,21 +576,21 @@ MACRO tl_hold2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.14 6.72 0.14 ;
+        RECT 0 -0.14 7.2 0.14 ;
         RECT 0.185 0.14 0.345 0.6 ;
         RECT 1.265 0.14 1.425 0.6 ;
-        RECT 3.595 0.14 3.755 0.95 ;
-        RECT 5.865 0.14 6.025 0.95 ;
+        RECT 4.535 0.14 4.695 0.64 ;
+        RECT 6.345 0.14 6.505 0.95 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.755 0.32 0.915 1.18 ;
-      RECT 3.085 0.32 3.245 3.04 ;
-      RECT 5.355 0.32 5.515 3.04 ;
+      RECT 4.025 0.32 4.185 3.04 ;
+      RECT 5.835 0.32 5.995 3.04 ;
       RECT 1.665 1.13 1.825 1.39 ;
-      RECT 3.245 1.13 3.395 1.39 ;
-      RECT 5.515 1.13 5.665 1.39 ;
+      RECT 4.185 1.13 4.335 1.39 ;
+      RECT 5.995 1.13 6.145 1.39 ;
       RECT 0.755 1.18 1.665 1.34 ;
       RECT 0.755 1.34 0.915 3.04 ;
   END
@@ -755,17 +755,18 @@ MACRO tl_pdly2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN tl_pdly2_1 0 0 ;
-  SIZE 14.4 BY 3.36 ;
+  SIZE 15.36 BY 3.36 ;
   SYMMETRY X Y ;
   SITE tl_site ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0715 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.078 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 14.055 1.045 14.265 1.475 ;
+        RECT 1.305 1.11 1.465 2.41 ;
+        RECT 1.055 1.575 1.305 1.785 ;
     END
   END A
   PIN S0
@@ -775,31 +776,27 @@ MACRO tl_pdly2_1
       ANTENNAGATEAREA 0.078 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 11.615 1.575 11.905 1.82 ;
-        RECT 12.43 1.77 12.59 2.03 ;
-        RECT 6.635 1.82 12.43 1.98 ;
+        RECT 5.895 0.42 6.105 1.075 ;
     END
   END S0
   PIN S1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.117 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.078 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 7.115 2.16 12.07 2.32 ;
-        RECT 7.775 2.32 8.065 2.625 ;
+        RECT 6.375 0.42 6.585 1.075 ;
     END
   END S1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.714 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.6518 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.175 0.32 0.335 1.955 ;
-        RECT 0.135 1.955 0.345 2.245 ;
-        RECT 0.175 2.245 0.335 3.04 ;
+        RECT 14.425 0.32 14.585 3.04 ;
+        RECT 14.585 1.995 14.785 2.205 ;
     END
   END X
   PIN VDD
@@ -808,15 +805,20 @@ MACRO tl_pdly2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.685 1.57 0.845 3.22 ;
-        RECT 6.295 1.94 6.455 2.42 ;
-        RECT 6.295 2.42 6.725 2.58 ;
-        RECT 1.705 2.44 1.865 3.22 ;
-        RECT 12.145 2.575 12.305 3.22 ;
-        RECT 6.565 2.58 6.725 3.22 ;
-        RECT 14.025 2.64 14.185 3.22 ;
-        RECT 3.265 2.74 3.425 3.22 ;
-        RECT 0 3.22 14.4 3.5 ;
+        RECT 6.065 1.57 6.225 2.05 ;
+        RECT 6.595 1.57 6.755 2.21 ;
+        RECT 13.915 1.57 14.075 3.22 ;
+        RECT 4.985 1.59 5.145 3.22 ;
+        RECT 7.675 1.59 7.835 3.22 ;
+        RECT 6.065 2.05 6.595 2.21 ;
+        RECT 6.33 2.21 6.49 3.22 ;
+        RECT 2.215 2.29 2.375 3.22 ;
+        RECT 11.755 2.44 11.915 3.22 ;
+        RECT 12.895 2.44 13.055 3.22 ;
+        RECT 1.195 2.59 1.355 3.22 ;
+        RECT 10.675 2.64 10.835 3.22 ;
+        RECT 0.685 2.74 0.845 3.22 ;
+        RECT 0 3.22 15.36 3.5 ;
     END
   END VDD
   PIN VSS
@@ -825,62 +827,76 @@ MACRO tl_pdly2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.14 14.4 0.14 ;
-        RECT 0.685 0.14 0.845 0.95 ;
-        RECT 1.705 0.14 1.865 0.62 ;
-        RECT 3.295 0.14 3.455 0.6 ;
-        RECT 9.165 0.14 9.325 0.62 ;
-        RECT 12.145 0.14 12.305 0.6 ;
-        RECT 14.055 0.14 14.215 0.6 ;
+        RECT 0 -0.14 15.36 0.14 ;
+        RECT 1.075 0.14 1.235 0.93 ;
+        RECT 2.155 0.14 2.315 0.93 ;
+        RECT 3.805 0.14 3.965 0.93 ;
+        RECT 8.855 0.14 9.015 0.93 ;
+        RECT 10.735 0.14 10.895 0.93 ;
+        RECT 11.815 0.14 11.975 0.6 ;
+        RECT 12.895 0.14 13.055 0.62 ;
+        RECT 13.915 0.14 14.075 0.72 ;
+        RECT 14.935 0.14 15.095 0.72 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.195 0.32 1.355 3.04 ;
-      RECT 2.215 0.32 2.375 3.04 ;
-      RECT 2.725 0.32 2.915 3.04 ;
-      RECT 3.805 0.32 3.965 3.04 ;
-      RECT 9.675 0.32 9.835 0.96 ;
-      RECT 10.185 0.32 10.345 1.3 ;
-      RECT 10.695 0.32 10.855 1.64 ;
-      RECT 12.715 0.32 12.93 0.62 ;
-      RECT 13.485 0.32 13.675 3.04 ;
-      RECT 5.145 0.34 5.305 1.48 ;
-      RECT 6.485 0.34 6.645 1.14 ;
-      RECT 7.825 0.34 7.985 0.8 ;
-      RECT 11.465 0.34 11.735 0.6 ;
-      RECT 11.465 0.6 11.625 0.97 ;
-      RECT 12.77 0.62 12.93 2.555 ;
-      RECT 7.825 0.8 9.675 0.96 ;
-      RECT 0.685 1.13 0.845 1.18 ;
-      RECT 1.565 1.13 1.725 1.18 ;
-      RECT 2.575 1.13 2.725 1.39 ;
-      RECT 3.295 1.13 3.455 1.18 ;
-      RECT 6.485 1.14 10.185 1.3 ;
-      RECT 11.065 1.15 12.77 1.31 ;
-      RECT 0.685 1.18 1.195 1.34 ;
-      RECT 1.565 1.18 2.215 1.34 ;
-      RECT 3.295 1.18 3.805 1.34 ;
-      RECT 11.065 1.31 11.225 1.45 ;
-      RECT 0.685 1.34 0.845 1.39 ;
-      RECT 1.565 1.34 1.725 1.39 ;
-      RECT 3.295 1.34 3.455 1.39 ;
-      RECT 5.145 1.48 10.695 1.64 ;
-      RECT 4.765 1.94 4.925 2.42 ;
-      RECT 5.275 1.94 5.435 2.42 ;
-      RECT 5.785 1.94 5.945 2.42 ;
-      RECT 4.495 2.42 4.925 2.58 ;
-      RECT 5.185 2.42 5.435 2.58 ;
-      RECT 5.785 2.42 6.035 2.58 ;
-      RECT 12.715 2.555 12.93 2.855 ;
-      RECT 11.575 2.575 11.735 2.835 ;
-      RECT 4.495 2.58 4.655 3.02 ;
-      RECT 5.185 2.58 5.345 3.02 ;
-      RECT 5.875 2.58 6.035 3.02 ;
-      RECT 11.155 2.625 11.575 2.785 ;
-      RECT 13.115 2.71 13.275 2.76 ;
-      RECT 13.115 2.76 13.485 2.92 ;
-      RECT 13.115 2.92 13.275 2.97 ;
+      RECT 13.405 0.32 13.565 1.18 ;
+      RECT 11.245 0.34 11.405 1.18 ;
+      RECT 12.385 0.34 12.545 1.18 ;
+      RECT 0.345 0.35 0.665 0.8 ;
+      RECT 12.265 0.47 12.385 1.18 ;
+      RECT 1.645 0.67 1.805 1.16 ;
+      RECT 2.725 0.67 2.885 2.78 ;
+      RECT 3.235 0.67 3.395 3.02 ;
+      RECT 9.425 0.67 9.585 3.02 ;
+      RECT 10.165 0.67 10.325 2.78 ;
+      RECT 0.505 0.8 0.665 1.765 ;
+      RECT 1.805 0.8 1.865 1.16 ;
+      RECT 2.295 1.11 2.455 1.37 ;
+      RECT 2.885 1.11 3.055 1.27 ;
+      RECT 9.765 1.11 10.165 1.27 ;
+      RECT 11.925 1.13 12.085 1.39 ;
+      RECT 13.065 1.13 13.225 1.39 ;
+      RECT 14.085 1.13 14.245 1.39 ;
+      RECT 1.645 1.16 2.295 1.32 ;
+      RECT 11.245 1.18 11.925 1.34 ;
+      RECT 12.265 1.18 13.065 1.34 ;
+      RECT 13.405 1.18 14.085 1.34 ;
+      RECT 10.505 1.195 10.665 2.245 ;
+      RECT 3.905 1.23 5.555 1.39 ;
+      RECT 5.555 1.23 5.715 2.05 ;
+      RECT 7.105 1.23 8.755 1.39 ;
+      RECT 8.755 1.23 8.915 1.87 ;
+      RECT 1.645 1.32 1.705 2.815 ;
+      RECT 1.705 1.32 1.865 3.04 ;
+      RECT 11.245 1.34 11.405 3.04 ;
+      RECT 12.265 1.34 12.425 3.04 ;
+      RECT 12.425 1.34 12.545 2.74 ;
+      RECT 13.405 1.34 13.565 3.04 ;
+      RECT 3.905 1.39 4.065 1.87 ;
+      RECT 7.105 1.39 7.265 2.05 ;
+      RECT 4.415 1.57 4.575 2.05 ;
+      RECT 8.245 1.57 8.405 2.05 ;
+      RECT 0.175 1.765 0.665 1.925 ;
+      RECT 0.175 1.925 0.335 3.04 ;
+      RECT 1.865 1.985 2.005 2.245 ;
+      RECT 4.385 2.05 4.575 2.21 ;
+      RECT 5.515 2.05 5.715 2.21 ;
+      RECT 7.105 2.05 7.305 2.21 ;
+      RECT 8.245 2.05 8.435 2.21 ;
+      RECT 4.385 2.21 4.545 3.02 ;
+      RECT 5.515 2.21 5.675 3.02 ;
+      RECT 7.145 2.21 7.305 3.02 ;
+      RECT 8.275 2.21 8.435 2.81 ;
+      RECT 3.875 2.76 4.035 2.81 ;
+      RECT 8.785 2.76 8.945 3.02 ;
+      RECT 2.725 2.78 3.025 3.04 ;
+      RECT 9.795 2.78 10.325 3.04 ;
+      RECT 3.875 2.81 4.385 2.97 ;
+      RECT 8.275 2.81 8.785 2.97 ;
+      RECT 3.875 2.97 4.035 3.02 ;
+      RECT 8.275 2.97 8.435 3.02 ;
   END
 END tl_pdly2_1
 
@@ -888,17 +904,18 @@ MACRO tl_pdly3_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN tl_pdly3_1 0 0 ;
-  SIZE 16.32 BY 3.36 ;
+  SIZE 19.2 BY 3.36 ;
   SYMMETRY X Y ;
   SITE tl_site ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0715 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.078 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.455 1.525 3.745 1.84 ;
+        RECT 1.305 1.11 1.465 2.41 ;
+        RECT 1.055 1.575 1.305 1.785 ;
     END
   END A
   PIN S0
@@ -908,7 +925,7 @@ MACRO tl_pdly3_1
       ANTENNAGATEAREA 0.078 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 8.295 1.82 8.505 2.665 ;
+        RECT 7.815 0.695 8.025 1.385 ;
     END
   END S0
   PIN S1
@@ -918,7 +935,7 @@ MACRO tl_pdly3_1
       ANTENNAGATEAREA 0.078 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 8.775 1.82 8.985 2.665 ;
+        RECT 8.295 0.695 8.505 1.385 ;
     END
   END S1
   PIN S2
@@ -928,18 +945,17 @@ MACRO tl_pdly3_1
       ANTENNAGATEAREA 0.078 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 14.975 1.94 15.265 2.26 ;
+        RECT 11.615 0.735 12.12 0.945 ;
     END
   END S2
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.714 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.6518 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.175 0.32 0.335 1.955 ;
-        RECT 0.135 1.955 0.345 2.245 ;
-        RECT 0.175 2.245 0.335 3.04 ;
+        RECT 18.085 0.32 18.245 3.04 ;
+        RECT 18.245 1.995 18.625 2.205 ;
     END
   END X
   PIN VDD
@@ -948,16 +964,22 @@ MACRO tl_pdly3_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.685 1.57 0.845 3.22 ;
-        RECT 7.24 1.94 7.4 2.42 ;
-        RECT 3.265 2.13 3.425 2.64 ;
-        RECT 7.24 2.42 7.61 2.58 ;
-        RECT 1.705 2.44 1.865 3.22 ;
-        RECT 13.795 2.575 13.955 3.22 ;
-        RECT 7.45 2.58 7.61 3.22 ;
-        RECT 3.265 2.64 3.485 3.22 ;
-        RECT 14.875 2.76 15.035 3.22 ;
-        RECT 0 3.22 16.32 3.5 ;
+        RECT 7.905 1.57 8.065 2.05 ;
+        RECT 8.415 1.57 8.575 2.21 ;
+        RECT 17.575 1.57 17.735 3.22 ;
+        RECT 5.235 1.59 5.395 3.22 ;
+        RECT 6.825 1.59 6.985 3.22 ;
+        RECT 9.495 1.59 9.655 3.22 ;
+        RECT 11.085 1.59 11.245 3.22 ;
+        RECT 7.905 2.05 8.415 2.21 ;
+        RECT 8.16 2.21 8.32 3.22 ;
+        RECT 2.215 2.29 2.375 3.22 ;
+        RECT 15.415 2.44 15.575 3.22 ;
+        RECT 16.555 2.44 16.715 3.22 ;
+        RECT 1.195 2.59 1.355 3.22 ;
+        RECT 14.335 2.64 14.495 3.22 ;
+        RECT 0.685 2.74 0.845 3.22 ;
+        RECT 0 3.22 19.2 3.5 ;
     END
   END VDD
   PIN VSS
@@ -966,81 +988,86 @@ MACRO tl_pdly3_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.14 16.32 0.14 ;
-        RECT 0.685 0.14 0.845 0.95 ;
-        RECT 1.705 0.14 1.865 0.62 ;
-        RECT 3.295 0.14 3.455 0.6 ;
-        RECT 10.85 0.14 11.01 0.62 ;
-        RECT 13.795 0.14 13.955 0.785 ;
-        RECT 14.875 0.14 15.035 0.93 ;
+        RECT 0 -0.14 19.2 0.14 ;
+        RECT 1.075 0.14 1.235 0.93 ;
+        RECT 2.155 0.14 2.315 0.93 ;
+        RECT 3.805 0.14 3.965 0.93 ;
+        RECT 12.515 0.14 12.675 0.93 ;
+        RECT 14.395 0.14 14.555 0.93 ;
+        RECT 15.475 0.14 15.635 0.6 ;
+        RECT 16.555 0.14 16.715 0.62 ;
+        RECT 17.575 0.14 17.735 0.72 ;
+        RECT 18.595 0.14 18.755 0.72 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.195 0.32 1.355 3.04 ;
-      RECT 2.215 0.32 2.375 3.04 ;
-      RECT 2.725 0.32 2.915 2.43 ;
-      RECT 4.375 0.32 4.535 3.04 ;
-      RECT 11.36 0.32 11.52 0.96 ;
-      RECT 11.87 0.32 12.03 1.3 ;
-      RECT 12.38 0.32 12.54 1.64 ;
-      RECT 3.865 0.34 4.025 0.84 ;
-      RECT 5.415 0.34 5.575 1.64 ;
-      RECT 8.67 0.34 8.83 1.3 ;
-      RECT 9.58 0.34 9.74 0.8 ;
-      RECT 15.445 0.35 15.765 0.51 ;
-      RECT 4.025 0.47 4.135 0.84 ;
-      RECT 14.365 0.505 14.58 0.805 ;
-      RECT 15.445 0.51 15.605 3.04 ;
-      RECT 13.115 0.525 13.385 0.785 ;
-      RECT 13.115 0.785 13.275 1.155 ;
-      RECT 9.58 0.8 11.36 0.96 ;
-      RECT 14.42 0.805 14.58 2.555 ;
-      RECT 3.975 0.84 4.135 0.97 ;
-      RECT 3.095 1.1 3.255 1.15 ;
-      RECT 0.685 1.13 0.845 1.18 ;
-      RECT 1.565 1.13 1.725 1.18 ;
-      RECT 2.575 1.13 2.725 1.39 ;
-      RECT 8.83 1.14 9.505 1.3 ;
-      RECT 9.505 1.14 9.665 1.31 ;
-      RECT 11.445 1.14 11.605 1.47 ;
-      RECT 11.605 1.14 11.87 1.3 ;
-      RECT 3.095 1.15 4.375 1.31 ;
-      RECT 0.685 1.18 1.195 1.34 ;
-      RECT 1.565 1.18 2.215 1.34 ;
-      RECT 3.095 1.31 3.255 1.36 ;
-      RECT 9.505 1.31 11.445 1.47 ;
-      RECT 12.72 1.335 14.42 1.495 ;
-      RECT 0.685 1.34 0.845 1.39 ;
-      RECT 1.565 1.34 1.725 1.39 ;
-      RECT 5.575 1.48 9.165 1.64 ;
-      RECT 9.165 1.48 9.325 1.82 ;
-      RECT 11.785 1.48 11.945 1.98 ;
-      RECT 11.945 1.48 12.38 1.64 ;
-      RECT 12.72 1.495 12.88 1.635 ;
-      RECT 14.08 1.77 14.24 2.03 ;
-      RECT 9.165 1.82 11.785 1.98 ;
-      RECT 12.125 1.82 14.08 1.98 ;
-      RECT 5.71 1.94 5.87 2.58 ;
-      RECT 6.22 1.94 6.38 2.42 ;
-      RECT 6.73 1.94 6.89 2.42 ;
-      RECT 12.125 1.98 12.285 2.66 ;
-      RECT 12.465 2.16 12.625 3 ;
-      RECT 12.625 2.16 13.72 2.32 ;
-      RECT 3.975 2.29 4.135 2.42 ;
-      RECT 3.835 2.42 3.995 3.04 ;
-      RECT 3.995 2.42 4.135 2.84 ;
-      RECT 5.015 2.42 5.175 3.02 ;
-      RECT 5.175 2.42 5.71 2.58 ;
-      RECT 6.175 2.42 6.38 2.58 ;
-      RECT 6.73 2.42 6.935 2.58 ;
-      RECT 9.71 2.5 12.125 2.66 ;
-      RECT 14.365 2.555 14.58 2.855 ;
-      RECT 13.225 2.575 13.385 2.835 ;
-      RECT 6.175 2.58 6.335 3.02 ;
-      RECT 6.775 2.58 6.935 3.02 ;
-      RECT 12.805 2.625 13.225 2.785 ;
-      RECT 9.23 2.84 12.465 3 ;
+      RECT 17.065 0.32 17.225 1.18 ;
+      RECT 14.905 0.34 15.065 1.18 ;
+      RECT 16.045 0.34 16.205 1.18 ;
+      RECT 0.345 0.35 0.665 0.8 ;
+      RECT 15.925 0.47 16.045 1.18 ;
+      RECT 1.645 0.67 1.805 1.16 ;
+      RECT 2.725 0.67 2.885 2.78 ;
+      RECT 3.235 0.67 3.395 3.02 ;
+      RECT 13.085 0.67 13.245 3.02 ;
+      RECT 13.825 0.67 13.985 2.78 ;
+      RECT 0.505 0.8 0.665 1.765 ;
+      RECT 1.805 0.8 1.865 1.16 ;
+      RECT 2.295 1.11 2.455 1.37 ;
+      RECT 2.885 1.11 3.055 1.27 ;
+      RECT 13.425 1.11 13.825 1.27 ;
+      RECT 15.585 1.13 15.745 1.39 ;
+      RECT 16.725 1.13 16.885 1.39 ;
+      RECT 17.745 1.13 17.905 1.39 ;
+      RECT 1.645 1.16 2.295 1.32 ;
+      RECT 14.905 1.18 15.585 1.34 ;
+      RECT 15.925 1.18 16.725 1.34 ;
+      RECT 17.065 1.18 17.745 1.34 ;
+      RECT 14.165 1.195 14.325 2.245 ;
+      RECT 4.155 1.23 5.805 1.39 ;
+      RECT 5.805 1.23 5.965 2.05 ;
+      RECT 6.315 1.23 7.395 1.39 ;
+      RECT 7.395 1.23 7.555 2.05 ;
+      RECT 8.925 1.23 10.005 1.39 ;
+      RECT 10.005 1.23 10.165 1.87 ;
+      RECT 10.515 1.23 12.165 1.39 ;
+      RECT 12.165 1.23 12.325 1.87 ;
+      RECT 1.645 1.32 1.705 2.815 ;
+      RECT 1.705 1.32 1.865 3.04 ;
+      RECT 14.905 1.34 15.065 3.04 ;
+      RECT 15.925 1.34 16.085 3.04 ;
+      RECT 16.085 1.34 16.205 2.74 ;
+      RECT 17.065 1.34 17.225 3.04 ;
+      RECT 4.155 1.39 4.315 1.87 ;
+      RECT 6.315 1.39 6.475 1.87 ;
+      RECT 8.925 1.39 9.085 2.05 ;
+      RECT 10.515 1.39 10.675 2.05 ;
+      RECT 4.665 1.57 4.825 2.05 ;
+      RECT 11.655 1.57 11.815 2.05 ;
+      RECT 0.175 1.765 0.665 1.925 ;
+      RECT 0.175 1.925 0.335 3.04 ;
+      RECT 1.865 1.985 2.005 2.245 ;
+      RECT 4.485 2.05 4.825 2.21 ;
+      RECT 5.805 2.05 6.355 2.21 ;
+      RECT 7.365 2.05 7.555 2.21 ;
+      RECT 8.925 2.05 9.115 2.21 ;
+      RECT 10.125 2.05 10.285 3.02 ;
+      RECT 10.285 2.05 10.675 2.21 ;
+      RECT 11.655 2.05 11.995 2.21 ;
+      RECT 4.485 2.21 4.645 3.02 ;
+      RECT 6.195 2.21 6.355 3.02 ;
+      RECT 7.365 2.21 7.525 3.02 ;
+      RECT 8.955 2.21 9.115 3.02 ;
+      RECT 11.835 2.21 11.995 2.81 ;
+      RECT 3.875 2.76 4.035 2.81 ;
+      RECT 12.445 2.76 12.605 3.02 ;
+      RECT 2.725 2.78 3.025 3.04 ;
+      RECT 13.455 2.78 13.985 3.04 ;
+      RECT 3.875 2.81 4.485 2.97 ;
+      RECT 11.835 2.81 12.445 2.97 ;
+      RECT 3.875 2.97 4.035 3.02 ;
+      RECT 11.835 2.97 11.995 3.02 ;
   END
 END tl_pdly3_1
 

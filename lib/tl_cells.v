@@ -108,7 +108,7 @@ module tl_hold2_1 (X, A);
   input A;
   assign X = A;
   specify
-    (A => X) = (2.801, 2.482);
+    (A => X) = (2.802, 2.393);
   endspecify
 endmodule
 `endcelldefine
@@ -154,11 +154,11 @@ module tl_pdly2_1 (X, A, S0, S1);
   input S1;
   assign X = A;
   specify
-    if (!S1 && !S0) (A => X) = (0.584, 0.565);
-    if (!S1 && S0) (A => X) = (0.772, 0.751);
-    if (S1 && !S0) (A => X) = (0.960, 0.927);
-    if (S1 && S0) (A => X) = (1.138, 1.068);
-    ifnone (A => X) = (1.138, 1.068);
+    if (!S1 && !S0) (A => X) = (0.724, 0.705);
+    if (!S1 && S0) (A => X) = (0.874, 0.861);
+    if (S1 && !S0) (A => X) = (1.026, 1.013);
+    if (S1 && S0) (A => X) = (1.171, 1.159);
+    ifnone (A => X) = (1.171, 1.159);
   endspecify
 endmodule
 `endcelldefine
@@ -172,15 +172,15 @@ module tl_pdly3_1 (X, A, S0, S1, S2);
   input S2;
   assign X = A;
   specify
-    if (!S2 && !S1 && !S0) (A => X) = (0.601, 0.566);
-    if (!S2 && !S1 && S0) (A => X) = (0.768, 0.727);
-    if (!S2 && S1 && !S0) (A => X) = (0.885, 0.849);
-    if (!S2 && S1 && S0) (A => X) = (1.028, 0.965);
-    if (S2 && !S1 && !S0) (A => X) = (1.170, 1.121);
-    if (S2 && !S1 && S0) (A => X) = (1.332, 1.255);
-    if (S2 && S1 && !S0) (A => X) = (1.454, 1.385);
-    if (S2 && S1 && S0) (A => X) = (1.606, 1.497);
-    ifnone (A => X) = (1.606, 1.497);
+    if (!S2 && !S1 && !S0) (A => X) = (0.877, 0.863);
+    if (!S2 && !S1 && S0) (A => X) = (1.031, 1.026);
+    if (!S2 && S1 && !S0) (A => X) = (1.178, 1.179);
+    if (!S2 && S1 && S0) (A => X) = (1.291, 1.293);
+    if (S2 && !S1 && !S0) (A => X) = (1.456, 1.453);
+    if (S2 && !S1 && S0) (A => X) = (1.643, 1.634);
+    if (S2 && S1 && !S0) (A => X) = (1.792, 1.779);
+    if (S2 && S1 && S0) (A => X) = (1.944, 1.924);
+    ifnone (A => X) = (1.944, 1.924);
   endspecify
 endmodule
 `endcelldefine

@@ -129,12 +129,13 @@ def test_written_lef_agrees_with_its_netlists(small, tmp_path):
 
 
 def test_a_pin_given_another_pins_gate_area_fails(small, tmp_path):
-    """tl_pdly2_1's S0 drives one select gate pair, S1 two: S0 given S1's figure."""
+    """tl_pdly2_1's S0 (two select switches, 0.3 um each) given tl_inv_1's A figure (one
+    inverter's gates): a figure that is a real pin's, of another pin."""
     text = small[0]
-    s0, s1 = (value(text, "tl_pdly2_1", p, "ANTENNAGATEAREA") for p in ("S0", "S1"))
-    assert s0 != s1
-    problems = run_check(small, tmp_path, put(text, "tl_pdly2_1", "S0", "ANTENNAGATEAREA", s1))
-    assert len(problems) == 1 and problems[0].startswith(f"tl_pdly2_1.S0: ANTENNAGATEAREA {s1},")
+    s0, a = value(text, "tl_pdly2_1", "S0", "ANTENNAGATEAREA"), value(text, "tl_inv_1", "A", "ANTENNAGATEAREA")
+    assert s0 != a
+    problems = run_check(small, tmp_path, put(text, "tl_pdly2_1", "S0", "ANTENNAGATEAREA", a))
+    assert len(problems) == 1 and problems[0].startswith(f"tl_pdly2_1.S0: ANTENNAGATEAREA {a},")
 
 
 def test_a_pin_given_another_cells_diffusion_area_fails(small, tmp_path):
@@ -281,8 +282,9 @@ def test_no_cell_to_check_is_an_error(small, tmp_path):
 def test_lef_check_finds_an_antenna_figure_off_the_gds(small, tmp_path):
     """lef.check: the antenna statements must be those the GDS gives, as text."""
     text, gds_dir = small[0], small[2]
-    s1 = value(text, "tl_pdly2_1", "S1", "ANTENNAGATEAREA")
+    a = value(text, "tl_inv_1", "A", "ANTENNAGATEAREA")
+    assert a != value(text, "tl_pdly2_1", "S0", "ANTENNAGATEAREA")
     path = tmp_path / "cells.lef"
-    path.write_text(put(text, "tl_pdly2_1", "S0", "ANTENNAGATEAREA", s1))
+    path.write_text(put(text, "tl_pdly2_1", "S0", "ANTENNAGATEAREA", a))
     problems = lef.check(path, gds_dir)
     assert len(problems) == 1 and problems[0].startswith("tl_pdly2_1.S0: antenna statements"), problems

@@ -529,25 +529,27 @@ def test_select_switching_keeps_x_on_its_rail_on_the_cdl(tmp_path, cell, corner)
     assert pdly.glitch_diffs(got) == []
 
 
-# the PMOS select switch of the most significant input, wired from n1 to VDD instead
-FAULT = {"tl_pdly2_1": ("MP9", "MP9 pc3 S1 pc2 VDD", "MP9 n1 S1 VDD VDD"),
-         "tl_pdly3_1": ("MP10", "MP10 pc3 S2 pc2 VDD", "MP10 n1 S2 VDD VDD")}
+# stage B's pull-down gated by the most significant select input instead of n3
+FAULT = {"tl_pdly2_1": ("MNB", "MNB n4 n3 VSS VSS", "MNB n4 S1 VSS VSS"),
+         "tl_pdly3_1": ("MNB", "MNB n4 n3 VSS VSS", "MNB n4 S2 VSS VSS")}
 
 
-def test_select_switch_wired_across_the_pull_up_stack_moves_x_and_fails(tmp_path, cell):
-    """A copy of the CDL in which the most significant select input's PMOS switch (S1's
-    MP9, or S2's MP10) shorts the whole pull-up stack of the starved stage (n1 to VDD)
-    instead of its own finger: with A low and that input low, n1 and so X are pulled up;
-    the glitch bench must fail."""
+def test_select_input_wired_to_a_pull_down_gate_moves_x_and_fails(tmp_path, cell):
+    """A copy of the CDL in which stage B's pull-down (MNB) takes the most significant select
+    input (S1, or S2) on its gate instead of n3: with A high (n4 held high by stage B's
+    starved stack alone) and that input high, the pull-down pulls n4 low and X falls; with A
+    low and that input low, n4 is driven by nothing. The glitch bench must fail, with the
+    data input high among its misses."""
     c = cells.load(cell)
     device, good, bad = FAULT[cell]
     text = c.cdl.read_text()
     assert text.count(good) == 1
     fault = tmp_path / f"{cell}.cdl"
-    fault.write_text(f"* deliberate test fault: {cell} with {device} wired from n1 to VDD, for "
+    fault.write_text(f"* deliberate test fault: {cell} with {device}'s gate on a select input, for "
                      "tests/test_pdly_checks.py only\n" + text.replace(good, bad))
     got = pdly.glitch_diffs(pdly.glitch(fault, c, "typ", tmp_path / "run"))
-    assert got and all("data input at 0" in g for g in got), got
+    assert any("data input at 1" in g for g in got), got
+    assert all(g.startswith(f"{cell} at typ: data input at ") and "S24" in g for g in got), got
 
 
 # ---------------------------------------------------------------- the verify bench

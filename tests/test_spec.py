@@ -130,14 +130,14 @@ def test_hold_goal_at_its_limit_is_met_just_below_is_not(tree, value, met):
     assert len(problems) == (0 if met else 1) and all(p.startswith("G4 ") for p in problems)
 
 
-@pytest.mark.parametrize("value, stale", [(0.5, False), (0.4999, True)])
-def test_a_strict_limit_at_its_figure_is_missed_just_inside_is_met(tree, value, stale):
-    """G19 (tl_pdly3_1's periodic |DNL| < 0.5 LSB, listed in UNMET.md): at 0.5 still
-    missed, the row holds; at 0.4999 met, and the row is stale."""
+@pytest.mark.parametrize("value, met", [(0.5, False), (0.4999, True)])
+def test_a_strict_limit_at_its_figure_is_missed_just_inside_is_met(tree, value, met):
+    """G19 (tl_pdly3_1's periodic |DNL| < 0.5 LSB, met and not in UNMET.md): at 0.5 missed,
+    and then a row must name it; at 0.4999 met."""
     with_figure(tree, "reports/history.md", "goals", "tl_pdly3_1 periodic DNL LSB", "value", value)
     problems = check(tree)
-    assert len(problems) == int(stale) and all(p.startswith("G19 ") and "still holds" in p
-                                               for p in problems)
+    assert len(problems) == (0 if met else 1) and all(p.startswith("G19 ") and "not in UNMET.md" in p
+                                                      for p in problems), problems
 
 
 def test_a_missed_goal_with_its_row_passes_and_a_met_one_with_a_row_fails(tree):

@@ -55,11 +55,11 @@ this table to it). Design notes: *Cell design notes*.
 | `tl_dly4_1` | 4-stage delay gate | 17.74 | 919.7 / 1055 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.5 |
 | `tl_dly6_1` | 6-stage delay gate | 25.80 | 1734 / 1932 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.5 |
 | `tl_hold1_1` | hold-fix cell, 0.86 ns minimum at fast | 19.35 | 1398 / 1312 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.5 |
-| `tl_hold2_1` | hold-fix cell, 1.65 ns minimum at fast | 22.58 | 2801 / 2481 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.5 |
-| `tl_pdly2_1` code 0 | programmable delay, X = A, select S1 S0: the fastest code | 48.38 | 583.1 / 564.3 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.5 |
-| `tl_pdly2_1` code 3 | the slowest code, three steps more (`reports/pdly.md`) | 48.38 | 1137 / 1067 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.5 |
-| `tl_pdly3_1` code 0 | programmable delay, X = A, select S2 S1 S0: the fastest code | 54.84 | 599.9 / 565.1 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.5 |
-| `tl_pdly3_1` code 7 | the slowest code, seven steps more (`reports/pdly.md`) | 54.84 | 1605 / 1496 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.5 |
+| `tl_hold2_1` | hold-fix cell, 1.65 ns minimum at fast | 24.19 | 2801 / 2392 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.5 |
+| `tl_pdly2_1` code 0 | programmable delay, X = A, select S1 S0: the fastest code | 51.61 | 722.9 / 703.3 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.5 |
+| `tl_pdly2_1` code 3 | the slowest code, three steps more (`reports/pdly.md`) | 51.61 | 1170 / 1157 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.5 |
+| `tl_pdly3_1` code 0 | programmable delay, X = A, select S2 S1 S0: the fastest code | 64.51 | 875.9 / 862.0 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.5 |
+| `tl_pdly3_1` code 7 | the slowest code, seven steps more (`reports/pdly.md`) | 64.51 | 1943 / 1922 | sg13g2_dlygate4sd3_1 | 16.33 | 420.5 / 443.5 |
 | `tl_tiehi` | tie-high, H = 1 | 4.838 | — / — | sg13g2_tiehi | 7.258 | — / — |
 | `tl_tielo` | tie-low, L = 0 | 4.838 | — / — | sg13g2_tielo | 7.258 | — / — |
 | `tl_tap` | NWell and substrate tap, two sites, one every 19.68 um of a row | 3.226 | | | | |

@@ -16,9 +16,9 @@ How each cell is built and why, with the figures that sized it.
 | `tl_dly4_1` | 4-stage delay gate, about 1 ns at typical (below) | 11 | 17.74 | sg13g2_dlygate4sd3_1 (16.33) |
 | `tl_dly6_1` | 6-stage delay gate, about 1.8 ns at typical (below) | 16 | 25.80 | sg13g2_dlygate4sd3_1 (16.33) |
 | `tl_hold1_1` | hold-fix cell, the shorter step: 0.86 ns minimum at fast -40 C (below) | 12 | 19.35 | sg13g2_dlygate4sd3_1 (16.33) |
-| `tl_hold2_1` | hold-fix cell, the longer step: 1.65 ns minimum at fast -40 C (below) | 14 | 22.58 | sg13g2_dlygate4sd3_1 (16.33) |
-| `tl_pdly2_1` | programmable delay, 2-bit binary select S1 S0, one step a code (below) | 30 | 48.38 | sg13g2_dlygate4sd3_1 (16.33) |
-| `tl_pdly3_1` | programmable delay, 3-bit binary select S2 S1 S0, one step a code (below) | 34 | 54.84 | sg13g2_dlygate4sd3_1 (16.33) |
+| `tl_hold2_1` | hold-fix cell, the longer step: 1.59 ns minimum at fast -40 C (below) | 15 | 24.19 | sg13g2_dlygate4sd3_1 (16.33) |
+| `tl_pdly2_1` | programmable delay, 2-bit binary select S1 S0, one step a code (below) | 32 | 51.61 | sg13g2_dlygate4sd3_1 (16.33) |
+| `tl_pdly3_1` | programmable delay, 3-bit binary select S2 S1 S0, one step a code (below) | 40 | 64.51 | sg13g2_dlygate4sd3_1 (16.33) |
 | `tl_tiehi` | tie-high (H = 1): diode-connected NMOS 0.30/0.13 holds n1 at VSS, PMOS 0.70/0.13 drives H | 3 | 4.84 | sg13g2_tiehi (7.26) |
 | `tl_tielo` | tie-low (L = 0): diode-connected PMOS 0.30/0.13 holds n1 at VDD, NMOS 0.30/0.13 drives L | 3 | 4.84 | sg13g2_tielo (7.26) |
 | `tl_tap` | well/substrate tap | 2 | 3.23 | |
@@ -82,9 +82,25 @@ tools (X = A, Liberty function "A"). Four stages (`TL.hold_stages`, drawn by
 dogbone; PMOS 0.45/L) that slowly drives the long, wide gate of the third (0.63/L,
 1.47/L), and a wide short output inverter (0.63/1.47). A long stage loading a long gate
 gives a delay that grows with L x L while the width grows with 2 L, so the delay per area
-grows with the cell: L = 0.9 um in 12 sites and 1.38 um in 14, each as long as its sites
-allow. The stage 2 PMOS (0.45) makes its rise about as slow as the NMOS's fall, which
-raises the smaller of the two, the one a hold fix can count on.
+grows with the cell: `tl_hold1_1` has L = 0.9 um in 12 sites, as long as its sites allow.
+The stage 2 PMOS (0.45) makes its rise about as slow as the NMOS's fall, which raises the
+smaller of the two, the one a hold fix can count on.
+
+`tl_hold2_1` had the same plan with L = 1.38 um in 14 sites, and missed the history gate
+(`SPEC.md` section 7, S30) at slow: its rise after a hold of twice its delay was 2.95 %
+faster than from rest (4234 against 4363 ps). When A falls, stage 3 switches late and X
+crosses while n2 is still about 250 mV above VSS; n2 then comes down with a time constant of
+about 1.4 ns (the stage 3 PMOS gate in inversion, 27.5 fF, on the 0.15/1.38 NMOS), and is
+still 28 mV up when the next edge comes 8.2 ns later, which starts n2's slow rise ahead
+(design runs outside the tree on the schematic, slow). It is now 15 sites: stage 2 longer
+and wider (NMOS 0.2/2.32, PMOS 0.7/2.32), stage 3 shorter and narrower (0.32/0.92,
+1.36/0.92). Most of the delay is now stage 2's, whose input n1 settles fast (its load a
+short, wide gate), and n2, loading a smaller gate, comes to its rail sooner: after a 2x hold
+every edge is within 1.2 % of the delay from rest at every corner (`reports/history.md`),
+the delays from rest within 4 % of the 14-site cell's, the input capacitance no larger and
+the output edges faster. Resizing within 14 sites met the gate by 0.25 % at most and gave up
+8 % of the fall delay; a device that finishes n2's swing once the output has switched (a
+stack gated by n3 and n1, or a keeper) slowed the output edge by 9 to 34 %.
 
 The figure that sizes a hold fix is its minimum delay at fast -40 C (mos_ff, 1.32 V): the
 smallest cell_rise or cell_fall of the fast Liberty over the whole table, per area. The
@@ -93,18 +109,19 @@ goal is 36 ps/um2 (`SPEC.md` section 8, G4 and G5; `reports/hold.md`, `trimlag/h
 | cell | min delay at fast ps | area um2 | ps/um2 |
 |---|---|---|---|
 | `tl_hold1_1` | 857 (cell_fall, 10 ps, 0.5 fF) | 19.35 | 44.3 |
-| `tl_hold2_1` | 1649 (cell_fall, 10 ps, 0.5 fF) | 22.58 | 73.0 |
+| `tl_hold2_1` | 1588 (cell_fall, 10 ps, 0.5 fF) | 24.19 | 65.6 |
 | `tl_dly2_1`, `tl_dly4_1`, `tl_dly6_1` | 68, 632, 1184 | 8.06, 17.74, 25.80 | 8.4, 35.6, 45.9 |
 | `sg13g2_dlygate4sd1_1`, `sd2_1`, `sd3_1` (kit Liberty) | 79, 116, 240 | 14.52, 14.52, 16.33 | 5.4, 8.0, 14.7 |
 
 Short steps of about 60 and 150 ps cannot meet that goal on this row: 60 ps at
 36 ps/um2 is 1.67 um2, about one site, where a buffer takes at least three and the
 two-stage `tl_dly2_1` reaches 8.4 ps/um2. 36 ps/um2 takes a long stage loading a long gate,
-about 0.8 ns at fast, so the two steps are 0.86 and 1.65 ns (2.1 and 4.1 ns at slow). The
+about 0.8 ns at fast, so the two steps are 0.86 and 1.59 ns (2.1 and 4.1 ns at slow). The
 output edge stays one a flip-flop input takes: at slow, 40 ps in and 5 fF, 122/146 ps
-(`tl_hold1_1`) and 187/216 ps (`tl_hold2_1`), well inside the blocks' 0.5 ns
-max_transition. Their settle windows are 6 and 12 ns: at slow the tails of stages 2 and 3
-move the next fall delay of `tl_hold2_1` by 1.7 % with 8 ns and 0.13 % with 11 ns.
+(`tl_hold1_1`) and 180/177 ps (`tl_hold2_1`), well inside the blocks' 0.5 ns
+max_transition. Their settle windows are 6 and 12 ns: at slow the next edge of `tl_hold2_1`
+after a hold of three times its delay (about 13 ns) is within 0.05 % of its delay from
+rest (`reports/history.md`).
 
 OpenROAD's `repair_timing -hold` inserts one master for the whole repair: the buffer with
 the most delay per area (its delay the smaller of rise and fall, driving its own input

@@ -19,7 +19,7 @@ closed*.
 | Tie DC (`tiedc.check`) | output within 10 mV of its rail, 1 uA drawn | passes: each tie at typical and slow with the limit set 1 % above its measured drop | fails: limit 1 % below it; a 10x longer output gate against 10 mV. One-sided: only a drop too large fails; 0 mV is a perfect tie | `test_faults.py::test_tie_dc_limit_just_inside_passes_just_past_fails` |
 | Kit DRC zero count (`drc.run`) | Metal1 space M1.b = 0.18 um | passes: a Metal1 shape widened until its space to the next is exactly 0.18 um: no error of any rule | fails: the same at 0.175 um (one grid step below): M1.b errors and no other. One-sided (a minimum) | `test_faults.py::test_metal1_space_at_the_rule_passes_drc_one_grid_step_below_fails` |
 | Template Ruby checks (`tplcheck.run`) | each TPL rule | passes: width one site wider, boundary redrawn, rails, NWell and pSD edges redrawn at the table's values, a pin one landing exactly, Metal2 with a reason, shapes at exactly half their space from each side, another layer one grid step in | fails: width one grid step over; boundary 5 nm taller or shorter; rail 5 nm narrower or wider; NWell and pSD edges 5 nm up or down; pin 5 nm short of a landing or off every crossing; Metal2 without a reason; shapes 5 nm too close to either side; another layer touching a side | `test_tplcheck.py` |
-| LEF antenna figures against the extracted netlist (`antenna.check`, `SPEC.md` section 7, S29) | 1e-4 um2 | passes: `tl_inv_1`'s A gate area and Y diffusion area each set to the netlist's figure moved up and down by 0.98 x the limit | fails: 1.02 x: the one problem; `tl_pdly2_1`'s S0 given S1's gate area, `tl_tiehi`'s H given `tl_tielo`'s L diffusion area, a statement left out, on Metal2, another model, a figure on a rail | `test_antenna.py::test_figure_just_inside_the_limit_passes_just_past_fails` |
+| LEF antenna figures against the extracted netlist (`antenna.check`, `SPEC.md` section 7, S29) | 1e-4 um2 | passes: `tl_inv_1`'s A gate area and Y diffusion area each set to the netlist's figure moved up and down by 0.98 x the limit | fails: 1.02 x: the one problem; `tl_pdly2_1`'s S0 given `tl_inv_1`'s A gate area, `tl_tiehi`'s H given `tl_tielo`'s L diffusion area, a statement left out, on Metal2, another model, a figure on a rail | `test_antenna.py::test_figure_just_inside_the_limit_passes_just_past_fails` |
 | LEF pins on their shapes (`lef.check`) | each pin RECT inside its labelled Metal1 | passes: the RECTs of A and of Y, redrawn in place (edge on edge with the shape) | fails: moved one grid step (5 nm) left, right, down or up | `test_faults.py::test_lef_pin_exactly_on_its_shape_passes_one_grid_step_off_fails` |
 | Datasheet Liberty figures (`datasheet.liberty_diffs`) | 1 % of the Liberty's (and the LEF's, the kit LEF's for the area) | passes: a timing figure (typ, fast, hot), a pin capacitance, two leakages, an area, a kit peer's width and an area ratio of `tl_inv_1`'s datasheet moved up and down by 0.98 % | fails: the same at 1.02 %: that figure is the one difference; a row renamed (missing and extra) | `test_datasheet.py::test_liberty_figure_just_inside_passes_just_past_fails` |
 | Datasheet sweep at 27 C vs the typ Liberty (`datasheet.sweep_diffs`) | 5 % or 2 ps, the larger | passes: `tl_dly4_1` cell_fall (5 %) and `tl_inv_1` fall_transition (2 ps) set 0.98 of the limit above and below the Liberty | fails: 1.02 of the limit: the one difference | `test_datasheet.py::test_sweep_gate_just_inside_passes_just_past_fails` |
@@ -30,7 +30,7 @@ closed*.
 | Hold report regenerated vs committed (`hold.compare`) | times 1 % or 0.5 ps (ps or ns, the unit in the label), others 1 %, text exact | passes: a delay over and one on the 0.5 ps floor, a kit figure, an area, a slack in ns and one in ps, a count and an area of the hold block, each moved up and down by 0.99 x its limit | fails: 1.01 x: the one difference; a count moved by one, text changed, a row missing or extra | `test_hold.py::test_figure_moved_just_inside_its_limit_passes_just_past_fails` |
 | Hold report vs the independent bench at fast (`hold.bench_diffs`) | 5 % or 2 ps, the larger; no minimum above a delay the bench finds | passes: each cell's minimum set 0.99 x the limit above and below the bench; a made-up cell on the 2 ps floor | fails: 1.01 x; rise and fall swapped, delays halved, the maximum given as the minimum | `test_hold.py::test_bench_gate_just_inside_passes_just_past_fails` |
 | History gate (`history.gate`, S30) | after a hold of 2x the own delay or more, each edge within 2 % or 2 ps of its Liberty figure, the larger | passes: a Liberty copy's figure at the report point moved so that the bench (at the old figure) is 0.98 x the limit from it, up and down: `tl_dly4_1`'s rise at typ (2 %), `tl_dly2_1`'s at fast (the 2 ps floor), `tl_hold1_1`'s fall at slow, `tl_pdly3_1` code 5's fall at typ | fails: 1.02 x: that case and edge after 2x, 3x and 10x, nothing else (the other codes pass); one hold of 2x, 3x or 10x past it wherever it stands (1.5x is not held to it); a cell, a code, an edge, a hold missing, or a delay that is not a number | `test_history.py::test_gate_just_inside_passes_just_past_fails` |
-| History goals (`spec.status`, G16-G20) | `<=` and the strict `<` of a figure of `reports/history.md` | met: `tl_pdly3_1`'s periodic DNL 0.4999 (< 0.5) | missed: 0.5000, and then `UNMET.md` must hold the row | `test_spec.py::test_a_strict_limit_at_its_figure_is_missed_just_inside_is_met` |
+| History goals (`spec.status`, G16-G20) | `<=` and the strict `<` of a figure of `reports/history.md` | met: `tl_pdly3_1`'s periodic DNL 0.4999 (< 0.5) | missed: 0.5000, and then `UNMET.md` must hold a row (it holds none) | `test_spec.py::test_a_strict_limit_at_its_figure_is_missed_just_inside_is_met` |
 | Hold-fix goal (`hold.unmet`) | 36 ps/um2 at fast, one-sided | met: 36.00 and 36.01 | not met: 35.99, and then UNMET.md must hold the row | `test_hold.py::test_goal_at_36_is_met_just_below_is_not` |
 | Hold block (`holdblock.check`) | hold slack at fast >= 0, setup slack at slow >= 0 (after routing, OpenRCX), a hold-fix cell inserted, DRC 0, LVS match, a tap in every row, constraints as stated, each path's STA within 10 % of SPICE at fast (every path and edge present), buffer-only closes hold with more area | passes: each slack exactly 0, one hold-fix cell among the inserted, STA 9.99 % above or below SPICE, buffer-only area 0.001 um2 more | fails: each slack -0.001 ns, only `tl_buf_1` inserted or nothing, one DRC error, a mismatch, a row without a tap, one constraint off, STA 10.01 % off, buffer-only area equal; a figure missing; the copy without repair (hold); the routed DEF with the hold cells renamed; a fast Liberty scaled by 1.15 or 0.85 (STA against SPICE) | `test_holdblock.py::test_each_gate_just_inside_passes_just_past_fails` |
 | Hold block constraints read back (`blockspec.hold_diff`) | 1e-4 of the table; each scene's SPEF from its RC set's kit rules | passes: every value at 0.9 x the limit up and down | fails: 1.1 x; a min delay 1 % off, min and max swapped, two scenes' RC swapped | `test_holdblock.py::test_each_hold_readback_just_inside_and_just_past` |

@@ -56,9 +56,10 @@ at slow, and 60 ns/pF made their windows at the heavy loads several times what t
 need. A window too short fails: at its end each edge's output must be within 1 % of VDD of
 its rail (`SPEC.md` section 7, S28), else the cell's characterisation stops with one line
 naming the point. The other edge of a cycle is never simulated after the first, so a node that forgets the
-input's previous level only slowly (the charge a long finger leaves in a stack when it
-turns off, as in `tl_pdly2_1`) counts as settled on both edges; `trimlag/verify.py` starts
-every edge from DC as well.
+input's previous level only slowly (the charge a long finger leaves on a floating node of a
+cut-off stack, as in the programmable delays' first design: *Cell design notes*) counts as
+settled on both edges; `trimlag/verify.py` starts every edge from DC as well, and the
+history bench below is the check that no cell has such a node.
 
 Every Liberty figure is therefore a figure from rest: the input has stood at its level
 since the DC state before its edge. In use an input does not rest for ever, so for the
@@ -68,15 +69,12 @@ hold on the figures hold: on the extracted netlist at typical, slow and fast, at
 cell_rise and cell_fall there), falls, is held as long, rises, and so on with holds of 2, 3
 and 10 times; each edge after its hold is held to the Liberty figure, within 2 % or 2 ps
 from a hold of 2x on (`SPEC.md` section 7, S30). The datasheets give each delay cell's hold
-from which its figures hold. In `reports/history.md` as committed at 54be95e (`python3 -m
-trimlag.history --ext build/ext`, from the netlists of `python3 -m trimlag.layout` and
-`signoff.extract_all`): the delay gates and `tl_hold1_1` within 1.8 % of their Liberty
-figures after 2x (`tl_dly2_1`'s rise 4.3 % faster after 1.5x, 0.36 % after 2x, equal
-after 3x); `tl_hold2_1` within 2 % after 2x but at slow, where its rise is 2.95 % faster
-(4234 against 4363 ps), 0.21 % after 3x; the programmable delays' code 0 within 0.03 % even
-after 1.5x, but their codes 1 and up fall 6-16 % faster after 2x and still 3.6-10 % after
-10x, and rise 1.5-6.8 % faster after 2x (the charge memory of their stacked starved stage):
-for those codes no hold of these holds the figures (`UNMET.md`, G16, G17, G19). For a
+from which its figures hold. In `reports/history.md` as `make` wrote it at 9b35cd6 (every
+delay cell from its extracted netlist): every delay gate and hold-fix cell within 1.8 % of
+its Liberty figures after 2x, 0.86 of the gate's limit at the most (`tl_hold1_1`'s rise at
+slow, 1.74 % faster; `tl_hold2_1`'s rise at slow 1.11 %, against 2.95 % before its stages
+were resized: *Cell design notes*); the programmable delays' every code within 0.26 % of
+its delay from rest after 2x (their stages' inner nodes are reset every cycle). For a
 programmable delay the same report runs every code with one period (each level held twice
 the slowest code's delay) and gives their order and DNL at that period. ngspice's largest step is 5 ps (`MAX_STEP_NS`), or the ramp's
 own step where that is larger.

@@ -176,7 +176,7 @@ The rules and their tolerances are `SPEC.md` section 7's; this is how each is ru
   gives a diffusion shared by several devices to one of them and 0 to the rest, so each
   counts once), within 1e-4 um2: the LEF's rounding is at most 5e-5 um2, Magic prints 6
   significant digits, and the smallest gate a cell can hold (0.15 x 0.13 um) is 195 times
-  the limit. Today every figure agrees exactly. A copy with `tl_pdly2_1`'s S0 given S1's
+  the limit. Today every figure agrees exactly. A copy with `tl_pdly2_1`'s S0 given `tl_inv_1`'s A
   gate area, or `tl_tiehi`'s H given `tl_tielo`'s L diffusion area, fails; a figure 0.98 x
   the limit up or down passes, 1.02 x fails.
 - Every Liberty entry type re-measured on an independent bench (`trimlag/verify.py`,

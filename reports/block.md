@@ -29,16 +29,16 @@ text exactly.
 |---|---|
 | width um | 50.4 |
 | height um | 50.4 |
-| instances | 249 |
+| instances | 251 |
 | tl_buf_1 | 1 |
 | tl_buf_2 | 1 |
 | tl_buf_4 | 1 |
 | tl_dly2_1 | 1 |
 | tl_dly4_1 | 1 |
 | tl_dly6_1 | 1 |
-| tl_fill_1 | 26 |
-| tl_fill_2 | 18 |
-| tl_fill_4 | 158 |
+| tl_fill_1 | 29 |
+| tl_fill_2 | 22 |
+| tl_fill_4 | 153 |
 | tl_hold1_1 | 1 |
 | tl_hold2_1 | 1 |
 | tl_inv_1 | 20 |
@@ -56,15 +56,15 @@ text exactly.
 
 | edge at a | STA arrival ps | SPICE arrival ps | STA delay ps | SPICE delay ps |
 |---|---|---|---|---|
-| rise | 1.070e+04 | 1.070e+04 | 1.020e+04 | 1.020e+04 |
-| fall | 1.073e+04 | 1.070e+04 | 1.023e+04 | 1.020e+04 |
+| rise | 1.114e+04 | 1.120e+04 | 1.064e+04 | 1.070e+04 |
+| fall | 1.101e+04 | 1.099e+04 | 1.051e+04 | 1.049e+04 |
 
-STA - SPICE, of the delay: rise -0.00 %, fall +0.27 % (limit 10 %; follows from the figures above, so not compared).
+STA - SPICE, of the delay: rise -0.60 %, fall +0.15 % (limit 10 %; follows from the figures above, so not compared).
 
 ## scenes: worst path, derated
 
 | scene | arrival ps | slack ps |
 |---|---|---|
-| typ | 1.124e+04 | 8258 |
-| slow | 1.869e+04 | 808.6 |
-| fast | 7743 | 1.176e+04 |
+| typ | 1.167e+04 | 7832 |
+| slow | 1.928e+04 | 220.8 |
+| fast | 8034 | 1.147e+04 |

@@ -41,7 +41,7 @@ the minimum's point and at the lightest and heaviest points: each within
 | cell | area um2 | min ps | edge | min tr ps | min load fF | light rise ps | light fall ps | heavy rise ps | heavy fall ps | min ps/um2 | x goal |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tl_hold1_1 | 19.35 | 857.2 | cell_fall | 10.00 | 0.5000 | 933.1 | 857.2 | 1307 | 1422 | 44.29 | 1.230 |
-| tl_hold2_1 | 22.58 | 1649 | cell_fall | 10.00 | 0.5000 | 1907 | 1649 | 2350 | 2302 | 73.03 | 2.029 |
+| tl_hold2_1 | 24.19 | 1588 | cell_fall | 10.00 | 0.5000 | 1963 | 1588 | 2476 | 2282 | 65.64 | 1.823 |
 
 ## delay gates: trim-lag delay gates, tl_fast_1p32V_m40C
 
@@ -84,12 +84,12 @@ buffer but tl_buf_1 dont_use.
 |---|---|
 | hold-fix buffer chosen | tl_hold2_1 |
 | inserted tl_hold2_1 | 8 |
-| inserted cell area um2 | 180.6 |
-| hold slack at fast after routing ns | 1.364 |
-| setup slack at slow after routing ns | 4.049 |
-| hold slack at fast before repair (placement estimate) ns | -0.2615 |
-| hold slack at fast after repair (placement estimate) ns | 1.364 |
-| instances | 244 |
+| inserted cell area um2 | 193.5 |
+| hold slack at fast after routing ns | 1.300 |
+| setup slack at slow after routing ns | 4.077 |
+| hold slack at fast before repair (placement estimate) ns | -0.2619 |
+| hold slack at fast after repair (placement estimate) ns | 1.300 |
+| instances | 248 |
 | rows | 11 |
 | rows with a tap | 11 |
 | DRC violations | 0 |
@@ -102,31 +102,31 @@ buffer but tl_buf_1 dont_use.
 | hold-fix buffer chosen | tl_buf_1 |
 | inserted tl_buf_1 | 51 |
 | inserted cell area um2 | 329.0 |
-| hold slack at fast after routing ns | 0.02340 |
-| setup slack at slow after routing ns | 7.930 |
+| hold slack at fast after routing ns | 0.01190 |
+| setup slack at slow after routing ns | 7.926 |
 
 ## hold block paths: min delay at fast, OpenSTA against ngspice after extraction
 
 | path | STA rise ps | SPICE rise ps | STA fall ps | SPICE fall ps |
 |---|---|---|---|---|
-| a0 -> y0 | 2006 | 2015 | 1751 | 1762 |
-| a1 -> y1 | 2018 | 2032 | 1763 | 1781 |
-| a2 -> y2 | 2009 | 2023 | 1756 | 1771 |
-| a3 -> y3 | 2014 | 2027 | 1759 | 1777 |
-| a4 -> y4 | 2053 | 2064 | 1799 | 1813 |
-| a5 -> y5 | 2057 | 2070 | 1802 | 1819 |
-| a6 -> y6 | 2031 | 2045 | 1783 | 1802 |
-| a7 -> y7 | 2068 | 2087 | 1804 | 1826 |
+| a0 -> y0 | 2061 | 2074 | 1684 | 1697 |
+| a1 -> y1 | 2075 | 2081 | 1697 | 1706 |
+| a2 -> y2 | 2063 | 2074 | 1686 | 1700 |
+| a3 -> y3 | 2067 | 2081 | 1689 | 1705 |
+| a4 -> y4 | 2110 | 2124 | 1734 | 1749 |
+| a5 -> y5 | 2104 | 2117 | 1725 | 1741 |
+| a6 -> y6 | 2077 | 2096 | 1701 | 1722 |
+| a7 -> y7 | 2130 | 2149 | 1743 | 1762 |
 
 ## hold block endpoints: hold slack at fast, ns
 
 | endpoint | before repair | after routing | buffer-only after routing |
 |---|---|---|---|
-| y0 | -0.2445 | 1.364 | 0.05610 |
-| y1 | -0.2376 | 1.375 | 0.04390 |
-| y2 | -0.2461 | 1.368 | 0.05010 |
-| y3 | -0.2519 | 1.371 | 0.04930 |
-| y4 | -0.2074 | 1.409 | 0.04180 |
-| y5 | -0.2203 | 1.412 | 0.03550 |
-| y6 | -0.2615 | 1.393 | 0.04100 |
-| y7 | -0.1972 | 1.414 | 0.02340 |
+| y0 | -0.2445 | 1.300 | 0.05290 |
+| y1 | -0.2376 | 1.312 | 0.04770 |
+| y2 | -0.2461 | 1.302 | 0.05980 |
+| y3 | -0.2519 | 1.304 | 0.06290 |
+| y4 | -0.2060 | 1.347 | 0.04630 |
+| y5 | -0.2211 | 1.339 | 0.04710 |
+| y6 | -0.2619 | 1.316 | 0.01190 |
+| y7 | -0.1957 | 1.356 | 0.02030 |

@@ -22,10 +22,10 @@ count and the text exactly; the run times, which no two machines share, are not 
 |---|---|---|
 | cell chosen by the hold repair | tl_hold2_1 | sg13g2_dlygate4sd3_1 |
 | inserted | 41 | 42 |
-| inserted area um2 | 925.7 | 685.8 |
+| inserted area um2 | 991.9 | 685.8 |
 | hold slack at fast before repair ns | -0.2706 | -0.2706 |
-| hold slack at fast after routing ns | 0.04260 | 0.02980 |
-| setup slack at slow after routing ns | -1.347 | 1.710 |
+| hold slack at fast after routing ns | 0.04430 | 0.02980 |
+| setup slack at slow after routing ns | -1.489 | 1.710 |
 | trim-lag rows | 14 | 14 |
 | trim-lag rows with a tap | 14 | 14 |
 
@@ -33,8 +33,8 @@ count and the text exactly; the run times, which no two machines share, are not 
 
 | figure | value |
 |---|---|
-| inserted area ratio | 1.350 |
-| setup slack gain ns | -3.057 |
+| inserted area ratio | 1.446 |
+| setup slack gain ns | -3.199 |
 
 ## block: the signed-off run, every cell available
 
@@ -42,7 +42,7 @@ count and the text exactly; the run times, which no two machines share, are not 
 |---|---|
 | width um | 123.0 |
 | height um | 123.0 |
-| instances | 1376 |
+| instances | 1363 |
 | sg13g2_a21oi_1 | 4 |
 | sg13g2_a221oi_1 | 2 |
 | sg13g2_a22oi_1 | 31 |
@@ -68,9 +68,9 @@ count and the text exactly; the run times, which no two machines share, are not 
 | sg13g2_tiehi | 1 |
 | sg13g2_xnor2_1 | 10 |
 | sg13g2_xor2_1 | 9 |
-| tl_fill_1 | 52 |
-| tl_fill_2 | 47 |
-| tl_fill_4 | 618 |
+| tl_fill_1 | 43 |
+| tl_fill_2 | 55 |
+| tl_fill_4 | 606 |
 | tl_hold2_1 | 41 |
 | tl_tap | 56 |
 | DRC violations | 0 |
@@ -87,10 +87,10 @@ count and the text exactly; the run times, which no two machines share, are not 
 
 | step | every cell available | kit cells only |
 |---|---|---|
-| synthesis | 0.3 | 0.3 |
-| openroad | 36.5 | 38.6 |
+| synthesis | 0.4 | 0.4 |
+| openroad | 36.7 | 38.1 |
 | sta | 0.3 | 0.3 |
 | merge | 0.1 | 0.0 |
-| drc | 41.0 | 0.0 |
-| lvs | 6.6 | 0.0 |
-| total | 84.5 | 38.9 |
+| drc | 43.8 | 0.0 |
+| lvs | 6.9 | 0.0 |
+| total | 87.8 | 38.4 |
