@@ -110,7 +110,7 @@ def test_datasheet_with_a_row_left_out_is_caught(tmp_path, libs):
 
 
 @pytest.mark.parametrize("name, row, col, damage", [
-    ("tl_hold2_1", "slow", "hold x own", lambda v: 2.0),           # 3x at slow: 2x written
+    ("tl_hold2_1", "slow", "hold x own", lambda v: 3.0),           # 2x at slow: 3x written
     ("tl_dly2_1", "fast", "hold ns", lambda v: v * 1.0102),
     ("tl_hold1_1", "typ", "own delay ps", lambda v: v * 0.9898),
 ])

@@ -59,9 +59,9 @@ def tap_gaps(row, widths) -> list:
 
 def reach_misses(row, widths, distance) -> list:
     """Gaps between two taps of a row (left edge to left edge) over `distance`, except a gap
-    that holds just one pair too wide to stand between two taps `distance` apart (the cell
-    and its neighbour, two of the widest cells) with every point of it within `distance` of
-    a tap: [(gap, its cells)]."""
+    that holds just one cell or one pair too wide to stand between two taps `distance` apart
+    (a cell wider than `distance` less a tap, or the cell and its neighbour, two of the widest
+    cells) with every point of it within `distance` of a tap: [(gap, its cells)]."""
     tap = widths["tl_tap"]
     misses, x, last, between = [], 0.0, None, []
     for v in row:
@@ -70,7 +70,7 @@ def reach_misses(row, widths, distance) -> list:
             if last is not None:
                 gap = round(x - last, 6)
                 pair = [widths[c.split(":")[0]] for c in between]
-                forced = len(pair) == 2 and tap + sum(pair) > distance and (gap - tap) / 2 <= distance
+                forced = len(pair) in (1, 2) and tap + sum(pair) > distance and (gap - tap) / 2 <= distance
                 if gap > distance and not forced:
                     misses.append((gap, between))
             last, between = x, []
@@ -83,8 +83,9 @@ def reach_misses(row, widths, distance) -> list:
 def test_abutment_array_holds_every_pair_side_by_side_with_taps_in_reach():
     """Every cell and its mirror beside every other and itself, each order, in one row;
     each row starts and ends with a tap and no two taps stand more than tap_distance apart,
-    but around a pair too wide for it (two cells of 30 sites: every point still within
-    tap_distance of a tap, as in a tapcell row, whose taps stand twice that apart)."""
+    but around a cell or a pair too wide for it (`tl_pdly3_1`, 40 sites; two cells of 30
+    sites: every point still within tap_distance of a tap, as in a tapcell row, whose taps
+    stand twice that apart)."""
     names, widths, rows = abutment()
     assert len(names) == len(cells.all_cells())
     assert layout.missing_pairs(rows, names, "tl_tap") == []

@@ -620,9 +620,14 @@ def derived_diffs(figs: dict, where) -> list:
                 if rows[0][1].get(f"DNL {WORD[e]} LSB") is not None:
                     bad.append(f"{PERIODIC} {corner} {n} code {rows[0][0]} DNL: not — in {where}")
                 top = max(checks, key=lambda c: abs(c[2]))
+                # the worst DNL: the code of the largest |DNL|, or one that the rounding of the
+                # delays leaves level with it (two codes' steps of like size and either sign)
+                level = [c for c in checks if abs(top[2]) - abs(c[2]) <= top[3] + c[3] + 1e-12]
+                worst = cell[f"worst DNL {WORD[e]}"]
+                top = next((c for c in level if pdly._follows(worst, c[2], c[3])), top)
                 checks += [(f"LSB {WORD[e]} ps", cell[f"LSB {WORD[e]} ps"], got["lsb"],
                             (_half_unit(x[lo]) + _half_unit(x[hi])) / (m - 1)),
-                           (f"worst DNL {WORD[e]}", cell[f"worst DNL {WORD[e]}"], top[2], top[3])]
+                           (f"worst DNL {WORD[e]}", worst, top[2], top[3])]
                 bad += [f"{PERIODIC} {corner} {n} {what}: {value} does not follow from its "
                         f"delays ({fmt(want)}) in {where}" for what, value, want, slack in checks
                         if not pdly._follows(value, want, slack)]
